@@ -1,0 +1,86 @@
+* lowbq cmfb bench: common-mode loop gain of the V1 and V2 loops
+* ============================================================================
+* cmfb.sp  phase margin of both CMFB loops, codes 0 and 15
+* ============================================================================
+* lowbq_core brings out the sense nets, so each loop is opened at its sense
+* port by a series injection source. The sense inputs are gates, far above the
+* node impedance, so T = -v(node)/v(sense) holds to well within a degree.
+
+.include ../spice/lowbq_core.spice
+.include ../build/netlist/lowbq_gm.spice
+.include ../build/netlist/lowbq_dac.spice
+.include ../build/netlist/lowbq_caps.spice
+
+.param vdd=1.8 rng=1
+
+xdut inp inn outp outn v1p v1n s1p s1n s2p s2n vcm iref rng trim0 trim1 trim2
++ trim3 vdd vss lowbq_core
+vvdd vdd 0 {vdd}
+vvss vss 0 0
+
+* ---------------------------------------------------------------- loop breaks
+vinj1p s1p v1p dc 0 ac 0
+vinj1n s1n v1n dc 0 ac 0
+vinj2p s2p outp dc 0 ac 0
+vinj2n s2n outn dc 0 ac 0
+
+* ---------------------------------------------------------------- bench
+vinp srcp 0 dc 0.9
+vinn srcn 0 dc 0.9
+rsrcp srcp inp 2k
+rsrcn srcn inn 2k
+cloadp outp 0 2p
+cloadn outn 0 2p
+vvcm vcmsrc 0 dc 0.9
+rvcm vcmsrc vcm 1k
+vrefsupply refsupply 0 dc 3.3
+iiref refsupply iref dc 10u
+vrng rngsrc 0 dc {vdd*rng}
+rrng rngsrc rng 1k
+vtrim trimsrc 0 dc 0
+rtrim0 trimsrc trim0 1k
+rtrim1 trimsrc trim1 1k
+rtrim2 trimsrc trim2 1k
+rtrim3 trimsrc trim3 1k
+
+.control
+set num_threads=1
+op
+let level = v(vdd)
+
+foreach code 0 15
+  if $code = 15
+    setplot op1
+    alter vtrim dc = $&level
+  end
+
+  echo "loop V1, code $code"
+  alter @vinj1p[acmag] = 1
+  alter @vinj1n[acmag] = 1
+  alter @vinj2p[acmag] = 0
+  alter @vinj2n[acmag] = 0
+  ac dec 40 1k 10g
+  let loop = -(v(v1p) + v(v1n)) / (v(s1p) + v(s1n))
+  let loop_db = db(loop)
+  let loop_deg = 180 / pi * cph(loop)
+  meas ac crossover_v1 when loop_db=0 fall=1
+  meas ac phase_v1 find loop_deg at=crossover_v1
+  let pm_deg = 180 + phase_v1
+  print pm_deg
+
+  echo "loop V2, code $code"
+  alter @vinj1p[acmag] = 0
+  alter @vinj1n[acmag] = 0
+  alter @vinj2p[acmag] = 1
+  alter @vinj2n[acmag] = 1
+  ac dec 40 1k 10g
+  let loop = -(v(outp) + v(outn)) / (v(s2p) + v(s2n))
+  let loop_db = db(loop)
+  let loop_deg = 180 / pi * cph(loop)
+  meas ac crossover_v2 when loop_db=0 fall=1
+  meas ac phase_v2 find loop_deg at=crossover_v2
+  let pm_deg = 180 + phase_v2
+  print pm_deg
+end
+.endc
+.end

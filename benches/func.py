@@ -1,0 +1,61 @@
+#!/usr/bin/env python3
+# =============================================================================
+# func.py  power-up, range switch and two-tone rejection
+# =============================================================================
+
+import math
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from lowbq import bench, measure  # noqa: E402
+
+RAMP_S = 2e-6
+SWITCH_S = 20e-6
+EDGE_S = 10e-9
+PEAK_V = 0.025       # per side and tone, so 100 mV differential peak for both tones together
+
+# Settling after the switch, and a whole number of periods of the low tone
+TIMING = {0: (40e-6, 80e-6, 10e-9), 1: (30e-6, 40e-6, 2.5e-9)}
+
+
+def step(name, node, before, after):
+    return (f"{name} {node} 0 pwl(0 {before:g} {SWITCH_S:g} {before:g} "
+            f"{SWITCH_S + EDGE_S:g} {after:g})")
+
+
+def main():
+    setup = bench.Setup()
+    other = 1 - setup.rng
+    found = bench.search(setup)
+    found_other = bench.search(setup, other)
+    low, high = setup.nominal / 10, setup.nominal * 10
+    settle, record, most = TIMING[setup.rng]
+    start = SWITCH_S + settle
+    stop = start + record
+    wave = setup.folder / "func.raw"
+
+    # Power up in the other range with its own code, then load this range and its code together
+    level = [0, setup.vdd]
+    supply = [f"vvdd vdd 0 pwl(0 0 {RAMP_S:g} {setup.vdd:g})"]
+    controls = [step("vrng", "rngsrc", level[other], level[setup.rng])]
+    for bit, (before, after) in enumerate(zip(bench.bits(found_other.code), bench.bits(found.code))):
+        controls.append(step(f"vtrim{bit}", f"trimsrc{bit}", level[before], level[after]))
+    # Both tones in series on each side
+    inputs = [f"vlowp lowp 0 dc 0 sin(0 {PEAK_V} {low:g})",
+              f"vhighp srcp lowp dc 0.9 sin(0.9 {PEAK_V} {high:g})",
+              f"vlown lown 0 dc 0 sin(0 {-PEAK_V} {low:g})",
+              f"vhighn srcn lown dc 0.9 sin(0.9 {-PEAK_V} {high:g})"]
+    control = [f"tran {most:g} {stop:g} 0 {most:g}", f"write {wave} v(outp) v(outn)"]
+    body = bench.circuit(setup, found.code, setup.rng, supply=supply, inputs=inputs, controls=controls)
+    bench.simulate(setup, "func", body, control, [wave])
+
+    time, (plus, minus) = bench.waveform(wave, ["v(outp)", "v(outn)"])
+    out = plus - minus
+    passed = measure.tone(time, out, low, start, stop)
+    stopped = measure.tone(time, out, high, start, stop)
+    bench.report({"reject_db": 20 * math.log10(passed / stopped), "code": found.code, "code_other": found_other.code})
+
+
+if __name__ == "__main__":
+    bench.guard(main)

@@ -1,0 +1,29 @@
+#!/usr/bin/env python3
+# =============================================================================
+# noise.py  integrated output noise, 1 kHz to ten times nominal f0
+# =============================================================================
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from lowbq import bench, rawfile  # noqa: E402
+
+
+def main():
+    setup = bench.Setup()
+    found = bench.search(setup)
+    total = setup.folder / "noise_total.raw"
+
+    # KLU breaks .noise, so the default solver is kept
+    control = bench.trim_alters(setup, found.code)
+    control += [f"noise v(outp,outn) vinp dec 50 1k {10 * setup.nominal:g}", "setplot noise2",
+                f"write {total} onoise_total"]
+    bench.simulate(setup, "noise", bench.circuit(setup, found.code, setup.rng), control, [total])
+
+    integrated = rawfile.read_raw(total).vector("onoise_total")
+    bench.report({"vn_uv": float(abs(integrated[0])) * 1e6, "code": found.code})
+
+
+if __name__ == "__main__":
+    bench.guard(main)

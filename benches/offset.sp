@@ -1,0 +1,45 @@
+* lowbq offset bench: output differential offset at code 8
+* ============================================================================
+* offset.sp  output offset with the inputs at VCM, untrimmed code
+* ============================================================================
+
+.include ../spice/lowbq_core.spice
+.include ../spice/lowbq.spice
+.include ../build/netlist/lowbq_gm.spice
+.include ../build/netlist/lowbq_dac.spice
+.include ../build/netlist/lowbq_caps.spice
+
+.param vdd=1.8 rng=1
+
+xdut inp inn outp outn vcm iref rng trim0 trim1 trim2 trim3 vdd vss lowbq
+vvdd vdd 0 {vdd}
+vvss vss 0 0
+
+vinp srcp 0 dc 0.9
+vinn srcn 0 dc 0.9
+rsrcp srcp inp 2k
+rsrcn srcn inn 2k
+cloadp outp 0 2p
+cloadn outn 0 2p
+vvcm vcmsrc 0 dc 0.9
+rvcm vcmsrc vcm 1k
+vrefsupply refsupply 0 dc 3.3
+iiref refsupply iref dc 10u
+vrng rngsrc 0 dc {vdd*rng}
+rrng rngsrc rng 1k
+
+* code 8
+vlow lowsrc 0 dc 0
+vhigh highsrc 0 dc {vdd}
+rtrim0 lowsrc trim0 1k
+rtrim1 lowsrc trim1 1k
+rtrim2 lowsrc trim2 1k
+rtrim3 highsrc trim3 1k
+
+.control
+set num_threads=1
+op
+let vos_mv = 1000 * (v(outp) - v(outn))
+print vos_mv
+.endc
+.end

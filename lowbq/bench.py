@@ -1,0 +1,180 @@
+# =============================================================================
+# bench.py  lowbq testbench, ngspice runs and the 27 C trim search
+# =============================================================================
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from . import measure, rawfile, trim
+
+ROOT = Path(__file__).resolve().parent.parent
+TOPS = [ROOT / "spice" / "lowbq_core.spice", ROOT / "spice" / "lowbq.spice"]
+NOMINAL_HZ = {0: 250e3, 1: 1e6}
+TRIM_TEMP = 27
+UNTRIMMED = 8
+OUTPUT = ("v(outp)", "v(outn)")
+SOURCE = ("v(srcp)", "v(srcn)")
+VECTORS = " ".join(OUTPUT + SOURCE)
+
+# Lines of an ngspice log that void its results
+FATAL = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timestep too small|no such vector|"
+                   r"unable to open|undefined parameter|too (few|many) parameters|could not find|singular matrix",
+                   re.IGNORECASE | re.MULTILINE)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def guard(main):
+    """Run a bench; any failure exits non-zero with its reason, and prints no figure."""
+    try:
+        main()
+    except (BenchError, trim.TrimError, rawfile.RawError, measure.MeasureError, OSError, KeyError, ValueError) as error:
+        print(f"bench error: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+# -----------------------------------------------------------------------------
+# Conditions
+# -----------------------------------------------------------------------------
+
+class Setup:
+    """The corner and files that signoff hands a command bench."""
+
+    def __init__(self, environment=os.environ):
+        try:
+            self.header = Path(environment["SIGNOFF_HEADER"])
+            self.netlist = Path(environment["SIGNOFF_NETLIST"])
+            self.folder = Path(environment["SIGNOFF_DIR"])
+            self.vdd = float(environment["SIGNOFF_VDD"])
+            self.temp = float(environment["SIGNOFF_TEMP"])
+            self.rng = int(float(environment["SIGNOFF_RNG"]))
+        except KeyError as missing:
+            raise BenchError(f"{missing.args[0]} is not set; run the bench through signoff") from None
+        if self.rng not in NOMINAL_HZ:
+            raise BenchError(f"rng is {self.rng}; it takes 0 (250 kHz) or 1 (1 MHz)")
+        for path in (self.header, self.netlist, *TOPS):
+            if not path.is_file():
+                raise BenchError(f"{path} does not exist")
+
+    @property
+    def nominal(self):
+        return NOMINAL_HZ[self.rng]
+
+
+# -----------------------------------------------------------------------------
+# Testbench
+# -----------------------------------------------------------------------------
+
+def bits(code):
+    if not 0 <= code <= 15:
+        raise BenchError(f"trim code {code} is outside 0 to 15")
+    return [(code >> bit) & 1 for bit in range(4)]
+
+
+def circuit(setup, code, rng, supply=None, inputs=None, controls=None):
+    """The filter with its bench loads. Each source may be replaced by its own lines."""
+    level = [0, setup.vdd]
+    supply = supply or ["vvdd vdd 0 {vdd}"]
+    inputs = inputs or ["vinp srcp 0 dc 0.9 ac 0.5", "vinn srcn 0 dc 0.9 ac 0.5 180"]
+    controls = controls or ([f"vrng rngsrc 0 dc {level[rng]}"]
+                            + [f"vtrim{bit} trimsrc{bit} 0 dc {level[value]}" for bit, value in enumerate(bits(code))])
+    lines = [
+        f".include {setup.header}",
+        f".include {setup.netlist}",
+        *(f".include {path}" for path in TOPS),
+        "",
+        "xdut inp inn outp outn vcm iref rng trim0 trim1 trim2 trim3 vdd vss lowbq",
+        *supply,
+        "vvss vss 0 0",
+        "",
+        "* inputs through the 2 kOhm source, outputs into the 2 pF ADC load",
+        *inputs,
+        "rsrcp srcp inp 2k",
+        "rsrcn srcn inn 2k",
+        "cloadp outp 0 2p",
+        "cloadn outn 0 2p",
+        "",
+        "* reference pins, from a supply other than vdd",
+        "vvcm vcmsrc 0 dc 0.9",
+        "rvcm vcmsrc vcm 1k",
+        "vrefsupply refsupply 0 dc 3.3",
+        "iiref refsupply iref dc 10u",
+        "",
+        "* logic levels through 1 kOhm",
+        *controls,
+        "rrng rngsrc rng 1k",
+        *(f"rtrim{bit} trimsrc{bit} trim{bit} 1k" for bit in range(4)),
+    ]
+    return "\n".join(lines)
+
+
+def trim_alters(setup, code):
+    return [f"alter vtrim{bit} dc={[0, setup.vdd][value]}" for bit, value in enumerate(bits(code))]
+
+
+# -----------------------------------------------------------------------------
+# ngspice
+# -----------------------------------------------------------------------------
+
+def simulate(setup, name, body, control, expected=()):
+    """Run one deck in the bench folder. Any error, or a missing result file, stops the bench."""
+    deck = setup.folder / f"{name}.sp"
+    log = setup.folder / f"{name}.log"
+    deck.write_text("\n".join([f"* lowbq {name} bench", body, "", ".control", "set num_threads=1",
+                               *control, "quit", ".endc", ".end", ""]))
+    for path in expected:
+        Path(path).unlink(missing_ok=True)
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=setup.folder, stdout=stream,
+                              stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, timeout=1500)
+    text = log.read_text(errors="replace")
+    if done.returncode != 0:
+        raise BenchError(f"ngspice exited with {done.returncode}; see {log}")
+    if match := FATAL.search(text):
+        raise BenchError(f"ngspice: {match.group(0).strip()}; see {log}")
+    if missing := [str(path) for path in expected if not Path(path).is_file()]:
+        raise BenchError(f"ngspice wrote no {missing[0]}; see {log}")
+    return text
+
+
+def ac_sweep(setup):
+    """From a hundredth of nominal f0, where the gain is the DC gain, to three times nominal."""
+    return f"ac dec 100 {setup.nominal / 100:g} {setup.nominal * 3:g}"
+
+
+def search(setup, rng=None):
+    """Simulate all 16 codes at 27 C in one ngspice run, then pick the code nearest nominal f0."""
+    rng = setup.rng if rng is None else rng
+    nominal = NOMINAL_HZ[rng]
+    folder = setup.folder / f"search{rng}"
+    folder.mkdir(exist_ok=True)
+    files = [folder / f"trim_code{code:02d}.raw" for code in range(16)]
+    control = [f"option temp={TRIM_TEMP}"]
+    for code, path in enumerate(files):
+        control += trim_alters(setup, code)
+        control += [f"ac dec 100 {nominal / 100:g} {nominal * 3:g}", f"write {path} {VECTORS}"]
+    simulate(setup, f"search{rng}", circuit(setup, UNTRIMMED, rng), control, files)
+    return trim.search(folder, nominal, OUTPUT, SOURCE)
+
+
+def response(path):
+    """Frequency and differential gain of an AC raw file."""
+    raw = rawfile.read_raw(path)
+    out = raw.vector(OUTPUT[0]) - raw.vector(OUTPUT[1])
+    drive = raw.vector(SOURCE[0]) - raw.vector(SOURCE[1])
+    return raw.vector("frequency").real, out / drive
+
+
+def waveform(path, names):
+    raw = rawfile.read_raw(path)
+    return raw.vector("time").real, [raw.vector(name).real for name in names]
+
+
+def report(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")

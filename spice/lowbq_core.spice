@@ -1,0 +1,38 @@
+* ============================================================================
+* lowbq_core.spice  gm-C biquad core with open sense nets
+* ============================================================================
+* Hand-written top level. The leaves (lowbq_gm, lowbq_dac, lowbq_caps) come
+* from their xschem netlists. The wire loads are estimates, to be replaced by
+* extraction once the blocks are drawn.
+
+.subckt lowbq_core inp inn outp outn v1p v1n s1p s1n s2p s2n vcm iref rng
++ trim0 trim1 trim2 trim3 vdd vss
+
+* ---------------------------------------------------------------- bias
+xdac     iref rng trim0 trim1 trim2 trim3 ib1 ib2 ib3 ib4 vdd vss lowbq_dac
+
+* ---------------------------------------------------------------- integrators
+* A sign change is a crossed input pair.
+xinput   inp  inn  v1p  v1n  s1p s1n vcm ib1 vdd vss lowbq_gm
+xdamping v1n  v1p  v1p  v1n  s1p s1n vcm ib2 vdd vss lowbq_gm
+xfeedbk  outn outp v1p  v1n  s1p s1n vcm ib3 vdd vss lowbq_gm
+xsecond  v1p  v1n  outp outn s2p s2n vcm ib4 vdd vss lowbq_gm
+
+* ---------------------------------------------------------------- capacitors
+xcaps    v1p  v1n  outp outn vss lowbq_caps
+
+* ---------------------------------------------------------------- wire loads
+* MIM bottom plates at about 0.03 fF/um2 over field, plus routing
+cwv1p    v1p   vss  110f
+cwv1n    v1n   vss  110f
+cwoutp   outp  vss  180f
+cwoutn   outn  vss  180f
+cwib1    ib1   vss  20f
+cwib2    ib2   vss  20f
+cwib3    ib3   vss  20f
+cwib4    ib4   vss  20f
+cwvcm    vcm   vss  60f
+cwinp    inp   vss  20f
+cwinn    inn   vss  20f
+
+.ends lowbq_core
