@@ -28,11 +28,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 580 -300 0 0 {name=C2B model=cap_mim_m3_1 W=20
 C {devices/lab_pin.sym} 580 -330 0 0 {name=l7 lab=c2n}
 C {devices/lab_pin.sym} 580 -270 0 0 {name=l8 lab=c2p}
 T {19.56 pF, 24 units} 460 -230 0 0 0.2 0.2 {}
-T {V1 balance} 720 -400 0 0 0.3 0.3 {}
+T {Output balance} 720 -400 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 720 -300 0 0 {name=C3P model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 720 -330 0 0 {name=l9 lab=c1p}
+C {devices/lab_pin.sym} 720 -330 0 0 {name=l9 lab=c2p}
 C {devices/lab_pin.sym} 720 -270 0 0 {name=l10 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 840 -300 0 0 {name=C3N model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 840 -330 0 0 {name=l11 lab=c1n}
+C {devices/lab_pin.sym} 840 -330 0 0 {name=l11 lab=c2n}
 C {devices/lab_pin.sym} 840 -270 0 0 {name=l12 lab=vss}
-T {One unit per side to vss matches the 2 pF output load in differential mode, less the extra cell parasitics on V1} 720 -230 0 0 0.2 0.2 {}
+T {V1 carries three cell outputs with their Miller caps and two cell inputs, which outweigh the 2 pF output load} 720 -230 0 0 0.2 0.2 {}
+T {One unit per side on the output restores C2/C1 = 2 in differential mode (gain at f0 -3.0 dB at tt)} 720 -210 0 0 0.2 0.2 {}
