@@ -1,0 +1,136 @@
+# lowbq
+
+lowbq is a fully differential gm-C second-order Butterworth low-pass filter on SKY130. It is the anti-alias stage
+ahead of a telemetry ADC, with a corner frequency of 250 kHz or 1 MHz selected by pin RNG and a 4-bit static trim
+TRIM[3:0]. Its headline figure is low integrated output noise in either range. It runs from 1.7 to 1.9 V over
+−40 to 125 C, with input and output common mode at 0.9 V.
+
+## 1. Design
+
+Four identical transconductors form a two-integrator loop around floating MIM capacitors C1 and C2 = 2·C1.
+A sign change is a crossed pair of wires.
+
+```
+                 +------------ G_damp (-) ------------+
+                 |                                    |
+  INP/INN --[ G_in (+) ]--+-- V1 (C1) --[ G_int (+) ]--+-- V2 (C2) --+-- OUTP/OUTN
+                          |                                          |
+                          +------------- G_fb (-) -------------------+
+
+  f0 = Gm / (2 pi sqrt(C1 C2)),   Q = sqrt(C1/C2) = 0.707,   H(0) = 1
+```
+
+Range and trim act only on the tail current. A binary-weighted nfet_01v8 mirror DAC, fed by a 10 uA reference,
+sets every bias current of the four cells, so f0 follows the current through the cells' gm.
+
+    I_ib = I_unit · (B + code) · K_rng,   B = 14,   K = 7 in the 1 MHz range and 1 in the 250 kHz range
+
+Each cell is an nfet_01v8_lvt pair with cascoded pfet_01v8_lvt current-source loads and a long-L tail. A
+differential-difference-pair CMFB drives the load gates and is compensated from the load-gate node by Miller
+capacitors to the outputs.
+
+The blocks are listed in the table below.
+
+| Block | View | Ports |
+|---|---|---|
+| `lowbq_gm` | xschem, `xschem/lowbq_gm.sch` | `inp inn outp outn senp senn vcm ib vdd vss` |
+| `lowbq_dac` | xschem, `xschem/lowbq_dac.sch` | `iref rng trim0 trim1 trim2 trim3 ib1 ib2 ib3 ib4 vdd vss` |
+| `lowbq_caps` | xschem, `xschem/lowbq_caps.sch` | `c1p c1n c2p c2n vss` |
+| `lowbq_core` | hand-written SPICE, `spice/lowbq_core.spice` | `inp inn outp outn v1p v1n s1p s1n s2p s2n vcm iref rng trim0 trim1 trim2 trim3 vdd vss` |
+| `lowbq` | hand-written SPICE, `spice/lowbq.spice` | `inp inn outp outn vcm iref rng trim0 trim1 trim2 trim3 vdd vss` |
+
+The schematics of `lowbq_gm` and `lowbq_dac` are typed out by `xschem/make_lowbq_gm.py` and
+`xschem/make_lowbq_dac.py`, which hold their sizes. `lowbq_caps.sch` is hand-written.
+
+Each range has its own trim code, picked at 27 C for the process and supply corner. The code of the new range
+must be loaded whenever RNG changes, because f0 follows the current with a different exponent in each range.
+
+## 2. Results
+
+The table gives the worst figure of each row of the specification over its corners and samples. Every figure is
+from `signoff run signoff/lowbq.toml` on the schematic netlists (no layout is extracted yet). The corners are tt
+(1.8 V, 27 C), ss (1.7 V, −40 C, passives high) and ff (1.9 V, 125 C, passives low), and the mismatch rows use
+fixed-seed samples at tt.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| f0 after trim, 250 kHz range, 27 C | 240 to 260 kHz | 248.4 kHz | tt |
+| f0 after trim, 1 MHz range, 27 C | 960 to 1040 kHz | 1009.1 kHz | ss |
+| Output noise, 1 kHz to 2.5 MHz, 250 kHz range | ≤ 200 uVrms | 52.1 uVrms | ff |
+| Output noise, 1 kHz to 10 MHz, 1 MHz range | ≤ 200 uVrms | 57.8 uVrms | ff |
+| THD, 200 mVpp, 50 kHz, 1 MHz range | ≤ −40 dBc | −48.1 dBc | ss |
+| THD, as above, 10 mismatch samples | ≤ −40 dBc | −44.5 dBc | tt |
+| Gain at f0 relative to DC, 250 kHz range | −3.6 to −2.4 dB | −3.08 dB | ff |
+| Gain at f0 relative to DC, 1 MHz range | −3.6 to −2.4 dB | −2.98 dB | ss |
+| Gain at f0, both ranges, 10 mismatch samples | −3.6 to −2.4 dB | −3.21 dB | tt |
+| CMFB phase margin, 250 kHz range | ≥ 50 deg | 58.5 deg | ff |
+| CMFB phase margin, 1 MHz range | ≥ 50 deg | 55.2 deg | ff |
+| Supply current, 1 MHz range, tt, 1.8 V | ≤ 300 uA | 171 uA | tt |
+| Rejection after power-up and range switch, tt | 34 to 48 dB | 40.1 dB | tt |
+| Rejection after power-up and range switch | 34 to 48 dB | 36.6 dB | ss |
+| Model f0 against the transistors | ±3 % | not built | |
+
+The reported figures of the same run are given in the next table.
+
+| Figure | Value |
+|---|---|
+| Untrimmed f0 (code 8), 250 kHz range, 27 C | 226.9 to 294.6 kHz |
+| Untrimmed f0 (code 8), 1 MHz range, 27 C | 880.1 to 1131.6 kHz |
+| f0 drift from 27 C with the code held, 250 kHz range | −14.8 % to +13.9 % |
+| f0 drift from 27 C with the code held, 1 MHz range | −17.5 % to +20.3 % |
+| Output offset, mean ± 3 sigma of 20 samples | −10.5 to +9.6 mV |
+
+## 3. Set-up
+
+The tools are those of the machine: ngspice, xschem and the SKY130 PDK under `$PDK_ROOT`, with Python 3, numpy and
+pytest. `signoff` is a tool that the project needs, and it is installed on the machine. Its last line is the
+verdict, and only SIGNOFF PASS is signed off.
+
+One corner of the filter is simulated by
+
+    make sim CORNER=ss RANGE=1M
+
+and the tests, with the whole sign-off on every configuration in `signoff/`, are run by
+
+    make check
+
+`.ci/run` installs what CI needs and runs `make check`.
+
+## 4. Make targets
+
+The targets are listed below. CORNER is one of tt, ss and ff, and RANGE one of 250k and 1M.
+
+| Target | Action |
+|---|---|
+| `make netlist` | xschem in batch Tcl on the leaf schematics, into `build/netlist/` |
+| `make sim CORNER=tt RANGE=1M` | AC, .noise and the 50 kHz single-tone transient at one corner |
+| `make trim CORNER=ff RANGE=250k` | all 16 codes at 27 C, and the code nearest nominal f0 |
+| `make test` | pytest on the trim picker and the measurements |
+| `make signoff` | `signoff run signoff/lowbq.toml` |
+| `make check` | `make test`, then `signoff run` on each configuration, then the open items |
+
+## 5. Benches
+
+Every figure comes from a bench in `benches/`. The command benches run the 16-code trim search at 27 C first and
+then simulate at the corner's own temperature with the picked code, with the same mismatch draw. The `ac` bench
+shows this with `draw_check_pct`, the f0 of the picked code simulated again at 27 C against the search's, which
+reads 0 in every sample.
+
+| Bench | Kind | Figures |
+|---|---|---|
+| `trim` | command | `f0_khz`, `f0_untrimmed_khz`, `code`, `f0_code0_khz`, `f0_code15_khz` |
+| `ac` | command | `gain_f0_db`, `f0_drift_pct`, `draw_check_pct` |
+| `noise` | command | `vn_uv` |
+| `thd` | command | `thd_dbc` |
+| `idd` | command | `idd_ua` |
+| `func` | command | `reject_db` |
+| `cmfb` | deck | `pm_deg` of the V1 and V2 loops at codes 0 and 15 |
+| `offset` | deck | `vos_mv` |
+| `gm_cell`, `dac_cell` | deck | block figures, run by hand with `signoff sim` |
+
+Every bench drives the inputs through 2 kOhm per side and loads each output with 2 pF. The logic pins and VCM are
+fed through 1 kOhm, and IREF comes from a supply other than VDD.
+
+## 6. Open items
+
+`signoff/pending` lists every row that is not met and every part that is not built yet, and CI prints it.
