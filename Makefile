@@ -42,10 +42,10 @@ check-corner:
 	  *) echo "make: RANGE=$(RANGE) is not a range; use one of: $(RANGES)" >&2; exit 2;; esac
 
 sim: check-corner netlist
-	signoff sim $(CONFIG) ac noise thd --corner $(CORNER) --at rng=$(rng_$(RANGE))
+	signoff sim $(CONFIG) ac noise thd --corner $(CORNER) --at rng=$(rng_$(RANGE)) --samples 0
 
 trim: check-corner netlist
-	signoff sim $(CONFIG) trim --corner $(CORNER) --at rng=$(rng_$(RANGE))
+	signoff sim $(CONFIG) trim_codes --corner $(CORNER) --at rng=$(rng_$(RANGE))
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

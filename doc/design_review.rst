@@ -23,8 +23,9 @@ the bench or row that now covers it. Rows R1 to R8 come from the first review an
        −3.6 dB once gm/ID falls at ff and 125 C. The 1 pF differential output load added to C2 alone moves it to
        −3.7 dB at every corner.
      - serious
-     - Cascoded loads for a cell gain of at least 150 at ff and 125 C. One unit MIM from each side of V1 to vss
-       balances the output load, so the effective C2/C1 stays 2.
+     - Cascoded loads give a cell gain of 159 to 178 at ff and 125 C (gm_cell bench). The plan balanced the output load with a MIM
+       unit from each side of V1 to vss, but the cells' own capacitance on V1 already outweighs it, so the unit
+       sits on each output node instead and the effective C2/C1 stays 2.
      - ``gain_f0_250k``, ``gain_f0_1m`` at every corner, ``gain_f0_mismatch``
    * - R2
      - With 20 base legs the trim reach at ss, 27 C, 1 MHz is ×0.81 to ×1.15 because f0 grows as I\ :sup:`0.63`.
@@ -43,8 +44,9 @@ the bench or row that now covers it. Rows R1 to R8 come from the first review an
      - The floating C1 is invisible in common mode, so the V1 loops see a fraction of the V2 load and cross over
        far higher, with 10 to 14 degrees of margin.
      - serious
-     - The V1 balancing capacitors, and CMFB compensation from the load-gate node. V1 and V2 are separate
-       stability cases at codes 0 and 15 of both ranges.
+     - CMFB compensation from the load-gate node by Miller capacitors to the outputs, and a DDA of low gm. V1 and
+       V2 are separate stability cases at codes 0 and 15 of both ranges. V1 keeps 77 to 83 degrees without the
+       balancing capacitors.
      - ``cmfb_pm_250k``, ``cmfb_pm_1m``, both loops printed
    * - R5
      - A range bank stuck at 250 kHz leaves the 10 MHz tone 64 dB down, so a one-sided rejection limit of 36 dB
