@@ -13,13 +13,8 @@ from lowbq import bench  # noqa: E402
 def main():
     setup = bench.Setup()
     found = bench.search(setup)
-    bench.report({
-        "code": found.code,
-        "f0_khz": found.f0_by_code[found.code] / 1e3,
-        "f0_untrimmed_khz": found.f0_by_code[bench.UNTRIMMED] / 1e3,
-        "f0_code0_khz": found.f0_by_code[0] / 1e3,
-        "f0_code15_khz": found.f0_by_code[15] / 1e3,
-    })
+    for name, value in found.figures():
+        print(f"{name} = {value}")
 
 
 if __name__ == "__main__":

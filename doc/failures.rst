@@ -38,6 +38,16 @@ A pfet_01v8 needs a source-gate voltage of about 1.4 V at ss and −40 C, which 
 0.3 V and the DDA inputs without drain headroom. Every PMOS of the DAC fan-out and the transconductor is a
 pfet_01v8_lvt.
 
+1.5 gm droop above its target
+-----------------------------
+
+The single-cell gm droop at ±100 mV differential input is 20.8 % at tt and 5 uA (``gm_cell`` bench, schematic)
+against a target of 10 %, and 50 to 70 % in the 250 kHz range. The pair runs at gm/ID near 12 to meet the gm and
+supply budgets, and a simple pair reaches 10 % only near gm/ID of 9. A hand run of an 11/3 um pair reached
+10.2 % at a 40 uA tail, with 32 % more cell current and 1.7 times the flicker noise at 1 kHz. The input and
+feedback cells cancel most of the compression, so THD still meets its limit with 4.5 dB to spare in mismatch.
+No fix is in place yet.
+
 2. Bench and tool failures
 ==========================
 

@@ -14,7 +14,6 @@ ROOT = Path(__file__).resolve().parent.parent
 TOPS = [ROOT / "spice" / "lowbq_core.spice", ROOT / "spice" / "lowbq.spice"]
 NOMINAL_HZ = {0: 250e3, 1: 1e6}
 TRIM_TEMP = 27
-UNTRIMMED = 8
 OUTPUT = ("v(outp)", "v(outn)")
 SOURCE = ("v(srcp)", "v(srcn)")
 VECTORS = " ".join(OUTPUT + SOURCE)
@@ -158,7 +157,7 @@ def search(setup, rng=None):
     for code, path in enumerate(files):
         control += trim_alters(setup, code)
         control += [f"ac dec 100 {nominal / 100:g} {nominal * 3:g}", f"write {path} {VECTORS}"]
-    simulate(setup, f"search{rng}", circuit(setup, UNTRIMMED, rng), control, files)
+    simulate(setup, f"search{rng}", circuit(setup, trim.UNTRIMMED_CODE, rng), control, files)
     return trim.search(folder, nominal, OUTPUT, SOURCE)
 
 
