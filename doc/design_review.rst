@@ -23,7 +23,7 @@ the bench or row that now covers it. Rows R1 to R8 come from the first review an
        −3.6 dB once gm/ID falls at ff and 125 C. The 1 pF differential output load added to C2 alone moves it to
        −3.7 dB at every corner.
      - serious
-     - Cascoded loads give a cell gain of 159 to 178 at ff and 125 C (gm_cell bench). The plan balanced the output load with a MIM
+     - Cascoded loads give a cell gain of 159 to 178 at ff and 125 C (``gm_cell`` bench by ``signoff sim``, schematic). The plan balanced the output load with a MIM
        unit from each side of V1 to vss, but the cells' own capacitance on V1 already outweighs it, so the unit
        sits on each output node instead and the effective C2/C1 stays 2.
      - ``gain_f0_250k``, ``gain_f0_1m`` at every corner, ``gain_f0_mismatch``
@@ -46,7 +46,7 @@ the bench or row that now covers it. Rows R1 to R8 come from the first review an
      - serious
      - CMFB compensation from the load-gate node by Miller capacitors to the outputs, and a DDA of low gm. V1 and
        V2 are separate stability cases at codes 0 and 15 of both ranges. V1 keeps 77 to 83 degrees without the
-       balancing capacitors.
+       balancing capacitors (``signoff run``, schematic).
      - ``cmfb_pm_250k``, ``cmfb_pm_1m``, both loops printed
    * - R5
      - A range bank stuck at 250 kHz leaves the 10 MHz tone 64 dB down, so a one-sided rejection limit of 36 dB
@@ -71,7 +71,8 @@ the bench or row that now covers it. Rows R1 to R8 come from the first review an
      - C2 is 17.7 pF at the low capacitor corner, not 20 pF, so the thermal noise budget rested on the wrong
        capacitance.
      - minor
-     - Budget restated with C2 at the low corner. The total still closes near 59 uVrms at ff and 125 C.
+     - Budget restated with C2 at the low corner. The worst noise reads 58 uVrms, at ff and 125 C (``signoff run``,
+       schematic).
      - ``noise_250k``, ``noise_1m`` at ff
    * - R9
      - TRIM is static, so a user who stores one code and switches only RNG can leave the other range out of
