@@ -18,8 +18,8 @@ def main():
 
     # Same seed, same draw: the 27 C rerun must give the search's f0 again
     control = bench.trim_alters(setup, found.code)
-    control += [f"option temp={bench.TRIM_TEMP}", bench.ac_sweep(setup), f"write {reference} {bench.VECTORS}"]
-    control += [f"option temp={setup.temp:g}", bench.ac_sweep(setup), f"write {corner} {bench.VECTORS}"]
+    control += [f"option temp={bench.TRIM_TEMP}", bench.ac_sweep(setup.nominal), f"write {reference} {bench.VECTORS}"]
+    control += [f"option temp={setup.temp:g}", bench.ac_sweep(setup.nominal), f"write {corner} {bench.VECTORS}"]
     bench.simulate(setup, "ac", bench.circuit(setup, found.code, setup.rng), control, [reference, corner])
 
     f0_reference = trim.f0_from_response(*bench.response(reference))

@@ -141,9 +141,9 @@ def simulate(setup, name, body, control, expected=()):
     return text
 
 
-def ac_sweep(setup):
+def ac_sweep(nominal):
     """From a hundredth of nominal f0, where the gain is the DC gain, to three times nominal."""
-    return f"ac dec 100 {setup.nominal / 100:g} {setup.nominal * 3:g}"
+    return f"ac dec 100 {nominal / 100:g} {nominal * 3:g}"
 
 
 def search(setup, rng=None):
@@ -152,11 +152,11 @@ def search(setup, rng=None):
     nominal = NOMINAL_HZ[rng]
     folder = setup.folder / f"search{rng}"
     folder.mkdir(exist_ok=True)
-    files = [folder / f"trim_code{code:02d}.raw" for code in range(16)]
+    files = [folder / trim.FILE_NAME.format(code) for code in trim.CODES]
     control = [f"option temp={TRIM_TEMP}"]
     for code, path in enumerate(files):
         control += trim_alters(setup, code)
-        control += [f"ac dec 100 {nominal / 100:g} {nominal * 3:g}", f"write {path} {VECTORS}"]
+        control += [ac_sweep(nominal), f"write {path} {VECTORS}"]
     simulate(setup, f"search{rng}", circuit(setup, trim.UNTRIMMED_CODE, rng), control, files)
     return trim.search(folder, nominal, OUTPUT, SOURCE)
 
