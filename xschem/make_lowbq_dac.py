@@ -88,7 +88,7 @@ text(f"{REFERENCE_UNITS} units take iref, so a leg unit carries 10 uA / {REFEREN
 text(f"K set by the count of MR2, {REFERENCE_UNITS} (K - 1)", 0, -580)
 text(f"rng = 0 adds MR2 for 1/{RANGE_FACTOR} of the unit current", 0, -560)
 text("K reads about 3 % low because the legs sit at higher Vds than the diode at rng = 0", 0, -540)
-text("8.3 uA in MSR, drop under 10 mV", 480, -390)
+text(f"{10 * RANGE_UNITS / (REFERENCE_UNITS + RANGE_UNITS):.1f} uA in MSR at rng = 0, drop under 10 mV", 480, -390)
 
 # legs
 text("Unit legs", 700, -640, 0.3)

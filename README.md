@@ -114,7 +114,7 @@ The targets are listed below. CORNER is one of tt, ss and ff, and RANGE one of 2
 Every figure comes from a bench in `benches/`. The command benches run the 16-code trim search at 27 C first and
 then simulate at the corner's own temperature with the picked code, with the same mismatch draw. The `ac` bench
 shows this with `draw_check_pct`, the f0 of the picked code simulated again at 27 C against the search's, which
-reads 0 in every sample.
+reads 0 in every sample and corner of `signoff run signoff/lowbq.toml` (schematic).
 
 | Bench | Kind | Figures |
 |---|---|---|
