@@ -9,14 +9,16 @@ CORNERS   := tt ss ff
 RANGES    := 250k 1M
 CORNER    ?= tt
 RANGE     ?= 1M
+GM_CONFIG := signoff/lowbq_gm.toml
 
 XSCHEM    := xschem -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
+MAGIC     := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 
 rng_250k  := 0
 rng_1M    := 1
 
-.PHONY: all netlist sim trim test signoff check clean check-corner
+.PHONY: all netlist layout extract layout-png sim trim test signoff check clean check-corner
 
 all: netlist
 
@@ -30,6 +32,20 @@ $(NETLISTS): build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc sc
 	@mkdir -p $(HOME)/.xschem build/netlist
 	LOWBQ_CELLS=$* $(XSCHEM) --script scripts/netlist.tcl
 	@test -s $@ || { echo "make: xschem wrote no $@" >&2; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Layout of lowbq_gm
+# ----------------------------------------------------------------------------
+
+# The script exits non-zero on any error of Magic's full DRC
+layout: netlist
+	$(MAGIC) layout/lowbq_gm.tcl </dev/null
+
+extract: layout
+	signoff extract $(GM_CONFIG) lowbq_gm
+
+layout-png: extract
+	$(PYTHON_EXE) scripts/layout_png.py build/extracted/lowbq_gm.gds doc/lowbq_gm_layout.png
 
 # ----------------------------------------------------------------------------
 # One corner, one range
