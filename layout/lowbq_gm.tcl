@@ -56,16 +56,15 @@ set cap_l          14.0
 # Drawing rules, in internal units of 5 nm
 # -----------------------------------------------------------------------------
 
-set um            200
 set track_w        64
 set track_pitch   140
-set trunk_w       100
-set trunk_pitch   220
+set trunk_w        90
+set trunk_pitch   150
 set unit_gap      120
 set row_margin    100
 set ring_w        120
 set tap_h         100
-set ring_space    200
+set ring_space    160
 set group_gap     300
 set well_margin   100
 
@@ -75,8 +74,7 @@ file mkdir $out
 foreach old [glob -nocomplain $out/*.mag] { file delete $old }
 cd $out
 
-proc grid {value} { expr {int(round($value * 200.0))} }
-proc finger {total count} { expr {round($total / $count * 200.0) / 200.0} }
+proc finger {total count} { expr {round(double($total) / $count * 200.0) / 200.0} }
 
 proc rect {layer x1 y1 x2 y2} {
   box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
@@ -113,6 +111,8 @@ array set device {}
 proc mag_rects {file layers} {
   set found {}
   set keep 0
+
+  # Magic writes a cell at half resolution when every edge allows it
   set scale 2
   set handle [open $file]
   foreach line [split [read $handle] \n] {
@@ -125,7 +125,6 @@ proc mag_rects {file layers} {
     }
   }
   close $handle
-  # Magic writes a cell at half resolution when every edge allows it
   return [lsort -integer -index 0 $found]
 }
 
@@ -151,6 +150,9 @@ proc make_cap {key w l} {
 
 set pair_finger [finger $pair_w [expr {$pair_units * $pair_nf}]]
 set casc_finger [finger $casc_w [expr {$casc_units * $casc_nf}]]
+
+# A load count that the finger count does not divide is drawn one finger a unit
+if {$load_units % $load_nf != 0} { set load_nf 1 }
 
 make_fet pair     nfet_01v8_lvt $pair_finger $pair_l   $pair_nf
 make_fet pair_x   nfet_01v8_lvt $pair_finger $pair_l   1
@@ -328,30 +330,42 @@ proc dummy {key supply} {
   return [list $key - [list $supply $supply]]
 }
 
-# tail array, the diodes and M17 in its centre column
-set tail_per_row  [expr {$tail_units / $tail_rows}]
-set diode_per_row [expr {$diode_units / $tail_rows}]
-if {$tail_per_row * $tail_rows != $tail_units || $diode_per_row * $tail_rows != $diode_units} {
-  puts stderr "lowbq_gm.tcl: tail_units and diode_units must divide by tail_rows"
-  exit 1
+proc share {total parts index} {
+  expr {$total / $parts + ($index < $total % $parts ? 1 : 0)}
 }
+
+# tail array, the diodes and M17 in its centre column
+
 set tail_rows_units {}
+set tail_columns 0
 for {set r 0} {$r < $tail_rows} {incr r} {
-  set left  [expr {$r % 2 == 0 ? $tail_per_row / 2 : $tail_per_row - $tail_per_row / 2}]
-  set right [expr {$tail_per_row - $left}]
-  set units [list [dummy tail vss]]
+  set tail_count  [share $tail_units $tail_rows $r]
+  set diode_count [share $diode_units $tail_rows [expr {$tail_rows - 1 - $r}]]
+  set left  [expr {$r % 2 == 0 ? $tail_count / 2 : $tail_count - $tail_count / 2}]
+  set right [expr {$tail_count - $left}]
+  set units {}
   for {set i 0} {$i < $left} {incr i} { lappend units {tail ib {vss tail}} }
-  for {set i 0} {$i < $diode_per_row / 2} {incr i} { lappend units {tail ib {vss ib}} }
+  for {set i 0} {$i < $diode_count / 2} {incr i} { lappend units {tail ib {vss ib}} }
   if {$r == $tail_rows / 2} {
     lappend units {tail ib {vss cascode_bias}}
   } else {
     lappend units [dummy tail vss]
   }
-  for {set i [expr {$diode_per_row / 2}]} {$i < $diode_per_row} {incr i} { lappend units {tail ib {vss ib}} }
+  for {set i [expr {$diode_count / 2}]} {$i < $diode_count} {incr i} { lappend units {tail ib {vss ib}} }
   for {set i 0} {$i < $right} {incr i} { lappend units {tail ib {vss tail}} }
-  lappend units [dummy tail vss]
+  set tail_columns [expr {max($tail_columns, [llength $units])}]
   lappend tail_rows_units $units
 }
+
+# Shorter rows are filled with dummies, so the array stays rectangular
+set filled {}
+foreach units $tail_rows_units {
+  while {[llength $units] < $tail_columns} {
+    if {[llength $units] % 2 == 0} { set units [linsert $units 0 [dummy tail vss]] } else { lappend units [dummy tail vss] }
+  }
+  lappend filled [concat [list [dummy tail vss]] $units [list [dummy tail vss]]]
+}
+set tail_rows_units $filled
 
 set dda_tail_units [list [dummy dtail vss] {dtail ib {vss dda_a}} {dtail ib {vss dda_b}} [dummy dtail vss]]
 
@@ -380,10 +394,6 @@ foreach side [centroid $casc_units] {
 lappend casc_units_list [dummy casc_x vdd]
 
 set load_drawn [expr {$load_units / $load_nf}]
-if {$load_drawn * $load_nf != $load_units} {
-  puts stderr "lowbq_gm.tcl: load_units must divide by load_nf"
-  exit 1
-}
 set load_rows_units {}
 foreach order [split_rows [centroid $load_drawn] $load_rows] {
   set units [list [dummy load_x vdd]]

@@ -1,7 +1,6 @@
 # =============================================================================
 # layout_png.py  generates the PNG view of the lowbq_gm layout
 # =============================================================================
-# Usage: $PYTHON_EXE scripts/layout_png.py CELL.gds OUT.png
 
 import os
 import sys
@@ -19,15 +18,6 @@ view.load_layout(gds, True)
 view.load_layer_props(layer_props)
 view.max_hier()
 view.zoom_fit()
-
-# Fill patterns alias badly at this scale, so every layer is drawn as a
-# transparent outline with a light solid fill
-props = view.begin_layers()
-while not props.at_end():
-    node = props.current()
-    node.dither_pattern = 0
-    node.transparent = True
-    props.next()
 
 view.save_image(png, 900, 1100)
 print(f"layout_png.py: {png}")
