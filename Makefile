@@ -1,5 +1,5 @@
 # =============================================================================
-# Makefile  lowbq netlists, simulations, trim and tests
+# Makefile  lowbq netlists, layout, simulations, trim and tests
 # =============================================================================
 
 PYTHON    ?= python3

@@ -5,8 +5,9 @@
 # -----------------------------------------------------------------------------
 # Size table
 # -----------------------------------------------------------------------------
-# W is the total width of one schematic device (or of one unit where a count
-# is given); every drawn finger gets W / (units * nf).
+# The values must equal those of make_lowbq_gm.py. Where the schematic gives
+# mult, W is the width of one unit and *_units is mult. Elsewhere W is the
+# whole device, drawn as *_units units per side of nf fingers each.
 
 # input pair M1/M2 (nfet_01v8_lvt)
 set pair_w         19.0
@@ -18,7 +19,7 @@ set pair_nf         2
 set load_w          2.0
 set load_l          2.0
 set load_units     12
-set load_nf         2
+set load_nf         2   ;# schematic units in one drawn unit
 set load_rows       2
 
 # cascodes M7/M8 (pfet_01v8_lvt)
