@@ -1,0 +1,23 @@
+# =============================================================================
+# layout_png.py  generates the PNG view of the lowbq_gm layout
+# =============================================================================
+
+import os
+import sys
+
+import klayout.lay as lay
+
+gds, png = sys.argv[1], sys.argv[2]
+layer_props = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+
+view = lay.LayoutView()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "true")
+view.load_layout(gds, True)
+view.load_layer_props(layer_props)
+view.max_hier()
+view.zoom_fit()
+
+view.save_image(png, 900, 1100)
+print(f"layout_png.py: {png}")
