@@ -10,20 +10,20 @@
 # whole device, drawn as *_units units per side of nf fingers each.
 
 # input pair M1/M2 (nfet_01v8_lvt)
-set pair_w         19.0
-set pair_l          3.5
+set pair_w         16.0
+set pair_l          4.5
 set pair_units      2
 set pair_nf         2
 
 # loads M5/M6 (pfet_01v8_lvt), per schematic unit
 set load_w          2.0
 set load_l          2.0
-set load_units     12
+set load_units     18
 set load_nf         2   ;# schematic units in one drawn unit
 set load_rows       2
 
 # cascodes M7/M8 (pfet_01v8_lvt)
-set casc_w         24.0
+set casc_w         36.0
 set casc_l          1.0
 set casc_units      4
 set casc_nf         2
@@ -31,7 +31,7 @@ set casc_nf         2
 # tail M3, bias diode M4 and M17 (nfet_01v8), per unit
 set tail_w          4.0
 set tail_l          4.0
-set tail_units     24
+set tail_units     36
 set diode_units     4
 set tail_rows       4
 
@@ -50,8 +50,8 @@ set cbias_w         0.5
 set cbias_l         4.0
 
 # Miller capacitors C1/C2 (cap_mim_m3_1)
-set cap_w          14.0
-set cap_l          14.0
+set cap_w          17.0
+set cap_l          17.0
 
 # -----------------------------------------------------------------------------
 # Drawing rules, in internal units of 5 nm
