@@ -30,7 +30,7 @@ netlist: $(NETLISTS)
 
 $(NETLISTS): build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc scripts/netlist.tcl
 	@mkdir -p $(HOME)/.xschem build/netlist
-	LOWBQ_CELLS=$* $(XSCHEM) --script scripts/netlist.tcl
+	LOWBQ_CELLS=$* $(XSCHEM) --script scripts/netlist.tcl || { cat build/netlist/netlist.error >&2; exit 1; }
 	@test -s $@ || { echo "make: xschem wrote no $@" >&2; exit 1; }
 
 # ----------------------------------------------------------------------------
