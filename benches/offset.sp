@@ -41,5 +41,13 @@ set num_threads=1
 op
 let vos_mv = 1000 * (v(outp) - v(outn))
 print vos_mv
+
+* settling check
+* A transient started from the operating point must stay on it. An operating
+* point that is no true equilibrium drifts here, so the drift is printed.
+tran 50n 60u
+let vos_end_mv = 1000 * (v(outp)[length(time) - 1] - v(outn)[length(time) - 1])
+let vos_settle_uv = 1000 * abs(vos_end_mv - op1.vos_mv)
+print vos_end_mv vos_settle_uv
 .endc
 .end
