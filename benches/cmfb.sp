@@ -45,6 +45,12 @@ rtrim3 trimsrc trim3 1k
 
 .control
 set num_threads=1
+
+* Phase lag from DC, where the loop gain is real and positive. A lag that reads
+* as a lead is a right-half-plane pole (the loop is unstable), so it is
+* counted a whole turn down; a loop gain that is negative at DC has no margin.
+define lag(phase, phase_dc, gain_dc) (gain_dc > 0) * ((phase - phase_dc) - 360 * ((phase - phase_dc) > 0)) - (gain_dc <= 0) * 360
+
 op
 let level = v(vdd)
 
@@ -59,13 +65,13 @@ foreach code 0 15
   alter @vinj1n[acmag] = 1
   alter @vinj2p[acmag] = 0
   alter @vinj2n[acmag] = 0
-  ac dec 40 1k 10g
+  ac dec 40 0.1 10g
   let loop = -(v(v1p) + v(v1n)) / (v(s1p) + v(s1n))
   let loop_db = db(loop)
   let loop_deg = 180 / pi * cph(loop)
   meas ac crossover_v1 when loop_db=0 fall=1
   meas ac phase_v1 find loop_deg at=crossover_v1
-  let pm_deg = 180 + phase_v1
+  let pm_deg = 180 + lag(phase_v1, loop_deg[0], real(loop[0]))
   print pm_deg
 
   echo "loop V2, code $code"
@@ -73,13 +79,13 @@ foreach code 0 15
   alter @vinj1n[acmag] = 0
   alter @vinj2p[acmag] = 1
   alter @vinj2n[acmag] = 1
-  ac dec 40 1k 10g
+  ac dec 40 0.1 10g
   let loop = -(v(outp) + v(outn)) / (v(s2p) + v(s2n))
   let loop_db = db(loop)
   let loop_deg = 180 / pi * cph(loop)
   meas ac crossover_v2 when loop_db=0 fall=1
   meas ac phase_v2 find loop_deg at=crossover_v2
-  let pm_deg = 180 + phase_v2
+  let pm_deg = 180 + lag(phase_v2, loop_deg[0], real(loop[0]))
   print pm_deg
 end
 .endc

@@ -126,7 +126,7 @@ echo "gm_us = $&gm_us"
 echo "droop_pct = $&droop_pct"
 
 * output and input
-ac dec 20 1 1g
+ac dec 20 0.1 1g
 let zse_re = real((v(outb_p)-v(outb_n))/2)
 let yse_im = imag(2/(v(outb_p)-v(outb_n)))
 let yin_im = imag(i(vcin_p))
@@ -143,19 +143,21 @@ echo "cout_diff_ff = $&cout_ff"
 echo "cin_diff_ff = $&cin_ff"
 
 * common-mode loops
+* Phase lag from DC, counted a whole turn down where it reads as a lead
+define lag(phase, phase_dc, gain_dc) (gain_dc > 0) * ((phase - phase_dc) - 360 * ((phase - phase_dc) > 0)) - (gain_dc <= 0) * 360
 let t1    = -(v(v1_p)+v(v1_n))/(v(sen1_p)+v(sen1_n))
 let t1_db = db(t1)
 let t1_ph = 180/pi*cph(t1)
 meas ac f1_hz when t1_db=0
 meas ac p1 find t1_ph at=f1_hz
-let pm_v1_deg = 180+p1
+let pm_v1_deg = 180+lag(p1, t1_ph[0], real(t1[0]))
 let t2    = -(v(v2_p)+v(v2_n))/(v(sen2_p)+v(sen2_n))
 let t2_db = db(t2)
 let t2_ph = 180/pi*cph(t2)
 meas ac f2_hz when t2_db=0
 meas ac t2_dc find t2_db at=1
 meas ac p2 find t2_ph at=f2_hz
-let pm_v2_deg = 180+p2
+let pm_v2_deg = 180+lag(p2, t2_ph[0], real(t2[0]))
 echo "pm_v1_deg = $&pm_v1_deg"
 echo "pm_v2_deg = $&pm_v2_deg"
 echo "fu_v1_hz = $&f1_hz"

@@ -37,18 +37,23 @@ cfbn fbn 0 1p
 .control
 set num_threads=1
 
+* Phase lag from DC, where the loop gain is real and positive. A lag that reads
+* as a lead is a right-half-plane pole (the loop is unstable), so it is
+* counted a whole turn down; a loop gain that is negative at DC has no margin.
+define lag(phase, phase_dc, gain_dc) (gain_dc > 0) * ((phase - phase_dc) - 360 * ((phase - phase_dc) > 0)) - (gain_dc <= 0) * 360
+
 * ib of codes 0 and 15, 250 kHz range then 1 MHz range
 foreach current 0.45u 0.94u 3.18u 6.59u
   alter ibias dc = $current
   alter ibiasf dc = $current
   op
-  ac dec 40 1k 10g
+  ac dec 40 0.1 10g
   let loop = -(v(outp) + v(outn)) / (v(senp) + v(senn))
   let loop_db = db(loop)
   let loop_deg = 180 / pi * cph(loop)
   meas ac crossover when loop_db=0 fall=1
   meas ac phase find loop_deg at=crossover
-  let pm_deg = 180 + phase
+  let pm_deg = 180 + lag(phase, loop_deg[0], real(loop[0]))
   echo "ib $current"
   print pm_deg
 end
