@@ -57,10 +57,10 @@ check-corner:
 	@case " $(RANGES) " in *" $(RANGE) "*) ;; \
 	  *) echo "make: RANGE=$(RANGE) is not a range; use one of: $(RANGES)" >&2; exit 2;; esac
 
-sim: check-corner netlist
+sim: check-corner layout
 	signoff sim $(CONFIG) ac noise thd --corner $(CORNER) --at rng=$(rng_$(RANGE)) --samples 0
 
-trim: check-corner netlist
+trim: check-corner layout
 	signoff sim $(CONFIG) trim_codes --corner $(CORNER) --at rng=$(rng_$(RANGE))
 
 # ----------------------------------------------------------------------------
@@ -70,11 +70,11 @@ trim: check-corner netlist
 test: netlist
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff: netlist
+signoff: layout
 	signoff run $(CONFIG)
 
 # Every configuration in signoff/, then the open items
-check: test
+check: test layout
 	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "== signoff run $$config"; signoff run $$config; done
 	@echo "== signoff/pending"; cat signoff/pending
