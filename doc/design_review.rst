@@ -7,7 +7,8 @@ lowbq design review table
 
 The plan was reviewed before design work by reviewers who had only the requirements and the plan, and a second
 review of the plan followed. The table below holds every fault that was shown with a failing case, with its fix and
-the bench or row that now covers it. Rows R1 to R8 come from the first review and row R9 from the second.
+the bench or row that now covers it. Rows R1 to R8 come from the first review and row R9 from the second. The
+review of the first cut and the review of the revised plan follow in sections 2 and 3.
 
 .. list-table::
    :header-rows: 1
@@ -82,3 +83,120 @@ the bench or row that now covers it. Rows R1 to R8 come from the first review an
      - Each range has its own trim code, picked at 27 C, and the code must be loaded whenever RNG changes. The
        ``func`` bench powers up with the other range's code and loads the new code together with RNG.
      - ``trim`` per range, ``function_tt``, ``function``
+
+2. Review of the first cut
+==========================
+
+The first cut was run case by case with ``signoff sim`` (schematic) against the limits and the plan's targets.
+Each case below is repaired at its cause, and the run named in the last column now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 30 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - THD in the 1 MHz range over 10 samples reads −42.9 to −38.9 dBc at ff, 1.7 V, −40 C with the passives
+       low, and −43.5 to −39.0 dBc at ss, 1.7 V, −40 C with them low. Both pick a low code, so the pair's linear
+       range is at its smallest. At tt THD rises from −48.2 dBc at 200 mVpp to −31.7 dBc at 400 mVpp, and the
+       single-cell droop at ±100 mV is 20.8 %.
+     - serious
+     - The pair runs at gm/ID 8.3 (16/4.5 um) on a tail of 9 ib, with Gm still set by the tail current. The droop
+       reads 8.0 % at tt (``gm_cell``, schematic). THD reads −57.5 dBc at the worst corner and −54.7 dBc in the
+       worst mismatch sample (``signoff run signoff/lowbq.toml``, extracted ``lowbq_gm``), and −50.3 dBc at
+       300 mVpp and −44.0 dBc at 400 mVpp at tt (hand run of ``thd`` with the amplitude raised, extracted).
+     - ``thd_1m``, ``thd_1m_mismatch``, ``make crossings``
+   * - F2
+     - At ss in the 1 MHz range code 15 gives 1028.8 kHz, so code 14 is picked before any layout capacitance
+       lowers f0.
+     - serious
+     - DAC_FIX
+     - ``f0_250k``, ``f0_1m``, the ``trim`` figures at codes 0 and 15, ``make crossings``
+   * - F3
+     - The CMFB margin is 55.2 deg at ff on the V2 loop and 52.2 deg in the worst of 10 samples at ff, 1.7 V,
+       −40 C with the passives low.
+     - serious
+     - Each Miller unit is 0.6 pF (17 x 17 um). The worst margin reads PM_FIX
+     - ``cmfb_pm_250k``, ``cmfb_pm_1m``, ``gm_cmfb_pm``, ``make crossings``
+   * - F4
+     - With ``PDK_ROOT`` unset, ``make netlist`` writes netlists in which every device is ``IS MISSING`` and exits
+       0, and the failure shows only as a singular matrix in every bench.
+     - minor
+     - The netlist script stops on an unset ``PDK_ROOT`` or ``PDK``, on a kit path with no xschem library and on
+       any missing symbol, and names the variable or the instance and symbol.
+     - ``tests/test_netlist.py``
+   * - F5
+     - The ``offset`` deck's operating point converges only through ngspice's transient fallback, so the offset
+       may come from an unsettled state.
+     - minor
+     - The operating point now converges by gmin stepping in every sample. The deck runs a 60 us transient from
+       it and prints the drift as ``vos_settle_uv``, under 0.1 uV in all 20 samples at tt (``signoff sim`` of
+       ``offset``, extracted).
+     - ``offset``
+
+3. Review of the revised plan
+=============================
+
+The revised plan was reviewed once more by reading, against the specification, the locked limits and the first
+cut's figures. Its findings are given below with the project's fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 30 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - A droop of 10 % at the lowest code used needs gm/ID near 6.5 and 50 to 55 uA of tail per cell, so 240 to
+       290 uA in all, a tail node near 0.13 V at ss, 1.7 V, −40 C and a cell gain near 90.
+     - serious
+     - The droop target is taken at the typical code. The pair runs at gm/ID 8.3 with 45 uA of tail at 5 uA into
+       ib, and L = 4.5 um holds the cell gain at 176 to 200 (``gm_cell``, schematic). The tail keeps 64 mV above
+       its saturation voltage at ss with 7 uA into ib. IDD_FIX
+     - ``thd_1m``, ``thd_1m_mismatch``, ``idd_1m``, ``gain_f0_*``, ``make crossings``
+   * - R11
+     - A CMFB fault patched into the schematic of the drawn cell alone either fails LVS or changes nothing that a
+       bench sees.
+     - serious
+     - The fault ``cmfb_miller_on_mirror`` patches the schematic generator and the layout script alike, and its
+       build draws the cell again, so LVS matches and every instance runs the faulty extraction.
+     - the ``[[fault]]`` entries of both configurations
+   * - R12
+     - A bare cubic model reverses its slope above 1/√(3·k3), so the model loop latches in the amplitude sweep.
+     - serious
+     - The model is written as Gm·VL·tanh(v/VL). It is not built yet and is listed in ``signoff/pending``. The
+       transistor THD at 400 mVpp that it will be compared with is −44.0 dBc at tt (hand run, extracted).
+     - ``signoff/pending`` (``model``)
+   * - R13
+     - One base count cannot give +20 % reach at 1 MHz and steps under 5.4 % at the low codes of the 250 kHz range.
+     - minor
+     - BASE_FIX
+     - ``f0_250k``, ``f0_1m``, the ``trim`` figures at codes 0 and 15
+   * - R14
+     - The layout plan put the Miller unit's top plate on the output, against the schematic.
+     - minor
+     - Top plate on ``cmfb`` and bottom plate on the output in the generator and in ``layout/lowbq_gm.tcl``.
+     - ``lvs`` of ``signoff/lowbq_gm.toml`` (match)
+   * - R15
+     - CMFB tails of 4/8 um drawn as series 4/4 units fail LVS.
+     - minor
+     - The CMFB tails are a matched 4/8 um pair with dummies beside the tail array.
+     - ``lvs`` of ``signoff/lowbq_gm.toml`` (match)
+   * - R16
+     - A DRC slip planted in the layout script stops ``make layout`` itself, which is a crash and not a catch.
+     - minor
+     - The layout fault ``pair_drain_on_other_output`` wires the drains of one half of the pair to the other
+       output. DRC stays clean and LVS fails.
+     - the ``[[fault]]`` of ``signoff/lowbq_gm.toml``
+   * - R17
+     - The crossing ff at 1.7 V and 125 C was missing, and low supply already cost 2.5 deg of CMFB margin at ff.
+     - minor
+     - Five crossings, with ff at 1.7 V and 125 C, in ``crossings/lowbq_crossings.toml``.
+     - ``make crossings``, recorded in ``doc/crossings.rst``

@@ -42,13 +42,23 @@ pfet_01v8_lvt.
 1.5 gm droop above its target
 -----------------------------
 
-The single-cell gm droop at ±100 mV differential input is 20.8 % at tt and 5 uA (``gm_cell`` bench, schematic)
-against a target of 10 %, and 50 to 70 % in the 250 kHz range. The pair runs at gm/ID near 12 to meet the gm and
-supply budgets, and a simple pair reaches 10 % only near gm/ID of 9. A hand run of an 11/3 um pair reached
-10.2 % at a 40 uA tail, with 32 % more cell current and 1.7 times the flicker noise at 1 kHz. The input and
-feedback cells cancel most of the compression, so THD still meets its limit with 4.5 dB to spare in mismatch (``signoff run``,
-schematic).
-No fix is in place yet.
+The single-cell gm droop at ±100 mV differential input was 20.8 % at tt and 5 uA (``gm_cell`` bench, schematic)
+against a target of 10 %. The pair ran at gm/ID near 12 to meet the gm and supply budgets, so its linear range was
+about 1.4 times the THD test amplitude, and the filter's THD fell to −38.9 dBc in mismatch at ff, 1.7 V, −40 C with
+the passives low. A multi-tanh doublet of 1:4 pairs was tried first in a hand run of the bare pair at tt: at the
+same gm it drooped 14 %, because in moderate inversion the pairs' offset voltage is too small to flatten the sum.
+The pair now runs at gm/ID 8.3 (16/4.5 um, tail of 9 ib, 45 uA at the typical code), with the loads and cascodes
+widened in proportion. The droop reads 8.0 % at tt, 12.7 % at ss and 4.8 % at ff with 5 uA into ib, and the cell
+gain 176 to 200 (``gm_cell`` by ``signoff sim --schematic``). The supply current rises to 233 uA at tt
+(``signoff sim`` of ``idd``, extracted).
+
+1.6 CMFB margin under 60 degrees after the pair change
+------------------------------------------------------
+
+With 0.40 pF Miller units the wider loads moved the V2 loop's crossover to 1.74 MHz and its margin to 59.6 deg at
+ff in the 1 MHz range (``signoff sim`` of ``cmfb``, schematic). Each Miller unit is now 17 x 17 um (0.6 pF), which
+gives 69.8 deg there in the same run. The units add about 0.6 pF per side to every output node in differential
+mode, and the gain at f0 still reads −2.86 to −2.94 dB.
 
 2. Bench and tool failures
 ==========================
@@ -65,3 +75,40 @@ never set. The deck now returns to the operating-point plot before it alters the
 
 ``xschem -n -q -x --script`` exits with code 1 before it runs the script, and writes no netlist. The netlist
 script is therefore started without ``-n``, and sets ``netlist_dir`` as a Tcl variable.
+
+2.3 Unstable CMFB loop read as 316 degrees of margin
+----------------------------------------------------
+
+With the Miller units returned to the DDA's diode node (a slip that was tried as a planted fault) the ``cmfb`` deck
+printed 316 to 324 deg, and the rows passed. That connection closes a local positive loop through the diode and
+the load gates, which puts a pole in the right half plane, so the loop phase rises from DC instead of falling. The
+deck took 180 deg plus the phase at crossover, with the phase unwrapped from 1 kHz, which is above the loop's
+dominant pole near 5 Hz. Every CMFB deck now sweeps from 0.1 Hz, counts the lag from the phase at DC, and counts a
+lag that reads as a lead one whole turn down, so the same slip reads −44 to −33 deg (``signoff sim`` of ``cmfb``,
+extracted). A loop gain that is negative at DC prints −180 deg.
+
+2.4 Netlist step that passed with no kit
+----------------------------------------
+
+With ``PDK_ROOT`` unset, ``make netlist`` wrote netlists in which every device was ``IS MISSING`` and exited 0,
+and the failure showed only later as a singular matrix in every bench. ``scripts/netlist.tcl`` now stops on an
+unset ``PDK_ROOT`` or ``PDK``, on a kit path with no xschem library, and on any ``IS MISSING`` line, naming the
+variable or the instance and symbol (``tests/test_netlist.py``). Two traps were met on the way. xschem keeps its
+own state in global Tcl variables, and a script variable named ``path`` at global level stopped the netlist from
+being written, so the script keeps every name inside procedures. ``xschem -q`` also drops the script's own output,
+so a failure is written to ``build/netlist/netlist.error`` as well, and make prints that file.
+
+2.5 Offset taken from an operating point that was not shown settled
+-------------------------------------------------------------------
+
+On the first cut the ``offset`` deck's operating point converged only through ngspice's transient fallback. With
+the new cell it converges by gmin stepping in every one of the 20 samples (``signoff sim`` of ``offset``, extracted).
+The deck now also runs a 60 us transient from that operating point and prints the output offset at its end and
+the drift as ``vos_settle_uv``, which stays under 0.1 uV in every sample at tt and in the nominal runs at ss and ff.
+
+2.6 Device probes of the block bench after extraction
+-----------------------------------------------------
+
+Once ``lowbq_gm`` had its layout key, ``gm_cell`` stopped with "no such device" on every ``@m`` probe, because the
+extracted netlist renumbers the devices. The block bench is run with ``signoff sim ... --schematic``, and the
+figures that it gives are schematic figures.

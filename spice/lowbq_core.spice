@@ -1,9 +1,9 @@
 * ============================================================================
 * lowbq_core.spice  gm-C biquad core with open sense nets
 * ============================================================================
-* Hand-written top level. The leaves (lowbq_gm, lowbq_dac, lowbq_caps) come
-* from their xschem netlists. The wire loads are estimates, to be replaced by
-* extraction once the blocks are drawn.
+* Hand-written top level. lowbq_gm runs its extracted netlist, with its own
+* wiring in it, and lowbq_dac and lowbq_caps come from their xschem netlists.
+* The wire loads below are estimates of the undrawn top level and the caps.
 
 .subckt lowbq_core inp inn outp outn v1p v1n s1p s1n s2p s2n vcm iref rng
 + trim0 trim1 trim2 trim3 vdd vss
