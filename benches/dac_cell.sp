@@ -85,6 +85,19 @@ let bound[1] = vecmax(step1 / ib[16,30])
 let step_local_pct = vecmax(bound) * 100
 print step_max_pct step_min_pct step_local_pct
 
+* ---- base, range factor and linearity
+* The LSB is the mean step of each range, so base_r0 and base_r1 read the
+* base count B of each range, and dnl_lsb is the worst step error in LSB.
+let lsb0 = (ib[15] - ib[0]) / 15
+let lsb1 = (ib[31] - ib[16]) / 15
+let base_r0 = ib[0] / lsb0
+let base_r1 = ib[16] / lsb1
+let k_eff = lsb1 / lsb0
+let bound[0] = vecmax(abs(step0 / lsb0 - 1))
+let bound[1] = vecmax(abs(step1 / lsb1 - 1))
+let dnl_lsb = vecmax(bound)
+print base_r0 base_r1 k_eff dnl_lsb
+
 * ---- output matching
 let spread = vector(4)
 let spread[0] = vecmax(abs(i(vm1) - ib) / ib)
@@ -101,7 +114,8 @@ let leak = @m.xdut.xms0.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xms1.msky130_fd_p
 +        + @m.xdut.xms2.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xms3.msky130_fd_pr__nfet_01v8[id]
 let unit = @m.xdut.xms0.msky130_fd_pr__nfet_01v8[id]
 let leak_lsb = leak[0] / unit[1]
-print leak_lsb
+let unit_r0_na = unit[1] * 1e9
+print leak_lsb unit_r0_na
 
 * ---- headroom of the fan-out
 let margin1 = vdd - v(ib1) - abs(@m.xdut.xmp1.msky130_fd_pr__pfet_01v8_lvt[vdsat])

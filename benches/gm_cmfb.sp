@@ -38,7 +38,7 @@ cfbn fbn 0 1p
 set num_threads=1
 
 * ib of codes 0 and 15, 250 kHz range then 1 MHz range
-foreach current 0.45u 0.94u 3.18u 6.59u
+foreach current 0.42u 0.80u 3.51u 8.38u
   alter ibias dc = $current
   alter ibiasf dc = $current
   op
