@@ -10,6 +10,9 @@ RANGES    := 250k 1M
 CORNER    ?= tt
 RANGE     ?= 1M
 GM_CONFIG := signoff/lowbq_gm.toml
+CROSS     := crossings/lowbq_crossings.toml
+CROSSINGS := ss_hot,ff_cold_low,ss_passives_low,ff_passives_high,ff_hot_low
+WORST     := ff_cold_low
 
 XSCHEM    := xschem -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 MAGIC     := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -17,8 +20,10 @@ NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 
 rng_250k  := 0
 rng_1M    := 1
+comma     := ,
 
-.PHONY: all netlist layout extract layout-png sim trim test signoff check clean check-corner
+.PHONY: all netlist layout extract layout-png sim trim crossings crossings-each crossings-worst test signoff \
+        check clean check-corner
 
 all: netlist
 
@@ -62,6 +67,36 @@ sim: check-corner netlist
 
 trim: check-corner netlist
 	signoff sim $(CONFIG) trim_codes --corner $(CORNER) --at rng=$(rng_$(RANGE))
+
+# ----------------------------------------------------------------------------
+# Crossings
+# ----------------------------------------------------------------------------
+
+# Each run's output goes to build/crossings/NAME.log. A run that fails is
+# reported, and the others still run, so every crossing has its figures.
+cross_sim = log=build/crossings/$(1).log; echo "== signoff sim $(CROSS) $(2)"; \
+	  signoff sim $(CROSS) $(2) >$$log 2>&1 || status=1; grep -v '^Not a sign-off' $$log
+
+crossings: crossings-each crossings-worst
+
+# gm_cell probes device operating points, so it runs on the schematic of lowbq_gm
+crossings-each: netlist layout
+	@mkdir -p build/crossings; status=0; \
+	$(call cross_sim,gm_cell,gm_cell --corner $(CROSSINGS) --schematic -j 3); \
+	$(call cross_sim,dac_cell,dac_cell --corner $(CROSSINGS) -j 3); \
+	$(call cross_sim,trim_codes,trim_codes --corner $(CROSSINGS) --at rng=0$(comma)1 --samples 0 -j 3); \
+	$(call cross_sim,ac,ac --corner $(CROSSINGS) --at rng=0$(comma)1 --samples 0 -j 3); \
+	$(call cross_sim,thd,thd --corner $(CROSSINGS) --at rng=1 --samples 0 -j 3); \
+	$(call cross_sim,cmfb,cmfb --corner $(CROSSINGS) --at rng=0$(comma)1 --samples 0 -j 3); \
+	exit $$status
+
+# WORST has the lowest THD margin and the lowest pm_deg of crossings-each.
+# The cmfb rows give no sample count, so cmfb takes the 10 of the THD row.
+crossings-worst: netlist layout
+	@mkdir -p build/crossings; status=0; \
+	$(call cross_sim,thd_mismatch,thd --corner $(WORST) --at rng=1 -j 3); \
+	$(call cross_sim,cmfb_mismatch,cmfb --corner $(WORST) --at rng=0$(comma)1 --samples 10 -j 3); \
+	exit $$status
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
