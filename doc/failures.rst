@@ -50,6 +50,26 @@ feedback cells cancel most of the compression, so THD still meets its limit with
 schematic).
 No fix is in place yet.
 
+1.6 Trim reach lost with the wider-range transconductor
+-------------------------------------------------------
+
+Once the pair moved to gm/ID 8.3 with a tail of 9 ib, the DAC with B = 14 and K = 7 picked code 15 at ss in the
+1 MHz range, where code 15 reached only 990 kHz, and code 0 at ff in the 250 kHz range, where the untrimmed f0 read
+353 kHz (``signoff sim`` of ``trim_codes`` at tt, ss and ff, extracted lowbq_gm). f0 now grows as I\ :sup:`0.5` in
+the 1 MHz range and as I\ :sup:`0.75` in the 250 kHz range, so the spread of the corners asks for a different
+base count in each range. Seven base legs are now switched in by RNG low, which gives B = 11 in the 1 MHz range and
+B = 18 in the 250 kHz range. K was raised to 14 with 17 reference units, which holds the unit at 42 nA, and the
+fan-out diode was widened to 14.75 um. The picked codes lie between 2 and 12 at every corner and crossing in the
+same run and in ``make crossings``.
+
+1.7 Base of 12 in the 1 MHz range
+---------------------------------
+
+A first cut with B = 12 and K = 13 in the 1 MHz range picked codes 3, 7 and 13 at ff, tt and ss, and nominal f0
+lay only about 1.1 codes below code 14 at ss (``signoff sim`` of ``trim_codes``, extracted lowbq_gm). The reach in
+f0 grows as the base falls, so B was lowered to 11. Nominal f0 then lies at least 1.4 codes inside codes 1 to 14
+at every corner, while the largest step is 4.8 % of f0.
+
 2. Bench and tool failures
 ==========================
 
@@ -65,3 +85,17 @@ never set. The deck now returns to the operating-point plot before it alters the
 
 ``xschem -n -q -x --script`` exits with code 1 before it runs the script, and writes no netlist. The netlist
 script is therefore started without ``-n``, and sets ``netlist_dir`` as a Tcl variable.
+
+2.3 gm_cell on the extracted transconductor
+-------------------------------------------
+
+Once lowbq_gm had its layout key, ``signoff sim`` of ``gm_cell`` stopped with "no such device or model name
+m.xdut.xm1...". The deck reads operating points of named devices, and the extracted netlist numbers its devices
+afresh. ``make crossings`` therefore runs ``gm_cell`` with ``--schematic``.
+
+2.4 gm_cmfb currents behind the DAC
+-----------------------------------
+
+The ``gm_cmfb`` deck biased the cell at 0.45 to 6.59 uA, while the re-centred DAC gives 0.42 to 8.38 uA at codes 0
+and 15 over tt, ss and ff (``signoff sim`` of ``dac_cell``). The deck now takes those currents, and the cell keeps
+67.4 deg at ff (``signoff sim`` of ``gm_cmfb``, extracted lowbq_gm).

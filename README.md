@@ -23,7 +23,10 @@ A sign change is a crossed pair of wires.
 Range and trim act only on the tail current. A binary-weighted nfet_01v8 mirror DAC, fed by a 10 uA reference,
 sets every bias current of the four cells, so f0 follows the current through the cells' gm.
 
-    I_ib = I_unit · (B + code) · K_rng,   B = 14,   K = 7 in the 1 MHz range and 1 in the 250 kHz range
+    I_ib = I_unit · (B_rng + code) · K_rng,   B = 11, K = 14 in the 1 MHz range,   B = 18, K = 1 in the 250 kHz range
+
+The base differs between the ranges because f0 grows as I^0.5 in the 1 MHz range and as I^0.75 in the 250 kHz
+range. Seven base legs are therefore switched in by RNG low, and the unit current is 42 nA in that range.
 
 Each cell is an nfet_01v8_lvt pair with cascoded pfet_01v8_lvt current-source loads and a long-L tail. A
 differential-difference-pair CMFB drives the load gates and is compensated from the load-gate node by Miller
@@ -105,6 +108,7 @@ The targets are listed below. CORNER is one of tt, ss and ff, and RANGE one of 2
 | `make netlist` | xschem in batch Tcl on the leaf schematics, into `build/netlist/` |
 | `make sim CORNER=tt RANGE=1M` | AC, .noise and the 50 kHz single-tone transient at one corner |
 | `make trim CORNER=ff RANGE=250k` | all 16 codes at 27 C, and the code nearest nominal f0 |
+| `make crossings` | block benches, trim, ac, thd and cmfb at the five crossings, then thd and cmfb with 10 mismatch samples at ff_cold_low, into `build/crossings/` |
 | `make test` | pytest on the trim picker and the measurements |
 | `make signoff` | `signoff run signoff/lowbq.toml` |
 | `make check` | `make test`, then `signoff run` on each configuration, then the open items |
