@@ -43,7 +43,7 @@ set num_threads=1
 define lag(phase, phase_dc, gain_dc) (gain_dc > 0) * ((phase - phase_dc) - 360 * ((phase - phase_dc) > 0)) - (gain_dc <= 0) * 360
 
 * ib of codes 0 and 15, 250 kHz range then 1 MHz range
-foreach current 0.45u 0.94u 3.18u 6.59u
+foreach current 0.42u 0.80u 3.51u 8.38u
   alter ibias dc = $current
   alter ibiasf dc = $current
   op
