@@ -106,21 +106,26 @@ Each case below is repaired at its cause, and the run named in the last column n
        single-cell droop at ±100 mV is 20.8 %.
      - serious
      - The pair runs at gm/ID 8.3 (16/4.5 um) on a tail of 9 ib, with Gm still set by the tail current. The droop
-       reads 8.0 % at tt (``gm_cell``, schematic). THD reads −57.5 dBc at the worst corner and −54.7 dBc in the
-       worst mismatch sample (``signoff run signoff/lowbq.toml``, extracted ``lowbq_gm``), and −50.3 dBc at
+       reads 8.0 % at tt (``gm_cell``, schematic). THD reads −57.3 dBc at the worst corner and −55.1 dBc in the
+       worst mismatch sample at tt (``signoff run signoff/lowbq.toml``, extracted ``lowbq_gm``), −49.7 dBc in the worst sample at the worst crossing (``make crossings``), and −50.3 dBc at
        300 mVpp and −44.0 dBc at 400 mVpp at tt (hand run of ``thd`` with the amplitude raised, extracted).
      - ``thd_1m``, ``thd_1m_mismatch``, ``make crossings``
    * - F2
      - At ss in the 1 MHz range code 15 gives 1028.8 kHz, so code 14 is picked before any layout capacitance
        lowers f0.
      - serious
-     - DAC_FIX
+     - Each range has its own base count: seven base legs switched in by RNG low give B = 18 in the 250 kHz range
+       against B = 11 in the 1 MHz range, with K = 14. The picked codes lie in 2 to 12 at every corner and
+       crossing, and f0 after trim in 983.1 to 1003.0 kHz and 247.9 to 249.5 kHz (``signoff run signoff/lowbq.toml``, extracted ``lowbq_gm``, and
+       ``make crossings``).
      - ``f0_250k``, ``f0_1m``, the ``trim`` figures at codes 0 and 15, ``make crossings``
    * - F3
      - The CMFB margin is 55.2 deg at ff on the V2 loop and 52.2 deg in the worst of 10 samples at ff, 1.7 V,
        −40 C with the passives low.
      - serious
-     - Each Miller unit is 0.6 pF (17 x 17 um). The worst margin reads PM_FIX
+     - Each Miller unit is 0.6 pF (17 x 17 um). The worst margin reads 68.5 deg at ff in the filter (``signoff run signoff/lowbq.toml``, extracted ``lowbq_gm``),
+       67.4 deg for the cell alone (``signoff run signoff/lowbq_gm.toml``), 66.2 deg at the worst crossing and
+       65.7 deg in its worst of 10 samples (``make crossings``).
      - ``cmfb_pm_250k``, ``cmfb_pm_1m``, ``gm_cmfb_pm``, ``make crossings``
    * - F4
      - With ``PDK_ROOT`` unset, ``make netlist`` writes netlists in which every device is ``IS MISSING`` and exits
@@ -159,7 +164,8 @@ cut's figures. Its findings are given below with the project's fix.
      - serious
      - The droop target is taken at the typical code. The pair runs at gm/ID 8.3 with 45 uA of tail at 5 uA into
        ib, and L = 4.5 um holds the cell gain at 176 to 200 (``gm_cell``, schematic). The tail keeps 64 mV above
-       its saturation voltage at ss with 7 uA into ib. IDD_FIX
+       its saturation voltage at ss with 7 uA into ib. The supply current reads 233.2 uA at tt in the 1 MHz range
+       (``signoff run signoff/lowbq.toml``, extracted ``lowbq_gm``).
      - ``thd_1m``, ``thd_1m_mismatch``, ``idd_1m``, ``gain_f0_*``, ``make crossings``
    * - R11
      - A CMFB fault patched into the schematic of the drawn cell alone either fails LVS or changes nothing that a
@@ -177,7 +183,8 @@ cut's figures. Its findings are given below with the project's fix.
    * - R13
      - One base count cannot give +20 % reach at 1 MHz and steps under 5.4 % at the low codes of the 250 kHz range.
      - minor
-     - BASE_FIX
+     - A base count per range, switched by RNG (B = 11 at 1 MHz, 18 at 250 kHz). The largest step is 4.8 % of f0
+       in the 1 MHz range and 4.3 % in the 250 kHz range, both from code 0 to code 1 (``make crossings``).
      - ``f0_250k``, ``f0_1m``, the ``trim`` figures at codes 0 and 15
    * - R14
      - The layout plan put the Miller unit's top plate on the output, against the schematic.

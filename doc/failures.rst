@@ -49,8 +49,8 @@ the passives low. A multi-tanh doublet of 1:4 pairs was tried first in a hand ru
 same gm it drooped 14 %, because in moderate inversion the pairs' offset voltage is too small to flatten the sum.
 The pair now runs at gm/ID 8.3 (16/4.5 um, tail of 9 ib, 45 uA at the typical code), with the loads and cascodes
 widened in proportion. The droop reads 8.0 % at tt, 12.7 % at ss and 4.8 % at ff with 5 uA into ib, and the cell
-gain 176 to 200 (``gm_cell`` by ``signoff sim --schematic``). The supply current rises to 233 uA at tt
-(``signoff sim`` of ``idd``, extracted).
+gain 176 to 200 (``gm_cell`` by ``signoff sim --schematic``). The supply current rises to 233.2 uA at tt with
+the re-centred DAC (``signoff run signoff/lowbq.toml``, extracted lowbq_gm).
 
 1.6 CMFB margin under 60 degrees after the pair change
 ------------------------------------------------------

@@ -28,15 +28,16 @@ sets every bias current of the four cells, so f0 follows the current through the
 The base differs between the ranges because f0 grows as I^0.5 in the 1 MHz range and as I^0.75 in the 250 kHz
 range. Seven base legs are therefore switched in by RNG low, and the unit current is 42 nA in that range.
 
-Each cell is an nfet_01v8_lvt pair with cascoded pfet_01v8_lvt current-source loads and a long-L tail. A
-differential-difference-pair CMFB drives the load gates and is compensated from the load-gate node by Miller
-capacitors to the outputs.
+Each cell is an nfet_01v8_lvt pair with cascoded pfet_01v8_lvt current-source loads and a long-L tail. The pair
+runs at gm/ID 8.3 (16/4.5 um) on a tail of 9 ib, so Gm stays set by the tail current while a single cell's gm
+droops by only 8 % at ±100 mV differential input at tt. A differential-difference-pair CMFB drives the load gates
+and is compensated from the load-gate node by 0.6 pF Miller capacitors to the outputs.
 
 The blocks are listed in the table below.
 
 | Block | View | Ports |
 |---|---|---|
-| `lowbq_gm` | xschem, `xschem/lowbq_gm.sch` | `inp inn outp outn senp senn vcm ib vdd vss` |
+| `lowbq_gm` | xschem, `xschem/lowbq_gm.sch`, and Magic, `layout/lowbq_gm.tcl` | `inp inn outp outn senp senn vcm ib vdd vss` |
 | `lowbq_dac` | xschem, `xschem/lowbq_dac.sch` | `iref rng trim0 trim1 trim2 trim3 ib1 ib2 ib3 ib4 vdd vss` |
 | `lowbq_caps` | xschem, `xschem/lowbq_caps.sch` | `c1p c1n c2p c2n vss` |
 | `lowbq_core` | hand-written SPICE, `spice/lowbq_core.spice` | `inp inn outp outn v1p v1n s1p s1n s2p s2n vcm iref rng trim0 trim1 trim2 trim3 vdd vss` |
@@ -45,48 +46,67 @@ The blocks are listed in the table below.
 The schematics of `lowbq_gm` and `lowbq_dac` are typed out by `xschem/make_lowbq_gm.py` and
 `xschem/make_lowbq_dac.py`, which hold their sizes. `lowbq_caps.sch` is hand-written.
 
+`lowbq_gm` is drawn by `layout/lowbq_gm.tcl` from the kit's device generators, placed and wired by coordinates.
+Its size table must equal the sizes of `make_lowbq_gm.py`. The input pair is common-centroid (ABBA) with end
+dummies in its own p-tap ring, the loads and cascodes are interdigitated in one n-well with its tap ring, the
+tail units surround the bias diodes in one array with the CMFB tails as a matched pair beside it, and the two
+Miller units sit side by side with their top plates on the CMFB node. The cell is 101.2 x 113.2 um
+(`make layout`), and every one of the four instances in the filter runs its extracted netlist. The layout is
+shown in `doc/lowbq_gm_layout.png`, written by `make layout-png`.
+
+![lowbq_gm layout](doc/lowbq_gm_layout.png)
+
 Each range has its own trim code, picked at 27 C for the process and supply corner. The code of the new range
 must be loaded whenever RNG changes, because f0 follows the current with a different exponent in each range.
 
 ## 2. Results
 
 The table gives the worst figure of each row of the specification over its corners and samples. Every figure is
-from `signoff run signoff/lowbq.toml` on the schematic netlists (no layout is extracted yet). The corners are tt
-(1.8 V, 27 C), ss (1.7 V, −40 C, passives high) and ff (1.9 V, 125 C, passives low), and the mismatch rows use
-fixed-seed samples at tt.
+from one run of `signoff run signoff/lowbq.toml` on the extracted `lowbq_gm` in all four instances, with
+`lowbq_dac` and `lowbq_caps` from their schematics, so each figure is extracted for the transconductors and
+schematic for the DAC and the capacitors. The corners are tt (1.8 V, 27 C), ss (1.7 V, −40 C, passives high) and
+ff (1.9 V, 125 C, passives low), and the mismatch rows use fixed-seed samples at tt.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| f0 after trim, 250 kHz range, 27 C | 240 to 260 kHz | 248.4 kHz | tt |
-| f0 after trim, 1 MHz range, 27 C | 960 to 1040 kHz | 1009.1 kHz | ss |
-| Output noise, 1 kHz to 2.5 MHz, 250 kHz range | ≤ 200 uVrms | 52.1 uVrms | ff |
-| Output noise, 1 kHz to 10 MHz, 1 MHz range | ≤ 200 uVrms | 57.8 uVrms | ff |
-| THD, 200 mVpp, 50 kHz, 1 MHz range | ≤ −40 dBc | −48.1 dBc | ss |
-| THD, as above, 10 mismatch samples | ≤ −40 dBc | −44.5 dBc | tt |
-| Gain at f0 relative to DC, 250 kHz range | −3.6 to −2.4 dB | −3.08 dB | ff |
-| Gain at f0 relative to DC, 1 MHz range | −3.6 to −2.4 dB | −2.98 dB | ss |
-| Gain at f0, both ranges, 10 mismatch samples | −3.6 to −2.4 dB | −3.21 dB | tt |
-| CMFB phase margin, 250 kHz range | ≥ 50 deg | 58.5 deg | ff |
-| CMFB phase margin, 1 MHz range | ≥ 50 deg | 55.2 deg | ff |
-| Supply current, 1 MHz range, tt, 1.8 V | ≤ 300 uA | 171 uA | tt |
+| f0 after trim, 250 kHz range, 27 C | 240 to 260 kHz | 247.9 kHz | tt |
+| f0 after trim, 1 MHz range, 27 C | 960 to 1040 kHz | 983.1 kHz | ff |
+| Output noise, 1 kHz to 2.5 MHz, 250 kHz range | ≤ 200 uVrms | 54.5 uVrms | ff |
+| Output noise, 1 kHz to 10 MHz, 1 MHz range | ≤ 200 uVrms | 61.0 uVrms | ff |
+| THD, 200 mVpp, 50 kHz, 1 MHz range | ≤ −40 dBc | −57.3 dBc | ff |
+| THD, as above, 10 mismatch samples | ≤ −40 dBc | −55.1 dBc | tt |
+| Gain at f0 relative to DC, 250 kHz range | −3.6 to −2.4 dB | −2.92 dB | ss |
+| Gain at f0 relative to DC, 1 MHz range | −3.6 to −2.4 dB | −2.85 dB | ss |
+| Gain at f0, both ranges, 10 mismatch samples | −3.6 to −2.4 dB | −2.78 dB | tt |
+| CMFB phase margin, 250 kHz range | ≥ 50 deg | 71.7 deg | ff |
+| CMFB phase margin, 1 MHz range | ≥ 50 deg | 68.5 deg | ff |
+| Supply current, 1 MHz range, tt, 1.8 V | ≤ 300 uA | 233.2 uA | tt |
 | Rejection after power-up and range switch, tt | 34 to 48 dB | 40.1 dB | tt |
-| Rejection after power-up and range switch | 34 to 48 dB | 36.6 dB | ss |
+| Rejection after power-up and range switch | 34 to 48 dB | 36.2 dB | ss |
 | Model f0 against the transistors | ±3 % | not built | |
 
-The reported figures of the same run are given in the next table.
+The stretch rows of noise (120 uVrms) and THD (−46 dBc) are met by the same figures. The reported figures of the
+same run are given in the next table.
 
 | Figure | Value |
 |---|---|
-| Untrimmed f0 (code 8), 250 kHz range, 27 C | 226.9 to 294.6 kHz |
-| Untrimmed f0 (code 8), 1 MHz range, 27 C | 880.1 to 1131.6 kHz |
-| f0 drift from 27 C with the code held, 250 kHz range | −14.8 % to +13.9 % |
-| f0 drift from 27 C with the code held, 1 MHz range | −17.5 % to +20.3 % |
-| Output offset, mean ± 3 sigma of 20 samples | −10.5 to +9.6 mV |
+| Untrimmed f0 (code 8), 250 kHz range, 27 C | 224.4 to 291.8 kHz |
+| Untrimmed f0 (code 8), 1 MHz range, 27 C | 918.6 to 1192.5 kHz |
+| f0 drift from 27 C with the code held, 250 kHz range | −14.7 % to +16.0 % |
+| f0 drift from 27 C with the code held, 1 MHz range | −21.1 % to +23.3 % |
+| Output offset, mean ± 3 sigma of 20 samples | −9.4 to +9.6 mV |
+
+The drawn cell alone passes its own configuration, `signoff run signoff/lowbq_gm.toml`: zero DRC errors in the
+kit's KLayout deck and Magic's full rules, an LVS match, and a CMFB phase margin of 67.4 deg at the worst corner
+(ff), extracted. The five crossings of process, supply, temperature and passives are recorded in
+`doc/crossings.rst` (`make crossings`, extracted `lowbq_gm`). The worst of them is ff at 1.7 V and −40 C with the
+passives low, where THD over 10 samples reads −49.7 dBc at worst and the CMFB margin 65.7 deg.
 
 ## 3. Set-up
 
-The tools are those of the machine: ngspice, xschem and the SKY130 PDK under `$PDK_ROOT`, with Python 3, numpy and
-pytest. `signoff` is a tool that the project needs, and it is installed on the machine. Its last line is the
+The tools are those of the machine: ngspice, xschem, Magic, netgen and the SKY130 PDK under `$PDK_ROOT`, with
+Python 3, numpy and pytest. `make netlist` stops with a message when `PDK_ROOT` or `PDK` is unset or a symbol is
+not found. `signoff` is a tool that the project needs, and it is installed on the machine. Its last line is the
 verdict, and only SIGNOFF PASS is signed off.
 
 One corner of the filter is simulated by
@@ -108,9 +128,12 @@ The targets are listed below. CORNER is one of tt, ss and ff, and RANGE one of 2
 | `make netlist` | xschem in batch Tcl on the leaf schematics, into `build/netlist/` |
 | `make sim CORNER=tt RANGE=1M` | AC, .noise and the 50 kHz single-tone transient at one corner |
 | `make trim CORNER=ff RANGE=250k` | all 16 codes at 27 C, and the code nearest nominal f0 |
+| `make layout` | draws `lowbq_gm` in Magic into `build/layout/` and stops on any DRC error of Magic's full rules |
+| `make extract` | `signoff extract signoff/lowbq_gm.toml lowbq_gm`, the LVS match and `build/extracted/lowbq_gm.spice` |
+| `make layout-png` | the layout picture `doc/lowbq_gm_layout.png` from the extracted GDS |
 | `make crossings` | block benches, trim, ac, thd and cmfb at the five crossings, then thd and cmfb with 10 mismatch samples at ff_cold_low, into `build/crossings/` |
 | `make test` | pytest on the trim picker and the measurements |
-| `make signoff` | `signoff run signoff/lowbq.toml` |
+| `make signoff` | `signoff run signoff/lowbq.toml`, after `make layout` |
 | `make check` | `make test`, then `signoff run` on each configuration, then the open items |
 
 ## 5. Benches
@@ -118,7 +141,7 @@ The targets are listed below. CORNER is one of tt, ss and ff, and RANGE one of 2
 Every figure comes from a bench in `benches/`. The command benches run the 16-code trim search at 27 C first and
 then simulate at the corner's own temperature with the picked code, with the same mismatch draw. The `ac` bench
 shows this with `draw_check_pct`, the f0 of the picked code simulated again at 27 C against the search's, which
-reads 0 in every sample and corner of `signoff run signoff/lowbq.toml` (schematic).
+reads 0 in all 38 ac runs of `signoff run signoff/lowbq.toml` (extracted `lowbq_gm`, schematic DAC and caps).
 
 | Bench | Kind | Figures |
 |---|---|---|
@@ -129,12 +152,26 @@ reads 0 in every sample and corner of `signoff run signoff/lowbq.toml` (schemati
 | `idd` | command | `idd_ua` |
 | `func` | command | `reject_db` |
 | `cmfb` | deck | `pm_deg` of the V1 and V2 loops at codes 0 and 15 |
-| `offset` | deck | `vos_mv` |
-| `gm_cell`, `dac_cell` | deck | block figures, run by hand with `signoff sim` |
+| `offset` | deck | `vos_mv`, and `vos_settle_uv`, the drift of a 60 us transient from the operating point |
+| `gm_cmfb` | deck | `pm_deg` of `lowbq_gm` alone at the `ib` of codes 0 and 15 of both ranges (`signoff/lowbq_gm.toml`) |
+| `gm_cell`, `dac_cell` | deck | block figures, run by hand with `signoff sim` (`gm_cell` with `--schematic`) |
+
+Every CMFB deck sweeps from 0.1 Hz and counts the loop's phase lag from DC. A lag that reads as a lead comes from
+a right-half-plane pole, so it is counted a whole turn down and the margin reads negative.
 
 Every bench drives the inputs through 2 kOhm per side and loads each output with 2 pF. The logic pins and VCM are
 fed through 1 kOhm, and IREF comes from a supply other than VDD.
 
-## 6. Open items
+## 6. Planted faults
+
+Each fault is a patch in `tests/faults/` that `signoff run` applies to a copy of the project, rebuilds and must
+see caught. They are listed in the table below.
+
+| Fault | Slip | Build | Caught by |
+|---|---|---|---|
+| `cmfb_miller_on_mirror` | Miller capacitors on the DDA's diode node, in the schematic generator and the layout script | `make_lowbq_gm.py`, then `make layout` | `cmfb_pm_1m` of `signoff/lowbq.toml` |
+| `pair_drain_on_other_output` | drains of the inp half of the pair on outp, in the layout script only | `make layout` | `lvs` of `signoff/lowbq_gm.toml` |
+
+## 7. Open items
 
 `signoff/pending` lists every row that is not met and every part that is not built yet, and CI prints it.
