@@ -374,25 +374,24 @@ set sense_units [list [dummy sense vss] \
   {sense senp {dda_a mirror}} {sense vcm {dda_a cmfb}} \
   {sense vcm {dda_b cmfb}} {sense senn {dda_b mirror}} [dummy sense vss]]
 
-set pair_units_list [list [dummy pair_x vss]]
-foreach side [centroid $pair_units] {
-  if {$side eq "A"} {
-    lappend pair_units_list [list pair inp [alternate tail outn $pair_nf]]
-  } else {
-    lappend pair_units_list [list pair inn [alternate tail outp $pair_nf]]
+# A matched pair in one row, centroid order, a dummy at each end
+proc matched_row {key dummy_key supply units gate_a nets_a gate_b nets_b} {
+  set row [list [dummy $dummy_key $supply]]
+  foreach side [centroid $units] {
+    if {$side eq "A"} {
+      lappend row [list $key $gate_a $nets_a]
+    } else {
+      lappend row [list $key $gate_b $nets_b]
+    }
   }
+  lappend row [dummy $dummy_key $supply]
 }
-lappend pair_units_list [dummy pair_x vss]
 
-set casc_units_list [list [dummy casc_x vdd]]
-foreach side [centroid $casc_units] {
-  if {$side eq "A"} {
-    lappend casc_units_list [list casc cascode_bias [alternate load_n outn $casc_nf]]
-  } else {
-    lappend casc_units_list [list casc cascode_bias [alternate load_p outp $casc_nf]]
-  }
-}
-lappend casc_units_list [dummy casc_x vdd]
+set pair_units_list [matched_row pair pair_x vss $pair_units \
+  inp [alternate tail outn $pair_nf] inn [alternate tail outp $pair_nf]]
+
+set casc_units_list [matched_row casc casc_x vdd $casc_units \
+  cascode_bias [alternate load_n outn $casc_nf] cascode_bias [alternate load_p outp $casc_nf]]
 
 set load_drawn [expr {$load_units / $load_nf}]
 set load_rows_units {}

@@ -30,7 +30,7 @@ range. Seven base legs are therefore switched in by RNG low, and the unit curren
 
 Each cell is an nfet_01v8_lvt pair with cascoded pfet_01v8_lvt current-source loads and a long-L tail. The pair
 runs at gm/ID 8.3 (16/4.5 um) on a tail of 9 ib, so Gm stays set by the tail current while a single cell's gm
-droops by only 8 % at ±100 mV differential input at tt. A differential-difference-pair CMFB drives the load gates
+droops by only 8 % at ±100 mV differential input at tt (`gm_cell`, schematic). A differential-difference-pair CMFB drives the load gates
 and is compensated from the load-gate node by 0.6 pF Miller capacitors to the outputs.
 
 The blocks are listed in the table below.
