@@ -14,12 +14,14 @@ def main():
     setup = bench.Setup()
     found = bench.search(setup)
     total = setup.folder / "noise_total.raw"
+    spectrum = setup.folder / "noise_spectrum.raw"
 
     # KLU breaks .noise, so the default solver is kept
     control = bench.trim_alters(setup, found.code)
-    control += [f"noise v(outp,outn) vinp dec 50 1k {10 * setup.nominal:g}", "setplot noise2",
-                f"write {total} onoise_total"]
-    bench.simulate(setup, "noise", bench.circuit(setup, found.code, setup.rng), control, [total])
+    control += [f"noise v(outp,outn) vinp dec 50 1k {10 * setup.nominal:g}",
+                "setplot noise1", f"write {spectrum} onoise_spectrum",
+                "setplot noise2", f"write {total} onoise_total"]
+    bench.simulate(setup, "noise", bench.circuit(setup, found.code, setup.rng), control, [total, spectrum])
 
     integrated = rawfile.read_raw(total).vector("onoise_total")
     bench.report({"vn_uv": float(abs(integrated[0])) * 1e6, "code": found.code})
