@@ -17,13 +17,14 @@ WORST     := ff_cold_low
 XSCHEM    := xschem -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 MAGIC     := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
+OSDI      := build/model/lowbq_gm.osdi
 
 rng_250k  := 0
 rng_1M    := 1
 comma     := ,
 
-.PHONY: all netlist layout extract layout-png sim trim crossings crossings-each crossings-worst test signoff \
-        check clean check-corner
+.PHONY: all netlist layout extract layout-png model-build model sim trim crossings crossings-each \
+        crossings-worst test signoff check clean check-corner
 
 all: netlist
 
@@ -53,6 +54,16 @@ layout-png: extract
 	$(PYTHON_EXE) scripts/layout_png.py build/extracted/lowbq_gm.gds doc/lowbq_gm_layout.png
 
 # ----------------------------------------------------------------------------
+# Verilog-A model of lowbq_gm
+# ----------------------------------------------------------------------------
+
+model-build: $(OSDI)
+
+$(OSDI): model/lowbq_gm.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
+# ----------------------------------------------------------------------------
 # One corner, one range
 # ----------------------------------------------------------------------------
 
@@ -62,11 +73,17 @@ check-corner:
 	@case " $(RANGES) " in *" $(RANGE) "*) ;; \
 	  *) echo "make: RANGE=$(RANGE) is not a range; use one of: $(RANGES)" >&2; exit 2;; esac
 
-sim: check-corner layout
+sim: check-corner layout model-build
 	signoff sim $(CONFIG) ac noise thd --corner $(CORNER) --at rng=$(rng_$(RANGE)) --samples 0
 
-trim: check-corner layout
+trim: check-corner layout model-build
 	signoff sim $(CONFIG) trim_codes --corner $(CORNER) --at rng=$(rng_$(RANGE))
+
+# The fit and f0 as sign-off runs them, then the long records on the model
+model: check-corner layout model-build
+	signoff sim $(CONFIG) model --corner $(CORNER) --at rng=$(rng_$(RANGE)) --samples 0
+	$(PYTHON) benches/model_records.py build/signoff/lowbq.sim.model/spec/model/$(CORNER)_rng_$(rng_$(RANGE)).0 \
+	  build/model/$(CORNER)_$(RANGE)
 
 # ----------------------------------------------------------------------------
 # Crossings
@@ -80,7 +97,7 @@ cross_sim = log=build/crossings/$(1).log; echo "== signoff sim $(CROSS) $(2)"; \
 crossings: crossings-each crossings-worst
 
 # gm_cell probes device operating points, so it runs on the schematic of lowbq_gm
-crossings-each: netlist layout
+crossings-each: netlist layout model-build
 	@mkdir -p build/crossings; status=0; \
 	$(call cross_sim,gm_cell,gm_cell --corner $(CROSSINGS) --schematic -j 3); \
 	$(call cross_sim,dac_cell,dac_cell --corner $(CROSSINGS) -j 3); \
@@ -92,7 +109,7 @@ crossings-each: netlist layout
 
 # WORST has the lowest THD margin and the lowest pm_deg of crossings-each.
 # The cmfb rows give no sample count, so cmfb takes the 10 of the THD row.
-crossings-worst: netlist layout
+crossings-worst: netlist layout model-build
 	@mkdir -p build/crossings; status=0; \
 	$(call cross_sim,thd_mismatch,thd --corner $(WORST) --at rng=1 -j 3); \
 	$(call cross_sim,cmfb_mismatch,cmfb --corner $(WORST) --at rng=0$(comma)1 --samples 10 -j 3); \
@@ -105,11 +122,11 @@ crossings-worst: netlist layout
 test: netlist
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff: layout
+signoff: layout model-build
 	signoff run $(CONFIG)
 
 # Every configuration in signoff/, then the open items
-check: test layout
+check: test layout model-build
 	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "== signoff run $$config"; signoff run $$config; done
 	@echo "== signoff/pending"; cat signoff/pending

@@ -6,6 +6,7 @@
 * port by a series injection source. The sense inputs are gates, far above the
 * node impedance, so T = -v(node)/v(sense) holds to well within a degree.
 
+.include ../spice/lowbq_wires.spice
 .include ../spice/lowbq_core.spice
 .include ../build/netlist/lowbq_gm.spice
 .include ../build/netlist/lowbq_dac.spice

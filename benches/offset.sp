@@ -3,6 +3,7 @@
 * offset.sp  output offset with the inputs at VCM, untrimmed code
 * ============================================================================
 
+.include ../spice/lowbq_wires.spice
 .include ../spice/lowbq_core.spice
 .include ../spice/lowbq.spice
 .include ../build/netlist/lowbq_gm.spice

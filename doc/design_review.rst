@@ -177,9 +177,11 @@ cut's figures. Its findings are given below with the project's fix.
    * - R12
      - A bare cubic model reverses its slope above 1/√(3·k3), so the model loop latches in the amplitude sweep.
      - serious
-     - The model is written as Gm·VL·tanh(v/VL). It is not built yet and is listed in ``signoff/pending``. The
-       transistor THD at 400 mVpp that it will be compared with is −44.0 dBc at tt (hand run, extracted).
-     - ``signoff/pending`` (``model``)
+     - The model is written as Gm·VL·tanh(v/VL), with VL = 1/√(3·k3) from the fitted cubic, so it saturates.
+       Its THD rises smoothly from −70.1 dBc at 100 mVpp to −27.6 dBc at 1 Vpp at tt in the 1 MHz range, and at
+       400 mVpp it reads −45.5 dBc against −43.3 dBc on the transistors (``make model CORNER=tt RANGE=1M``, model
+       against extracted lowbq_gm).
+     - ``model_f0_250k``, ``model_f0_1m``, ``make model``
    * - R13
      - One base count cannot give +20 % reach at 1 MHz and steps under 5.4 % at the low codes of the 250 kHz range.
      - minor

@@ -139,3 +139,20 @@ figures that it gives are schematic figures. ``make crossings`` runs it the same
 The ``gm_cmfb`` deck biased the cell at 0.45 to 6.59 uA, while the re-centred DAC gives 0.42 to 8.38 uA at codes 0
 and 15 over tt, ss and ff (``signoff sim`` of ``dac_cell``). The deck now takes those currents, and the cell keeps
 67.4 deg at ff (``signoff sim`` of ``gm_cmfb``, extracted lowbq_gm).
+
+2.8 Noise and AC sweeps of the block runs on different grids
+------------------------------------------------------------
+
+The first model fit compared the frequencies of the block's ``.noise`` and ``.ac`` sweeps point by point, and
+every run of the 250 kHz range stopped there (``signoff sim`` of ``model``). Both sweeps had 20 points a decade
+from 10 Hz, but ``.ac`` ends exactly on its stop frequency while ``.noise`` steps on from its start and ended at
+2.24 MHz instead of 2.5 MHz. The fit now interpolates |Gm| onto the noise frequencies and stops only when the noise
+sweep reaches outside the AC sweep.
+
+2.9 Model records run from the wrong folder
+-------------------------------------------
+
+The first ``make model`` stopped at its first model transient, because the deck included the header and netlist of
+the sign-off run by paths relative to the project, while ngspice runs in the record's own folder. The records
+script now resolves both paths before it writes a deck.
+

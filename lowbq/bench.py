@@ -11,7 +11,7 @@ from pathlib import Path
 from . import measure, rawfile, trim
 
 ROOT = Path(__file__).resolve().parent.parent
-TOPS = [ROOT / "spice" / "lowbq_core.spice", ROOT / "spice" / "lowbq.spice"]
+TOPS = [ROOT / "spice" / name for name in ("lowbq_wires.spice", "lowbq_core.spice", "lowbq.spice")]
 NOMINAL_HZ = {0: 250e3, 1: 1e6}
 TRIM_TEMP = 27
 OUTPUT = ("v(outp)", "v(outn)")
@@ -75,11 +75,27 @@ def bits(code):
     return [(code >> bit) & 1 for bit in range(4)]
 
 
+def surroundings(inputs=None):
+    """Sources, loads and the vcm reference, the same around any filter."""
+    inputs = inputs or ["vinp srcp 0 dc 0.9 ac 0.5", "vinn srcn 0 dc 0.9 ac 0.5 180"]
+    return [
+        "* inputs through the 2 kOhm source, outputs into the 2 pF ADC load",
+        *inputs,
+        "rsrcp srcp inp 2k",
+        "rsrcn srcn inn 2k",
+        "cloadp outp 0 2p",
+        "cloadn outn 0 2p",
+        "",
+        "* common-mode reference",
+        "vvcm vcmsrc 0 dc 0.9",
+        "rvcm vcmsrc vcm 1k",
+    ]
+
+
 def circuit(setup, code, rng, supply=None, inputs=None, controls=None):
     """The filter with its bench loads. Each source may be replaced by its own lines."""
     level = [0, setup.vdd]
     supply = supply or ["vvdd vdd 0 {vdd}"]
-    inputs = inputs or ["vinp srcp 0 dc 0.9 ac 0.5", "vinn srcn 0 dc 0.9 ac 0.5 180"]
     controls = controls or ([f"vrng rngsrc 0 dc {level[rng]}"]
                             + [f"vtrim{bit} trimsrc{bit} 0 dc {level[value]}" for bit, value in enumerate(bits(code))])
     lines = [
@@ -91,16 +107,9 @@ def circuit(setup, code, rng, supply=None, inputs=None, controls=None):
         *supply,
         "vvss vss 0 0",
         "",
-        "* inputs through the 2 kOhm source, outputs into the 2 pF ADC load",
-        *inputs,
-        "rsrcp srcp inp 2k",
-        "rsrcn srcn inn 2k",
-        "cloadp outp 0 2p",
-        "cloadn outn 0 2p",
+        *surroundings(inputs),
         "",
-        "* reference pins, from a supply other than vdd",
-        "vvcm vcmsrc 0 dc 0.9",
-        "rvcm vcmsrc vcm 1k",
+        "* reference current, from a supply other than vdd",
         "vrefsupply refsupply 0 dc 3.3",
         "iiref refsupply iref dc 10u",
         "",

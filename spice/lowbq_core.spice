@@ -3,7 +3,7 @@
 * ============================================================================
 * Hand-written top level. lowbq_gm runs its extracted netlist, with its own
 * wiring in it, and lowbq_dac and lowbq_caps come from their xschem netlists.
-* The wire loads below are estimates of the undrawn top level and the caps.
+* The wire loads are estimates of the undrawn top level and the caps.
 
 .subckt lowbq_core inp inn outp outn v1p v1n s1p s1n s2p s2n vcm iref rng
 + trim0 trim1 trim2 trim3 vdd vss
@@ -22,17 +22,6 @@ xsecond  v1p  v1n  outp outn s2p s2n vcm ib4 vdd vss lowbq_gm
 xcaps    v1p  v1n  outp outn vss lowbq_caps
 
 * ---------------------------------------------------------------- wire loads
-* MIM bottom plates at about 0.03 fF/um2 over field, plus routing
-cwv1p    v1p   vss  110f
-cwv1n    v1n   vss  110f
-cwoutp   outp  vss  180f
-cwoutn   outn  vss  180f
-cwib1    ib1   vss  20f
-cwib2    ib2   vss  20f
-cwib3    ib3   vss  20f
-cwib4    ib4   vss  20f
-cwvcm    vcm   vss  60f
-cwinp    inp   vss  20f
-cwinn    inn   vss  20f
+xwires   v1p  v1n  outp outn ib1 ib2 ib3 ib4 vcm inp inn vss lowbq_wires
 
 .ends lowbq_core
