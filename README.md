@@ -42,6 +42,9 @@ The blocks are listed in the table below.
 | `lowbq_caps` | xschem, `xschem/lowbq_caps.sch` | `c1p c1n c2p c2n vss` |
 | `lowbq_core` | hand-written SPICE, `spice/lowbq_core.spice` | `inp inn outp outn v1p v1n s1p s1n s2p s2n vcm iref rng trim0 trim1 trim2 trim3 vdd vss` |
 | `lowbq` | hand-written SPICE, `spice/lowbq.spice` | `inp inn outp outn vcm iref rng trim0 trim1 trim2 trim3 vdd vss` |
+| `lowbq_wires` | hand-written SPICE, `spice/lowbq_wires.spice` | `v1p v1n outp outn ib1 ib2 ib3 ib4 vcm inp inn vss` |
+| `lowbq_gm` model | Verilog-A, `model/lowbq_gm.va` | `inp inn outp outn vcm vss` |
+| `lowbq_model` | hand-written SPICE, `model/lowbq_model.spice` | `inp inn outp outn vcm vss` |
 
 The schematics of `lowbq_gm` and `lowbq_dac` are typed out by `xschem/make_lowbq_gm.py` and
 `xschem/make_lowbq_dac.py`, which hold their sizes. `lowbq_caps.sch` is hand-written.
@@ -59,12 +62,25 @@ shown in `doc/lowbq_gm_layout.png`, written by `make layout-png`.
 Each range has its own trim code, picked at 27 C for the process and supply corner. The code of the new range
 must be loaded whenever RNG changes, because f0 follows the current with a different exponent in each range.
 
+The IP holds no clocked logic. TRIM and RNG are static levels into `lowbq_dac`, whose switches are driven by
+inverters, so no logic bench or OpenROAD flow applies.
+
+`model/lowbq_gm.va` models one transconductor for OpenVAF. Its differential output current is
+Gm·VL·tanh(v/VL) of the differential input v, with VL = 1/√(3·k3), so that the small-signal law is
+Gm·v·(1 − k3·v²) and the current saturates instead of folding back. It adds the output conductance, the input and
+output capacitance, a common-mode loop to `vcm`, and white and flicker noise currents. Gm and k3 come from a DC
+sweep of the extracted cell at the trimmed code's bias, the terminal admittances from AC runs with the outputs
+held at 0.9 V, and the noise from a .noise run into noiseless loads (`lowbq/model.py`). `model/lowbq_model.spice`
+places four instances in the same loop, with the kit's MIM capacitors of `lowbq_caps` and the wire loads of
+`spice/lowbq_wires.spice`, which `lowbq_core` places as well. The datasheet is `doc/datasheet.rst`.
+
 ## 2. Results
 
 The table gives the worst figure of each row of the specification over its corners and samples. Every figure is
 from one run of `signoff run signoff/lowbq.toml` on the extracted `lowbq_gm` in all four instances, with
 `lowbq_dac` and `lowbq_caps` from their schematics, so each figure is extracted for the transconductors and
-schematic for the DAC and the capacitors. The corners are tt (1.8 V, 27 C), ss (1.7 V, −40 C, passives high) and
+schematic for the DAC and the capacitors. The model rows compare the model filter with that extracted filter at
+the same code and corner. The corners are tt (1.8 V, 27 C), ss (1.7 V, −40 C, passives high) and
 ff (1.9 V, 125 C, passives low), and the mismatch rows use fixed-seed samples at tt.
 
 | Row | Limit | Worst | Where |
@@ -83,7 +99,8 @@ ff (1.9 V, 125 C, passives low), and the mismatch rows use fixed-seed samples at
 | Supply current, 1 MHz range, tt, 1.8 V | ≤ 300 uA | 233.2 uA | tt |
 | Rejection after power-up and range switch, tt | 34 to 48 dB | 40.1 dB | tt |
 | Rejection after power-up and range switch | 34 to 48 dB | 36.2 dB | ss |
-| Model f0 against the transistors | ±3 % | not built | |
+| Model f0 against the transistors, 250 kHz range | ±3 % | +0.26 % | ff |
+| Model f0 against the transistors, 1 MHz range | ±3 % | +0.32 % | ff |
 
 The stretch rows of noise (120 uVrms) and THD (−46 dBc) are met by the same figures. The reported figures of the
 same run are given in the next table.
@@ -96,6 +113,16 @@ same run are given in the next table.
 | f0 drift from 27 C with the code held, 1 MHz range | −21.1 % to +23.3 % |
 | Output offset, mean ± 3 sigma of 20 samples | −9.4 to +9.6 mV |
 
+The model was also run at length by `make model CORNER=tt RANGE=1M`, and its main points are compared with the
+transistors (extracted `lowbq_gm`, schematic DAC and caps) in the next table.
+
+| Figure, tt, 1 MHz range | Model | Transistors | Difference |
+|---|---|---|---|
+| f0 at code 6 | 991.5 kHz | 988.6 kHz | +0.30 % |
+| THD at 200 mVpp, 50 kHz | −58.0 dBc | −57.6 dBc | −0.4 dB |
+| THD at 400 mVpp, 50 kHz | −45.5 dBc | −43.3 dBc | −2.2 dB |
+| Output noise, 1 kHz to 10 MHz | 48.6 uVrms | 49.4 uVrms | −1.6 % |
+
 The drawn cell alone passes its own configuration, `signoff run signoff/lowbq_gm.toml`: zero DRC errors in the
 kit's KLayout deck and Magic's full rules, an LVS match, and a CMFB phase margin of 67.4 deg at the worst corner
 (ff), extracted. The five crossings of process, supply, temperature and passives are recorded in
@@ -104,8 +131,8 @@ passives low, where THD over 10 samples reads −49.7 dBc at worst and the CMFB 
 
 ## 3. Set-up
 
-The tools are those of the machine: ngspice, xschem, Magic, netgen and the SKY130 PDK under `$PDK_ROOT`, with
-Python 3, numpy and pytest. `make netlist` stops with a message when `PDK_ROOT` or `PDK` is unset or a symbol is
+The tools are those of the machine: ngspice, xschem, Magic, netgen, OpenVAF and the SKY130 PDK under
+`$PDK_ROOT`, with Python 3, numpy, matplotlib and pytest. `make netlist` stops with a message when `PDK_ROOT` or `PDK` is unset or a symbol is
 not found. `signoff` is a tool that the project needs, and it is installed on the machine. Its last line is the
 verdict, and only SIGNOFF PASS is signed off.
 
@@ -131,10 +158,13 @@ The targets are listed below. CORNER is one of tt, ss and ff, and RANGE one of 2
 | `make layout` | draws `lowbq_gm` in Magic into `build/layout/` and stops on any DRC error of Magic's full rules |
 | `make extract` | `signoff extract signoff/lowbq_gm.toml lowbq_gm`, the LVS match and `build/extracted/lowbq_gm.spice` |
 | `make layout-png` | the layout picture `doc/lowbq_gm_layout.png` from the extracted GDS |
+| `make model-build` | OpenVAF on `model/lowbq_gm.va`, into `build/model/lowbq_gm.osdi` |
+| `make model CORNER=ss RANGE=1M` | the `model` bench at one corner, then the long records on the model alone (THD against amplitude and tone, noise spectrum) with the transistors at 200 and 400 mVpp and the integrated noise, into `build/model/CORNER_RANGE/` |
+| `make datasheet` | after `make check`: the records of the sign-off run's tt model fit, then `doc/datasheet.rst` and its plots |
 | `make crossings` | block benches, trim, ac, thd and cmfb at the five crossings, then thd and cmfb with 10 mismatch samples at ff_cold_low, into `build/crossings/` |
-| `make test` | pytest on the trim picker and the measurements |
+| `make test` | pytest on the trim picker, the measurements, the netlist script and the model fit |
 | `make signoff` | `signoff run signoff/lowbq.toml`, after `make layout` |
-| `make check` | `make test`, then `signoff run` on each configuration, then the open items |
+| `make check` | `make test`, then `signoff run` on each configuration, then `make datasheet` and the open items |
 
 ## 5. Benches
 
@@ -151,6 +181,7 @@ reads 0 in all 38 ac runs of `signoff run signoff/lowbq.toml` (extracted `lowbq_
 | `thd` | command | `thd_dbc` |
 | `idd` | command | `idd_ua` |
 | `func` | command | `reject_db` |
+| `model` | command | `f0_err_pct` of the model filter against the transistor filter at the corner's temperature, and the fit (`gm_us`, `k3_per_v2`, `vl_mv`, `gout_us`, `cin_ff`, `cout_ff`, `noise_white_pa_rthz`, `noise_corner_hz`) |
 | `cmfb` | deck | `pm_deg` of the V1 and V2 loops at codes 0 and 15 |
 | `offset` | deck | `vos_mv`, and `vos_settle_uv`, the drift of a 60 us transient from the operating point |
 | `gm_cmfb` | deck | `pm_deg` of `lowbq_gm` alone at the `ib` of codes 0 and 15 of both ranges (`signoff/lowbq_gm.toml`) |
@@ -169,8 +200,14 @@ see caught. They are listed in the table below.
 
 | Fault | Slip | Build | Caught by |
 |---|---|---|---|
-| `cmfb_miller_on_mirror` | Miller capacitors on the DDA's diode node, in the schematic generator and the layout script | `make_lowbq_gm.py`, then `make layout` | `cmfb_pm_1m` of `signoff/lowbq.toml` |
+| `cmfb_miller_on_mirror` | Miller capacitors on the DDA's diode node, in the schematic generator and the layout script | `make_lowbq_gm.py`, then `make layout model-build` | `cmfb_pm_1m` of `signoff/lowbq.toml` |
+| `tail_mirror_ratio` | tail M3 at 24 units instead of 36 (6 ib), in the schematic generator and the layout script | `make_lowbq_gm.py`, then `make layout model-build` | `f0_1m` of `signoff/lowbq.toml` |
 | `pair_drain_on_other_output` | drains of the inp half of the pair on outp, in the layout script only | `make layout` | `lvs` of `signoff/lowbq_gm.toml` |
+
+The tail fault moves the figures of the `model` bench. On the patched copy the picked code of the 1 MHz range
+becomes 15 at tt and ss and 9 at ff, against 6, 12 and 2, and the fitted Gm at ss falls from 136.5 to 118.2 uS
+(`signoff sim signoff/lowbq.toml model --corner tt,ss,ff --at rng=1`, extracted `lowbq_gm`). At ss even code 15
+gives only 875.4 kHz at 27 C (`signoff sim` of `trim_codes` on the same copy), so `f0_1m` fails there.
 
 ## 7. Open items
 
