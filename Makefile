@@ -22,8 +22,8 @@ rng_250k  := 0
 rng_1M    := 1
 comma     := ,
 
-.PHONY: all netlist layout extract layout-png sim trim crossings crossings-each crossings-worst test signoff \
-        check clean check-corner
+.PHONY: all netlist layout extract layout-png sim trim crossings crossings-each crossings-worst crossings-table \
+        test signoff check clean check-corner datasheet
 
 all: netlist
 
@@ -78,6 +78,7 @@ cross_sim = log=build/crossings/$(1).log; echo "== signoff sim $(CROSS) $(2)"; \
 	  signoff sim $(CROSS) $(2) >$$log 2>&1 || status=1; grep -v '^Not a sign-off' $$log
 
 crossings: crossings-each crossings-worst
+	$(MAKE) crossings-table
 
 # gm_cell probes device operating points, so it runs on the schematic of lowbq_gm
 crossings-each: netlist layout
@@ -98,6 +99,9 @@ crossings-worst: netlist layout
 	$(call cross_sim,cmfb_mismatch,cmfb --corner $(WORST) --at rng=0$(comma)1 --samples 10 -j 3); \
 	exit $$status
 
+crossings-table:
+	$(PYTHON) scripts/crossings_table.py build/crossings crossings/results.csv
+
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
@@ -107,6 +111,9 @@ test: netlist
 
 signoff: layout
 	signoff run $(CONFIG)
+
+datasheet:
+	$(PYTHON) scripts/datasheet.py
 
 # Every configuration in signoff/, then the open items
 check: test layout
