@@ -23,8 +23,8 @@ rng_250k  := 0
 rng_1M    := 1
 comma     := ,
 
-.PHONY: all netlist layout extract layout-png model-build model sim trim crossings crossings-each \
-        crossings-worst test signoff check clean check-corner
+.PHONY: all netlist layout extract layout-png model-build model model-records sim trim crossings \
+        crossings-each crossings-worst crossings-table test signoff datasheet check clean check-corner
 
 all: netlist
 
@@ -50,7 +50,9 @@ layout: netlist
 extract: layout
 	signoff extract $(GM_CONFIG) lowbq_gm
 
+# PYTHON_EXE names the machine's Python with the klayout module
 layout-png: extract
+	@test -n "$(PYTHON_EXE)" || { echo "make: PYTHON_EXE is unset; it must name a Python with klayout" >&2; exit 1; }
 	$(PYTHON_EXE) scripts/layout_png.py build/extracted/lowbq_gm.gds doc/lowbq_gm_layout.png
 
 # ----------------------------------------------------------------------------
@@ -95,6 +97,7 @@ cross_sim = log=build/crossings/$(1).log; echo "== signoff sim $(CROSS) $(2)"; \
 	  signoff sim $(CROSS) $(2) >$$log 2>&1 || status=1; grep -v '^Not a sign-off' $$log
 
 crossings: crossings-each crossings-worst
+	$(MAKE) crossings-table
 
 # gm_cell probes device operating points, so it runs on the schematic of lowbq_gm
 crossings-each: netlist layout model-build
@@ -115,6 +118,9 @@ crossings-worst: netlist layout model-build
 	$(call cross_sim,cmfb_mismatch,cmfb --corner $(WORST) --at rng=0$(comma)1 --samples 10 -j 3); \
 	exit $$status
 
+crossings-table:
+	$(PYTHON) scripts/crossings_table.py build/crossings crossings/results.csv
+
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
@@ -125,10 +131,26 @@ test: netlist
 signoff: layout model-build
 	signoff run $(CONFIG)
 
-# Every configuration in signoff/, then the open items
+# ----------------------------------------------------------------------------
+# Datasheet, from the sign-off run that make check leaves
+# ----------------------------------------------------------------------------
+
+RUNS := build/signoff/lowbq/spec/model
+
+# The records of both ranges at tt, in parallel, from the sign-off run's fits
+model-records: model-build
+	@$(PYTHON) benches/model_records.py $(RUNS)/tt_rng_1 build/model/tt_1M & one=$$!; \
+	$(PYTHON) benches/model_records.py $(RUNS)/tt_rng_0 build/model/tt_250k & two=$$!; \
+	wait $$one; first=$$?; wait $$two; second=$$?; test $$first -eq 0 -a $$second -eq 0
+
+datasheet: model-records
+	$(PYTHON) scripts/datasheet.py
+
+# Every configuration in signoff/, the datasheet from those runs, then the open items
 check: test layout model-build
 	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "== signoff run $$config"; signoff run $$config; done
+	$(MAKE) datasheet
 	@echo "== signoff/pending"; cat signoff/pending
 
 clean:
