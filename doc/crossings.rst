@@ -22,7 +22,9 @@ ff_hot_low        ff       1.7 V  125 C   low
 The figures are from the extracted lowbq_gm in all four instances, with the DAC and the caps from their schematics.
 The only exception is the ``gm_cell`` deck, which reads operating points of named devices and is therefore run on
 the schematic of lowbq_gm. The trim code is picked at 27 C, so the search at a crossing depends only on its
-process, supply and passives. ss_hot picks as ss does, and ff_hot_low as ff_cold_low.
+process, supply and passives. ss_hot picks as ss does, and ff_hot_low as ff_cold_low. The figures below are from
+the last run of ``make crossings``, which ``scripts/crossings_table.py`` also writes into ``crossings/results.csv``
+for the datasheet.
 
 2. Trim
 =======
@@ -85,11 +87,11 @@ code picked at 27 C (``make crossings``, extracted lowbq_gm, schematic DAC and c
 ================  =========  ==============  ==============  =============  =============
 Crossing          THD (dBc)  Gain, 250 kHz   Gain, 1 MHz     PM, 250 kHz    PM, 1 MHz
 ================  =========  ==============  ==============  =============  =============
-ss_hot            −65.0      −2.91 dB        −2.91 dB        75.1 deg       73.6 deg
-ff_cold_low       −52.6      −2.92 dB        −2.84 dB        69.4 deg       66.2 deg
-ss_passives_low   −52.8      −2.92 dB        −2.84 dB        71.2 deg       69.3 deg
-ff_passives_high  −63.1      −2.92 dB        −2.88 dB        74.4 deg       72.0 deg
-ff_hot_low        −58.4      −2.92 dB        −2.87 dB        70.6 deg       67.7 deg
+ss_hot            −65.0      −2.91 dB        −2.91 dB        78.6 deg       74.9 deg
+ff_cold_low       −52.6      −2.92 dB        −2.84 dB        70.9 deg       66.6 deg
+ss_passives_low   −52.8      −2.92 dB        −2.84 dB        72.9 deg       69.9 deg
+ff_passives_high  −63.1      −2.92 dB        −2.88 dB        75.6 deg       73.0 deg
+ff_hot_low        −58.4      −2.92 dB        −2.87 dB        71.5 deg       68.2 deg
 ================  =========  ==============  ==============  =============  =============
 
 ff_cold_low has both the lowest THD margin and the lowest phase margin, so the mismatch runs are made there. Its
@@ -101,8 +103,8 @@ Figure                        10 samples
 ============================  ==================
 THD, 1 MHz range              −52.6 to −49.7 dBc
 Picked code, 1 MHz range      2 to 3
-CMFB phase margin, 250 kHz    68.3 to 81.1 deg
-CMFB phase margin, 1 MHz      65.7 to 78.0 deg
+CMFB phase margin, 250 kHz    69.7 to 81.5 deg
+CMFB phase margin, 1 MHz      66.2 to 78.1 deg
 ============================  ==================
 
 4. Blocks
@@ -115,11 +117,11 @@ devices, and the phase margin is the lower one of the cell's two CMFB cases.
 ================  =======  =========  ====  ================  ========
 Crossing          gm (uS)  Droop (%)  Gain  Vds − Vdsat (mV)  PM (deg)
 ================  =======  =========  ====  ================  ========
-ss_hot            149.1    4.6        173   77.6              76.8
-ff_cold_low       228.6    13.0       197   105.9             69.6
-ss_passives_low   225.4    12.7       200   104.3             72.3
-ff_passives_high  151.7    4.8        176   112.5             75.4
-ff_hot_low        151.7    4.8        165   112.5             71.0
+ss_hot            149.1    4.6        173   77.6              77.7
+ff_cold_low       228.6    13.0       197   105.9             70.3
+ss_passives_low   225.4    12.7       200   104.3             73.2
+ff_passives_high  151.7    4.8        176   112.5             76.2
+ff_hot_low        151.7    4.8        165   112.5             71.3
 ================  =======  =========  ====  ================  ========
 
 The DAC's output current at codes 0 and 15 of each range, the unit current in the 250 kHz range, the off-leg
@@ -148,7 +150,7 @@ Quantity            Limit             Worst               Where
 f0 after trim       ±4 %              −1.8 % and +1.8 %   ff_cold_low, ff_hot_low
 THD, 1 MHz range    −40 dBc           −49.7 dBc           ff_cold_low, mismatch sample 8
 Gain at f0          −3.6 to −2.4 dB   −2.92 to −2.84 dB   all crossings
-CMFB phase margin   50 deg            65.7 deg            ff_cold_low, 1 MHz, mismatch
+CMFB phase margin   50 deg            66.2 deg            ff_cold_low, 1 MHz, mismatch
 ==================  ================  ==================  ==============================
 
 The gm droop of lowbq_gm reaches 13.0 % at ff_cold_low and 12.7 % at ss_passives_low, against a design target of

@@ -124,8 +124,8 @@ Each case below is repaired at its cause, and the run named in the last column n
        −40 C with the passives low.
      - serious
      - Each Miller unit is 0.6 pF (17 x 17 um). The worst margin reads 68.5 deg at ff in the filter (``signoff run signoff/lowbq.toml``, extracted ``lowbq_gm``),
-       67.4 deg for the cell alone (``signoff run signoff/lowbq_gm.toml``), 66.2 deg at the worst crossing and
-       65.7 deg in its worst of 10 samples (``make crossings``).
+       67.5 deg for the cell alone (``signoff run signoff/lowbq_gm.toml``), 66.6 deg at the worst crossing and
+       66.2 deg in its worst of 10 samples (``make crossings``).
      - ``cmfb_pm_250k``, ``cmfb_pm_1m``, ``gm_cmfb_pm``, ``make crossings``
    * - F4
      - With ``PDK_ROOT`` unset, ``make netlist`` writes netlists in which every device is ``IS MISSING`` and exits

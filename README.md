@@ -124,10 +124,10 @@ transistors (extracted `lowbq_gm`, schematic DAC and caps) in the next table.
 | Output noise, 1 kHz to 10 MHz | 48.6 uVrms | 49.4 uVrms | −1.6 % |
 
 The drawn cell alone passes its own configuration, `signoff run signoff/lowbq_gm.toml`: zero DRC errors in the
-kit's KLayout deck and Magic's full rules, an LVS match, and a CMFB phase margin of 67.4 deg at the worst corner
+kit's KLayout deck and Magic's full rules, an LVS match, and a CMFB phase margin of 67.5 deg at the worst corner
 (ff), extracted. The five crossings of process, supply, temperature and passives are recorded in
 `doc/crossings.rst` (`make crossings`, extracted `lowbq_gm`). The worst of them is ff at 1.7 V and −40 C with the
-passives low, where THD over 10 samples reads −49.7 dBc at worst and the CMFB margin 65.7 deg.
+passives low, where THD over 10 samples reads −49.7 dBc at worst and the CMFB margin 66.2 deg.
 
 ## 3. Set-up
 
