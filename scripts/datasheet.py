@@ -450,7 +450,7 @@ def read_models(folder):
             if name != REQUIRED_MODEL and (folder / name).is_dir():
                 names.append(name)
     if not (folder / REQUIRED_MODEL).is_dir():
-        raise SourceError(f"model record {folder / REQUIRED_MODEL} does not exist; run make model CORNER=tt RANGE=1M")
+        raise SourceError(f"model record {folder / REQUIRED_MODEL} does not exist; run make model-records after make check")
     models = {}
     for name in names:
         record = {}
