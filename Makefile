@@ -24,7 +24,7 @@ rng_1M    := 1
 comma     := ,
 
 .PHONY: all netlist layout extract layout-png model-build model model-records sim trim crossings \
-        crossings-each crossings-worst crossings-table test signoff datasheet check clean check-corner
+        crossings-each crossings-worst crossings-table test signoff datasheet release check clean check-corner
 
 all: netlist
 
@@ -145,6 +145,11 @@ model-records: model-build
 
 datasheet: model-records
 	$(PYTHON) scripts/datasheet.py
+
+# The release bars on every configuration; nothing may be open
+release: layout model-build
+	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  echo "== signoff run $$config --release"; signoff run $$config --release; done
 
 # Every configuration in signoff/, the datasheet from those runs, then the open items
 check: test layout model-build

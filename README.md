@@ -164,6 +164,7 @@ The targets are listed below. CORNER is one of tt, ss and ff, and RANGE one of 2
 | `make crossings` | block benches, trim, ac, thd and cmfb at the five crossings, then thd and cmfb with 10 mismatch samples at ff_cold_low, into `build/crossings/` |
 | `make test` | pytest on the trim picker, the measurements, the netlist script and the model fit |
 | `make signoff` | `signoff run signoff/lowbq.toml`, after `make layout` |
+| `make release` | `signoff run --release` on each configuration, which allows no open item |
 | `make check` | `make test`, then `signoff run` on each configuration, then `make datasheet` and the open items |
 
 ## 5. Benches
@@ -211,4 +212,10 @@ gives only 875.4 kHz at 27 C (`signoff sim` of `trim_codes` on the same copy), s
 
 ## 7. Open items
 
-`signoff/pending` lists every row that is not met and every part that is not built yet, and CI prints it.
+`signoff/pending` lists every row that is not met and every part that is not built yet, and CI prints it. It is
+empty, so `signoff run --release` may be run on each configuration (`make release`).
+
+The specification sets THD in the 1 MHz range only. In the 250 kHz range the cells run at a quarter of the Gm,
+where the pair's linear range is a third, and a 50 kHz tone lies at f0/5. THD at 200 mVpp there reads −27.5 dBc
+on the transistors and −38.3 dBc on the model at 12.5 kHz (f0/20), at tt (`make datasheet`, model against
+extracted `lowbq_gm`). This is stated in the datasheet and is not a row of the specification.
