@@ -287,7 +287,10 @@ def filter_circuit(setup, fit, inputs=None):
 
 
 def loaded(control):
-    """Control lines with the compiled model loaded ahead of the first analysis."""
+    """Control lines with the compiled model loaded ahead of the first analysis.
+
+    The header that signoff hands a command bench does not load it, so every model deck does.
+    """
     if not OSDI.is_file():
         raise FitError(f"{OSDI} does not exist; run make model-build")
     return [f"pre_osdi {OSDI}", *control]
