@@ -213,7 +213,8 @@ gives only 875.4 kHz at 27 C (`signoff sim` of `trim_codes` on the same copy), s
 ## 7. Open items
 
 `signoff/pending` lists every row that is not met and every part that is not built yet, and CI prints it. It is
-empty, so `signoff run --release` may be run on each configuration (`make release`).
+empty, and `make release`, which runs `signoff run --release` on each configuration, ends in SIGNOFF PASS for
+both `signoff/lowbq.toml` and `signoff/lowbq_gm.toml`, with the figures of section 2.
 
 The specification sets THD in the 1 MHz range only. In the 250 kHz range the cells run at a quarter of the Gm,
 where the pair's linear range is a third, and a 50 kHz tone lies at f0/5. THD at 200 mVpp there reads −27.5 dBc
