@@ -2,14 +2,12 @@
 # test_rawfile.py  raw reader on ngspice's own files
 # ==================================================================
 
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from lowbq.rawfile import RawError, read_raw
 
-CASES = Path(__file__).parent / "cases"
 NAMES = ["v(outp)", "v(outn)", "v(inp_src)", "v(inn_src)"]
 
 # Element values of cases/rlc.cir
@@ -21,9 +19,9 @@ def rlc_response(freq):
     return 1 / (1 + s * R * 2 * C + s * s * L * 2 * C)
 
 
-def damaged(tmp_path, name, edit):
+def damaged(rlc, tmp_path, name, edit):
     path = tmp_path / name
-    path.write_bytes(edit((CASES / name).read_bytes()))
+    path.write_bytes(edit((rlc / name).read_bytes()))
     return path
 
 
@@ -31,8 +29,8 @@ def damaged(tmp_path, name, edit):
 # Good files
 # ------------------------------------------------------------------
 
-def test_ac_binary_matches_circuit():
-    raw = read_raw(CASES / "rlc_ac_binary.raw")
+def test_ac_binary_matches_circuit(rlc):
+    raw = read_raw(rlc / "rlc_ac_binary.raw")
     assert raw.plotname == "AC Analysis"
     assert raw.variables == ["frequency"] + NAMES
     assert raw.types == ["frequency"] + ["voltage"] * 4
@@ -48,9 +46,9 @@ def test_ac_binary_matches_circuit():
                                rlc_response(freq), rtol=1e-9)
 
 
-def test_ac_ascii_matches_binary():
-    binary_raw = read_raw(CASES / "rlc_ac_binary.raw")
-    ascii_raw = read_raw(CASES / "rlc_ac_ascii.raw")
+def test_ac_ascii_matches_binary(rlc):
+    binary_raw = read_raw(rlc / "rlc_ac_binary.raw")
+    ascii_raw = read_raw(rlc / "rlc_ac_ascii.raw")
     assert ascii_raw.variables == binary_raw.variables
     for name in binary_raw.variables:
         np.testing.assert_allclose(ascii_raw.vectors[name],
@@ -59,8 +57,8 @@ def test_ac_ascii_matches_binary():
 
 
 @pytest.mark.parametrize("name", ["rlc_dc_binary.raw", "rlc_dc_ascii.raw"])
-def test_dc_real(name):
-    raw = read_raw(CASES / name)
+def test_dc_real(rlc, name):
+    raw = read_raw(rlc / name)
     assert raw.variables == ["v(v-sweep)"] + NAMES
     sweep = raw.vectors["v(v-sweep)"]
     assert not np.iscomplexobj(sweep)
@@ -69,8 +67,8 @@ def test_dc_real(name):
     np.testing.assert_allclose(raw.vector("outn"), 0.9, rtol=1e-12)
 
 
-def test_name_spellings():
-    raw = read_raw(CASES / "rlc_ac_binary.raw")
+def test_name_spellings(rlc):
+    raw = read_raw(rlc / "rlc_ac_binary.raw")
     assert raw.vector("outp") is raw.vectors["v(outp)"]
     assert raw.vector("V(OUTP)") is raw.vectors["v(outp)"]
     assert raw.vector("inn_src") is raw.vectors["v(inn_src)"]
@@ -80,10 +78,10 @@ def test_name_spellings():
 # Bad files
 # ------------------------------------------------------------------
 
-def test_missing_vector():
+def test_missing_vector(rlc):
     with pytest.raises(RawError,
                        match=r"rlc_ac_binary\.raw: no vector 'v\(outx\)'"):
-        read_raw(CASES / "rlc_ac_binary.raw").vector("v(outx)")
+        read_raw(rlc / "rlc_ac_binary.raw").vector("v(outx)")
 
 
 def test_missing_file(tmp_path):
@@ -93,35 +91,35 @@ def test_missing_file(tmp_path):
 
 @pytest.mark.parametrize("name", ["rlc_ac_binary.raw", "rlc_ac_ascii.raw",
                                   "rlc_dc_binary.raw", "rlc_dc_ascii.raw"])
-def test_truncated_data(tmp_path, name):
-    path = damaged(tmp_path, name, lambda data: data[:-40])
+def test_truncated_data(rlc, tmp_path, name):
+    path = damaged(rlc, tmp_path, name, lambda data: data[:-40])
     with pytest.raises(RawError, match=rf"{name}: truncated, \d+ of \d+"):
         read_raw(path)
 
 
-def test_truncated_header(tmp_path):
-    path = damaged(tmp_path, "rlc_ac_binary.raw", lambda data: data[:200])
+def test_truncated_header(rlc, tmp_path):
+    path = damaged(rlc, tmp_path, "rlc_ac_binary.raw", lambda data: data[:200])
     with pytest.raises(RawError, match=r"truncated, header ends"):
         read_raw(path)
 
 
-def test_garbled_point_count(tmp_path):
-    path = damaged(tmp_path, "rlc_ac_binary.raw",
+def test_garbled_point_count(rlc, tmp_path):
+    path = damaged(rlc, tmp_path, "rlc_ac_binary.raw",
                    lambda data: data.replace(b"No. Points: 31",
                                              b"No. Points: 3x"))
     with pytest.raises(RawError, match=r"rlc_ac_binary\.raw: garbled"):
         read_raw(path)
 
 
-def test_garbled_ascii_value(tmp_path):
-    path = damaged(tmp_path, "rlc_ac_ascii.raw",
+def test_garbled_ascii_value(rlc, tmp_path):
+    path = damaged(rlc, tmp_path, "rlc_ac_ascii.raw",
                    lambda data: data.replace(b"e+04,", b"e+0q,", 1))
     with pytest.raises(RawError, match=r"rlc_ac_ascii\.raw: garbled"):
         read_raw(path)
 
 
-def test_variable_count_mismatch(tmp_path):
-    path = damaged(tmp_path, "rlc_ac_binary.raw",
+def test_variable_count_mismatch(rlc, tmp_path):
+    path = damaged(rlc, tmp_path, "rlc_ac_binary.raw",
                    lambda data: data.replace(b"No. Variables: 5",
                                              b"No. Variables: 6"))
     with pytest.raises(RawError, match=r"garbled header"):

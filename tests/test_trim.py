@@ -13,7 +13,6 @@ from lowbq.rawfile import RawError, read_raw
 from lowbq.trim import TrimError, f0_from_response, pick_code, search
 
 ROOT = Path(__file__).resolve().parents[1]
-CASES = Path(__file__).parent / "cases"
 OUT = ("v(outp)", "v(outn)")
 INP = ("v(inp_src)", "v(inn_src)")
 FREQ = 1e3 * 10 ** (np.arange(101) / 20)
@@ -94,11 +93,11 @@ def test_swapped_output_fails(tmp_path):
         f0_from_response(*response(read_raw(path), out=OUT[::-1]))
 
 
-def test_rlc_from_ngspice():
+def test_rlc_from_ngspice(rlc):
     # Element values of cases/rlc.cir, output across C seen as 2C per side
     inductance, capacitance = 1e-3, 200e-12
     f0 = 1 / (2 * np.pi * np.sqrt(inductance * 2 * capacitance))
-    raw = read_raw(CASES / "rlc_ac_binary.raw")
+    raw = read_raw(rlc / "rlc_ac_binary.raw")
     assert f0_from_response(*response(raw)) == pytest.approx(f0, rel=1e-3)
 
 
