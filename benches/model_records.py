@@ -11,7 +11,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from lowbq import bench, measure, model, rawfile  # noqa: E402
+from lowbq import bench, model, rawfile  # noqa: E402
 
 AMPLITUDES_MVPP = [100, 150, 200, 250, 300, 400, 500, 600, 700, 800, 900, 1000]
 TRANSISTOR_MVPP = [200, 400]
@@ -45,51 +45,32 @@ def conditions(run, folder):
 
 
 # -----------------------------------------------------------------------------
-# THD
+# Runs on the model filter or, given a code, on the transistors
 # -----------------------------------------------------------------------------
 
-def sine(peak, tone):
-    return [f"vinp srcp 0 dc 0.9 sin(0.9 {peak:g} {tone:g})",
-            f"vinn srcn 0 dc 0.9 sin(0.9 {-peak:g} {tone:g})"]
-
-
-def thd(setup, name, mvpp, tone, fit=None, code=None):
-    """THD of one tone, on the model filter or, with a code, on the transistors."""
-    peak = mvpp / 4e3
-    record = max(40e-6, 2 / tone)
-    stop = SETTLE_S + record
-    wave = setup.folder / f"{name}.raw"
-    control = ["option reltol=1e-5 abstol=1e-14 vntol=1e-9", f"option temp={setup.temp:g}",
-               f"tran 5n {stop:g} 0 5n", f"write {wave} v(outp) v(outn)"]
+def run(setup, name, control, expected, fit=None, code=None, inputs=None):
     if fit is None:
-        deck = bench.circuit(setup, code, setup.rng, inputs=sine(peak, tone))
+        deck = bench.circuit(setup, code, setup.rng, inputs=inputs)
         control = bench.trim_alters(setup, code) + control
     else:
-        deck = model.filter_circuit(setup, fit, inputs=sine(peak, tone))
+        deck = model.filter_circuit(setup, fit, inputs=inputs)
         control = model.loaded(control)
-    bench.simulate(setup, name, deck, control, [wave])
-    time, (plus, minus) = bench.waveform(wave, ["v(outp)", "v(outn)"])
-    return measure.thd_dbc(time, plus - minus, tone, SETTLE_S, stop)
+    bench.simulate(setup, name, deck, control, expected)
 
 
-# -----------------------------------------------------------------------------
-# Noise
-# -----------------------------------------------------------------------------
+def thd(setup, name, mvpp, tone, **dut):
+    """THD of one tone, over at least two of its periods after the filter settles."""
+    stop = SETTLE_S + max(40e-6, 2 / tone)
+    wave = setup.folder / f"{name}.raw"
+    run(setup, name, bench.tone_transient(wave, stop), [wave], inputs=bench.sine(mvpp / 4e3, tone), **dut)
+    return bench.thd_dbc(wave, tone, SETTLE_S, stop)
 
-def output_noise(setup, name, fit=None, code=None):
+
+def output_noise(setup, name, **dut):
     """Output noise spectrum and its integral from 1 kHz to ten times nominal f0."""
     spectrum = setup.folder / f"{name}_spectrum.raw"
     total = setup.folder / f"{name}_total.raw"
-    control = [f"option temp={setup.temp:g}", f"noise v(outp,outn) vinp dec 50 1k {10 * setup.nominal:g}",
-               "setplot noise1", f"write {spectrum} onoise_spectrum",
-               "setplot noise2", f"write {total} onoise_total"]
-    if fit is None:
-        deck = bench.circuit(setup, code, setup.rng)
-        control = bench.trim_alters(setup, code) + control
-    else:
-        deck = model.filter_circuit(setup, fit)
-        control = model.loaded(control)
-    bench.simulate(setup, name, deck, control, [spectrum, total])
+    run(setup, name, bench.noise_analysis(setup, spectrum, total), [spectrum, total], **dut)
     raw = rawfile.read_raw(spectrum)
     integrated = float(abs(rawfile.read_raw(total).vector("onoise_total")[0]))
     return raw.vector("frequency").real, raw.vector("onoise_spectrum").real, integrated

@@ -18,9 +18,7 @@ def main():
 
     # KLU breaks .noise, so the default solver is kept
     control = bench.trim_alters(setup, found.code)
-    control += [f"noise v(outp,outn) vinp dec 50 1k {10 * setup.nominal:g}",
-                "setplot noise1", f"write {spectrum} onoise_spectrum",
-                "setplot noise2", f"write {total} onoise_total"]
+    control += bench.noise_analysis(setup, spectrum, total)
     bench.simulate(setup, "noise", bench.circuit(setup, found.code, setup.rng), control, [total, spectrum])
 
     integrated = rawfile.read_raw(total).vector("onoise_total")

@@ -155,6 +155,30 @@ def ac_sweep(nominal):
     return f"ac dec 100 {nominal / 100:g} {nominal * 3:g}"
 
 
+def noise_analysis(setup, spectrum, total):
+    """Output noise from 1 kHz to ten times nominal f0, as density and integral."""
+    return [f"noise v(outp,outn) vinp dec 50 1k {10 * setup.nominal:g}",
+            "setplot noise1", f"write {spectrum} onoise_spectrum",
+            "setplot noise2", f"write {total} onoise_total"]
+
+
+def sine(peak, tone):
+    """A differential tone about 0.9 V, given as its peak on each side."""
+    return [f"vinp srcp 0 dc 0.9 sin(0.9 {peak:g} {tone:g})",
+            f"vinn srcn 0 dc 0.9 sin(0.9 {-peak:g} {tone:g})"]
+
+
+def tone_transient(wave, stop):
+    # Tight tolerances, so truncation error stays far below the harmonics
+    return ["option reltol=1e-5 abstol=1e-14 vntol=1e-9", f"tran 5n {stop:g} 0 5n",
+            f"write {wave} {' '.join(OUTPUT)}"]
+
+
+def thd_dbc(wave, tone, start, stop):
+    time, (plus, minus) = waveform(wave, OUTPUT)
+    return measure.thd_dbc(time, plus - minus, tone, start, stop)
+
+
 def search(setup, rng=None):
     """Simulate all 16 codes at 27 C in one ngspice run, then pick the code nearest nominal f0."""
     rng = setup.rng if rng is None else rng

@@ -20,7 +20,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from lowbq import rawfile, trim  # noqa: E402
+from lowbq import bench, rawfile, trim  # noqa: E402
 
 LIMITS = {"lowbq": ROOT / "signoff" / "lowbq.limits.toml", "lowbq_gm": ROOT / "signoff" / "lowbq_gm.limits.toml"}
 CONFIGS = {"lowbq": "signoff/lowbq.toml", "lowbq_gm": "signoff/lowbq_gm.toml"}
@@ -31,7 +31,8 @@ LAYOUT_PNG = ROOT / "doc" / "lowbq_gm_layout.png"
 
 CORNERS = ["tt", "ss", "ff"]
 RANGES = {0: ("250 kHz", 250e3, "250k"), 1: ("1 MHz", 1e6, "1M")}
-REQUIRED_MODEL = "tt_1M"
+# The records that make model-records writes from the fits of the sign-off run
+MODEL_RECORDS = ["tt_1M", "tt_250k"]
 MODEL_FILES = {
     "fit.csv": ["name", "value", "unit"],
     "thd_amplitude.csv": ["amplitude_mvpp", "thd_dbc"],
@@ -413,21 +414,12 @@ def run_folders(folder, rows, bench, corner, rng, temp="corner"):
     return found
 
 
-def gain_response(path):
-    raw = rawfile.read_raw(path)
-    output = raw.vector("v(outp)") - raw.vector("v(outn)")
-    source = raw.vector("v(srcp)") - raw.vector("v(srcn)")
-    if np.any(source == 0):
-        raise SourceError(f"{path}: the differential source is zero")
-    return np.real(raw.vector("frequency")), output / source
-
-
 def trim_search(folder, rng):
     """f0 of every code from the 16 raw files of a trim search."""
     search = Path(folder) / f"search{rng}"
     f0 = {}
     for code in trim.CODES:
-        frequency, gain = gain_response(search / trim.FILE_NAME.format(code))
+        frequency, gain = bench.response(search / trim.FILE_NAME.format(code))
         f0[code] = trim.f0_from_response(frequency, gain)
     return f0
 
@@ -443,14 +435,10 @@ def noise_spectrum(path):
 
 def read_models(folder):
     folder = Path(folder)
-    names = [REQUIRED_MODEL]
-    for corner in CORNERS:
-        for _, _, label in RANGES.values():
-            name = f"{corner}_{label}"
-            if name != REQUIRED_MODEL and (folder / name).is_dir():
-                names.append(name)
-    if not (folder / REQUIRED_MODEL).is_dir():
-        raise SourceError(f"model record {folder / REQUIRED_MODEL} does not exist; run make model-records after make check")
+    names = MODEL_RECORDS
+    for name in names:
+        if not (folder / name).is_dir():
+            raise SourceError(f"model record {folder / name} does not exist; run make model-records after make check")
     models = {}
     for name in names:
         record = {}
@@ -889,15 +877,16 @@ def model_section(lines, models):
                          fmt(point["thd_transistor_dbc"], 1), f"{fmt(point['difference_db'], 1)} dB"))
     lines += table(["Record", "Figure", "Model", "Transistors", "Difference"], body)
 
-    if "tt_250k" in models:
-        tones = {row["tone_khz"]: row["thd_dbc"] for row in models["tt_250k"]["thd_frequency.csv"]}
-        low = min(tones)
-        lines += paragraph(
-            "The specification sets THD in the 1 MHz range only. In the 250 kHz range the same 50 kHz tone lies at "
-            "f0/5 rather than f0/20, and the cells run at a quarter of the Gm, where the pair's linear range VL is "
-            "a third of that in the 1 MHz range. THD there is therefore far higher, as the table shows. On the "
-            f"model at 200 mVpp it falls to {fmt(tones[12.5], 1) if 12.5 in tones else '–'} dBc at 12.5 kHz "
-            f"(f0/20) and {fmt(tones[low], 1)} dBc at {low:g} kHz.")
+    tones = {row["tone_khz"]: row["thd_dbc"] for row in models["tt_250k"]["thd_frequency.csv"]}
+    low = min(tones)
+    if 12.5 not in tones:
+        raise SourceError("the THD record of tt_250k has no tone at 12.5 kHz")
+    lines += paragraph(
+        "The specification sets THD in the 1 MHz range only. In the 250 kHz range the same 50 kHz tone lies at "
+        "f0/5 rather than f0/20, and the cells run at a quarter of the Gm, where the pair's linear range VL is "
+        "a third of that in the 1 MHz range. THD there is therefore far higher, as the table shows. On the "
+        f"model at 200 mVpp it falls to {fmt(tones[12.5], 1)} dBc at 12.5 kHz "
+        f"(f0/20) and {fmt(tones[low], 1)} dBc at {low:g} kHz.")
 
 
 def plots_section(lines, images, run, model_names, gm_run):
@@ -949,7 +938,7 @@ def build(options):
     for rng in RANGES:
         for corner in CORNERS:
             folder = run_folders(options.signoff, rows, "ac", corner, rng)[0]
-            responses[(corner, rng)] = gain_response(folder / "ac_corner.raw")
+            responses[(corner, rng)] = bench.response(folder / "ac_corner.raw")
             folder = run_folders(options.signoff, rows, "trim", corner, rng, temp=None)[0]
             searches[(corner, rng)] = trim_search(folder, rng)
         folder = run_folders(options.signoff, rows, "noise", "tt", rng)[0]
