@@ -179,7 +179,7 @@ cut's figures. Its findings are given below with the project's fix.
      - serious
      - The model is written as Gm·VL·tanh(v/VL), with VL = 1/√(3·k3) from the fitted cubic, so it saturates.
        Its THD rises smoothly from −70.1 dBc at 100 mVpp to −27.6 dBc at 1 Vpp at tt in the 1 MHz range, and at
-       400 mVpp it reads −45.5 dBc against −43.3 dBc on the transistors (``make model CORNER=tt RANGE=1M``, model
+       400 mVpp it reads −45.5 dBc against −43.3 dBc on the transistors (``make model-records`` on the sign-off run's fits, model
        against extracted lowbq_gm).
      - ``model_f0_250k``, ``model_f0_1m``, ``make model``
    * - R13

@@ -113,8 +113,9 @@ same run are given in the next table.
 | f0 drift from 27 C with the code held, 1 MHz range | −21.1 % to +23.3 % |
 | Output offset, mean ± 3 sigma of 20 samples | −9.4 to +9.6 mV |
 
-The model was also run at length by `make model CORNER=tt RANGE=1M`, and its main points are compared with the
-transistors (extracted `lowbq_gm`, schematic DAC and caps) in the next table.
+The model was also run at length by `make model-records` on the tt fit of the same sign-off run, as `make model
+CORNER=tt RANGE=1M` does, and its main points are compared with the transistors (extracted `lowbq_gm`, schematic
+DAC and caps) in the next table.
 
 | Figure, tt, 1 MHz range | Model | Transistors | Difference |
 |---|---|---|---|
@@ -160,7 +161,8 @@ The targets are listed below. CORNER is one of tt, ss and ff, and RANGE one of 2
 | `make layout-png` | the layout picture `doc/lowbq_gm_layout.png` from the extracted GDS |
 | `make model-build` | OpenVAF on `model/lowbq_gm.va`, into `build/model/lowbq_gm.osdi` |
 | `make model CORNER=ss RANGE=1M` | the `model` bench at one corner, then the long records on the model alone (THD against amplitude and tone, noise spectrum) with the transistors at 200 and 400 mVpp and the integrated noise, into `build/model/CORNER_RANGE/` |
-| `make datasheet` | after `make check`: the records of the sign-off run's tt model fit, then `doc/datasheet.rst` and its plots |
+| `make model-records` | after `make check`: the same long records, in both ranges at tt, from the fits of the sign-off run, into `build/model/tt_1M/` and `build/model/tt_250k/` |
+| `make datasheet` | `make model-records`, then `doc/datasheet.rst` and its plots |
 | `make crossings` | block benches, trim, ac, thd and cmfb at the five crossings, then thd and cmfb with 10 mismatch samples at ff_cold_low, into `build/crossings/` |
 | `make test` | pytest on the trim picker, the measurements, the netlist script and the model fit |
 | `make signoff` | `signoff run signoff/lowbq.toml`, after `make layout` |
@@ -217,6 +219,7 @@ empty, and `make release`, which runs `signoff run --release` on each configurat
 both `signoff/lowbq.toml` and `signoff/lowbq_gm.toml`, with the figures of section 2.
 
 The specification sets THD in the 1 MHz range only. In the 250 kHz range the cells run at a quarter of the Gm,
-where the pair's linear range is a third, and a 50 kHz tone lies at f0/5. THD at 200 mVpp there reads −27.5 dBc
-on the transistors and −38.3 dBc on the model at 12.5 kHz (f0/20), at tt (`make datasheet`, model against
-extracted `lowbq_gm`). This is stated in the datasheet and is not a row of the specification.
+where the pair's linear range is a third, and a 50 kHz tone lies at f0/5. At tt and 200 mVpp, THD there reads
+−27.5 dBc at 50 kHz on the transistors (extracted `lowbq_gm`, schematic DAC and caps) and −38.3 dBc at 12.5 kHz
+(f0/20) on the model, both from `make model-records` on the fits of the sign-off run. This is stated in the
+datasheet and is not a row of the specification.
