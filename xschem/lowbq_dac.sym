@@ -17,35 +17,44 @@ T {iref} -75 -65 0 0 0.2 0.2 {}
 B 5 -102.5 -42.5 -97.5 -37.5 {name=rng dir=in}
 L 4 -100 -40 -80 -40 {}
 T {rng} -75 -45 0 0 0.2 0.2 {}
-B 5 -102.5 -22.5 -97.5 -17.5 {name=trim0 dir=in}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=rng1 dir=in}
 L 4 -100 -20 -80 -20 {}
-T {trim0} -75 -25 0 0 0.2 0.2 {}
-B 5 -102.5 -2.5 -97.5 2.5 {name=trim1 dir=in}
+T {rng1} -75 -25 0 0 0.2 0.2 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=trim0 dir=in}
 L 4 -100 0 -80 0 {}
-T {trim1} -75 -5 0 0 0.2 0.2 {}
-B 5 -102.5 17.5 -97.5 22.5 {name=trim2 dir=in}
+T {trim0} -75 -5 0 0 0.2 0.2 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=trim1 dir=in}
 L 4 -100 20 -80 20 {}
-T {trim2} -75 15 0 0 0.2 0.2 {}
-B 5 -102.5 37.5 -97.5 42.5 {name=trim3 dir=in}
+T {trim1} -75 15 0 0 0.2 0.2 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=trim2 dir=in}
 L 4 -100 40 -80 40 {}
-T {trim3} -75 35 0 0 0.2 0.2 {}
-B 5 97.5 -32.5 102.5 -27.5 {name=ib1 dir=out}
+T {trim2} -75 35 0 0 0.2 0.2 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=trim3 dir=in}
+L 4 -100 60 -80 60 {}
+T {trim3} -75 55 0 0 0.2 0.2 {}
+B 5 97.5 -52.5 102.5 -47.5 {name=ib1 dir=out}
+L 4 80 -50 100 -50 {}
+T {ib1} 50 -55 0 0 0.2 0.2 {}
+B 5 97.5 -32.5 102.5 -27.5 {name=ib2 dir=out}
 L 4 80 -30 100 -30 {}
-T {ib1} 50 -35 0 0 0.2 0.2 {}
-B 5 97.5 -12.5 102.5 -7.5 {name=ib2 dir=out}
+T {ib2} 50 -35 0 0 0.2 0.2 {}
+B 5 97.5 -12.5 102.5 -7.5 {name=ib3 dir=out}
 L 4 80 -10 100 -10 {}
-T {ib2} 50 -15 0 0 0.2 0.2 {}
-B 5 97.5 7.5 102.5 12.5 {name=ib3 dir=out}
+T {ib3} 50 -15 0 0 0.2 0.2 {}
+B 5 97.5 7.5 102.5 12.5 {name=ib4 dir=out}
 L 4 80 10 100 10 {}
-T {ib3} 50 5 0 0 0.2 0.2 {}
-B 5 97.5 27.5 102.5 32.5 {name=ib4 dir=out}
+T {ib4} 50 5 0 0 0.2 0.2 {}
+B 5 97.5 27.5 102.5 32.5 {name=en1 dir=out}
 L 4 80 30 100 30 {}
-T {ib4} 50 25 0 0 0.2 0.2 {}
+T {en1} 50 25 0 0 0.2 0.2 {}
+B 5 97.5 47.5 102.5 52.5 {name=en2 dir=out}
+L 4 80 50 100 50 {}
+T {en2} 50 45 0 0 0.2 0.2 {}
 B 5 -2.5 -102.5 2.5 -97.5 {name=vdd dir=inout}
 L 4 0 -100 0 -80 {}
 T {vdd} 5 -75 0 0 0.2 0.2 {}
 B 5 -2.5 97.5 2.5 102.5 {name=vss dir=inout}
 L 4 0 80 0 100 {}
 T {vss} 5 60 0 0 0.2 0.2 {}
-T {@symname} -40 0 0 0 0.25 0.25 {}
+T {@symname} -28 -5 0 0 0.2 0.2 {}
 T {@name} -40 -100 0 0 0.25 0.25 {}
