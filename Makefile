@@ -6,7 +6,7 @@ PYTHON    ?= python3
 CONFIG    := signoff/lowbq.toml
 CELLS     := lowbq_gm lowbq_dac lowbq_caps
 CORNERS   := tt ss ff
-RANGES    := 250k 1M
+RANGES    := 250k 500k 1M
 CORNER    ?= tt
 RANGE     ?= 1M
 GM_CONFIG := signoff/lowbq_gm.toml
@@ -21,9 +21,10 @@ OSDI      := build/model/lowbq_gm.osdi
 
 rng_250k  := 0
 rng_1M    := 1
+rng_500k  := 2
 comma     := ,
 
-.PHONY: all netlist layout extract layout-png model-build model model-records sim trim crossings \
+.PHONY: all netlist schematic-png layout extract layout-png model-build model model-records sim trim crossings \
         crossings-each crossings-worst crossings-table test signoff datasheet release check clean check-corner
 
 all: netlist
@@ -39,16 +40,30 @@ $(NETLISTS): build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc sc
 	LOWBQ_CELLS=$* $(XSCHEM) --script scripts/netlist.tcl || { cat build/netlist/netlist.error >&2; exit 1; }
 	@test -s $@ || { echo "make: xschem wrote no $@" >&2; exit 1; }
 
+# The slices are a subcircuit of lowbq_gm's own netlist
+build/netlist/lowbq_gm.spice: xschem/lowbq_gm_slice.sch xschem/lowbq_gm_slice.sym
+
+# ----------------------------------------------------------------------------
+# Schematic pictures for the datasheet
+# ----------------------------------------------------------------------------
+
+SCHEMATIC_PNGS := doc/lowbq_gm_schematic.png doc/lowbq_gm_slice_schematic.png
+
+schematic-png: $(SCHEMATIC_PNGS)
+
+doc/%_schematic.png: xschem/%.sch
+	@mkdir -p build/png $(HOME)/.xschem
+	$(XSCHEM) --tcl 'set dark_colorscheme 0' --svg --plotfile build/png/$*.svg $<
+	rsvg-convert -w 1600 -b white build/png/$*.svg -o $@
+
 # ----------------------------------------------------------------------------
 # Layout of lowbq_gm
 # ----------------------------------------------------------------------------
 
-# The script exits non-zero on any error of Magic's full DRC
-layout: netlist
-	$(MAGIC) layout/lowbq_gm.tcl </dev/null
-
-extract: layout
-	signoff extract $(GM_CONFIG) lowbq_gm
+# The layout script still draws the unsliced cell of the first release, so
+# these targets stop until it is redrawn for the slices (signoff/pending).
+layout extract:
+	@echo "make: layout/lowbq_gm.tcl draws the unsliced cell; it is not redrawn for the slices yet" >&2; exit 1
 
 # PYTHON_EXE names the machine's Python with the klayout module
 layout-png: extract
@@ -75,14 +90,14 @@ check-corner:
 	@case " $(RANGES) " in *" $(RANGE) "*) ;; \
 	  *) echo "make: RANGE=$(RANGE) is not a range; use one of: $(RANGES)" >&2; exit 2;; esac
 
-sim: check-corner layout model-build
+sim: check-corner netlist model-build
 	signoff sim $(CONFIG) ac noise thd --corner $(CORNER) --at rng=$(rng_$(RANGE)) --samples 0
 
-trim: check-corner layout model-build
+trim: check-corner netlist model-build
 	signoff sim $(CONFIG) trim_codes --corner $(CORNER) --at rng=$(rng_$(RANGE))
 
 # The fit and f0 as sign-off runs them, then the long records on the model
-model: check-corner layout model-build
+model: check-corner netlist model-build
 	signoff sim $(CONFIG) model --corner $(CORNER) --at rng=$(rng_$(RANGE)) --samples 0
 	$(PYTHON) benches/model_records.py build/signoff/lowbq.sim.model/spec/model/$(CORNER)_rng_$(rng_$(RANGE)).0 \
 	  build/model/$(CORNER)_$(RANGE)
@@ -100,7 +115,7 @@ crossings: crossings-each crossings-worst
 	$(MAKE) crossings-table
 
 # gm_cell probes device operating points, so it runs on the schematic of lowbq_gm
-crossings-each: netlist layout model-build
+crossings-each: netlist model-build
 	@mkdir -p build/crossings; status=0; \
 	$(call cross_sim,gm_cell,gm_cell --corner $(CROSSINGS) --schematic -j 3); \
 	$(call cross_sim,dac_cell,dac_cell --corner $(CROSSINGS) -j 3); \
@@ -112,7 +127,7 @@ crossings-each: netlist layout model-build
 
 # WORST has the lowest THD margin and the lowest pm_deg of crossings-each.
 # The cmfb rows give no sample count, so cmfb takes the 10 of the THD row.
-crossings-worst: netlist layout model-build
+crossings-worst: netlist model-build
 	@mkdir -p build/crossings; status=0; \
 	$(call cross_sim,thd_mismatch,thd --corner $(WORST) --at rng=1 -j 3); \
 	$(call cross_sim,cmfb_mismatch,cmfb --corner $(WORST) --at rng=0$(comma)1 --samples 10 -j 3); \
@@ -128,7 +143,7 @@ crossings-table:
 test: netlist
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff: layout model-build
+signoff: netlist model-build
 	signoff run $(CONFIG)
 
 # ----------------------------------------------------------------------------
@@ -147,12 +162,12 @@ datasheet: model-records
 	$(PYTHON) scripts/datasheet.py
 
 # The release bars on every configuration; nothing may be open
-release: layout model-build
+release: netlist model-build
 	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "== signoff run $$config --release"; signoff run $$config --release; done
 
 # Every configuration in signoff/, the datasheet from those runs, then the open items
-check: test layout model-build
+check: test netlist model-build
 	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "== signoff run $$config"; signoff run $$config; done
 	$(MAKE) datasheet

@@ -80,6 +80,53 @@ lay only about 1.1 codes below code 14 at ss (``signoff sim`` of ``trim_codes``,
 f0 grows as the base falls, so B was lowered to 11. Nominal f0 then lies at least 1.4 codes inside codes 1 to 14
 at every corner, while the largest step is 4.8 % of f0.
 
+1.9 Common-mode loop on a diode-loaded amplifier
+------------------------------------------------
+
+The first sliced cell fed the DDA's output current into a PMOS diode that mirrors it into the loads, so that the
+output capacitance alone would set the loop's dominant pole. The loop gain was only 28 dB at V1 and 50 dB at V2,
+because the gate capacitance of all the loads limits how fast the diode may be, and the DDA's range covered less
+than the load-to-tail error. V1 settled at 0.61 V at tt and at 0.10 V at ss, 1.7 V, −40 C (hand runs of the
+cell's loops, schematic). The DDA now has its own mirror and a high-impedance output, as in the first release.
+
+1.10 Loop gain that follows the range
+-------------------------------------
+
+With ``cmfb`` driving the loads of every enabled slice and a series resistor and capacitor to vdd on that node,
+the loop gain changed four times from the 250 kHz range to the 1 MHz range, and so did the crossover. A lead zero
+placed below the lowest crossover, with the second pole above the highest, would need about 25 pF per cell by
+an estimate from the loop's poles, and with 0.8 pF the margin was 8 to 12 deg (hand runs, schematic). Now only slice 0's loads take ``cmfb``, and the loads of
+slices 1 to 3 take a replica bias, so the loop is the same in every range. Slice 0 then carries three times the
+replica's error, and its load current stays within −8 % to +19 % of the half-tail current in six mismatch seeds at
+tt (hand runs, schematic).
+
+1.11 Replica bias off by the width effect
+-----------------------------------------
+
+The first replica was a half slice scaled to 2/9 in width (a 2 um load against 9 um loads, an 8 um tail against a
+32 um one). Narrow-width effects made the fixed loads carry 18 % less than the tails, and slice 0's loads took
++56 % to make up for it (hand run at tt, schematic). Every mirror of the cell is now built of one unit device,
+repeated, and the replica holds one load unit, one cascode unit and two tail units against four, four and eight in
+a slice. Slice 0's load then sits within 2 % of its half tail at tt without mismatch.
+
+1.12 V1 loop crossing over above the V2 loop
+--------------------------------------------
+
+With the damping and feedback cells sensing ``vcm`` the V1 loop has one amplifier's gain on three cells' loads, but
+V1 carried only the wire and the cells' own capacitance, about a third of the output node's. It crossed over two to
+three times higher than the V2 loop (hand runs, schematic). Four MIM units from each side of
+V1 to vss now give it about the output's common-mode capacitance, and C1 was cut from 12 to 8 floating units so
+that the differential capacitance at V1 stays in ratio with C2.
+
+1.13 Lead capacitor too large for MIM
+-------------------------------------
+
+A margin of 60 deg over codes 0 and 15 at tt, ss and ff needed the zero near 100 kHz with 100 kOhm, about 15 pF per
+cell, which is 19 MIM units (hand runs, schematic). The capacitor is a pfet_01v8 of 2000 um² in accumulation, its
+gate at vdd and its well, source and drain at the node, which gives 7 to 8 fF/um² for the 0.4 to 1.0 V that
+it sees. A pfet with its gate at the node would sit near threshold at ff and 125 C, where the gate sees only
+0.37 V.
+
 2. Bench and tool failures
 ==========================
 
@@ -156,3 +203,16 @@ The first ``make model`` stopped at its first model transient, because the deck 
 the sign-off run by paths relative to the project, while ngspice runs in the record's own folder. The records
 script now resolves both paths before it writes a deck.
 
+2.10 MIM units lost by a multiplier the model ignores
+-----------------------------------------------------
+
+A hand-written bench placed three grounded MIM units with ``MF=3``, and the loop figures did not move. The kit's
+``cap_mim_m3_1`` subcircuit takes ``m`` and ignores ``MF``, so each line gave one unit. The xschem symbol writes
+both, and hand-written decks now give ``m``.
+
+2.11 Multi-finger devices against repeated units
+------------------------------------------------
+
+A pfet_01v8_lvt of W = 8 um with ``nf=4`` carried 18 % less than four separate 2 um devices at the same bias
+(hand run at tt). A replica built from one finger therefore misjudged the loads. Every matched device of the cell is
+a repeated unit (``mult``), never a finger count.
