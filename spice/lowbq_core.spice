@@ -5,18 +5,21 @@
 * wiring in it, and lowbq_dac and lowbq_caps come from their xschem netlists.
 * The wire loads are estimates of the undrawn top level and the caps.
 
-.subckt lowbq_core inp inn outp outn v1p v1n s1p s1n s2p s2n vcm iref rng
+.subckt lowbq_core inp inn outp outn v1p v1n s1p s1n s2p s2n vcm iref rng rng1
 + trim0 trim1 trim2 trim3 vdd vss
 
 * ---------------------------------------------------------------- bias
-xdac     iref rng trim0 trim1 trim2 trim3 ib1 ib2 ib3 ib4 vdd vss lowbq_dac
+xdac     iref rng rng1 trim0 trim1 trim2 trim3 ib1 ib2 ib3 ib4 en1 en2 vdd vss
++ lowbq_dac
 
 * ---------------------------------------------------------------- integrators
-* A sign change is a crossed input pair.
-xinput   inp  inn  v1p  v1n  s1p s1n vcm ib1 vdd vss lowbq_gm
-xdamping v1n  v1p  v1p  v1n  s1p s1n vcm ib2 vdd vss lowbq_gm
-xfeedbk  outn outp v1p  v1n  s1p s1n vcm ib3 vdd vss lowbq_gm
-xsecond  v1p  v1n  outp outn s2p s2n vcm ib4 vdd vss lowbq_gm
+* A sign change is a crossed input pair. The three V1 cells share one CMFB
+* node, and only the input cell senses V1, so the V1 loop has the gain of
+* one amplifier on the load of three. The other two sense vcm.
+xinput   inp  inn  v1p  v1n  s1p s1n vcm cmfb1 ib1 en1 en2 vdd vss lowbq_gm
+xdamping v1n  v1p  v1p  v1n  vcm vcm vcm cmfb1 ib2 en1 en2 vdd vss lowbq_gm
+xfeedbk  outn outp v1p  v1n  vcm vcm vcm cmfb1 ib3 en1 en2 vdd vss lowbq_gm
+xsecond  v1p  v1n  outp outn s2p s2n vcm cmfb2 ib4 en1 en2 vdd vss lowbq_gm
 
 * ---------------------------------------------------------------- capacitors
 xcaps    v1p  v1n  outp outn vss lowbq_caps
