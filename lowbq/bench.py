@@ -6,13 +6,13 @@ import os
 import re
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 from . import measure, rawfile, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 TOPS = [ROOT / "spice" / name for name in ("lowbq_wires.spice", "lowbq_core.spice", "lowbq.spice")]
-NOMINAL_HZ = {0: 250e3, 1: 1e6}
 TRIM_TEMP = 27
 OUTPUT = ("v(outp)", "v(outn)")
 SOURCE = ("v(srcp)", "v(srcn)")
@@ -38,6 +38,52 @@ def guard(main):
 
 
 # -----------------------------------------------------------------------------
+# Ranges
+# -----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Range:
+    name: str
+    nominal: float      # Hz
+    levels: tuple       # logic levels of the pins in PINS
+
+
+PINS = ("rng", "rng1")
+RANGES = {
+    0: Range("250 kHz", 250e3, (0, 0)),
+    1: Range("1 MHz",   1e6,   (1, 0)),
+    2: Range("500 kHz", 500e3, (0, 1)),
+}
+BUILT_TUNE = 0
+
+
+def whole(name, text):
+    """A parameter that signoff may hand over as 1 or as 1.0."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchError(f"{name} is {text!r}, not a number") from None
+    if not value.is_integer():
+        raise BenchError(f"{name} is {text}, not a whole number")
+    return int(value)
+
+
+def range_of(text):
+    rng = whole("rng", text)
+    if rng not in RANGES:
+        known = ", ".join(f"{key} ({entry.name})" for key, entry in RANGES.items())
+        raise BenchError(f"rng is {rng}; it takes {known}")
+    return rng
+
+
+def tune_of(text):
+    tune = whole("tune", text)
+    if tune != BUILT_TUNE:
+        raise BenchError(f"tune is {tune}; the tuning loop is not built yet, so only tune = {BUILT_TUNE} runs")
+    return tune
+
+
+# -----------------------------------------------------------------------------
 # Conditions
 # -----------------------------------------------------------------------------
 
@@ -51,18 +97,17 @@ class Setup:
             self.folder = Path(environment["SIGNOFF_DIR"])
             self.vdd = float(environment["SIGNOFF_VDD"])
             self.temp = float(environment["SIGNOFF_TEMP"])
-            self.rng = int(float(environment["SIGNOFF_RNG"]))
+            self.rng = range_of(environment["SIGNOFF_RNG"])
         except KeyError as missing:
             raise BenchError(f"{missing.args[0]} is not set; run the bench through signoff") from None
-        if self.rng not in NOMINAL_HZ:
-            raise BenchError(f"rng is {self.rng}; it takes 0 (250 kHz) or 1 (1 MHz)")
+        self.tune = tune_of(environment.get("SIGNOFF_TUNE", str(BUILT_TUNE)))
         for path in (self.header, self.netlist, *TOPS):
             if not path.is_file():
                 raise BenchError(f"{path} does not exist")
 
     @property
     def nominal(self):
-        return NOMINAL_HZ[self.rng]
+        return RANGES[self.rng].nominal
 
 
 # -----------------------------------------------------------------------------
@@ -92,18 +137,24 @@ def surroundings(inputs=None):
     ]
 
 
+def range_sources(setup, rng):
+    """Sources of the range pins, ahead of their 1 kOhm resistors."""
+    level = [0, setup.vdd]
+    return [f"v{pin} {pin}src 0 dc {level[value]}" for pin, value in zip(PINS, RANGES[rng].levels)]
+
+
 def circuit(setup, code, rng, supply=None, inputs=None, controls=None):
     """The filter with its bench loads. Each source may be replaced by its own lines."""
     level = [0, setup.vdd]
     supply = supply or ["vvdd vdd 0 {vdd}"]
-    controls = controls or ([f"vrng rngsrc 0 dc {level[rng]}"]
+    controls = controls or (range_sources(setup, rng)
                             + [f"vtrim{bit} trimsrc{bit} 0 dc {level[value]}" for bit, value in enumerate(bits(code))])
     lines = [
         f".include {setup.header}",
         f".include {setup.netlist}",
         *(f".include {path}" for path in TOPS),
         "",
-        "xdut inp inn outp outn vcm iref rng trim0 trim1 trim2 trim3 vdd vss lowbq",
+        "xdut inp inn outp outn vcm iref rng rng1 trim0 trim1 trim2 trim3 vdd vss lowbq",
         *supply,
         "vvss vss 0 0",
         "",
@@ -115,7 +166,7 @@ def circuit(setup, code, rng, supply=None, inputs=None, controls=None):
         "",
         "* logic levels through 1 kOhm",
         *controls,
-        "rrng rngsrc rng 1k",
+        *(f"r{pin} {pin}src {pin} 1k" for pin in PINS),
         *(f"rtrim{bit} trimsrc{bit} trim{bit} 1k" for bit in range(4)),
     ]
     return "\n".join(lines)
@@ -182,7 +233,7 @@ def thd_dbc(wave, tone, start, stop):
 def search(setup, rng=None):
     """Simulate all 16 codes at 27 C in one ngspice run, then pick the code nearest nominal f0."""
     rng = setup.rng if rng is None else rng
-    nominal = NOMINAL_HZ[rng]
+    nominal = RANGES[rng].nominal
     folder = setup.folder / f"search{rng}"
     folder.mkdir(exist_ok=True)
     files = [folder / trim.FILE_NAME.format(code) for code in trim.CODES]
