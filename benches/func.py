@@ -15,8 +15,11 @@ SWITCH_S = 20e-6
 EDGE_S = 10e-9
 PEAK_V = 0.025       # per side and tone, so 100 mV differential peak for both tones together
 
+# Range at power-up, before the switch into the range under test
+START_RANGE = {0: 1, 1: 0, 2: 1}
+
 # Settling after the switch, and a whole number of periods of the low tone
-TIMING = {0: (40e-6, 80e-6, 10e-9), 1: (30e-6, 40e-6, 2.5e-9)}
+TIMING = {0: (40e-6, 80e-6, 10e-9), 1: (30e-6, 40e-6, 2.5e-9), 2: (40e-6, 40e-6, 5e-9)}
 
 
 def step(name, node, before, after):
@@ -26,7 +29,7 @@ def step(name, node, before, after):
 
 def main():
     setup = bench.Setup()
-    other = 1 - setup.rng
+    other = START_RANGE[setup.rng]
     found = bench.search(setup)
     found_other = bench.search(setup, other)
     low, high = setup.nominal / 10, setup.nominal * 10
@@ -38,7 +41,8 @@ def main():
     # Power up in the other range with its own code, then load this range and its code together
     level = [0, setup.vdd]
     supply = [f"vvdd vdd 0 pwl(0 0 {RAMP_S:g} {setup.vdd:g})"]
-    controls = [step("vrng", "rngsrc", level[other], level[setup.rng])]
+    controls = [step(f"v{pin}", f"{pin}src", level[before], level[after])
+                for pin, before, after in zip(bench.PINS, bench.RANGES[other].levels, bench.RANGES[setup.rng].levels)]
     for bit, (before, after) in enumerate(zip(bench.bits(found_other.code), bench.bits(found.code))):
         controls.append(step(f"vtrim{bit}", f"trimsrc{bit}", level[before], level[after]))
     # Both tones in series on each side

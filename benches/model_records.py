@@ -39,6 +39,8 @@ def conditions(run, folder):
         if not match:
             raise bench.BenchError(f"{header} gives no {key[8:].lower()}")
         values[key] = match.group(1)
+    if match := re.search(r"^\.param tune=(\S+)", text, re.MULTILINE):
+        values["SIGNOFF_TUNE"] = match.group(1)
     folder.mkdir(parents=True, exist_ok=True)
     return bench.Setup({**values, "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(run / "cells.spice"),
                         "SIGNOFF_DIR": str(folder)})
