@@ -1,6 +1,6 @@
 * lowbq cmfb bench: common-mode loop gain of the V1 and V2 loops
 * ============================================================================
-* cmfb.sp  phase margin of both CMFB loops, codes 0 and 15
+* cmfb.sp  CMFB phase margins and load currents, codes 0 and 15
 * ============================================================================
 * lowbq_core brings out the sense nets, so each loop is opened at its sense
 * port by a series injection source. The sense inputs are gates, far above the
@@ -12,10 +12,16 @@
 .include ../build/netlist/lowbq_dac.spice
 .include ../build/netlist/lowbq_caps.spice
 
-.param vdd=1.8 rng=1
+.param vdd=1.8 rng=1 tune=0
 
-xdut inp inn outp outn v1p v1n s1p s1n s2p s2n vcm iref rng trim0 trim1 trim2
-+ trim3 vdd vss lowbq_core
+* ---------------------------------------------------------------- range
+* rng 0 is 250 kHz (one slice), 1 is 1 MHz (four), 2 is 500 kHz (two)
+.csparam rng_known = {rng == 0 || rng == 1 || rng == 2}
+.csparam tune_built = {tune == 0}
+.csparam slices = {rng == 1 ? 4 : rng == 2 ? 2 : 1}
+
+xdut inp inn outp outn v1p v1n s1p s1n s2p s2n vcm iref rng rng1 trim0 trim1
++ trim2 trim3 vdd vss lowbq_core
 vvdd vdd 0 {vdd}
 vvss vss 0 0
 
@@ -36,8 +42,10 @@ vvcm vcmsrc 0 dc 0.9
 rvcm vcmsrc vcm 1k
 vrefsupply refsupply 0 dc 3.3
 iiref refsupply iref dc 10u
-vrng rngsrc 0 dc {vdd*rng}
+vrng rngsrc 0 dc {vdd * (rng == 1)}
+vrng1 rng1src 0 dc {vdd * (rng == 2)}
 rrng rngsrc rng 1k
+rrng1 rng1src rng1 1k
 vtrim trimsrc 0 dc 0
 rtrim0 trimsrc trim0 1k
 rtrim1 trimsrc trim1 1k
@@ -46,6 +54,18 @@ rtrim3 trimsrc trim3 1k
 
 .control
 set num_threads=1
+
+* refusals
+* An unknown range or a tune other than 0 stops the run before any analysis
+* and any figure. signoff voids a run on its Error line.
+if rng_known = 0
+  echo "Error: rng is not 0, 1 or 2; cmfb.sp knows no other range"
+  quit 1
+end
+if tune_built = 0
+  echo "Error: tune is not 0; the tuning loop is not built yet"
+  quit 1
+end
 
 * Phase lag from DC, where the loop gain is real and positive. A lag that reads
 * as a lead is a right-half-plane pole (the loop is unstable), so it is
@@ -59,6 +79,28 @@ foreach code 0 15
   if $code = 15
     setplot op1
     alter vtrim dc = $&level
+  end
+
+  * load currents
+  * Each enabled slice's load must carry the half-tail current of its own
+  * side, so the error is read against that tail, not against ib. The kit's
+  * pfet reports its drain current as a positive number, so magnitudes are used.
+  op
+  foreach cell xinput xdamping xfeedbk xsecond
+    foreach slice 0 1 2 3
+      if $slice < slices
+        let tail_n = abs(@m.xdut.{$cell}.xslice{$slice}.xm3.msky130_fd_pr__nfet_01v8[id])
+        let tail_p = abs(@m.xdut.{$cell}.xslice{$slice}.xm4.msky130_fd_pr__nfet_01v8[id])
+        let load_n = abs(@m.xdut.{$cell}.xslice{$slice}.xm5.msky130_fd_pr__pfet_01v8_lvt[id])
+        let load_p = abs(@m.xdut.{$cell}.xslice{$slice}.xm6.msky130_fd_pr__pfet_01v8_lvt[id])
+        let load_err_pct = 100 * (load_n / tail_n - 1)
+        echo "load of $cell slice $slice outn side, code $code"
+        print load_err_pct
+        let load_err_pct = 100 * (load_p / tail_p - 1)
+        echo "load of $cell slice $slice outp side, code $code"
+        print load_err_pct
+      end
+    end
   end
 
   echo "loop V1, code $code"

@@ -5,6 +5,8 @@ lowbq_gm block testbench
 
 .param vdd   = 1.8
 .param ibias = 5u
+.param rng   = 1
+.param tune  = 0
 
 .include ../build/netlist/lowbq_gm.spice
 
@@ -22,6 +24,15 @@ Vref        vcm       0         0.9
 Vinput      cmi       0         0.9
 
 * ----------------------------------------------------------------------------
+* Slices of the range: one at 250 kHz, two at 500 kHz, four at 1 MHz
+* ----------------------------------------------------------------------------
+.csparam rng_known  = {rng == 0 || rng == 1 || rng == 2}
+.csparam tune_built = {tune == 0}
+.csparam slices     = {rng == 1 ? 4 : rng == 2 ? 2 : 1}
+Venable1    en1       0         {vdd * (rng == 1 || rng == 2)}
+Venable2    en2       0         {vdd * (rng == 1)}
+
+* ----------------------------------------------------------------------------
 * Held outputs: gm, droop, input capacitance, saturation
 * ----------------------------------------------------------------------------
 Vdiff_a     dpa       cmi       dc 0 ac 0.5
@@ -31,7 +42,7 @@ Vcin_n      dna       ina_n     0
 Vout_ap     outa_p    0         0.9
 Vout_an     outa_n    0         0.9
 Ib_a        vbias     iba       {ibias}
-xdut        ina_p ina_n outa_p outa_n outa_p outa_n vcm iba vdd_a 0 lowbq_gm
+xdut        ina_p ina_n outa_p outa_n outa_p outa_n vcm cmfba iba en1 en2 vdd_a 0 lowbq_gm
 
 * ----------------------------------------------------------------------------
 * Free outputs: Rout, output capacitance, supply current
@@ -39,7 +50,7 @@ xdut        ina_p ina_n outa_p outa_n outa_p outa_n vcm iba vdd_a 0 lowbq_gm
 Iout_bp     0         outb_p    dc 0 ac 1
 Iout_bn     outb_n    0         dc 0 ac 1
 Ib_b        vbias     ibb       {ibias}
-xb          cmi cmi outb_p outb_n outb_p outb_n vcm ibb vdd_b 0 lowbq_gm
+xb          cmi cmi outb_p outb_n outb_p outb_n vcm cmfbb ibb en1 en2 vdd_b 0 lowbq_gm
 
 * ----------------------------------------------------------------------------
 * Input noise
@@ -48,13 +59,14 @@ Vdiff_c     dvc       0         dc 0 ac 1
 Ediff_cp    inc_p     cmi       dvc 0 0.5
 Ediff_cn    inc_n     cmi       dvc 0 -0.5
 Ib_c        vbias     ibc       {ibias}
-xc          inc_p inc_n outc_p outc_n outc_p outc_n vcm ibc vdd 0 lowbq_gm
+xc          inc_p inc_n outc_p outc_n outc_p outc_n vcm cmfbc ibc en1 en2 vdd 0 lowbq_gm
 Cload_cp    outc_p    0         1p
 Cload_cn    outc_n    0         1p
 
 * ----------------------------------------------------------------------------
 * Common-mode loop, V1 load
 * ----------------------------------------------------------------------------
+* The three V1 cells share one CMFB node, and only x1a senses V1.
 Vinj_1p     sen1_p    v1_p      dc 0 ac 1
 Vinj_1n     sen1_n    v1_n      dc 0 ac 1
 Cload_1p    v1_p      0         1p
@@ -64,11 +76,11 @@ Ib_1b       vbias     ib1b      {ibias}
 Ib_1c       vbias     ib1c      {ibias}
 Ib_1d       vbias     ib1d      {ibias}
 Ib_1e       vbias     ib1e      {ibias}
-x1a         cmi cmi v1_p v1_n sen1_p sen1_n vcm ib1a vdd 0 lowbq_gm
-x1b         cmi cmi v1_p v1_n sen1_p sen1_n vcm ib1b vdd 0 lowbq_gm
-x1c         cmi cmi v1_p v1_n sen1_p sen1_n vcm ib1c vdd 0 lowbq_gm
-x1d         v1_p v1_n out1d_p out1d_n out1d_p out1d_n vcm ib1d vdd 0 lowbq_gm
-x1e         v1_p v1_n out1e_p out1e_n out1e_p out1e_n vcm ib1e vdd 0 lowbq_gm
+x1a         cmi cmi v1_p v1_n sen1_p sen1_n vcm cmfb1 ib1a en1 en2 vdd 0 lowbq_gm
+x1b         cmi cmi v1_p v1_n vcm vcm vcm cmfb1 ib1b en1 en2 vdd 0 lowbq_gm
+x1c         cmi cmi v1_p v1_n vcm vcm vcm cmfb1 ib1c en1 en2 vdd 0 lowbq_gm
+x1d         v1_p v1_n out1d_p out1d_n out1d_p out1d_n vcm cmfb1d ib1d en1 en2 vdd 0 lowbq_gm
+x1e         v1_p v1_n out1e_p out1e_n out1e_p out1e_n vcm cmfb1e ib1e en1 en2 vdd 0 lowbq_gm
 Cload_1dp   out1d_p   0         1p
 Cload_1dn   out1d_n   0         1p
 Cload_1ep   out1e_p   0         1p
@@ -83,13 +95,25 @@ Cload_2p    v2_p      0         2.5p
 Cload_2n    v2_n      0         2.5p
 Ib_2a       vbias     ib2a      {ibias}
 Ib_2b       vbias     ib2b      {ibias}
-x2a         cmi cmi v2_p v2_n sen2_p sen2_n vcm ib2a vdd 0 lowbq_gm
-x2b         v2_p v2_n out2b_p out2b_n out2b_p out2b_n vcm ib2b vdd 0 lowbq_gm
+x2a         cmi cmi v2_p v2_n sen2_p sen2_n vcm cmfb2 ib2a en1 en2 vdd 0 lowbq_gm
+x2b         v2_p v2_n out2b_p out2b_n out2b_p out2b_n vcm cmfb2b ib2b en1 en2 vdd 0 lowbq_gm
 Cload_2bp   out2b_p   0         1p
 Cload_2bn   out2b_n   0         1p
 
 .control
 set num_threads=1
+
+* refusals
+* An unknown range or a tune other than 0 stops the run before any analysis
+* and any figure. signoff voids a run on its Error line.
+if rng_known = 0
+  echo "Error: rng is not 0, 1 or 2; gm_cell.sp knows no other range"
+  quit 1
+end
+if tune_built = 0
+  echo "Error: tune is not 0; the tuning loop is not built yet"
+  quit 1
+end
 
 * operating point
 op
@@ -101,14 +125,27 @@ echo "vib_v = $&vib_v"
 echo "vout_cm_v = $&vout_cm"
 
 * saturation margins
+* The devices of the enabled slices, then the shared bias, replica and CMFB
+* devices. The enable switches and the compensation device are left out.
 let sat_min_mv = 1e3
-foreach device xm1.msky130_fd_pr__nfet_01v8_lvt xm2.msky130_fd_pr__nfet_01v8_lvt xm3.msky130_fd_pr__nfet_01v8 xm4.msky130_fd_pr__nfet_01v8 xm5.msky130_fd_pr__pfet_01v8_lvt xm6.msky130_fd_pr__pfet_01v8_lvt xm7.msky130_fd_pr__pfet_01v8_lvt xm8.msky130_fd_pr__pfet_01v8_lvt xm9.msky130_fd_pr__nfet_01v8_lvt xm10.msky130_fd_pr__nfet_01v8_lvt xm11.msky130_fd_pr__nfet_01v8_lvt xm12.msky130_fd_pr__nfet_01v8_lvt xm13.msky130_fd_pr__nfet_01v8 xm14.msky130_fd_pr__nfet_01v8 xm15.msky130_fd_pr__pfet_01v8_lvt xm16.msky130_fd_pr__pfet_01v8_lvt xm17.msky130_fd_pr__nfet_01v8 xm18.msky130_fd_pr__pfet_01v8_lvt
+foreach slice 0 1 2 3
+  if $slice >= slices
+    break
+  end
+  foreach device xm1.msky130_fd_pr__nfet_01v8_lvt xm2.msky130_fd_pr__nfet_01v8_lvt xm3.msky130_fd_pr__nfet_01v8 xm4.msky130_fd_pr__nfet_01v8 xm5.msky130_fd_pr__pfet_01v8_lvt xm6.msky130_fd_pr__pfet_01v8_lvt xm7.msky130_fd_pr__pfet_01v8_lvt xm8.msky130_fd_pr__pfet_01v8_lvt
+    let margin = 1e3*(abs(@m.xdut.xslice{$slice}.{$device}[vds])-abs(@m.xdut.xslice{$slice}.{$device}[vdsat]))
+    if margin < sat_min_mv
+      let sat_min_mv = margin
+    end
+  end
+end
+foreach device xm10.msky130_fd_pr__nfet_01v8 xm11.msky130_fd_pr__nfet_01v8 xm12.msky130_fd_pr__pfet_01v8_lvt xm13.msky130_fd_pr__nfet_01v8 xm14.msky130_fd_pr__nfet_01v8_lvt xm15.msky130_fd_pr__pfet_01v8_lvt xm16.msky130_fd_pr__pfet_01v8_lvt xm40.msky130_fd_pr__nfet_01v8_lvt xm41.msky130_fd_pr__nfet_01v8_lvt xm42.msky130_fd_pr__nfet_01v8_lvt xm43.msky130_fd_pr__nfet_01v8_lvt xm44.msky130_fd_pr__nfet_01v8 xm45.msky130_fd_pr__nfet_01v8 xm46.msky130_fd_pr__pfet_01v8_lvt xm47.msky130_fd_pr__pfet_01v8_lvt
   let margin = 1e3*(abs(@m.xdut.{$device}[vds])-abs(@m.xdut.{$device}[vdsat]))
   if margin < sat_min_mv
     let sat_min_mv = margin
   end
 end
-let tail_margin_mv = 1e3*(@m.xdut.xm3.msky130_fd_pr__nfet_01v8[vds]-@m.xdut.xm3.msky130_fd_pr__nfet_01v8[vdsat])
+let tail_margin_mv = 1e3*(@m.xdut.xslice0.xm3.msky130_fd_pr__nfet_01v8[vds]-@m.xdut.xslice0.xm3.msky130_fd_pr__nfet_01v8[vdsat])
 echo "sat_min_mv = $&sat_min_mv"
 echo "tail_margin_mv = $&tail_margin_mv"
 

@@ -10,9 +10,11 @@
 .include ../build/netlist/lowbq_dac.spice
 .include ../build/netlist/lowbq_caps.spice
 
-.param vdd=1.8 rng=1
+.param vdd=1.8 rng=1 tune=0
+.csparam rng_known = {rng == 0 || rng == 1 || rng == 2}
+.csparam tune_built = {tune == 0}
 
-xdut inp inn outp outn vcm iref rng trim0 trim1 trim2 trim3 vdd vss lowbq
+xdut inp inn outp outn vcm iref rng rng1 trim0 trim1 trim2 trim3 vdd vss lowbq
 vvdd vdd 0 {vdd}
 vvss vss 0 0
 
@@ -26,8 +28,10 @@ vvcm vcmsrc 0 dc 0.9
 rvcm vcmsrc vcm 1k
 vrefsupply refsupply 0 dc 3.3
 iiref refsupply iref dc 10u
-vrng rngsrc 0 dc {vdd*rng}
+vrng rngsrc 0 dc {vdd * (rng == 1)}
+vrng1 rng1src 0 dc {vdd * (rng == 2)}
 rrng rngsrc rng 1k
+rrng1 rng1src rng1 1k
 
 * code 8
 vlow lowsrc 0 dc 0
@@ -39,6 +43,19 @@ rtrim3 highsrc trim3 1k
 
 .control
 set num_threads=1
+
+* refusals
+* An unknown range or a tune other than 0 stops the run before any analysis
+* and any figure. signoff voids a run on its Error line.
+if rng_known = 0
+  echo "Error: rng is not 0, 1 or 2; offset.sp knows no other range"
+  quit 1
+end
+if tune_built = 0
+  echo "Error: tune is not 0; the tuning loop is not built yet"
+  quit 1
+end
+
 op
 let vos_mv = 1000 * (v(outp) - v(outn))
 print vos_mv
