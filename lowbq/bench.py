@@ -253,6 +253,18 @@ def response(path):
     return raw.vector("frequency").real, out / drive
 
 
+def supply_rejection(path, frequencies, supply="v(vdd)"):
+    """Rejection of the supply at the output common mode and at the differential output of an AC raw file."""
+    raw = rawfile.read_raw(path)
+    if raw.types[0] != "frequency":
+        raise BenchError(f"{path}: scale is {raw.variables[0]!r}, not frequency")
+    frequency = raw.vector("frequency").real
+    plus, minus = (raw.vector(name) for name in OUTPUT)
+    ripple = raw.vector(supply)
+    return {"psrr_cm_db": measure.rejection_db(frequency, (plus + minus) / 2, ripple, frequencies),
+            "psrr_dm_db": measure.rejection_db(frequency, plus - minus, ripple, frequencies)}
+
+
 def waveform(path, names):
     raw = rawfile.read_raw(path)
     return raw.vector("time").real, [raw.vector(name).real for name in names]

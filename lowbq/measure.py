@@ -7,6 +7,10 @@ import math
 import numpy as np
 
 
+# Output over supply below this reads as this, 200 dB of rejection
+REJECTION_FLOOR = 1e-10
+
+
 class MeasureError(ValueError):
     pass
 
@@ -75,3 +79,31 @@ def gain_db(frequency, response, at):
     if not frequency[0] <= at <= frequency[-1]:
         raise MeasureError(f"{at:g} Hz lies outside the sweep")
     return float(np.interp(math.log10(at), np.log10(frequency), magnitude) - magnitude[0])
+
+
+def rejection_db(frequency, output, supply, at):
+    """Rejection of the supply at an output, -20 log10 |output/supply| in dB, at each frequency of at.
+
+    The magnitude is interpolated in dB against log frequency, and the values come in the order of at.
+    """
+    frequency = np.real(np.asarray(frequency)).astype(float)
+    output = np.asarray(output, dtype=complex)
+    supply = np.asarray(supply, dtype=complex)
+    if frequency.ndim != 1 or frequency.size < 2 or not frequency.shape == output.shape == supply.shape:
+        raise MeasureError("the response is empty or its vectors differ in length")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(output)) and np.all(np.isfinite(supply))):
+        raise MeasureError("the response holds a value that is not finite")
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("the frequency is not positive and rising")
+    if np.any(supply == 0):
+        raise MeasureError("the supply carries no AC signal")
+
+    # An exactly balanced output is read at the floor, so the figure stays finite
+    ratio = np.maximum(np.abs(output / supply), REJECTION_FLOOR)
+    magnitude = 20 * np.log10(ratio)
+    values = []
+    for where in at:
+        if not frequency[0] <= where <= frequency[-1]:
+            raise MeasureError(f"{where:g} Hz lies outside the sweep {frequency[0]:g} to {frequency[-1]:g} Hz")
+        values.append(-float(np.interp(math.log10(where), np.log10(frequency), magnitude)))
+    return values
