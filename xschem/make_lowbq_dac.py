@@ -12,9 +12,9 @@ SCH = HERE / "lowbq_dac.sch"
 SYM = HERE / "lowbq_dac.sym"
 
 # The output scale is I_ib = (iref / REFERENCE_UNITS) (BASE + code) W_OUTPUT / W_DIODE.
-# Trim it with W_DIODE alone, so the unit count and the leg law stay put.
-BASE            = 11        # B, always-on unit legs
-REFERENCE_UNITS = 34        # leg unit iref / 34, near 0.29 uA
+# The reference count sets the unit; W_DIODE can trim it finely without touching the legs.
+BASE            = 7         # B, always-on unit legs; f0 grows only as ib^0.39
+REFERENCE_UNITS = 24        # leg unit iref / 24, near 0.42 uA
 W_DIODE         = "16"      # fan-out diode width, sets the scale
 W_OUTPUT        = "16"
 L_PMOS          = "16"
