@@ -172,8 +172,11 @@ def block(setup, code, outputs):
         "",
         "* bias and slice enables, each DAC output into a cell as in the filter",
         "xdac iref rng rng1 trim0 trim1 trim2 trim3 ib1 ib2 ib3 ib4 en1 en2 vdd vss lowbq_dac",
-        *(f"xbias{n} vcm vcm idle{n}p idle{n}n idle{n}p idle{n}n vcm idle{n}cmfb ib{n} en1 en2 vdd vss lowbq_gm"
+        *(f"xbias{n} vcm vcm idle idle idle idle vcm idle{n}cmfb ib{n} en1 en2 vdd vss lowbq_gm"
           for n in (2, 3, 4)),
+        # Free outputs of an idle cell leave its differential mode to the solver,
+        # which then needs gmin stepping at every point of the DC sweep
+        "vidle idle 0 dc 0.9",
         "vrefsupply refsupply 0 dc 3.3",
         "iiref refsupply iref dc 10u",
         *(f"v{pin} {pin} 0 dc {level[value]}" for pin, value in zip(bench.PINS, bench.RANGES[setup.rng].levels)),

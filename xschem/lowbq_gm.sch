@@ -65,29 +65,30 @@ N -930 300 -900 300 {lab=vss}
 C {devices/lab_pin.sym} -900 300 0 1 {name=l9 lab=vss}
 
 T {Load bias of slices 1 to 3} -840 -120 0 0 0.3 0.3 {}
-T {a half slice at a quarter of its units} -840 -90 0 0 0.2 0.2 {}
+T {one side of a slice, unit for unit} -840 -90 0 0 0.2 0.2 {}
 T {slice 0 alone takes cmfb, so the common-mode} -840 -70 0 0 0.2 0.2 {}
 T {loop gain is the same in every range} -840 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -750 0 0 0 {name=M16 L=2 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -750 0 0 0 {name=M16 L=2 W=2 nf=1 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -750 100 0 0 {name=M15 L=1 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -750 100 0 0 {name=M15 L=1 W=4 nf=1 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -750 200 0 0 {name=M14 L=4.5 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -750 200 0 0 {name=M14 L=4.5 W=2 nf=1 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} -750 300 0 0 {name=M13 L=4 W=4 nf=1 mult=2
+C {sky130_fd_pr/nfet_01v8.sym} -750 300 0 0 {name=M13 L=4 W=4 nf=1 mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {one load unit} -690 10 0 0 0.2 0.2 {}
-T {one cascode unit} -690 110 0 0 0.2 0.2 {}
-T {a quarter of the pair, gate at vcm} -690 210 0 0 0.2 0.2 {}
-T {2 tail units, ib/4} -690 310 0 0 0.2 0.2 {}
+T {4 load units, one side's load} -690 10 0 0 0.2 0.2 {}
+T {4 cascode units} -690 110 0 0 0.2 0.2 {}
+T {one pair device, gate at vcm} -690 210 0 0 0.2 0.2 {}
+T {8 tail units, ib: a whole side, so the replica} -690 310
+T {matches the loads it biases to within +-5 % (1 sigma)} -690 330 0 0 0.2 0.2 {}
 N -730 -30 -730 -60 {lab=vdd}
 C {devices/lab_pin.sym} -730 -60 0 0 {name=l10 lab=vdd}
 N -730 0 -700 0 {lab=vdd}
@@ -258,10 +259,10 @@ C {sky130_fd_pr/pfet_01v8.sym} 900 250 0 0 {name=M27 L=0.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 900 350 0 0 {name=M26 L=0.5 W=1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 350 0 0 {name=M26 L=0.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 920 220 920 200 {lab=vdd}
 C {devices/lab_pin.sym} 920 200 0 0 {name=l84 lab=vdd}
 N 920 280 920 300 {lab=load1}
@@ -278,10 +279,10 @@ C {sky130_fd_pr/pfet_01v8.sym} 1100 250 0 0 {name=M31 L=0.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 350 0 0 {name=M30 L=0.5 W=1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 350 0 0 {name=M30 L=0.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 1120 220 1120 200 {lab=vdd}
 C {devices/lab_pin.sym} 1120 200 0 0 {name=l91 lab=vdd}
 N 1120 280 1120 300 {lab=load2}
@@ -295,17 +296,37 @@ C {devices/lab_pin.sym} 1080 350 0 0 {name=l95 lab=en2b}
 C {devices/lab_pin.sym} 1120 250 0 1 {name=l96 lab=vdd}
 C {devices/lab_pin.sym} 1120 350 0 1 {name=l97 lab=vdd}
 T {1/0.5 switches, 0.5/0.5 inverter nfets} 820 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 350 0 0 {name=M32 L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1320 320 0 1 {name=l124 lab=load1}
+C {devices/lab_pin.sym} 1320 380 0 1 {name=l125 lab=load_bias}
+C {devices/lab_pin.sym} 1280 350 0 0 {name=l126 lab=en1}
+C {devices/lab_pin.sym} 1320 350 0 1 {name=l127 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1450 350 0 0 {name=M33 L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1470 320 0 1 {name=l128 lab=load2}
+C {devices/lab_pin.sym} 1470 380 0 1 {name=l129 lab=load_bias}
+C {devices/lab_pin.sym} 1430 350 0 0 {name=l130 lab=en2}
+C {devices/lab_pin.sym} 1470 350 0 1 {name=l131 lab=vss}
+T {M26 with M32, and M30 with M33, are transmission gates} 820 460 0 0 0.2 0.2 {}
+T {load_bias sits near 0.8 V at ss, -40 C, where one pfet alone} 820 480 0 0 0.2 0.2 {}
+T {leaves the fixed loads starved after power-up} 820 500 0 0 0.2 0.2 {}
 
 T {Common-mode feedback} 1540 -420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -300 0 0 {name=M46 L=4 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -300 0 0 {name=M46 L=2 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 -300 0 0 {name=M47 L=4 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 -300 0 0 {name=M47 L=2 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {2/4 mirror} 1960 -310 0 0 0.2 0.2 {}
+T {2/2 mirror: a small gate, so its pole}
+T {stays far above the crossover} 1960 -290 0 0 0.2 0.2 {} 1960 -310 0 0 0.2 0.2 {}
 N 1620 -330 1620 -350 {lab=vdd}
 C {devices/lab_pin.sym} 1620 -350 0 0 {name=l98 lab=vdd}
 N 1920 -330 1920 -350 {lab=vdd}
@@ -334,24 +355,24 @@ N 1730 -130 1730 -220 {lab=cmfb}
 N 2030 -130 2030 -220 {lab=cmfb}
 C {devices/lab_pin.sym} 2090 -220 0 1 {name=l103 lab=cmfb}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -100 0 0 {name=M40 L=16 W=0.5 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -100 0 0 {name=M40 L=8 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1750 -100 0 1 {name=M41 L=16 W=0.5 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1750 -100 0 1 {name=M41 L=8 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 -100 0 0 {name=M42 L=16 W=0.5 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 -100 0 0 {name=M42 L=8 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2050 -100 0 1 {name=M43 L=16 W=0.5 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2050 -100 0 1 {name=M43 L=8 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {0.5/16 lvt, a low DDA gm} 1540 -60 0 0 0.2 0.2 {}
-T {so the loop crosses over below 2 MHz} 1540 -40 0 0 0.2 0.2 {}
+T {1/8 lvt: four times the old current at the same overdrive} 1540 -60 0 0 0.2 0.2 {}
+T {so the loop slews four times faster after an overload} 1540 -40 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1580 -100 0 0 {name=l104 lab=senp}
 C {devices/lab_pin.sym} 1770 -100 0 1 {name=l105 lab=vcm}
 C {devices/lab_pin.sym} 1880 -100 0 0 {name=l106 lab=senn}
@@ -372,15 +393,15 @@ N 2020 -50 2030 -50 {lab=dda_b}
 N 2030 -50 2030 -70 {lab=dda_b}
 N 2020 -50 2020 -30 {lab=dda_b}
 C {devices/lab_pin.sym} 1970 -50 0 1 {name=l113 lab=dda_b}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 0 0 0 {name=M44 L=8 W=8 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1700 0 0 0 {name=M44 L=8 W=8 nf=1 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=M45 L=8 W=8 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=M45 L=8 W=8 nf=1 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {8/8, ib/8 each} 1540 60 0 0 0.2 0.2 {}
+T {8/8 x4, ib/2 each} 1540 60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1680 0 0 0 {name=l114 lab=ib}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l115 lab=ib}
 C {devices/lab_pin.sym} 1720 0 0 1 {name=l116 lab=vss}
@@ -391,7 +412,7 @@ N 2020 30 2020 50 {lab=vss}
 C {devices/lab_pin.sym} 2020 50 0 0 {name=l119 lab=vss}
 
 N 2150 -220 2150 -180 {lab=cmfb}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2150 -150 0 0 {name=R2 L=108 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2150 -150 0 0 {name=R2 L=10 model=res_high_po_0p35 spiceprefix=X mult=1}
 N 2130 -150 2100 -150 {lab=vss}
 C {devices/lab_pin.sym} 2100 -150 0 0 {name=l120 lab=vss}
 N 2150 -120 2150 -80 {lab=compensation}
@@ -408,8 +429,38 @@ C {sky130_fd_pr/pfet_01v8.sym} 2150 -20 0 0 {name=M48 L=10 W=20 nf=1 mult=10
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2130 -20 0 0 {name=l122 lab=vdd}
-T {R2 100 kOhm and M48 about 15 pF to vdd: a zero near 100 kHz} 2000 80 0 0 0.2 0.2 {}
-T {M48 is a pfet in accumulation, gate at vdd and well at the node} 2000 100 0 0 0.2 0.2 {}
-T {Both return to vdd, so the load gates follow vdd above the} 2000 120 0 0 0.2 0.2 {}
-T {loop bandwidth and the outputs reject the supply} 2000 140 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2130 -20 0 0 {name=l122 lab=comp_ref}
+T {M48 about 15 pF in accumulation, gate at comp_ref, well at the node} 2000 80 0 0 0.2 0.2 {}
+T {R2 (9 kOhm) plus the 1/gm of M51 (near 65 kOhm) set the zero} 2000 100 0 0 0.2 0.2 {}
+T {comp_ref is a load unit's diode to vdd, so the load gates follow vdd} 2000 120 0 0 0.2 0.2 {}
+T {above the loop bandwidth and the outputs reject the supply.} 2000 140 0 0 0.2 0.2 {}
+T {comp_ref sits at the load gate's own voltage, so the capacitor} 2000 160 0 0 0.2 0.2 {}
+T {starts charged near its working point at power-up, and M52 (ib/4)} 2000 180 0 0 0.2 0.2 {}
+T {bounds what it takes while the loop slews after an overload} 2000 200 0 0 0.2 0.2 {}
+
+T {Compensation reference} 2340 -420 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -300 0 0 {name=M51 L=2 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {one load unit as a diode} 2460 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 -150 0 0 {name=M52 L=4 W=4 nf=1 mult=2
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {2 tail units, ib/4} 2460 -160 0 0 0.2 0.2 {}
+N 2420 -330 2420 -350 {lab=vdd}
+C {devices/lab_pin.sym} 2420 -350 0 0 {name=l140 lab=vdd}
+N 2420 -300 2450 -300 {lab=vdd}
+C {devices/lab_pin.sym} 2450 -300 0 1 {name=l141 lab=vdd}
+N 2380 -300 2380 -250 {lab=comp_ref}
+N 2380 -250 2420 -250 {lab=comp_ref}
+N 2420 -270 2420 -250 {lab=comp_ref}
+N 2420 -250 2420 -180 {lab=comp_ref}
+C {devices/lab_pin.sym} 2420 -215 0 1 {name=l142 lab=comp_ref}
+N 2380 -150 2350 -150 {lab=ib}
+C {devices/lab_pin.sym} 2350 -150 0 0 {name=l143 lab=ib}
+N 2420 -150 2450 -150 {lab=vss}
+C {devices/lab_pin.sym} 2450 -150 0 1 {name=l144 lab=vss}
+N 2420 -120 2420 -100 {lab=vss}
+C {devices/lab_pin.sym} 2420 -100 0 0 {name=l145 lab=vss}
