@@ -127,6 +127,47 @@ gate at vdd and its well, source and drain at the node, which gives 7 to 8 fF/um
 it sees. A pfet with its gate at the node would sit near threshold at ff and 125 C, where the gate sees only
 0.37 V.
 
+1.14 Trim reach of the degenerated slices
+-----------------------------------------
+
+With res_high_po between the split half tails, gm·Rs sits near 1 and a slice's Gm follows its tail current only as
+about ib\ :sup:`0.39`. The DAC of the first sliced cut kept B = 11, whose codes 0 to 15 span a current ratio of 2.4
+and an f0 ratio of only 1.4, less than the spread of untrimmed f0 over the corners (hand runs of ``trim``,
+schematic). The base is now 7 legs of iref/24, a current ratio of 3.1 and an f0 ratio of about 1.56.
+
+1.15 Slice 0 carrying three times the replica's error
+-----------------------------------------------------
+
+The replica of one load unit and two tail units set the loads of slices 1 to 3 to within about 13 % in one
+mismatch sample, and slice 0's load, which closes the loop, took three times that. The ``cmfb`` bench read a load
+error of −49.8 % in the second cell at ss in the 1 MHz range (``signoff sim`` of ``cmfb``, 10 samples, schematic).
+A replica stacked two units deep at the same current read −32 % without mismatch, because the stacked devices do not
+sit at a single unit's drain voltage. The replica is now a whole side of a slice (four load units, four cascode
+units, one pair device and eight tail units), at the cost of ib per cell, and the worst load error is −15.1 % in
+the same run.
+
+1.16 Common-mode limit cycle after power-up and overload
+--------------------------------------------------------
+
+With the lead capacitor returned to vdd, ``cmfb`` starts at vdd at power-up, and the one sensing DDA of V1 slews
+three cells' 15 pF with about 1.2 uA. The loops had not settled 30 us after power-up, and at ss the two nodes fell
+into a relaxation cycle of about 7 us, V1 between 0.57 and 1.47 V and V2 between 0.07 and 1.65 V (hand runs of a
+120 us power-up, schematic). A 5 us step of the input common mode to 0.6 V started the same cycle at ss. The cause
+is a positive common-mode loop in large signal. Once V1 falls below about 0.65 V the second cell's tails leave
+saturation and V2 rises, the feedback cell then pulls V1 lower, and the integrating loops that should stop it are
+slewing. The lead capacitor now returns to ``comp_ref``, a load unit's diode at ib/4, so it starts near its
+working point, and the DDA runs at four times its current with 1/8 inputs and a 2/2 mirror. Every range at tt,
+ss and ff now settles within 5 us of power-up, and recovers from input common-mode steps to 0.2, 0.6 and 1.6 V for
+5 us (hand runs, schematic).
+
+1.17 Load switches starved at the cold corner
+---------------------------------------------
+
+The switch that passes ``load_bias`` to the loads of slices 1 to 3 was a single pfet with its gate at vss. At ss,
+1.7 V and −40 C, ``load_bias`` sits near 0.8 V, which leaves that pfet little gate drive, and the fixed loads
+started starved after power-up (hand runs, schematic). Each switch is now a transmission gate of a pfet_01v8_lvt
+and an nfet_01v8_lvt.
+
 2. Bench and tool failures
 ==========================
 
@@ -216,3 +257,25 @@ both, and hand-written decks now give ``m``.
 A pfet_01v8_lvt of W = 8 um with ``nf=4`` carried 18 % less than four separate 2 um devices at the same bias
 (hand run at tt). A replica built from one finger therefore misjudged the loads. Every matched device of the cell is
 a repeated unit (``mult``), never a finger count.
+
+2.12 Idle model cells left with open outputs
+--------------------------------------------
+
+The model fit loads the DAC's other three outputs with cells as in the filter, and those cells first had their
+outputs open. Under ngbehavior=hsa the open nodes made ngspice step gmin at every point of the DC sweep. The idle outputs are now tied to a 0.9 V source, and the operating
+points converge without gmin steps.
+
+2.13 Supply current read before the loops settled
+-------------------------------------------------
+
+The ``idd`` bench averages the supply current from 25 to 30 us after power-up. Before the fix of section 1.16 it
+read 172 uA at tt against 215 uA at the settled operating point of the same code (hand runs, schematic). The bench
+stands, and the power-up settling that it relies on is now held within 5 us.
+
+2.14 V1 load of gm_cmfb one MIM unit short
+------------------------------------------
+
+The ``gm_cmfb`` deck placed the four grounded MIM units of V1 with ``MF=4``, which the kit's subcircuit ignores
+(section 2.10), so V1 carried one unit per side and the V1 loop read 46.9 deg at tt (``signoff run
+signoff/lowbq_gm.toml``, schematic). With ``m=4`` the same run reads 61.4 deg at worst, against 59.7 deg for the
+filter's own ``cmfb`` bench at ss.
