@@ -317,15 +317,15 @@ T {load_bias sits near 0.8 V at ss, -40 C, where one pfet alone} 820 480 0 0 0.2
 T {leaves the fixed loads starved after power-up} 820 500 0 0 0.2 0.2 {}
 
 T {Common-mode feedback} 1540 -420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -300 0 0 {name=M46 L=2 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -300 0 0 {name=M46 L=1 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 -300 0 0 {name=M47 L=2 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 -300 0 0 {name=M47 L=1 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {2/2 mirror: a small gate, so its pole}
+T {1/1 mirror: a small gate, so its pole}
 T {stays far above the crossover} 1960 -290 0 0 0.2 0.2 {} 1960 -310 0 0 0.2 0.2 {}
 N 1620 -330 1620 -350 {lab=vdd}
 C {devices/lab_pin.sym} 1620 -350 0 0 {name=l98 lab=vdd}
@@ -355,24 +355,24 @@ N 1730 -130 1730 -220 {lab=cmfb}
 N 2030 -130 2030 -220 {lab=cmfb}
 C {devices/lab_pin.sym} 2090 -220 0 1 {name=l103 lab=cmfb}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -100 0 0 {name=M40 L=8 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -100 0 0 {name=M40 L=8 W=1.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1750 -100 0 1 {name=M41 L=8 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1750 -100 0 1 {name=M41 L=8 W=1.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 -100 0 0 {name=M42 L=8 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 -100 0 0 {name=M42 L=8 W=1.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2050 -100 0 1 {name=M43 L=8 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2050 -100 0 1 {name=M43 L=8 W=1.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {1/8 lvt: four times the old current at the same overdrive} 1540 -60 0 0 0.2 0.2 {}
-T {so the loop slews four times faster after an overload} 1540 -40 0 0 0.2 0.2 {}
+T {1.5/8 lvt at ib/4 each: twice the slew of ib/8,} 1540 -60 0 0 0.2 0.2 {}
+T {and 54 mV above saturation for the tails at ss, code 15} 1540 -40 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1580 -100 0 0 {name=l104 lab=senp}
 C {devices/lab_pin.sym} 1770 -100 0 1 {name=l105 lab=vcm}
 C {devices/lab_pin.sym} 1880 -100 0 0 {name=l106 lab=senn}
@@ -393,15 +393,15 @@ N 2020 -50 2030 -50 {lab=dda_b}
 N 2030 -50 2030 -70 {lab=dda_b}
 N 2020 -50 2020 -30 {lab=dda_b}
 C {devices/lab_pin.sym} 1970 -50 0 1 {name=l113 lab=dda_b}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 0 0 0 {name=M44 L=8 W=8 nf=1 mult=4
+C {sky130_fd_pr/nfet_01v8.sym} 1700 0 0 0 {name=M44 L=8 W=8 nf=1 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=M45 L=8 W=8 nf=1 mult=4
+C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=M45 L=8 W=8 nf=1 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {8/8 x4, ib/2 each} 1540 60 0 0 0.2 0.2 {}
+T {8/8 x2, ib/4 each} 1540 60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1680 0 0 0 {name=l114 lab=ib}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l115 lab=ib}
 C {devices/lab_pin.sym} 1720 0 0 1 {name=l116 lab=vss}

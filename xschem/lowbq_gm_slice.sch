@@ -111,7 +111,7 @@ C {devices/lab_pin.sym} 100 130 0 1 {name=l25 lab=source_n}
 
 T {Degeneration} 440 80 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 0 100 0 0 {name=R1 L=30 model=res_high_po_0p69 spiceprefix=X mult=1}
-T {14.7 kOhm, carries no DC current} 440 110 0 0 0.2 0.2 {}
+T {about 15 kOhm, carries no DC current} 440 110 0 0 0.2 0.2 {}
 T {VL 460 mV against 300 mV undegenerated, at the same Gm per uA} 440 130 0 0 0.2 0.2 {}
 N -20 100 -50 100 {lab=vss}
 C {devices/lab_pin.sym} -50 100 0 0 {name=l16 lab=vss}
