@@ -6,6 +6,7 @@ import argparse
 import csv
 import json
 import math
+import os
 import re
 import sys
 import tomllib
@@ -22,17 +23,21 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from lowbq import bench, rawfile, trim  # noqa: E402
 
-LIMITS = {"lowbq": ROOT / "signoff" / "lowbq.limits.toml", "lowbq_gm": ROOT / "signoff" / "lowbq_gm.limits.toml"}
 CONFIGS = {"lowbq": "signoff/lowbq.toml", "lowbq_gm": "signoff/lowbq_gm.toml"}
 CROSSINGS_CONFIG = ROOT / "crossings" / "lowbq_crossings.toml"
 PENDING = ROOT / "signoff" / "pending"
 TOP = ROOT / "spice" / "lowbq.spice"
-LAYOUT_PNG = ROOT / "doc" / "lowbq_gm_layout.png"
+SCHEMATIC_PNGS = ["lowbq_gm_schematic.png", "lowbq_gm_slice_schematic.png"]
 
 CORNERS = ["tt", "ss", "ff"]
-RANGES = {0: ("250 kHz", 250e3, "250k"), 1: ("1 MHz", 1e6, "1M")}
+
+# Ranges by rising f0, with the slices that en1 = rng or rng1 and en2 = rng enable
+ORDER = sorted(bench.RANGES, key=lambda rng: bench.RANGES[rng].nominal)
+SHORT = {0: "250k", 2: "500k", 1: "1M"}
+SLICES = {0: 1, 2: 2, 1: 4}
+
 # The records that make model-records writes from the fits of the sign-off run
-MODEL_RECORDS = ["tt_1M", "tt_250k"]
+MODEL_RECORDS = ["tt_250k", "tt_1M"]
 MODEL_FILES = {
     "fit.csv": ["name", "value", "unit"],
     "thd_amplitude.csv": ["amplitude_mvpp", "thd_dbc"],
@@ -42,14 +47,7 @@ MODEL_FILES = {
     "noise_points.csv": ["name", "model_uv", "transistor_uv", "difference_pct"],
 }
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
-CROSSING_COLUMNS = ["run", "crossing", "rng", "temp", "samples", "figure", "least", "greatest", "sigma", "worst_sample"]
-
-# Source labels of the tables
-SOURCES = {
-    "E": "extracted lowbq_gm in all four instances, with lowbq_dac and lowbq_caps from their schematics",
-    "X": "extracted lowbq_gm alone",
-    "M": "model against extracted, the Verilog-A model set beside source E",
-}
+THD_TONE_KHZ = 50
 
 DECIMALS = {"kHz": 1, "dB": 2, "dBc": 1, "deg": 1, "uVrms": 1, "uA": 1, "%": 1, "mV": 2}
 FIGURE_DECIMALS = {"model.f0_err_pct": 2}
@@ -73,11 +71,12 @@ PINS = [
     ("outn", "output", "Negative signal output"),
     ("vcm", "input", "Common-mode reference of 0.9 V, which draws no current"),
     ("iref", "input", "Bias reference, 10 uA sourced into the pin"),
-    ("rng", "input", "Range select, 0 for 250 kHz and 1 for 1 MHz, static CMOS level"),
-    ("trim0", "input", "Trim code bit 0 (LSB), static CMOS level"),
-    ("trim1", "input", "Trim code bit 1, static CMOS level"),
-    ("trim2", "input", "Trim code bit 2, static CMOS level"),
-    ("trim3", "input", "Trim code bit 3 (MSB), static CMOS level"),
+    ("rng", "input", "Range select, high for 1 MHz"),
+    ("rng1", "input", "Range select while RNG is low, high for 500 kHz and low for 250 kHz"),
+    ("trim0", "input", "Trim code bit 0 (LSB)"),
+    ("trim1", "input", "Trim code bit 1"),
+    ("trim2", "input", "Trim code bit 2"),
+    ("trim3", "input", "Trim code bit 3 (MSB)"),
     ("vdd", "supply", "Supply, 1.8 V nominal"),
     ("vss", "supply", "Ground"),
 ]
@@ -85,6 +84,10 @@ PINS = [
 
 class SourceError(RuntimeError):
     pass
+
+
+def range_name(rng):
+    return bench.RANGES[rng].name
 
 
 # -----------------------------------------------------------------------------
@@ -129,8 +132,49 @@ def number(text, where):
     return value
 
 
-def read_report(folder, name):
-    """The identity of a signoff run from its report.json."""
+@dataclass
+class Config:
+    name: str
+    specs: dict
+    corners: list
+    cells: list
+    drawn: list
+
+
+def read_config(name):
+    """Rows and corners of a sign-off configuration, with those of its locked include."""
+    path = ROOT / CONFIGS[name]
+    config = read_toml(path)
+    included = read_toml(ROOT / config["include"]) if "include" in config else {}
+    specs = {}
+    for spec in included.get("spec", []) + config.get("spec", []):
+        if spec["name"] in specs:
+            raise SourceError(f"row {spec['name']} is given twice in {path} and its include")
+        specs[spec["name"]] = spec
+    corners = config.get("corner") or included.get("corner", [])
+    library = config.get("library", {})
+    cells = list(library.get("cells", []))
+    drawn = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
+    if library.get("layout"):
+        drawn = list(cells)
+    return Config(name, specs, corners, cells, drawn)
+
+
+@dataclass
+class Run:
+    label: str
+    config: str
+    version: str
+    verdict: str
+    failed: list
+
+    @property
+    def text(self):
+        return f"signoff run {CONFIGS[self.config]} (signoff {self.version}, verdict {self.verdict})"
+
+
+def read_report(folder, name, label):
+    """The identity of a signoff run and the spec rows that it did not pass."""
     path = Path(folder) / "report.json"
     try:
         report = json.loads(path.read_text())
@@ -147,7 +191,10 @@ def read_report(folder, name):
     for key in ("version", "verdict"):
         if key not in report:
             raise SourceError(f"{path} has no {key!r}")
-    return f"signoff run {CONFIGS[name]} (signoff {report['version']}, verdict {report['verdict']})"
+    checks = report.get("checks", {})
+    failed = [item["name"] for item in checks.get("spec", {}).get("items", []) if item["status"] in ("fail", "error")]
+    failed += [f"check {check}" for check, result in checks.items() if check != "spec" and result["status"] == "fail"]
+    return Run(label, name, report["version"], report["verdict"], failed)
 
 
 def read_pending():
@@ -163,16 +210,38 @@ def read_pending():
     return pending
 
 
+def pending_reason(pending, config, name):
+    """The open item of a row, by its own key or by a bare key that prefixes its name."""
+    key = f"{config}:spec:{name}"
+    if key in pending:
+        return pending[key]
+    for item, reason in pending.items():
+        if ":" not in item and name.startswith(item + "_"):
+            return reason
+    return None
+
+
 def top_pins():
     try:
         text = TOP.read_text()
     except OSError as error:
         raise SourceError(f"cannot read {TOP}: {error.strerror}") from None
-    for line in text.splitlines():
+    return subckt_pins(text, "lowbq")
+
+
+def subckt_pins(text, name):
+    """Pins of a .subckt, continuation lines included."""
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
         words = line.split()
-        if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == "lowbq":
-            return words[2:]
-    raise SourceError(f"{TOP} holds no .subckt lowbq")
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
+            pins = words[2:]
+            for following in lines[index + 1:]:
+                if not following.startswith("+"):
+                    break
+                pins += following[1:].split()
+            return [pin for pin in pins if "=" not in pin]
+    raise SourceError(f"{TOP} holds no .subckt {name}")
 
 
 # -----------------------------------------------------------------------------
@@ -241,6 +310,7 @@ class Row:
     config: str
     run: str
     values: list
+    reason: str = None
 
     @property
     def bench(self):
@@ -254,40 +324,93 @@ class Row:
     def mismatch(self):
         return "samples" in self.spec
 
+    @property
+    def ranges(self):
+        rng = self.spec.get("at", {}).get("rng")
+        return rng if isinstance(rng, list) else [] if rng is None else [rng]
 
-def read_values(folder, config, run):
-    limits = read_toml(LIMITS[config])
-    specs = {spec["name"]: spec for spec in limits.get("spec", [])}
+
+def read_values(folder, config, run, pending):
     path = Path(folder) / "spec" / "values.csv"
-    rows = {name: Row(name, spec, config, run, []) for name, spec in specs.items()}
+    rows = {name: Row(name, spec, config.name, run, [], pending_reason(pending, config.name, name))
+            for name, spec in config.specs.items()}
     for line_number, entry in enumerate(read_csv(path, VALUE_COLUMNS), 2):
         where_line = f"{path}:{line_number}"
         if entry["row"] not in rows:
-            raise SourceError(f"{where_line}: row {entry['row']!r} is not in {LIMITS[config].name}")
+            raise SourceError(f"{where_line}: row {entry['row']!r} is not in {CONFIGS[config.name]} or its include")
         row = rows[entry["row"]]
         unit = row.spec.get("unit", entry["unit"])
         if entry["unit"] != unit:
-            raise SourceError(f"{where_line}: unit {entry['unit']!r} where {LIMITS[config].name} gives {unit!r}")
+            raise SourceError(f"{where_line}: unit {entry['unit']!r} where {CONFIGS[config.name]} gives {unit!r}")
         row.values.append(Value(parse_where(entry["where"], where_line), number(entry["value"], where_line),
                                 entry["unit"], entry["netlist"]))
-    return list(rows.values()), path
+    return sorted(rows.values(), key=row_order(config.specs)), path
 
 
-def source_label(row):
-    if row.config == "lowbq_gm":
-        netlists = {value.netlist for value in row.values}
-        if netlists - {"layout"}:
-            raise SourceError(f"row {row.name} of {row.config} ran on {', '.join(sorted(netlists))}, not the layout")
-        return "X"
-    if row.bench == "model":
-        return "M"
+def row_order(specs):
+    """Rows grouped by figure, the fixed bias ahead of the tuning loop, and by rising range."""
+    figures = list(dict.fromkeys(spec["figure"] for spec in specs.values()))
 
-    # signoff reads schematic for lowbq, whose only drawn cell runs extracted in every instance
+    def key(row):
+        ranges = row.ranges
+        position = ORDER.index(ranges[0]) if len(ranges) == 1 and ranges[0] in ORDER else len(ORDER)
+        return (figures.index(row.spec["figure"]), row.spec.get("at", {}).get("tune", 0),
+                bool(row.spec.get("stretch")), row.mismatch, position)
+    return key
+
+
+# -----------------------------------------------------------------------------
+# Sources
+# -----------------------------------------------------------------------------
+
+def join(words):
+    words = list(words)
+    return words[0] if len(words) == 1 else f"{', '.join(words[:-1])} and {words[-1]}"
+
+
+def netlist_text(config):
+    """How the cells of a configuration are simulated, from its [library] and [[cell]] entries."""
+    schematic = [cell for cell in config.cells if cell not in config.drawn]
+    parts = []
+    if config.drawn:
+        parts.append(f"extracted {join(config.drawn)}" + ("," if schematic else ""))
+    if schematic:
+        parts.append(f"{join(schematic)} from {'its' if len(schematic) == 1 else 'their'} "
+                     f"schematic{'' if len(schematic) == 1 else 's'}")
+    return " and ".join(parts)
+
+
+def sources(configs):
+    """Source labels of the tables, each with its words."""
+    filter_label = "E" if configs["lowbq"].drawn else "S"
+    cell_label, cell_words = ("X", "extracted") if configs["lowbq_gm"].drawn else ("G", "from its schematic")
+    return {
+        "lowbq": (filter_label, f"the filter with {netlist_text(configs['lowbq'])}"),
+        "lowbq_gm": (cell_label, f"lowbq_gm alone, {cell_words}"),
+        "model": ("M", f"the Verilog-A model filter against source {filter_label} at the same corner and code"),
+    }
+
+
+def source_label(row, labels, configs):
     netlists = {value.netlist for value in row.values}
+    if row.config == "lowbq_gm":
+        expected = "layout" if configs["lowbq_gm"].drawn else "schematic"
+        if netlists - {expected}:
+            raise SourceError(f"row {row.name} of {row.config} ran on {', '.join(sorted(netlists))}, "
+                              f"where {CONFIGS[row.config]} gives the {expected}")
+        return labels["lowbq_gm"][0]
+    if row.bench == "model":
+        return labels["model"][0]
+
+    # signoff reads schematic for lowbq as a whole, and the [library] says which cells are extracted
     if netlists - {"schematic", "layout"}:
         raise SourceError(f"row {row.name} of {row.config} has netlist {', '.join(sorted(netlists))}")
-    return "E"
+    return labels["lowbq"][0]
 
+
+# -----------------------------------------------------------------------------
+# Summaries
+# -----------------------------------------------------------------------------
 
 def decimals(row):
     return FIGURE_DECIMALS.get(row.spec["figure"], DECIMALS.get(row.spec.get("unit", ""), None))
@@ -314,6 +437,10 @@ def limit_text(spec):
     else:
         text = f"\u2264 {fmt(high)}"
     return text + " (target)" if spec.get("stretch") else text
+
+
+def within(value, spec):
+    return ("min" not in spec or value >= spec["min"]) and ("max" not in spec or value <= spec["max"])
 
 
 def worst(values, spec):
@@ -376,16 +503,28 @@ def summary(row):
 
 
 def status(row, low, high):
-    spec = row.spec
-    met = ("min" not in spec or low >= spec["min"]) and ("max" not in spec or high <= spec["max"])
-    return "met" if met else "missed"
+    if row.reason is not None:
+        return "open"
+    return "met" if within(low, row.spec) and within(high, row.spec) else "missed"
+
+
+def f0_limits(rows):
+    """The limits of f0 after trim with the fixed reference, for each range."""
+    limits = {}
+    for row in rows:
+        at = row.spec.get("at", {})
+        if row.spec["figure"] == "trim.f0_khz" and row.limited and not at.get("tune") and len(row.ranges) == 1:
+            limits[row.ranges[0]] = row.spec
+    if missing := [range_name(rng) for rng in ORDER if rng not in limits]:
+        raise SourceError(f"no trim.f0_khz row limits f0 in the {join(missing)} range")
+    return limits
 
 
 # -----------------------------------------------------------------------------
 # Run folders and raw files
 # -----------------------------------------------------------------------------
 
-def run_folders(folder, rows, bench, corner, rng, temp="corner"):
+def run_folders(folder, rows, bench_name, corner, rng, temp="corner"):
     """Run folders of a bench at a corner and range without mismatch.
 
     temp="corner" takes the run at the corner's own temperature, and temp=None
@@ -393,7 +532,7 @@ def run_folders(folder, rows, bench, corner, rng, temp="corner"):
     """
     found = []
     for row in rows:
-        if row.bench != bench:
+        if row.bench != bench_name or row.spec.get("at", {}).get("tune"):
             continue
         for value in row.values:
             where = value.where
@@ -401,13 +540,13 @@ def run_folders(folder, rows, bench, corner, rng, temp="corner"):
                 continue
             if temp == "corner" and where.temp is not None:
                 continue
-            path = Path(folder) / "spec" / bench / where.folder()
+            path = Path(folder) / "spec" / bench_name / where.folder()
             if path not in found:
                 found.append(path)
     if not found:
         condition = "its own temperature" if temp == "corner" else "any temperature"
         values = Path(folder) / "spec" / "values.csv"
-        raise SourceError(f"no {bench} run at {corner} rng={rng} and {condition} in {values}")
+        raise SourceError(f"no {bench_name} run at {corner} rng={rng} and {condition} in {values}")
     for path in found:
         if not path.is_dir():
             raise SourceError(f"run folder {path} does not exist")
@@ -435,12 +574,11 @@ def noise_spectrum(path):
 
 def read_models(folder):
     folder = Path(folder)
-    names = MODEL_RECORDS
-    for name in names:
+    for name in MODEL_RECORDS:
         if not (folder / name).is_dir():
-            raise SourceError(f"model record {folder / name} does not exist; run make model-records after make check")
+            raise SourceError(f"model record {folder / name} does not exist; run make model-records")
     models = {}
-    for name in names:
+    for name in MODEL_RECORDS:
         record = {}
         for file, columns in MODEL_FILES.items():
             rows = read_csv(folder / name / file, columns)
@@ -450,7 +588,7 @@ def read_models(folder):
                     entry[column] = number(entry[column], f"{folder / name / file}:{index} {column}")
             record[file] = rows
         fit = {entry["name"]: entry for entry in record["fit.csv"]}
-        for key in ("f0_model_khz", "f0_transistor_khz", "f0_err_pct", "code"):
+        for key in ("f0_model_khz", "f0_transistor_khz", "f0_err_pct", "code", "vl_mv"):
             if key not in fit:
                 raise SourceError(f"{folder / name / 'fit.csv'} has no {key!r}")
         record["fit"] = fit
@@ -458,40 +596,13 @@ def read_models(folder):
     return models
 
 
+def model_range(name):
+    label = name.split("_")[1]
+    return next(rng for rng, short in SHORT.items() if short == label)
+
+
 def model_title(name):
-    corner, label = name.split("_")
-    rng = next(rng for rng, (_, _, short) in RANGES.items() if short == label)
-    return f"{corner}, {RANGES[rng][0]}"
-
-
-# -----------------------------------------------------------------------------
-# Crossings
-# -----------------------------------------------------------------------------
-
-def read_crossings(path):
-    header = Path(path).read_text().splitlines()[:1] if Path(path).is_file() else []
-    if not header or "scripts/crossings_table.py" not in header[0]:
-        raise SourceError(f"{path} does not start with the line of scripts/crossings_table.py; run make crossings")
-    entries = []
-    for index, entry in enumerate(read_csv(path, CROSSING_COLUMNS), 3):
-        for column in ("least", "greatest"):
-            entry[column] = number(entry[column], f"{path}:{index}")
-        entry["rng"] = int(entry["rng"]) if entry["rng"] else None
-        entry["samples"] = int(entry["samples"]) if entry["samples"] else None
-        entries.append(entry)
-    return entries
-
-
-def pick(entries, run, crossing, figure, rng=None, mismatch=False):
-    """The entry of a figure of a crossing at its own temperature."""
-    found = [entry for entry in entries
-             if entry["run"] == run and entry["crossing"] == crossing and entry["figure"] == figure
-             and entry["rng"] == rng and entry["temp"] == "" and (entry["samples"] is not None) == mismatch]
-    if len(found) != 1:
-        kind = "mismatch entries" if mismatch else "entries"
-        raise SourceError(f"crossings table has {len(found)} {kind} of {figure} of {run} at {crossing} rng={rng}, "
-                          "where 1 belongs")
-    return found[0]
+    return f"{name.split('_')[0]}, {range_name(model_range(name))}"
 
 
 # -----------------------------------------------------------------------------
@@ -537,11 +648,26 @@ def capitalised(text):
     return text[:1].upper() + text[1:]
 
 
+def count_word(count):
+    return ["no", "one", "two", "three", "four"][count] if count < 5 else str(count)
+
+
+def ranges_text(ranges):
+    names = [range_name(rng) for rng in ORDER if rng in ranges]
+    return f"{join(names)} range{'s' if len(names) > 1 else ''}"
+
+
+def percent(value):
+    return f"{'+' if value > 0 else ''}{fmt(100 * value, 1)} %"
+
+
 # -----------------------------------------------------------------------------
 # Plots
 # -----------------------------------------------------------------------------
 
 COLOURS = {"tt": "tab:blue", "ss": "tab:orange", "ff": "tab:green"}
+RANGE_COLOURS = {0: "tab:red", 2: "tab:purple", 1: "tab:blue"}
+RANGE_STYLES = {0: ":", 2: "--", 1: "-"}
 
 
 def save(fig, path):
@@ -552,29 +678,29 @@ def save(fig, path):
 
 def plot_magnitude(responses, path):
     fig, axes = plt.subplots(figsize=(6, 3.5))
-    for (corner, rng), (frequency, gain) in responses.items():
-        axes.semilogx(frequency, 20 * np.log10(np.abs(gain)), color=COLOURS[corner],
-                      linestyle="-" if rng == 1 else "--", label=f"{corner}, {RANGES[rng][0]}")
+    for rng in ORDER:
+        for corner in CORNERS:
+            frequency, gain = responses[(corner, rng)]
+            axes.semilogx(frequency, 20 * np.log10(np.abs(gain)), color=COLOURS[corner],
+                          linestyle=RANGE_STYLES[rng], label=f"{corner}, {range_name(rng)}")
     axes.set_xlabel("Frequency (Hz)")
     axes.set_ylabel("Gain (dB)")
     axes.set_ylim(top=3)
     axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=7, ncol=2)
+    axes.legend(fontsize=6, ncol=3)
     save(fig, path)
 
 
 def plot_noise(spectra, models, path):
     fig, axes = plt.subplots(figsize=(6, 3.5))
-    for rng, (frequency, density) in spectra.items():
-        axes.loglog(frequency, density * 1e9, color="tab:blue" if rng == 1 else "tab:red",
-                    label=f"transistors, {RANGES[rng][0]}")
+    for rng in ORDER:
+        frequency, density = spectra[rng]
+        axes.loglog(frequency, density * 1e9, color=RANGE_COLOURS[rng], label=f"transistors, {range_name(rng)}")
     for name, record in models.items():
-        if not name.startswith("tt_"):
-            continue
+        rng = model_range(name)
         rows = record["noise_spectrum.csv"]
-        rng = 1 if name == "tt_1M" else 0
         axes.loglog([row["frequency_hz"] for row in rows], [row["model_nv_rthz"] for row in rows],
-                    color="tab:blue" if rng == 1 else "tab:red", linestyle="--", label=f"model, {RANGES[rng][0]}")
+                    color=RANGE_COLOURS[rng], linestyle="--", label=f"model, {range_name(rng)}")
     axes.set_xlabel("Frequency (Hz)")
     axes.set_ylabel("Output noise (nV/\u221aHz)")
     axes.grid(True, which="both", alpha=0.3)
@@ -584,8 +710,8 @@ def plot_noise(spectra, models, path):
 
 def plot_thd(models, path):
     fig, axes = plt.subplots(figsize=(6, 3.5))
-    for index, (name, record) in enumerate(models.items()):
-        colour = f"C{index}"
+    for name, record in models.items():
+        colour = RANGE_COLOURS[model_range(name)]
         curve = record["thd_amplitude.csv"]
         points = record["thd_points.csv"]
         axes.plot([row["amplitude_mvpp"] for row in curve], [row["thd_dbc"] for row in curve], color=colour,
@@ -600,15 +726,16 @@ def plot_thd(models, path):
 
 
 def plot_trim(searches, path):
-    fig, panes = plt.subplots(1, 2, figsize=(6, 3.5))
-    for pane, rng in zip(panes, (0, 1)):
+    fig, panes = plt.subplots(1, len(ORDER), figsize=(7.5, 3.2))
+    for pane, rng in zip(panes, ORDER):
         for corner in CORNERS:
             f0 = searches[(corner, rng)]
             pane.plot(list(f0), [f0[code] / 1e3 for code in f0], "o-", markersize=3, color=COLOURS[corner],
                       label=corner)
-        pane.axhline(RANGES[rng][1] / 1e3, color="grey", linewidth=0.8)
-        pane.set_title(f"{RANGES[rng][0]} range", fontsize=9)
+        pane.axhline(bench.RANGES[rng].nominal / 1e3, color="grey", linewidth=0.8)
+        pane.set_title(f"{range_name(rng)} range", fontsize=9)
         pane.set_xlabel("Trim code")
+        pane.tick_params(labelsize=8)
         pane.grid(True, alpha=0.3)
     panes[0].set_ylabel("f0 (kHz)")
     panes[0].legend(fontsize=7)
@@ -619,18 +746,36 @@ def plot_trim(searches, path):
 # Sections
 # -----------------------------------------------------------------------------
 
-def description(lines):
+def description(lines, configs, labels):
     lines += heading("1. Description")
     lines += paragraph(
         "lowbq is a fully differential second-order Butterworth low-pass filter on SKY130, the anti-alias stage "
-        "ahead of the telemetry ADC of a power-management chip. Pin RNG selects a corner frequency of 250 kHz or "
-        "1 MHz, and the 4-bit static code TRIM[3:0] trims it. The headline figure is low integrated output noise "
-        "in either range.")
+        "ahead of the telemetry ADC of a power-management chip. Pins RNG and RNG1 select a corner frequency of "
+        "250 kHz, 500 kHz or 1 MHz, and the 4-bit static code TRIM[3:0] trims it. The headline figure is low "
+        "integrated output noise in every range.")
     lines += paragraph(
         "The filter is a gm-C loop of two integrators built from four identical transconductors (lowbq_gm) around "
-        "floating MIM capacitors C1 and C2 = 2·C1. The capacitor ratio sets Q to 0.707, the DC gain is 1, and f0 "
-        "is Gm / (2π·√(C1·C2)). A binary-weighted current DAC (lowbq_dac) fed from the 10 uA reference sets the "
-        "tail current of every transconductor, so range and trim tune f0 through the bias current alone.")
+        "floating MIM capacitors C1 and C2, with an effective C2 = 2·C1. The capacitor ratio sets Q to 0.707, the "
+        "DC gain is 1, and f0 is Gm / (2π·√(C1·C2)).")
+    lines += paragraph(
+        "Each transconductor is made of four identical slices. A slice is an nfet_01v8_lvt pair degenerated by a "
+        "res_high_po resistor between its two half tails, with cascoded pfet_01v8_lvt loads. The range enables "
+        "one, two or four slices, so Gm follows the slice count while every slice runs at the same bias point in "
+        "every range. The current DAC (lowbq_dac) sets the bias current ib of each transconductor by one law in "
+        "every range, I = iref/24 · (7 + code), and decodes RNG and RNG1 into the slice enables en1 and en2. The "
+        "range therefore acts through the slice count alone, and the trim through the bias current alone.")
+    lines += paragraph(
+        "A differential-difference amplifier compares the output common mode with VCM and drives the loads of "
+        "slice 0. The loads of slices 1 to 3 take a replica bias built as one whole side of a slice, so the "
+        "common-mode loop has the same gain in every range. The loop is compensated by a series resistor and "
+        "capacitor returned to the diode of one load unit, so the capacitor starts near its working point at "
+        "power-up.")
+    drawn = configs["lowbq"].drawn + configs["lowbq_gm"].drawn
+    if not drawn:
+        lines += paragraph(
+            "The sliced lowbq_gm is not drawn yet, and lowbq_dac and lowbq_caps have no layout. Every figure in "
+            f"this datasheet is therefore simulated on the schematics (sources {labels['lowbq'][0]}, "
+            f"{labels['lowbq_gm'][0]} and {labels['model'][0]} in the tables).")
 
 
 def pins(lines):
@@ -638,12 +783,20 @@ def pins(lines):
     if top_pins() != names:
         raise SourceError(f"the pins of lowbq in {TOP} ({' '.join(top_pins())}) differ from the pin table")
     lines += heading("2. Pins")
-    lines += paragraph("The pins of the top level lowbq are listed in the table below. RNG and TRIM[3:0] are "
-                       "static CMOS levels between VSS and VDD.")
+    lines += paragraph("The pins of the top level lowbq are listed in the table below. RNG, RNG1 and TRIM[3:0] "
+                       "are static CMOS levels between VSS and VDD.")
     lines += table(["Pin", "Direction", "Function"], PINS)
 
+    level = ["low", "high"]
+    body = []
+    for rng in ORDER:
+        select, select1 = bench.RANGES[rng].levels
+        body.append((level[select], "either" if select else level[select1], range_name(rng), SLICES[rng]))
+    lines += paragraph("The range is selected as the next table gives. RNG1 is ignored while RNG is high.")
+    lines += table(["RNG", "RNG1", "Range", "Slices enabled"], body)
 
-def conditions(lines, limits):
+
+def conditions(lines, config):
     lines += heading("3. Operating conditions")
     lines += paragraph("The filter is specified over the conditions in the table below. The source resistance and "
                        "load are those of every testbench.")
@@ -656,28 +809,32 @@ def conditions(lines, limits):
         ("Source resistance, each input", "", "2", "", "kOhm"),
         ("Load capacitance, each output", "", "2", "", "pF"),
     ])
+    lines += paragraph("Every figure of the specification is simulated at the three sign-off corners given in the "
+                       "next table. Passives high or low is the corner of the resistors and capacitors.")
+    lines += table(["Corner", "Process", "VDD", "Temp", "Passives"], corner_rows(config.corners, CORNERS))
+
+
+def corner_rows(corners, names):
     rows = []
-    for corner in limits.get("corner", []):
+    for corner in corners:
         passives = corner.get("res", "typical")
         if corner.get("cap", passives) != passives:
             passives = f"res {corner['res']}, cap {corner['cap']}"
         rows.append((corner["name"], corner["process"], f"{corner['vdd']:g} V", f"{fmt(corner['temp'], 0)} C",
                      passives))
-    if [row[0] for row in rows] != CORNERS:
-        raise SourceError(f"{LIMITS['lowbq']} lists corners {', '.join(row[0] for row in rows)}, not tt, ss and ff")
-    lines += paragraph("Every figure of the specification is simulated at the three sign-off corners given in the "
-                       "next table. Passives high or low is the corner of the resistors and capacitors.")
-    lines += table(["Corner", "Process", "VDD", "Temp", "Passives"], rows)
+    if names and [row[0] for row in rows] != names:
+        raise SourceError(f"the corners are {', '.join(row[0] for row in rows)}, not {join(names)}")
+    return rows
 
 
-def characteristics(lines, rows, pending):
+def characteristics(lines, rows, labels, configs):
     lines += heading("4. Electrical characteristics")
     lines += paragraph(
         "The table below gives every row of the specification that has a limit. Min and max are taken over the "
         "corners, and for the mismatch rows over the fixed-seed samples, as the column Over says. Typ is the figure "
         "at tt, or the mean of the samples for a mismatch row. Where a bench gives several figures at tt (the CMFB "
         "margin of each loop and code), typ is the worst of them. Rows marked target are stretch goals, which gate "
-        "nothing.")
+        "nothing, and rows marked open are not signed off, for the reasons given in section 6.")
     body = []
     for row in rows:
         if not row.limited:
@@ -685,46 +842,56 @@ def characteristics(lines, rows, pending):
         about = capitalised(row.spec.get("about", row.name).replace(" (stretch)", ""))
         unit = row.spec.get("unit", "")
         if not row.values:
-            reason = pending.get(f"{row.config}:spec:{row.name}")
-            if reason is None:
+            if row.reason is None:
                 raise SourceError(f"row {row.name} has no value in the run, and signoff/pending does not list it")
-            label = "M" if row.bench == "model" else "E" if row.config == "lowbq" else "X"
-            body.append((about, "", "", "", limit_text(row.spec), unit, "", label, row.run, "open"))
+            body.append((about, "", "", "", limit_text(row.spec), unit, "", "", row.run, "open"))
             continue
         low, typ, high, values = summary(row)
         places = decimals(row)
         body.append((about, fmt(low, places), fmt(typ, places), fmt(high, places), limit_text(row.spec), unit,
-                     span_text(values), source_label(row), row.run, status(row, low, high)))
+                     span_text(values), source_label(row, labels, configs), row.run, status(row, low, high)))
     lines += table(["Parameter", "Min", "Typ", "Max", "Limit", "Unit", "Over", "Source", "Run", "Status"], body)
 
 
-def legend(lines, runs, open_rows, pending):
-    text = " ".join(f"Source {label} is the {words}." for label, words in SOURCES.items())
-    text += " " + " ".join(f"Run {label} is {run}." for label, run in runs.items())
+def legend(lines, runs, labels, pending):
+    text = " ".join(f"Source {label} is {words}." for label, words in labels.values())
+    text += " " + " ".join(f"Run {run.label} is {run.text}." for run in runs.values())
     lines += paragraph(text)
-    reasons = {}
-    for row in open_rows:
-        reasons.setdefault(pending[f"{row.config}:spec:{row.name}"], []).append(row.name)
-    for reason, names in reasons.items():
-        lines += paragraph(f"The rows marked open have no figure in the run. The open items of the project give "
-                           f"the reason for {' and '.join(names)}: {reason}.")
+
+    # The verdict of each run, against the rows that the open items account for
+    notes = []
+    for run in runs.values():
+        if not run.failed:
+            continue
+        covered = [name for name in run.failed if pending_reason(pending, run.config, name) is not None]
+        others = [name for name in run.failed if name not in covered]
+        if covered and not others:
+            notes.append(f"The verdict {run.verdict} of run {run.label} comes only from the open "
+                         f"row{'s' if len(covered) > 1 else ''} {join(covered)}.")
+        elif others:
+            notes.append(f"Run {run.label} gives {run.verdict} on {join(others)}, which signoff/pending does not "
+                         "list" + (f", and on the open rows {join(covered)}." if covered else "."))
+    if notes:
+        lines += paragraph(" ".join(notes))
 
 
-def reported(lines, rows):
+def reported(lines, rows, labels, configs):
     lines += heading("5. Reported figures")
-    lines += paragraph(
-        "The figures in the table below are reported with no limit, from the same runs. The untrimmed f0 is at "
-        "code 8 and 27 C, and the drift is the change of f0 from 27 C at −40 and 125 C with the code picked at "
-        "27 C held. For the offset, min and max are mean − 3 sigma and mean + 3 sigma of the samples in each "
-        "range, and typ is the mean.")
+    open_rows = [row for row in rows if not row.limited and not row.values]
+    text = ("The figures in the table below are reported with no limit, from the same runs. The untrimmed f0 is at "
+            "code 8 and 27 C, and the drift is the change of f0 from 27 C at \u221240 and 125 C with the code "
+            "picked at 27 C held. The untrimmed f0 of every range is also given in section 7. For the offset, min "
+            "and max are mean \u2212 3 sigma and mean + 3 sigma of the samples in each range, and typ is the mean.")
+    if open_rows:
+        text += f" The rows {join(row.name for row in open_rows)} are open (section 6)."
+    lines += paragraph(text)
     body = []
     for row in rows:
-        if row.limited:
+        if row.limited or not row.values:
             continue
         about = capitalised(row.spec.get("about", row.name))
-        if not row.values:
-            raise SourceError(f"reported row {row.name} has no value in the run")
         places = decimals(row)
+        label = source_label(row, labels, configs)
         if row.spec.get("statistic") == "3sigma":
             # signoff gives mean - 3 sigma and mean + 3 sigma for each range
             for rng in sorted({value.where.rng for value in row.values}, key=str):
@@ -733,124 +900,185 @@ def reported(lines, rows):
                     raise SourceError(f"row {row.name} holds {len(pair)} values at rng={rng}, where signoff gives "
                                       "mean - 3 sigma and mean + 3 sigma")
                 name = about.split(",")[0]
-                label = f"{name}, {RANGES[rng][0]} range" if rng in RANGES else name
-                body.append((label, fmt(pair[0], places), fmt(sum(pair) / 2, places), fmt(pair[1], places),
-                             row.spec.get("unit", ""), span_text([value for value in row.values
-                                                                  if value.where.rng == rng]),
-                             source_label(row), row.run))
+                title = f"{name}, {range_name(rng)} range" if rng in bench.RANGES else name
+                body.append((title, fmt(pair[0], places), fmt(sum(pair) / 2, places), fmt(pair[1], places),
+                             row.spec.get("unit", ""),
+                             span_text([value for value in row.values if value.where.rng == rng]), label, row.run))
         else:
             low, typ, high, values = summary(row)
             body.append((about, fmt(low, places), fmt(typ, places), fmt(high, places), row.spec.get("unit", ""),
-                         span_text(values), source_label(row), row.run))
+                         span_text(values), label, row.run))
     lines += table(["Figure", "Min", "Typ", "Max", "Unit", "Over", "Source", "Run"], body)
 
 
-def trim_section(lines, rows, searches, run):
-    lines += heading("6. Trim")
+def open_items(lines, rows):
+    lines += heading("6. Open rows")
+    body = [(row.name, row.run, "has figures" if row.values else "no figure", row.reason)
+            for row in rows if row.reason is not None]
+    for row in rows:
+        if row.reason is None and not row.values:
+            raise SourceError(f"row {row.name} has no value in run {row.run}, and signoff/pending does not list it")
+    if not body:
+        lines += paragraph("Every row of the specification is signed off in the runs named above.")
+        return
     lines += paragraph(
-        "Each range has its own trim code, found at 27 C. The code of the selected range must be loaded whenever "
-        "RNG changes, because f0 follows the bias current with a different exponent in each range and the code of "
-        "one range does not centre the other.")
-    lines += paragraph(
-        "The trim bench simulates all 16 codes at 27 C and picks the code whose f0 lies nearest the nominal. The "
-        "table below gives the picked code and its f0 at each corner, with f0 at codes 0 and 15, found in the raw "
-        f"files of the search (source E, run {run}).")
-    body = []
-    for rng in RANGES:
-        for corner in CORNERS:
+        "The rows in the table below are not signed off. The reason of each is taken from the open items of the "
+        "project (signoff/pending). A row with figures is shown with them in section 4, and is still open.")
+    lines += table(["Row", "Run", "Figures", "Reason"], body)
+
+
+def trim_codes(rows, searches):
+    """The code that the search picks at each corner and range, checked against the table of the run."""
+    codes = {corner: {} for corner in CORNERS}
+    for corner in CORNERS:
+        for rng in ORDER:
             f0 = searches[(corner, rng)]
-            code = trim.pick_code(f0, RANGES[rng][1])
+            code = trim.pick_code(f0, bench.RANGES[rng].nominal)
 
             # The f0 of the search must be the figure that the bench printed into the table
-            printed = [value.value for row in rows if row.spec["figure"] == "trim.f0_khz" for value in row.values
+            printed = [value.value for row in rows if row.spec["figure"] == "trim.f0_khz"
+                       and not row.spec.get("at", {}).get("tune") for value in row.values
                        if value.where.corner == corner and value.where.rng == rng and value.where.sample is None]
             if not printed:
                 raise SourceError(f"no trim.f0_khz value at {corner} rng={rng} to check the search against")
             if any(abs(value - f0[code] / 1e3) > 0.01 * max(1, abs(value)) / 100 for value in printed):
                 raise SourceError(f"the search at {corner} rng={rng} gives {f0[code] / 1e3:.3f} kHz at code {code}, "
                                   f"and the table {printed[0]:g} kHz")
-            body.append((corner, RANGES[rng][0], code, f"{f0[code] / 1e3:.1f}", f"{f0[0] / 1e3:.1f}",
-                         f"{f0[15] / 1e3:.1f}"))
-    lines += table(["Corner", "Range", "Code", "f0 (kHz)", "Code 0 (kHz)", "Code 15 (kHz)"], body)
+            codes[corner][rng] = code
+    return codes
 
 
-def crossings_section(lines, entries, path):
+def code_agreement(codes, searches, limits):
+    """Sentences that say whether one trim code serves every range at each corner."""
+    same = [corner for corner in CORNERS if len(set(codes[corner].values())) == 1]
+    differ = [corner for corner in CORNERS if corner not in same]
+    if not differ:
+        listed = join(f"{corner} ({codes[corner][ORDER[0]]})" for corner in CORNERS)
+        return [f"The picked code is the same in all three ranges at every corner, {listed}, so one trim code "
+                "serves every range at 27 C."]
+
+    # Where the codes differ, which ranges pick which code
+    groups = {}
+    for corner in differ:
+        groups[corner] = {}
+        for rng in ORDER:
+            groups[corner].setdefault(codes[corner][rng], []).append(rng)
+    spread = max(max(codes[corner].values()) - min(codes[corner].values()) for corner in CORNERS)
+    parts = [f"at {corner} the search picks "
+             + join(f"{code} in the {ranges_text(ranges)}" for code, ranges in sorted(groups[corner].items()))
+             for corner in differ]
+    text = f"The picked codes differ by at most {count_word(spread)} between ranges at every corner. "
+    if same:
+        text += (f"They agree at {join(f'{corner} ({codes[corner][ORDER[0]]})' for corner in same)}, and "
+                 f"{join(parts)}.")
+    else:
+        text = text + capitalised(join(parts)) + "."
+    sentences = [text]
+
+    # Each code of a corner tried in the ranges that picked another one
+    kept, errors = {}, []
+    for corner in differ:
+        kept[corner] = []
+        for index, (code, ranges) in enumerate(sorted(groups[corner].items())):
+            others = [rng for rng in ORDER if rng not in ranges]
+            figures = {rng: searches[(corner, rng)][code] / 1e3 for rng in others}
+            outside = [rng for rng in others if not within(figures[rng], limits[rng])]
+            text = (f"At {corner}, code {code}" if index == 0 else f"Code {code}") + " gives " \
+                + join(f"{fmt(figures[rng], 1)} kHz in the {range_name(rng)} range" for rng in others)
+            bounds = join(f"{limit_text(limits[rng])} kHz" for rng in (outside or others))
+            if outside:
+                text += f", outside the limit of the {ranges_text(outside)} ({bounds})."
+            else:
+                text += f", inside its limit of {bounds}." if len(others) == 1 else f", inside their limits ({bounds})."
+                kept[corner].append(code)
+                errors += [(figures[rng] * 1e3 / bench.RANGES[rng].nominal - 1, rng, corner, code) for rng in others]
+            sentences.append(text)
+
+    if all(len(kept[corner]) == len(groups[corner]) for corner in differ):
+        largest = max(errors, key=lambda item: abs(item[0]))
+        sentences.append(
+            "A code picked in any range therefore holds f0 within the limits of the other two at the same corner, "
+            f"so one trim code serves every range at {join(CORNERS)} at 27 C. The largest error of f0 with a code "
+            f"picked in another range is {percent(largest[0])} of nominal, in the {range_name(largest[1])} range at "
+            f"{largest[2]} with code {largest[3]}.")
+    elif all(kept[corner] for corner in differ):
+        for corner in differ:
+            if len(kept[corner]) < len(groups[corner]):
+                refused = [rng for code, ranges in groups[corner].items() if code not in kept[corner] for rng in ranges]
+                sentences.append(
+                    f"At {corner} only code {join(str(code) for code in kept[corner])} holds every range within its "
+                    f"limit, so the code picked in the {ranges_text(refused)} must not be kept when the range "
+                    "changes.")
+    else:
+        failing = [corner for corner in differ if not kept[corner]]
+        sentences.append(
+            f"No code picked at {join(failing)} holds every range within its limit, so the code of the selected "
+            "range must be loaded whenever RNG or RNG1 changes.")
+    return sentences
+
+
+def trim_section(lines, rows, searches, label, run):
+    lines += heading("7. Trim")
+    lines += paragraph(
+        "The trim bench simulates all 16 codes at 27 C and picks the code whose f0 lies nearest the nominal. The "
+        "codes that it picks at each corner are given in the table below, found in the raw files of the search "
+        f"(source {label}, run {run}).")
+    codes = trim_codes(rows, searches)
+    lines += table(["Corner", *(range_name(rng) for rng in ORDER)],
+                   [(corner, *(codes[corner][rng] for rng in ORDER)) for corner in CORNERS])
+    sentences = code_agreement(codes, searches, f0_limits(rows))
+    sentences.append("The crossings are not yet run on the sliced cell, so this is known at the sign-off corners "
+                     "only.")
+    lines += paragraph(" ".join(sentences))
+
+    lines += paragraph("The next table gives f0 at the picked code of each range, with f0 at codes 0, 8 and 15 for "
+                       "the reach of the trim.")
+    body = []
+    for rng in ORDER:
+        for corner in CORNERS:
+            f0 = searches[(corner, rng)]
+            code = codes[corner][rng]
+            body.append((range_name(rng), corner, code, *(f"{f0[key] / 1e3:.1f}" for key in (code, 0, 8, 15))))
+    lines += table(["Range", "Corner", "Code", "f0 (kHz)", "Code 0 (kHz)", "Code 8 (kHz)", "Code 15 (kHz)"], body)
+    return codes
+
+
+def crossings_section(lines, pending):
+    if "crossings" not in pending:
+        raise SourceError("signoff/pending no longer lists crossings, and the datasheet does not read "
+                          "crossings/results.csv yet")
     config = read_toml(CROSSINGS_CONFIG)
-    names = [corner["name"] for corner in config.get("corner", [])]
-    if not names:
+    if not config.get("corner"):
         raise SourceError(f"{CROSSINGS_CONFIG} lists no [[corner]]")
-    lines += heading("7. Crossings")
+    lines += heading("8. Crossings")
     lines += paragraph(
         "The sign-off corners tie each process corner to one supply, temperature and passive corner. The crossings "
-        "in the table below separate them, and are run by make crossings (source E, with the trim code picked at "
-        f"27 C). The figures are from {shown(path)}.")
-    body = []
-    for corner in config["corner"]:
-        passives = corner.get("res", "typical")
-        body.append((corner["name"], corner["process"], f"{corner['vdd']:g} V", f"{fmt(corner['temp'], 0)} C",
-                     passives))
-    lines += table(["Crossing", "Process", "VDD", "Temp", "Passives"], body)
-
+        f"in the table below separate them ({shown(CROSSINGS_CONFIG)}).")
+    lines += table(["Crossing", "Process", "VDD", "Temp", "Passives"], corner_rows(config["corner"], None))
     lines += paragraph(
-        "The table below gives the picked code in each range, the gain at f0 relative to DC, the THD at 200 mVpp "
-        "and 50 kHz in the 1 MHz range, and the lowest CMFB phase margin of the V1 and V2 loops at codes 0 and 15, "
-        "each at the crossing's own temperature.")
-    body = []
-    margins = []
-    for name in names:
-        codes = [int(pick(entries, "trim_codes", name, "code", rng)["least"]) for rng in RANGES]
-        gains = [pick(entries, "ac", name, "gain_f0_db", rng)["least"] for rng in RANGES]
-        thd = pick(entries, "thd", name, "thd_dbc", 1)["greatest"]
-        pm = {rng: pick(entries, "cmfb", name, "pm_deg", rng)["least"] for rng in RANGES}
-        margins.append((name, thd, pm))
-        body.append((name, f"{codes[0]} / {codes[1]}", fmt(gains[0], 2), fmt(gains[1], 2), fmt(thd, 1),
-                     fmt(pm[0], 1), fmt(pm[1], 1)))
-    lines += table(["Crossing", "Code, 250k / 1M", "Gain, 250 kHz (dB)", "Gain, 1 MHz (dB)", "THD (dBc)",
-                    "PM, 250 kHz (deg)", "PM, 1 MHz (deg)"], body)
-
-    mismatch = list(dict.fromkeys(entry["crossing"] for entry in entries if entry["samples"] is not None))
-    if not mismatch:
-        raise SourceError(f"{path} holds no mismatch result")
-    for name in mismatch:
-        thd = pick(entries, "thd_mismatch", name, "thd_dbc", 1, mismatch=True)
-        codes = pick(entries, "thd_mismatch", name, "code", 1, mismatch=True)
-        pm = {rng: pick(entries, "cmfb_mismatch", name, "pm_deg", rng, mismatch=True) for rng in RANGES}
-        where = f"sample {thd['worst_sample']}" if thd["worst_sample"] else "\u2013"
-        counts = {thd["samples"], *(pm[rng]["samples"] for rng in RANGES)}
-        count = f"{thd['samples']}" if len(counts) == 1 else f"{thd['samples']} (THD) and {pm[0]['samples']} (CMFB)"
-        lines += paragraph(
-            f"The mismatch runs are made at {name}, over {count} fixed-seed samples. Their figures are given in "
-            "the next table, where the CMFB margin spans every loop and code of every sample.")
-        body = [("THD, 1 MHz range", f"{fmt(thd['least'], 1)} to {fmt(thd['greatest'], 1)} dBc", where),
-                ("Picked code, 1 MHz range", f"{int(codes['least'])} to {int(codes['greatest'])}", "\u2013")]
-        for rng in RANGES:
-            body.append((f"CMFB phase margin, {RANGES[rng][0]}",
-                         f"{fmt(pm[rng]['least'], 1)} to {fmt(pm[rng]['greatest'], 1)} deg", "\u2013"))
-        lines += table(["Figure", "Over the samples", "Worst"], body)
-        margins.append((f"{name} under mismatch" + (f" (sample {thd['worst_sample']})" if thd["worst_sample"] else ""),
-                        thd["greatest"], {}))
-        margins.append((f"{name} under mismatch", None, {rng: pm[rng]["least"] for rng in RANGES}))
-
-    worst_thd = max((item for item in margins if item[1] is not None), key=lambda item: item[1])
-    worst_pm = min(((name, rng, pm[rng]) for name, _, pm in margins for rng in pm), key=lambda item: item[2])
-    lines += paragraph(
-        f"Over the crossings, the highest THD is {fmt(worst_thd[1], 1)} dBc, at {worst_thd[0]}, and the lowest "
-        f"CMFB phase margin is {fmt(worst_pm[2], 1)} deg, at {worst_pm[0]} in the {RANGES[worst_pm[1]][0]} range.")
-    return worst_thd, worst_pm
+        "The crossings are not yet run on the sliced cell. The figures of doc/crossings.rst and "
+        "crossings/results.csv are of the unsliced, extracted lowbq_gm of the first release, so none of them is "
+        "given here.")
 
 
-def model_section(lines, models):
-    lines += heading("8. Model")
-    names = list(models)
-    lines += paragraph(
-        "The Verilog-A model of lowbq_gm is fed by block runs of the extracted cell at the same corner and "
-        "trimmed code, and the filter built from it is compared with the transistors (source M). The fits are "
-        "those of the model bench in run R1, and the long records were made from them by make model-records, "
-        "which runs benches/model_records.py as make model does. The fitted parameters are given in the table "
-        "below.")
+def model_section(lines, models, rows, label, run):
+    lines += heading("9. Model")
+    compared = sorted({rng for row in rows if row.bench == "model" for rng in row.ranges}, key=ORDER.index)
+    missing = [rng for rng in ORDER if rng not in compared]
+    text = ("The Verilog-A model of lowbq_gm is fitted to block runs of the cell's schematic at the corner and "
+            "picked code of each run, and the filter built from four model cells is compared with the transistor "
+            f"filter (source {label}).")
+    if missing:
+        text += (f" The model rows of the specification name the {ranges_text(compared)}, so the "
+                 f"{ranges_text(missing)} {'has' if len(missing) == 1 else 'have'} no model comparison.")
+    text += (f" The fits in the table below are those of the model bench at tt in run {run}, and the long records "
+             "were made from them by make model-records.")
+    lines += paragraph(text)
+
     # The f0 figures of fit.csv go to the comparison table
-    compared = ("f0_model_khz", "f0_transistor_khz", "f0_err_pct")
-    found = [key for name in names for key in models[name]["fit"] if key not in compared]
+    names = list(models)
+    skipped = ("f0_model_khz", "f0_transistor_khz", "f0_err_pct")
+    found = [key for name in names for key in models[name]["fit"] if key not in skipped]
     fit_names = [key for key in FIT_NAMES if key in found]
     fit_names += [key for key in dict.fromkeys(found) if key not in FIT_NAMES]
     body = []
@@ -861,7 +1089,7 @@ def model_section(lines, models):
     lines += table(["Parameter", *(model_title(name) for name in names), "Unit"], body)
 
     lines += paragraph("The model is compared with the transistors in the next table, for f0, the integrated output "
-                       "noise and the THD at each amplitude of the comparison.")
+                       "noise and the THD of a 50 kHz tone at each amplitude of the comparison.")
     body = []
     for name in names:
         record = models[name]
@@ -876,44 +1104,78 @@ def model_section(lines, models):
             body.append((title, f"THD at {point['amplitude_mvpp']:g} mVpp (dBc)", fmt(point["thd_model_dbc"], 1),
                          fmt(point["thd_transistor_dbc"], 1), f"{fmt(point['difference_db'], 1)} dB"))
     lines += table(["Record", "Figure", "Model", "Transistors", "Difference"], body)
-
-    tones = {row["tone_khz"]: row["thd_dbc"] for row in models["tt_250k"]["thd_frequency.csv"]}
-    low = min(tones)
-    if 12.5 not in tones:
-        raise SourceError("the THD record of tt_250k has no tone at 12.5 kHz")
-    lines += paragraph(
-        "The specification sets THD in the 1 MHz range only. In the 250 kHz range the same 50 kHz tone lies at "
-        "f0/5 rather than f0/20, and the cells run at a quarter of the Gm, where the pair's linear range VL is "
-        "a third of that in the 1 MHz range. THD there is therefore far higher, as the table shows. On the "
-        f"model at 200 mVpp it falls to {fmt(tones[12.5], 1)} dBc at 12.5 kHz "
-        f"(f0/20) and {fmt(tones[low], 1)} dBc at {low:g} kHz.")
+    lines += paragraph(thd_text(models))
 
 
-def plots_section(lines, images, run, model_names, gm_run):
-    lines += heading("9. Typical characteristics")
+def thd_text(models):
+    """THD of the model at the same fraction of f0 in each record, and at the 50 kHz tone of the THD rows."""
+    top = max(models, key=lambda name: bench.RANGES[model_range(name)].nominal)
+    scale = {name: bench.RANGES[model_range(name)].nominal / bench.RANGES[model_range(top)].nominal for name in models}
+    fraction = round(bench.RANGES[model_range(top)].nominal / (THD_TONE_KHZ * 1e3))
+    tones = {name: {row["tone_khz"]: row["thd_dbc"] for row in models[name]["thd_frequency.csv"]} for name in models}
+    same = {}
+    for name in models:
+        tone = THD_TONE_KHZ * scale[name]
+        if tone not in tones[name]:
+            raise SourceError(f"the THD record of {name} has no tone at {tone:g} kHz (f0/{fraction})")
+        if THD_TONE_KHZ not in tones[name]:
+            raise SourceError(f"the THD record of {name} has no tone at {THD_TONE_KHZ} kHz")
+        same[name] = (tone, tones[name][tone])
+    vl = {name: models[name]["fit"]["vl_mv"]["value"] for name in models}
+    text = ("The fitted linear range VL is " + join(f"{fmt(vl[name])} mV in the {range_name(model_range(name))} "
+                                                     "range" for name in models) + ". ")
+    text += (f"With the tone at f0/{fraction} and 200 mVpp the model gives "
+             + join(f"{fmt(same[name][1], 1)} dBc in the {range_name(model_range(name))} range "
+                    f"({same[name][0]:g} kHz)" for name in models) + ".")
+    if max(value for _, value in same.values()) - min(value for _, value in same.values()) < 1:
+        text += " THD therefore follows the tone's place against f0 rather than the range."
+    lower = [name for name in models if name != top]
+    text += (f" The {THD_TONE_KHZ} kHz tone of the THD rows lies at "
+             + join(f"f0/{round(fraction * scale[name])} in the {range_name(model_range(name))} range, where the "
+                    f"model reads {fmt(tones[name][THD_TONE_KHZ], 1)} dBc" for name in lower) + ".")
+    return text
+
+
+def plots_section(lines, images, labels, run_text, configs, models, records):
+    lines += heading("10. Typical characteristics")
     lines += paragraph("The plots below are drawn from the raw files and model records of the runs named in each "
                        "caption.")
-    models = ", ".join(model_names)
+    filter_label = labels["lowbq"][0]
+    netlists = netlist_text(configs["lowbq"])
+    records = join(records)
     lines += figure(images["magnitude"],
-                    "Figure 1. Magnitude response of both ranges at tt, ss and ff, each at the corner's own "
-                    "temperature with the code picked at 27 C, from "
-                    f"ac_corner.raw of the ac bench, {run}, extracted lowbq_gm with schematic DAC and caps.")
+                    "Figure 1. Magnitude response of the three ranges at tt, ss and ff, each at the corner's own "
+                    "temperature with the code picked at 27 C, from ac_corner.raw of the ac bench, "
+                    f"{run_text}, source {filter_label} ({netlists}).")
     lines += figure(images["noise"],
-                    "Figure 2. Differential output noise density of both ranges at tt with the trimmed code, from "
-                    f"noise_spectrum.raw of the noise bench, {run}, extracted lowbq_gm with schematic DAC and caps. "
-                    f"Dashed lines are the model ({models}).")
+                    "Figure 2. Differential output noise density of the three ranges at tt with the picked code, from "
+                    f"noise_spectrum.raw of the noise bench, {run_text}, source {filter_label} ({netlists}). Dashed "
+                    f"lines are the model, from the model records ({records}).")
+    places = join(f"f0/{round(bench.RANGES[rng].nominal / (THD_TONE_KHZ * 1e3))} in the {range_name(rng)} range"
+                  for rng in ORDER if rng in {model_range(name) for name in models})
     lines += figure(images["thd"],
-                    "Figure 3. THD of a 50 kHz tone against differential amplitude, at f0/20 in the 1 MHz range and "
-                    "f0/5 in the 250 kHz range. Lines are the model and points "
-                    f"the transistors, from the model records ({models}), model against extracted.")
+                    f"Figure 3. THD of a {THD_TONE_KHZ} kHz tone against differential amplitude at tt, at {places}. "
+                    f"Lines are the model and points the transistors, from the model records ({records}), source "
+                    f"{labels['model'][0]}.")
     lines += figure(images["trim"],
-                    "Figure 4. f0 of every trim code at 27 C, at tt, ss and ff in both ranges, from the search raw "
-                    f"files of the trim bench, {run}, extracted lowbq_gm with schematic DAC and caps. The grey line "
-                    "is the nominal f0.")
-    lines += heading("10. Layout")
-    lines += paragraph(f"The layout of lowbq_gm is shown below. It passes DRC and LVS in {gm_run}.")
-    lines += figure(images["layout"], "Figure 5. Layout of lowbq_gm, drawn by layout/lowbq_gm.tcl, picture made by "
-                    "make layout-png from the extracted GDS.")
+                    "Figure 4. f0 of every trim code at 27 C, at tt, ss and ff in the three ranges, from the search "
+                    f"raw files of the trim bench, {run_text}, source {filter_label} ({netlists}). The grey line is "
+                    "the nominal f0.")
+
+
+def schematics_section(lines, images, pending):
+    lines += heading("11. Transconductor")
+    text = "The sliced lowbq_gm is not drawn yet, so it is shown by its schematics below. " \
+        if "layout_lowbq_gm" in pending else ""
+    lines += paragraph(text + "Each half tail of an enabled slice carries ib. An off slice has its tail gates at VSS "
+                       "and its load gates at VDD, so no current flows in it.")
+    lines += figure(images["lowbq_gm_schematic.png"],
+                    "Figure 5. Schematic of lowbq_gm, xschem/lowbq_gm.sch, with its bias, the replica that biases the "
+                    "loads of slices 1 to 3, the four slices, the slice switches, the common-mode loop and its "
+                    "compensation reference (make schematic-png).")
+    lines += figure(images["lowbq_gm_slice_schematic.png"],
+                    "Figure 6. Schematic of one slice, xschem/lowbq_gm_slice.sch, with its loads, cascodes, "
+                    "degenerated input pair and half tails (make schematic-png).")
 
 
 # -----------------------------------------------------------------------------
@@ -923,19 +1185,25 @@ def plots_section(lines, images, run, model_names, gm_run):
 def build(options):
     out = options.out.resolve()
     doc = out.parent
-    runs = {"R1": read_report(options.signoff, "lowbq"), "R2": read_report(options.gm_signoff, "lowbq_gm")}
-    rows, values_path = read_values(options.signoff, "lowbq", "R1")
-    gm_rows, gm_values_path = read_values(options.gm_signoff, "lowbq_gm", "R2")
+    if set(SHORT) != set(bench.RANGES) or set(SLICES) != set(bench.RANGES):
+        raise SourceError(f"lowbq/bench.py lists ranges {sorted(bench.RANGES)}, and the datasheet knows "
+                          f"{sorted(SHORT)}")
+    configs = {name: read_config(name) for name in CONFIGS}
     pending = read_pending()
-    limits = read_toml(LIMITS["lowbq"])
+    runs = {"lowbq": read_report(options.signoff, "lowbq", "R1"),
+            "lowbq_gm": read_report(options.gm_signoff, "lowbq_gm", "R2")}
+    rows, values_path = read_values(options.signoff, configs["lowbq"], "R1", pending)
+    gm_rows, gm_values_path = read_values(options.gm_signoff, configs["lowbq_gm"], "R2", pending)
+    labels = sources(configs)
     models = read_models(options.model)
-    entries = read_crossings(options.crossings)
-    if not LAYOUT_PNG.is_file():
-        raise SourceError(f"{LAYOUT_PNG} does not exist; run make layout-png")
+    schematics = {name: ROOT / "doc" / name for name in SCHEMATIC_PNGS}
+    for path in schematics.values():
+        if not path.is_file():
+            raise SourceError(f"{path} does not exist; run make schematic-png")
 
-    # Raw files of the plots and the trim table
+    # Raw files of the plots and the trim tables
     responses, spectra, searches = {}, {}, {}
-    for rng in RANGES:
+    for rng in ORDER:
         for corner in CORNERS:
             folder = run_folders(options.signoff, rows, "ac", corner, rng)[0]
             responses[(corner, rng)] = bench.response(folder / "ac_corner.raw")
@@ -945,32 +1213,34 @@ def build(options):
         spectra[rng] = noise_spectrum(folder / "noise_spectrum.raw")
 
     # Text
+    records = [shown(Path(options.model) / name) for name in models]
     lines = [
         ".. Generated by scripts/datasheet.py; do not edit by hand.",
-        f"   Made from {runs['R1']},",
-        f"   {runs['R2']},",
-        f"   make crossings ({shown(options.crossings)}) and make model-records "
-        f"({', '.join(shown(Path(options.model) / name) for name in models)}).",
+        f"   Made from {runs['lowbq'].text},",
+        f"   {runs['lowbq_gm'].text}",
+        f"   and make model-records ({', '.join(records)}).",
         "",
     ]
     title = "lowbq datasheet"
     lines += ["=" * len(title), title, "=" * len(title), ""]
-    lines += paragraph("Fully differential gm-C second-order Butterworth low-pass filter, 250 kHz or 1 MHz, "
-                       "SKY130.")
-    description(lines)
+    lines += paragraph("Fully differential gm-C second-order Butterworth low-pass filter, 250 kHz, 500 kHz or "
+                       "1 MHz, SKY130.")
+    description(lines, configs, labels)
     pins(lines)
-    conditions(lines, limits)
-    characteristics(lines, rows + gm_rows, pending)
-    legend(lines, runs, [row for row in rows + gm_rows if row.limited and not row.values], pending)
-    reported(lines, rows + gm_rows)
-    trim_section(lines, rows, searches, "R1")
-    worst_thd, worst_pm = crossings_section(lines, entries, options.crossings.resolve())
-    model_section(lines, models)
+    conditions(lines, configs["lowbq"])
+    characteristics(lines, rows + gm_rows, labels, configs)
+    legend(lines, runs, labels, pending)
+    reported(lines, rows + gm_rows, labels, configs)
+    open_items(lines, rows + gm_rows)
+    trim_section(lines, rows, searches, labels["lowbq"][0], "R1")
+    crossings_section(lines, pending)
+    model_section(lines, models, rows, labels["model"][0], "R1")
 
     images = {key: f"datasheet_{key}.png" for key in ("magnitude", "noise", "thd", "trim")}
-    images["layout"] = Path(LAYOUT_PNG).relative_to(doc).as_posix() if LAYOUT_PNG.is_relative_to(doc) \
-        else str(LAYOUT_PNG)
-    plots_section(lines, images, runs["R1"], [shown(Path(options.model) / name) for name in models], runs["R2"])
+    for name, path in schematics.items():
+        images[name] = Path(os.path.relpath(path, doc)).as_posix()
+    plots_section(lines, images, labels, "run R1", configs, models, records)
+    schematics_section(lines, images, pending)
 
     # Files
     doc.mkdir(parents=True, exist_ok=True)
@@ -979,8 +1249,7 @@ def build(options):
     plot_thd(models, doc / images["thd"])
     plot_trim(searches, doc / images["trim"])
     out.write_text("\n".join(lines).rstrip() + "\n")
-    print(f"datasheet.py: {out} and {len(images) - 1} plots from {values_path}, {gm_values_path}, "
-          f"{options.crossings} and {options.model}")
+    print(f"datasheet.py: {out} and 4 plots from {values_path}, {gm_values_path} and {options.model}")
 
 
 def main():
@@ -989,8 +1258,6 @@ def main():
                         help="folder of signoff run signoff/lowbq.toml")
     parser.add_argument("--gm-signoff", type=Path, default=ROOT / "build" / "signoff" / "lowbq_gm",
                         help="folder of signoff run signoff/lowbq_gm.toml")
-    parser.add_argument("--crossings", type=Path, default=ROOT / "crossings" / "results.csv",
-                        help="table of make crossings")
     parser.add_argument("--model", type=Path, default=ROOT / "build" / "model", help="folder of the model records")
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "datasheet.rst", help="datasheet to write")
     options = parser.parse_args()
