@@ -119,10 +119,10 @@ crossings-each: netlist model-build
 	@mkdir -p build/crossings; status=0; \
 	$(call cross_sim,gm_cell,gm_cell --corner $(CROSSINGS) --schematic -j 3); \
 	$(call cross_sim,dac_cell,dac_cell --corner $(CROSSINGS) -j 3); \
-	$(call cross_sim,trim_codes,trim_codes --corner $(CROSSINGS) --at rng=0$(comma)1 --samples 0 -j 3); \
-	$(call cross_sim,ac,ac --corner $(CROSSINGS) --at rng=0$(comma)1 --samples 0 -j 3); \
-	$(call cross_sim,thd,thd --corner $(CROSSINGS) --at rng=1 --samples 0 -j 3); \
-	$(call cross_sim,cmfb,cmfb --corner $(CROSSINGS) --at rng=0$(comma)1 --samples 0 -j 3); \
+	$(call cross_sim,trim_codes,trim_codes --corner $(CROSSINGS) --at rng=0$(comma)1$(comma)2 --samples 0 -j 3); \
+	$(call cross_sim,ac,ac --corner $(CROSSINGS) --at rng=0$(comma)1$(comma)2 --samples 0 -j 3); \
+	$(call cross_sim,thd,thd --corner $(CROSSINGS) --at rng=0$(comma)1$(comma)2 --samples 0 -j 3); \
+	$(call cross_sim,cmfb,cmfb --corner $(CROSSINGS) --at rng=0$(comma)1$(comma)2 --samples 0 -j 3); \
 	exit $$status
 
 # WORST has the lowest THD margin and the lowest pm_deg of crossings-each.
@@ -130,7 +130,7 @@ crossings-each: netlist model-build
 crossings-worst: netlist model-build
 	@mkdir -p build/crossings; status=0; \
 	$(call cross_sim,thd_mismatch,thd --corner $(WORST) --at rng=1 -j 3); \
-	$(call cross_sim,cmfb_mismatch,cmfb --corner $(WORST) --at rng=0$(comma)1 --samples 10 -j 3); \
+	$(call cross_sim,cmfb_mismatch,cmfb --corner $(WORST) --at rng=0$(comma)1$(comma)2 --samples 10 -j 3); \
 	exit $$status
 
 crossings-table:
@@ -152,7 +152,7 @@ signoff: netlist model-build
 
 RUNS := build/signoff/lowbq/spec/model
 
-# The records of both ranges at tt, in parallel, from the sign-off run's fits
+# The records of the 250 kHz and 1 MHz ranges at tt, in parallel, from the sign-off run's fits
 model-records: model-build
 	@$(PYTHON) benches/model_records.py $(RUNS)/tt_rng_1 build/model/tt_1M & one=$$!; \
 	$(PYTHON) benches/model_records.py $(RUNS)/tt_rng_0 build/model/tt_250k & two=$$!; \

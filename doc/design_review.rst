@@ -209,3 +209,141 @@ cut's figures. Its findings are given below with the project's fix.
      - minor
      - Five crossings, with ff at 1.7 V and 125 C, in ``crossings/lowbq_crossings.toml``.
      - ``make crossings``, recorded in ``doc/crossings.rst``
+
+4. Review of the release
+========================
+
+The first release was run case by case on its extracted cell, with the DAC and the capacitors from their
+schematics. The transconductor was then rebuilt as four slices, and each case below is repaired at its cause. The
+figures of the last two columns are from ``signoff run signoff/lowbq.toml`` on the schematics of the sliced
+revision unless the row names another run. Sections 1 to 3 describe the first release, whose cell, DAC law and
+Miller compensation these cases replace.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 30 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The three CMFB loops on V1 fight under mismatch. At tt, 1 MHz, code 6, the loads of the input, damping and
+       feedback cells, nominally 23.5 uA a side, carried 0.13 to 70.7 uA over six seeds, and at ss, 1.7 V, −40 C
+       one load sat in triode at 93 uA while another carried 0.7 nA. The ``cmfb`` bench opened the loops on a
+       circuit without mismatch and never saw it.
+     - serious
+     - ``lowbq_core`` ties the ``cmfb`` ports of the three V1 cells and only the input cell senses V1. The
+       ``cmfb`` bench prints the load error of every enabled slice on each side of each cell with 10 samples at
+       every corner, in all three ranges and at codes 0 and 15. The worst is −15.1 % and +14.6 %, both at ss in the
+       1 MHz range.
+     - ``load_current``, ``cmfb_pm_*``
+   * - V2
+     - THD in the 250 kHz range was −27.5 dBc at 200 mVpp and 50 kHz, because the cells ran there at a tenth of
+       the 1 MHz current, with the pair at gm/ID 16 to 21.
+     - serious
+     - Four slices at one bias point, one enabled at 250 kHz, two at 500 kHz and four at 1 MHz, each degenerated
+       by res_high_po between split half tails. THD reads −48.2, −54.8 and −43.6 dBc at tt, ss and ff in the
+       250 kHz range, and −48.1 dBc at worst in the 500 kHz range. The −46 dBc target is missed at ff in the
+       250 kHz range and stays open.
+     - ``thd_250k``, ``thd_500k``, ``thd_stretch_all``
+   * - V3
+     - The output common mode followed VDD (−1.8 dB at 1 MHz in the 1 MHz range), because the Miller capacitors
+       held the load gates to the outputs above the loop's bandwidth.
+     - serious
+     - The Miller capacitors are gone. Each loop's lead capacitor returns through a load unit's diode to vdd, and
+       the loads of slices 1 to 3 take a replica diode's voltage, so every load gate follows vdd. The common mode
+       rejects VDD by at least 36.2 dB and the differential output by at least 67.9 dB over 10 samples at every
+       corner, at 100 kHz and 1 MHz in all three ranges (``psrr`` bench).
+     - ``psrr_dm``, ``psrr_cm``
+   * - V4
+     - The tail sat 59 mV above saturation at ss, 1.7 V, −40 C, code 12, so inputs 60 mV below 0.9 V put it in
+       triode.
+     - serious
+     - Each half tail is eight 4/4 units beside a pair of 8/4.5 um. At ss, 1.7 V, −40 C, with the current of code
+       15 (9.17 uA into ib) and 0.9 V inputs, the tail has 121.9 mV above saturation, and the worst device of
+       the cell, a DDA tail, has 54.4 mV (``signoff sim`` of ``gm_cell``, schematic).
+     - ``gm_cell`` (``tail_margin_mv``, ``sat_min_mv``)
+   * - V5
+     - The supply current was stated at tt only, while ss drew 306 uA at its trimmed code.
+     - minor
+     - A reported row gives the supply current at the trimmed code at every corner, 244.2, 365.1 and 172.8 uA at
+       tt, ss and ff in the 1 MHz range. Only tt carries the specification's limit.
+     - ``idd_1m``, ``idd_corners``
+   * - V6
+     - The metal3 trunks put outp beside the tail trunk and outn beside the ``cmfb`` trunk, so ``cmfb`` coupled
+       38.8 fF to outn against 26.8 fF to outp.
+     - minor
+     - Open. The redraw of ``lowbq_gm`` for the slices mirrors the outp and outn trunks about the ``cmfb`` trunk.
+       Until then every figure is from the schematic.
+     - ``signoff/pending`` (``layout_lowbq_gm``)
+
+5. Review of the sliced plan
+============================
+
+The plan for the sliced transconductor, the 500 kHz range and the tuning mode was reviewed as in section 1. Its
+findings and the project's fix follow. Rows whose fix belongs to the tuning mode or to the drawn blocks stay open
+until those are built, and ``signoff/pending`` lists them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 30 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R18
+     - One slice at the 1 MHz slice current gives about −46 dBc at 50 kHz in the 250 kHz range at tt, and the cold,
+       low-supply crossing with mismatch could take it to about −38 dBc. More overdrive is not available within the
+       tail's headroom.
+     - serious
+     - res_high_po between split half tails (no DC drop, gm·R/2 near 0.4), a wider tail unit, and the headroom
+       target stated at 0.9 V inputs. THD in the 250 kHz range reads −43.6 dBc at worst (ff), and the tail keeps
+       121.9 mV (case V4). The crossings with mismatch are not yet rerun on the sliced cell.
+     - ``thd_250k``, ``thd_500k``, ``make crossings`` (open)
+   * - R19
+     - Common-mode rejection of VDD needs the load gates referred to VDD, and without the Miller capacitors V1,
+       with three cells' loads, crosses over about 3.5 times higher than V2.
+     - serious
+     - Compensation returned to VDD through a load unit's diode, fixed loads from a replica, and one sensing
+       amplifier on V1 with four grounded MIM units a side, so both loops cross over alike. The CMFB margin reads
+       60.0 deg at worst in the filter and 62.3 deg for the cell alone loaded as at V1 and V2 (``signoff run
+       signoff/lowbq_gm.toml``, schematic).
+     - ``cmfb_pm_*``, ``gm_cmfb_pm``, ``psrr_dm``, ``psrr_cm``
+   * - R20
+     - In the tuning mode untrimmed f0 spreads about −20 % at ss and +28 % at ff, and a reach of +20 % ends near
+       −4 % at ss.
+     - serious
+     - Open with the tuning mode. The fixed-reference mode uses codes 1 to 13 at the sign-off corners, so codes 0,
+       14 and 15 are left for the tuned spread.
+     - ``f0_tuned_250k``, ``f0_tuned_1m`` (open)
+   * - R21
+     - The tuning loop has a second stable state past the current that the master's loads can supply.
+     - serious
+     - Open with the tuning mode: a clamp of the master tail, the loop capacitor held while ``tune`` is low, and a
+       ``func`` run that powers up with ``tune`` high and changes ``tune``.
+     - ``function_tuned`` (open)
+   * - R22
+     - The tuned drift target of ±4 % is out of reach, because res_high_po alone moves f0 by +2.9 % and −5.8 %.
+     - serious
+     - Open with the tuning mode, with the target restated as +3 % to −6 %.
+     - ``f0_drift_tuned_250k``, ``f0_drift_tuned_1m`` (open)
+   * - R23
+     - The tuning block needs about 35 uA, so the tuning mode would take about 265 uA at tt.
+     - minor
+     - Open with the tuning mode. The fixed-reference mode now takes 244.2 uA at tt, so the tuning block must stay
+       near 35 uA to meet the target of 280 uA.
+     - ``idd_1m`` now, the tuned supply row later (open)
+   * - R24
+     - No bench printed the margin of the master's own CMFB loop.
+     - minor
+     - Open with the tuning mode: the ``tune`` deck prints it.
+     - ``tune_pm`` (open)
+   * - R25
+     - The MIM array with balance and dummy units is about 70 units at a 21 um pitch, about 0.03 mm².
+     - minor
+     - Open with the drawn capacitor array.
+     - the datasheet's area table (open)

@@ -5,7 +5,9 @@ lowbq design failures
 1. Circuit failures
 ===================
 
-Each note gives what failed, its cause and the fix that now stands.
+Each note gives what failed, its cause and its fix. Notes 1.1 to 1.8 concern the first release, whose
+transconductor, DAC law and Miller compensation the sliced revision replaced, so their fixes no longer stand
+as written. Notes 1.9 onwards concern the sliced revision.
 
 1.1 Gain at f0 above −3 dB with the balance caps on V1
 ------------------------------------------------------
@@ -107,7 +109,8 @@ The first replica was a half slice scaled to 2/9 in width (a 2 um load against 9
 32 um one). Narrow-width effects made the fixed loads carry 18 % less than the tails, and slice 0's loads took
 +56 % to make up for it (hand run at tt, schematic). Every mirror of the cell is now built of one unit device,
 repeated, and the replica holds one load unit, one cascode unit and two tail units against four, four and eight in
-a slice. Slice 0's load then sits within 2 % of its half tail at tt without mismatch.
+a slice. Slice 0's load then sits within 2 % of its half tail at tt without mismatch. Note 1.15 later made the
+replica a whole side.
 
 1.12 V1 loop crossing over above the V2 loop
 --------------------------------------------
@@ -156,17 +159,19 @@ into a relaxation cycle of about 7 us, V1 between 0.57 and 1.47 V and V2 between
 is a positive common-mode loop in large signal. Once V1 falls below about 0.65 V the second cell's tails leave
 saturation and V2 rises, the feedback cell then pulls V1 lower, and the integrating loops that should stop it are
 slewing. The lead capacitor now returns to ``comp_ref``, a load unit's diode at ib/4, so it starts near its
-working point, and the DDA runs at four times its current with 1/8 inputs and a 2/2 mirror. Every range at tt,
-ss and ff now settles within 5 us of power-up, and recovers from input common-mode steps to 0.2, 0.6 and 1.6 V for
-5 us (hand runs, schematic).
+working point, and the DDA runs at twice its current (ib/4 a side) with 1.5/8 inputs and a 1/1 mirror. The common
+mode of every range settles within 5 us of power-up at tt, ss and ff, and recovers from input common-mode steps to
+0.2, 0.6 and 1.6 V for 5 us (hand runs, schematic). A first fix ran the DDA at four times its current with 1/8
+inputs, which left its tails 43 mV into triode at ss, 1.7 V, −40 C with the current of code 15 (``signoff sim`` of
+``gm_cell``, schematic). The present sizes keep them 54 mV above saturation there.
 
 1.17 Load switches starved at the cold corner
 ---------------------------------------------
 
 The switch that passes ``load_bias`` to the loads of slices 1 to 3 was a single pfet with its gate at vss. At ss,
-1.7 V and −40 C, ``load_bias`` sits near 0.8 V, which leaves that pfet little gate drive, and the fixed loads
-started starved after power-up (hand runs, schematic). Each switch is now a transmission gate of a pfet_01v8_lvt
-and an nfet_01v8_lvt.
+−40 C and a 1.7 V supply, ``load_bias`` sits near 0.8 V, which leaves that pfet little gate drive, and the fixed
+loads started starved after power-up (hand runs, schematic). Each switch is now a transmission gate of a
+pfet_01v8_lvt and an nfet_01v8_lvt.
 
 2. Bench and tool failures
 ==========================
@@ -234,7 +239,7 @@ and 15 over tt, ss and ff (``signoff sim`` of ``dac_cell``). The deck now takes 
 The first model fit compared the frequencies of the block's ``.noise`` and ``.ac`` sweeps point by point, and
 every run of the 250 kHz range stopped there (``signoff sim`` of ``model``). Both sweeps had 20 points a decade
 from 10 Hz, but ``.ac`` ends exactly on its stop frequency while ``.noise`` steps on from its start and ended at
-2.24 MHz instead of 2.5 MHz. The fit now interpolates |Gm| onto the noise frequencies and stops only when the noise
+2.24 MHz instead of 2.5 MHz. The fit now interpolates the magnitude of Gm onto the noise frequencies and stops only when the noise
 sweep reaches outside the AC sweep.
 
 2.9 Model records run from the wrong folder
