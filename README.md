@@ -160,7 +160,9 @@ One corner of the filter is simulated by
 
     make sim CORNER=ss RANGE=500k
 
-and the tests, with the whole sign-off on every configuration in `signoff/`, are run by
+which prints every row that those benches feed, judged on this range's figures. The rows of the tuning mode run
+the `ac` bench with `tune` = 1, which refuses it until the tuning block is built, so `make sim` ends with an error
+after printing the other rows. The tests, with the whole sign-off on every configuration in `signoff/`, are run by
 
     make check
 
@@ -244,7 +246,9 @@ configurations end in SIGNOFF OPEN with only these items open:
   the schematic and the planted layout fault waits for it, and `lowbq_dac`, `lowbq_caps` and `lowbq_tune` are not
   drawn, so their configurations are not written yet (their locked limits are copied into `signoff/`),
 - the crossings, which are not yet rerun on the sliced cell,
-- the THD target of −46 dBc in the 250 kHz range at ff.
+- the THD target of −46 dBc in the 250 kHz range at ff. The trim picks code 1 there, the lowest current of any
+  corner, and a wider linear range at the same Gm costs tail current at every corner, against the 280 uA that
+  the tuning mode may take at tt.
 
 The metal3 trunks of the first release's layout coupled `cmfb` to outn by 38.8 fF against 26.8 fF to outp. That
 case is repaired by the redraw of `lowbq_gm`, and `doc/design_review.rst` lists it until then.
