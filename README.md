@@ -247,8 +247,8 @@ configurations end in SIGNOFF OPEN with only these items open:
   drawn, so their configurations are not written yet (their locked limits are copied into `signoff/`),
 - the crossings, which are not yet rerun on the sliced cell,
 - the THD target of −46 dBc in the 250 kHz range at ff. The trim picks code 1 there, the lowest current of any
-  corner, and a wider linear range at the same Gm costs tail current at every corner, against the 280 uA that
-  the tuning mode may take at tt.
+  corner, and a wider linear range at the same Gm costs tail current at every corner, against a supply target of
+  280 uA at tt for the tuning mode.
 
 The metal3 trunks of the first release's layout coupled `cmfb` to outn by 38.8 fF against 26.8 fF to outp. That
 case is repaired by the redraw of `lowbq_gm`, and `doc/design_review.rst` lists it until then.
