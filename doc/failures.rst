@@ -161,7 +161,10 @@ saturation and V2 rises, the feedback cell then pulls V1 lower, and the integrat
 slewing. The lead capacitor now returns to ``comp_ref``, a load unit's diode at ib/4, so it starts near its
 working point, and the DDA runs at twice its current (ib/4 a side) with 1.5/8 inputs and a 1/1 mirror. The common
 mode of every range settles within 5 us of power-up at tt, ss and ff, and recovers from input common-mode steps to
-0.2, 0.6 and 1.6 V for 5 us (hand runs, schematic). A first fix ran the DDA at four times its current with 1/8
+0.2, 0.6 and 1.6 V for 5 us (hand runs, schematic). The ``overload`` bench now steps the input common mode to
+0.2 and 1.6 V in every range at every corner, and its row holds the output common mode within 20 mV of 0.9 V
+25 us later. On the lead capacitor returned to vdd it reads 841 mV at tt and 873 mV at ss in the 1 MHz range,
+and on the present cell under 1 mV (``signoff sim`` of ``overload``, schematic). A first fix ran the DDA at four times its current with 1/8
 inputs, which left its tails 43 mV into triode at ss, 1.7 V, −40 C with the current of code 15 (``signoff sim`` of
 ``gm_cell``, schematic). The present sizes keep them 54 mV above saturation there.
 

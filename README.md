@@ -122,12 +122,13 @@ rows use 10 samples at every corner.
 | Load current of each enabled slice against its half tail, 10 samples | ±30 % | −15.1 % | ss, 1 MHz |
 | Rejection of VDD at the differential output, 100 kHz and 1 MHz, 10 samples | ≥ 60 dB | 67.9 dB | ss, 250 kHz |
 | Supply current, 1 MHz range, tt, 1.8 V | ≤ 300 uA | 244.2 uA | tt |
+| Output common mode 25 us after input common-mode steps to 0.2 and 1.6 V | ≤ 20 mV | 0.9 mV | ff, 500 kHz |
 | Rejection after power-up and range switch, tt | 34 to 48 dB | 39.5 dB | tt |
 | Rejection after power-up and range switch | 34 to 48 dB | 37.7 dB | ss |
 | Model f0 against the transistors, 250 kHz range | ±3 % | +0.12 % | ff |
 | Model f0 against the transistors, 1 MHz range | ±3 % | +0.49 % | ff |
 
-The project's load-current, THD, 500 kHz and supply-rejection rows are its own, in `signoff/lowbq.toml`. The
+The project's load-current, THD, 500 kHz, supply-rejection and overload rows are its own, in `signoff/lowbq.toml`. The
 tuning-mode rows of the specification are not measured, because the tuning block is not built (section 7).
 
 Stretch rows are printed and gate nothing. The noise target of 120 uVrms and the CMFB target of 60 deg are met by
@@ -205,6 +206,7 @@ picked code simulated again at 27 C against the search's.
 | `thd` | command | `thd_dbc` |
 | `idd` | command | `idd_ua`, averaged 25 to 30 us after power-up |
 | `func` | command | `reject_db`, after power-up in another range and a switch into the range under test |
+| `overload` | command | `cm_error_mv`, the output common mode's largest error from 0.9 V, 25 to 30 us after each of two 5 us input common-mode steps, to 0.2 V and to 1.6 V |
 | `psrr` | command | `psrr_dm_db` and `psrr_cm_db`, the rejection of VDD at the differential and common-mode output at 100 kHz and 1 MHz |
 | `model` | command | `f0_err_pct` of the model filter against the transistor filter at the corner's temperature, and the fit (`gm_us`, `k3_per_v2`, `vl_mv`, `gout_us`, `cin_ff`, `cout_ff`, `noise_white_pa_rthz`, `noise_corner_hz`) |
 | `cmfb` | deck | `pm_deg` of the V1 and V2 loops at codes 0 and 15, and `load_err_pct` of every enabled slice's load on each side of each cell |
