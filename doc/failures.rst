@@ -287,3 +287,11 @@ The ``gm_cmfb`` deck placed the four grounded MIM units of V1 with ``MF=4``, whi
 (section 2.10), so V1 carried one unit per side and the V1 loop read 46.9 deg at tt (``signoff run
 signoff/lowbq_gm.toml``, schematic). With ``m=4`` the same run reads 61.4 deg at worst, against 59.7 deg for the
 filter's own ``cmfb`` bench at ss.
+
+2.15 V1 load of gm_cell left at its first value
+-----------------------------------------------
+
+The ``gm_cell`` deck loaded V1 with 1 pF a side, its value from before V1 gained four grounded MIM units, and its
+V1 loop read 43 deg at ss with the current of code 15. With 3.4 pF a side, the four units and the wire estimate,
+it reads 64.2 deg there and 66.3 to 67.3 deg at the bench's 5 uA at tt, ss and ff (``signoff sim`` of
+``gm_cell``, schematic). The deck gates no row.
