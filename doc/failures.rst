@@ -292,6 +292,6 @@ filter's own ``cmfb`` bench at ss.
 -----------------------------------------------
 
 The ``gm_cell`` deck loaded V1 with 1 pF a side, its value from before V1 gained four grounded MIM units, and its
-V1 loop read 43 deg at ss with the current of code 15. With 3.4 pF a side, the four units and the wire estimate,
+V1 loop read 44.7 deg at ss with the current of code 15. With 3.4 pF a side, the four units and the wire estimate,
 it reads 64.2 deg there and 66.3 to 67.3 deg at the bench's 5 uA at tt, ss and ff (``signoff sim`` of
 ``gm_cell``, schematic). The deck gates no row.
