@@ -84,14 +84,15 @@ define lag(phase, phase_dc, gain_dc) (gain_dc > 0) * ((phase - phase_dc) - 360 *
 op
 let level = v(vdd)
 
-* one slice (250 kHz range) and four (1 MHz range), each at the ib of codes 0 and 15
+* one slice (250 kHz range) and four (1 MHz range), each at the ib of codes 0
+* and 15, iref/24 times 7 and times 22
 foreach slices 1 4
   setplot op1
   if $slices = 4
     alter venable1 dc = $&level
     alter venable2 dc = $&level
   end
-  foreach current 3.2u 7.5u
+  foreach current 2.92u 9.17u
     alter ibias dc = $current
     alter ibiasf dc = $current
     alter ibias1 dc = $current
