@@ -283,7 +283,8 @@ Miller compensation these cases replace.
 ============================
 
 The plan for the sliced transconductor, the 500 kHz range and the tuning mode was reviewed as in section 1. Its
-findings and the project's fix follow. Rows whose fix belongs to the tuning mode or to the drawn blocks stay open
+findings and the project's fix follow. The failing cases are the reviewers' estimates from the plan and from
+the first release's extracted runs, and the last two columns name the runs of this revision. Rows whose fix belongs to the tuning mode or to the drawn blocks stay open
 until those are built, and ``signoff/pending`` lists them.
 
 .. list-table::
@@ -310,7 +311,7 @@ until those are built, and ``signoff/pending`` lists them.
      - serious
      - Compensation returned to VDD through a load unit's diode, fixed loads from a replica, and one sensing
        amplifier on V1 with four grounded MIM units a side, so both loops cross over alike. The CMFB margin reads
-       60.0 deg at worst in the filter and 62.3 deg for the cell alone loaded as at V1 and V2 (``signoff run
+       60.0 deg at worst in the filter and 61.3 deg for the cell alone loaded as at V1 and V2 (``signoff run
        signoff/lowbq_gm.toml``, schematic).
      - ``cmfb_pm_*``, ``gm_cmfb_pm``, ``psrr_dm``, ``psrr_cm``
    * - R20

@@ -166,7 +166,10 @@ mode of every range settles within 5 us of power-up at tt, ss and ff, and recove
 25 us later. On the lead capacitor returned to vdd it reads 841 mV at tt and 873 mV at ss in the 1 MHz range,
 and on the present cell under 1 mV (``signoff sim`` of ``overload``, schematic). A first fix ran the DDA at four times its current with 1/8
 inputs, which left its tails 43 mV into triode at ss, 1.7 V, −40 C with the current of code 15 (``signoff sim`` of
-``gm_cell``, schematic). The present sizes keep them 54 mV above saturation there.
+``gm_cell``, schematic). The present sizes keep them 54 mV above saturation there. Two other cuts were dropped on the way. The
+capacitor returned to ``load_bias`` itself started as well, but coupled the loop into the loads of slices 1 to 3
+and cut the margin to 46.0 deg at ss in the 1 MHz range with mismatch, and 2/8 DDA inputs at four times the
+current cut it to 46.6 deg (hand runs of the ``cmfb`` deck, 10 samples, schematic).
 
 1.17 Load switches starved at the cold corner
 ---------------------------------------------
@@ -271,7 +274,7 @@ a repeated unit (``mult``), never a finger count.
 
 The model fit loads the DAC's other three outputs with cells as in the filter, and those cells first had their
 outputs open. Under ngbehavior=hsa the open nodes made ngspice step gmin at every point of the DC sweep. The idle outputs are now tied to a 0.9 V source, and the operating
-points converge without gmin steps.
+points converge without gmin steps (hand run of the model fit at tt, schematic).
 
 2.13 Supply current read before the loops settled
 -------------------------------------------------
@@ -286,7 +289,9 @@ stands, and the power-up settling that it relies on is now held within 5 us.
 The ``gm_cmfb`` deck placed the four grounded MIM units of V1 with ``MF=4``, which the kit's subcircuit ignores
 (section 2.10), so V1 carried one unit per side and the V1 loop read 46.9 deg at tt (``signoff run
 signoff/lowbq_gm.toml``, schematic). With ``m=4`` the same run reads 61.4 deg at worst, against 59.7 deg for the
-filter's own ``cmfb`` bench at ss.
+filter's own ``cmfb`` bench at ss. The deck also ran its two bias points at 3.2 and 7.5 uA, the
+currents of codes 0 and 15 under the DAC law of the first release. It now runs 2.92 and 9.17 uA, the ends of the
+present law, and reads 61.3 deg at worst (ss).
 
 2.15 V1 load of gm_cell left at its first value
 -----------------------------------------------

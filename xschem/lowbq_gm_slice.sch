@@ -90,7 +90,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 T {8/4.5, gm/ID near 9 at 5.6 uA} 440 0 0 0 0.2 0.2 {}
-T {gm near 50 uS, so gm R/2 is 0.37 with R1} 440 20 0 0 0.2 0.2 {}
+T {gm near 56 uS at 5 uA into ib, so gm R/2 is about 0.42} 440 20 0 0 0.2 0.2 {}
 N -220 0 -260 0 {lab=inp}
 N 220 0 260 0 {lab=inn}
 C {devices/lab_pin.sym} -260 0 0 0 {name=l12 lab=inp}

@@ -32,7 +32,8 @@ the lower two. The pins select the range as given in the next table.
 
 A slice is an nfet_01v8_lvt pair (8/4.5 um) with a half tail on each side and a res_high_po resistor of about
 15 kOhm between the two sources. The resistor carries no DC current, and with gm·R/2 near 0.4 the tail current still
-sets Gm while the pair's linear range widens. The loads are cascoded pfet_01v8_lvt units. Slice 0 takes its load
+sets Gm while the pair's linear range widens (a slice's Gm is 39.3 uS at 5 uA into ib at tt, `signoff sim` of
+`gm_cell`, schematic). The loads are cascoded pfet_01v8_lvt units. Slice 0 takes its load
 gates from the common-mode loop, and slices 1 to 3 from a replica of one whole side of a slice, so the loop gain is
 the same in every range.
 
@@ -41,12 +42,12 @@ The trim acts on the bias current alone. The DAC `lowbq_dac` feeds each cell
     I_ib = (iref / 24) · (7 + code)
 
 from the 10 uA reference, with one law for every range. A slice's Gm follows ib only as about ib^0.39, because of
-the degeneration, so the base of 7 legs gives the reach that the corners need. The DAC also decodes RNG and RNG1 into
+the degeneration (hand runs of `trim`, schematic), so the base of 7 legs gives the reach that the corners need. The DAC also decodes RNG and RNG1 into
 the slice enables `en1` (RNG or RNG1) and `en2` (RNG).
 
 Each cell has a DDA common-mode loop. The three cells on V1 share one `cmfb` node, and only the input cell senses
 V1, so their three amplifiers act as one loop on three cells' loads. The second cell keeps its own loop on V2. The
-lead capacitor of each loop (about 15 pF, a pfet_01v8 in accumulation) returns through a load unit's diode to vdd,
+lead capacitor of each loop (a pfet_01v8 of 2000 um² in accumulation, about 15 pF by its area) returns through a load unit's diode to vdd,
 so the load gates follow the supply above the loop's bandwidth and the output common mode rejects it. The same
 diode holds the capacitor near its working point at power-up, and the common mode of every range settles within
 5 us (hand runs, schematic).
@@ -147,7 +148,7 @@ and ss. The reported figures of the same run are given in the next table.
 
 The cell alone runs its own configuration, `signoff run signoff/lowbq_gm.toml`, on its schematic until it is
 redrawn. The `gm_cmfb` deck loads it as at V1 and as at V2 with one and four slices, and its worst margin is
-62.3 deg (tt). The crossings of process, supply, temperature and passives in `doc/crossings.rst` were run on the
+61.3 deg (ss). The crossings of process, supply, temperature and passives in `doc/crossings.rst` were run on the
 first release's unsliced cell and are not yet run on the sliced one.
 
 ## 3. Set-up
@@ -211,7 +212,7 @@ picked code simulated again at 27 C against the search's.
 | `model` | command | `f0_err_pct` of the model filter against the transistor filter at the corner's temperature, and the fit (`gm_us`, `k3_per_v2`, `vl_mv`, `gout_us`, `cin_ff`, `cout_ff`, `noise_white_pa_rthz`, `noise_corner_hz`) |
 | `cmfb` | deck | `pm_deg` of the V1 and V2 loops at codes 0 and 15, and `load_err_pct` of every enabled slice's load on each side of each cell |
 | `offset` | deck | `vos_mv`, and `vos_settle_uv`, the drift of a 60 us transient from the operating point |
-| `gm_cmfb` | deck | `pm_deg` of `lowbq_gm` alone, loaded as at V1 and as at V2, with one and four slices, at 3.2 and 7.5 uA into ib (`signoff/lowbq_gm.toml`) |
+| `gm_cmfb` | deck | `pm_deg` of `lowbq_gm` alone, loaded as at V1 and as at V2, with one and four slices, at 2.92 and 9.17 uA into ib, the currents of codes 0 and 15 (`signoff/lowbq_gm.toml`) |
 | `gm_cell`, `dac_cell` | deck | block figures, run by hand with `signoff sim` (`gm_cell` with `--schematic`). `dac_cell` prints `step_lsb`, each code step of each output over the mean step |
 
 Every CMFB deck sweeps from 0.1 Hz and counts the loop's phase lag from DC. A lag that reads as a lead comes from
