@@ -93,31 +93,56 @@ def differential(raw, pair):
     return positive - negative
 
 
-def search(folder, nominal_hz, out, inp):
-    """Find f0 in trim_code00.raw to trim_code15.raw and pick the code.
+def raw_f0(path, out, inp):
+    """f0 of the differential response in one AC raw file.
 
     out and inp are (positive, negative) vector names of the output and
     of the input source.
     """
-    f0_by_code = {}
-    for code in CODES:
-        path = Path(folder) / FILE_NAME.format(code)
-        raw = read_raw(path)
-        if raw.types[0] != "frequency":
-            raise TrimError(f"{path}: scale is {raw.variables[0]!r}, "
-                            f"not frequency")
-        inp_diff = differential(raw, inp)
-        if np.any(inp_diff == 0):
-            raise TrimError(f"{path}: differential input "
-                            f"{inp[0]} - {inp[1]} is zero")
-        freq = raw.vectors[raw.variables[0]]
-        try:
-            f0_by_code[code] = f0_from_response(
-                freq, differential(raw, out) / inp_diff)
-        except TrimError as err:
-            raise TrimError(f"{path}: {err}") from None
+    raw = read_raw(path)
+    if raw.types[0] != "frequency":
+        raise TrimError(f"{path}: scale is {raw.variables[0]!r}, "
+                        f"not frequency")
+    inp_diff = differential(raw, inp)
+    if np.any(inp_diff == 0):
+        raise TrimError(f"{path}: differential input "
+                        f"{inp[0]} - {inp[1]} is zero")
+    freq = raw.vectors[raw.variables[0]]
+    try:
+        return f0_from_response(freq, differential(raw, out) / inp_diff)
+    except TrimError as err:
+        raise TrimError(f"{path}: {err}") from None
+
+
+def search(folder, nominal_hz, out, inp):
+    """Find f0 in trim_code00.raw to trim_code15.raw and pick the code."""
+    f0_by_code = {code: raw_f0(Path(folder) / FILE_NAME.format(code),
+                               out, inp)
+                  for code in CODES}
     code = pick_code(f0_by_code, nominal_hz)
     return TrimResult(code, nominal_hz, f0_by_code)
+
+
+# ------------------------------------------------------------------
+# Tracking of the ranges at one code
+# ------------------------------------------------------------------
+
+def tracking(f0_250k_hz, raw_500k, raw_1m, out, inp):
+    """f0 of the 500 kHz and 1 MHz ranges at the code picked in the
+    250 kHz range, and their error against 2 and 4 times its f0.
+
+    The ranges enable 1, 2 and 4 identical slices, so f0 should scale
+    with the slice count.
+    """
+    if not np.isfinite(f0_250k_hz) or f0_250k_hz <= 0:
+        raise TrimError(f"f0 of the 250 kHz range is {f0_250k_hz}, "
+                        f"not a positive frequency")
+    f0_500k = raw_f0(raw_500k, out, inp)
+    f0_1m = raw_f0(raw_1m, out, inp)
+    return {"track_500k_pct": 100 * (f0_500k / (2 * f0_250k_hz) - 1),
+            "track_1m_pct": 100 * (f0_1m / (4 * f0_250k_hz) - 1),
+            "f0_500k_khz": f0_500k / 1e3,
+            "f0_1m_khz": f0_1m / 1e3}
 
 
 # ------------------------------------------------------------------

@@ -1,5 +1,5 @@
 # ==================================================================
-# test_trim.py  f0 finder, code picker and command line
+# test_trim.py  f0 finder, code picker, range tracking and command line
 # ==================================================================
 
 import subprocess
@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from lowbq.rawfile import RawError, read_raw
-from lowbq.trim import TrimError, f0_from_response, pick_code, search
+from lowbq.trim import TrimError, f0_from_response, pick_code, search, tracking
 
 ROOT = Path(__file__).resolve().parents[1]
 OUT = ("v(outp)", "v(outn)")
@@ -200,3 +200,73 @@ def test_swapped_output_search_fails(tmp_path):
     folder = write_search(tmp_path / "search")
     with pytest.raises(TrimError, match=r"trim_code00\.raw: phase never"):
         search(folder, NOMINAL, OUT[::-1], INP)
+
+
+# ------------------------------------------------------------------
+# Range tracking
+# ------------------------------------------------------------------
+
+def write_ranges(folder, f0_500k, f0_1m):
+    paths = folder / "track_500k.raw", folder / "track_1m.raw"
+    write_response(paths[0], f0_500k)
+    write_response(paths[1], f0_1m)
+    return paths
+
+
+# f0 of the 250 kHz search, of the 500 kHz and 1 MHz ranges, and the
+# two errors; a factor of 2, a swapped ratio or the nominal in place of
+# the search's f0 each moves an error by a whole percent or more
+@pytest.mark.parametrize("f0_250k, f0_500k, f0_1m, track_500k, track_1m", [
+    (250e3, 506e3, 972e3, 1.2, -2.8),
+    (243e3, 492e3, 950e3, 1.2346, -2.2634),
+])
+def test_tracking_known_answers(tmp_path, f0_250k, f0_500k, f0_1m,
+                                track_500k, track_1m):
+    figures = tracking(f0_250k, *write_ranges(tmp_path, f0_500k, f0_1m),
+                       OUT, INP)
+    assert list(figures) == ["track_500k_pct", "track_1m_pct",
+                             "f0_500k_khz", "f0_1m_khz"]
+    assert figures["track_500k_pct"] == pytest.approx(track_500k, abs=0.02)
+    assert figures["track_1m_pct"] == pytest.approx(track_1m, abs=0.02)
+    assert figures["f0_500k_khz"] == pytest.approx(f0_500k / 1e3, rel=1e-3)
+    assert figures["f0_1m_khz"] == pytest.approx(f0_1m / 1e3, rel=1e-3)
+
+
+def test_tracking_swapped_files(tmp_path):
+    raw_500k, raw_1m = write_ranges(tmp_path, 506e3, 972e3)
+    figures = tracking(250e3, raw_1m, raw_500k, OUT, INP)
+    assert figures["track_500k_pct"] == pytest.approx(94.4, abs=0.1)
+    assert figures["track_1m_pct"] == pytest.approx(-49.4, abs=0.1)
+
+
+def test_tracking_missing_file(tmp_path):
+    raw_500k, raw_1m = write_ranges(tmp_path, 506e3, 972e3)
+    raw_1m.unlink()
+    with pytest.raises(RawError, match=r"track_1m\.raw: cannot read"):
+        tracking(250e3, raw_500k, raw_1m, OUT, INP)
+
+
+def test_tracking_truncated_file(tmp_path):
+    raw_500k, raw_1m = write_ranges(tmp_path, 506e3, 972e3)
+    raw_500k.write_bytes(raw_500k.read_bytes()[:-40])
+    with pytest.raises(RawError, match=r"track_500k\.raw: truncated"):
+        tracking(250e3, raw_500k, raw_1m, OUT, INP)
+
+
+def test_tracking_garbled_file(tmp_path):
+    raw_500k, raw_1m = write_ranges(tmp_path, 506e3, 972e3)
+    raw_1m.write_bytes(b"Title: lowbq\nNo. Variables: two\nBinary:\n")
+    with pytest.raises(RawError, match=r"track_1m\.raw"):
+        tracking(250e3, raw_500k, raw_1m, OUT, INP)
+
+
+def test_tracking_swapped_output(tmp_path):
+    raw_500k, raw_1m = write_ranges(tmp_path, 506e3, 972e3)
+    with pytest.raises(TrimError, match=r"track_500k\.raw: phase never"):
+        tracking(250e3, raw_500k, raw_1m, OUT[::-1], INP)
+
+
+@pytest.mark.parametrize("f0_250k", [0.0, -250e3, float("nan")])
+def test_tracking_needs_a_positive_f0(tmp_path, f0_250k):
+    with pytest.raises(TrimError, match=r"not a positive frequency"):
+        tracking(f0_250k, *write_ranges(tmp_path, 506e3, 972e3), OUT, INP)
