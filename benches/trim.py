@@ -1,20 +1,38 @@
 #!/usr/bin/env python3
 # =============================================================================
-# trim.py  16-code trim search at 27 C
+# trim.py  16-code trim search at 27 C, and range tracking at one code
 # =============================================================================
 
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from lowbq import bench  # noqa: E402
+from lowbq import bench, trim  # noqa: E402
+
+RANGE_500K = 2
+RANGE_1M = 1
+
+
+def track(setup, found):
+    """The 500 kHz and 1 MHz ranges at the picked code, run at 27 C with the search's draw."""
+    files = {rng: setup.folder / f"track_rng{rng}.raw" for rng in (RANGE_500K, RANGE_1M)}
+    control = [f"option temp={bench.TRIM_TEMP}"]
+    for rng, path in files.items():
+        control += bench.range_alters(setup, rng)
+        control += [bench.ac_sweep(bench.RANGES[rng].nominal), f"write {path} {bench.VECTORS}"]
+    body = bench.circuit(setup, found.code, bench.TRIM_RANGE)
+    bench.simulate(setup, "track", body, control, files.values())
+    return trim.tracking(found.f0_by_code[found.code], files[RANGE_500K], files[RANGE_1M],
+                         bench.OUTPUT, bench.SOURCE)
 
 
 def main():
     setup = bench.Setup()
     found = bench.search(setup)
+    tracked = track(setup, found) if setup.rng == bench.TRIM_RANGE else {}
     for name, value in found.figures():
         print(f"{name} = {value}")
+    bench.report(tracked)
 
 
 if __name__ == "__main__":

@@ -56,6 +56,9 @@ RANGES = {
 }
 BUILT_TUNE = 0
 
+# The range in which a code shared by every range is picked
+TRIM_RANGE = 0
+
 
 def whole(name, text):
     """A parameter that signoff may hand over as 1 or as 1.0."""
@@ -143,12 +146,16 @@ def range_sources(setup, rng):
     return [f"v{pin} {pin}src 0 dc {level[value]}" for pin, value in zip(PINS, RANGES[rng].levels)]
 
 
+def trim_sources(setup, code):
+    """Sources of the trim pins, ahead of their 1 kOhm resistors."""
+    level = [0, setup.vdd]
+    return [f"vtrim{bit} trimsrc{bit} 0 dc {level[value]}" for bit, value in enumerate(bits(code))]
+
+
 def circuit(setup, code, rng, supply=None, inputs=None, controls=None):
     """The filter with its bench loads. Each source may be replaced by its own lines."""
-    level = [0, setup.vdd]
     supply = supply or ["vvdd vdd 0 {vdd}"]
-    controls = controls or (range_sources(setup, rng)
-                            + [f"vtrim{bit} trimsrc{bit} 0 dc {level[value]}" for bit, value in enumerate(bits(code))])
+    controls = controls or (range_sources(setup, rng) + trim_sources(setup, code))
     lines = [
         f".include {setup.header}",
         f".include {setup.netlist}",
@@ -174,6 +181,10 @@ def circuit(setup, code, rng, supply=None, inputs=None, controls=None):
 
 def trim_alters(setup, code):
     return [f"alter vtrim{bit} dc={[0, setup.vdd][value]}" for bit, value in enumerate(bits(code))]
+
+
+def range_alters(setup, rng):
+    return [f"alter v{pin} dc={[0, setup.vdd][value]}" for pin, value in zip(PINS, RANGES[rng].levels)]
 
 
 # -----------------------------------------------------------------------------
