@@ -30,21 +30,20 @@ def step(name, node, before, after):
 def main():
     setup = bench.Setup()
     other = START_RANGE[setup.rng]
-    found = bench.search(setup)
-    found_other = bench.search(setup, other)
+    found = bench.search(setup, bench.TRIM_RANGE)
     low, high = setup.nominal / 10, setup.nominal * 10
     settle, record, most = TIMING[setup.rng]
     start = SWITCH_S + settle
     stop = start + record
     wave = setup.folder / "func.raw"
 
-    # Power up in the other range with its own code, then load this range and its code together
+    # Power up in the other range at the 250 kHz code, then switch the range pins alone
     level = [0, setup.vdd]
     supply = [f"vvdd vdd 0 pwl(0 0 {RAMP_S:g} {setup.vdd:g})"]
     controls = [step(f"v{pin}", f"{pin}src", level[before], level[after])
                 for pin, before, after in zip(bench.PINS, bench.RANGES[other].levels, bench.RANGES[setup.rng].levels)]
-    for bit, (before, after) in enumerate(zip(bench.bits(found_other.code), bench.bits(found.code))):
-        controls.append(step(f"vtrim{bit}", f"trimsrc{bit}", level[before], level[after]))
+    controls += bench.trim_sources(setup, found.code)
+
     # Both tones in series on each side
     inputs = [f"vlowp lowp 0 dc 0 sin(0 {PEAK_V} {low:g})",
               f"vhighp srcp lowp dc 0.9 sin(0.9 {PEAK_V} {high:g})",
@@ -58,7 +57,7 @@ def main():
     out = plus - minus
     passed = measure.tone(time, out, low, start, stop)
     stopped = measure.tone(time, out, high, start, stop)
-    bench.report({"reject_db": 20 * math.log10(passed / stopped), "code": found.code, "code_other": found_other.code})
+    bench.report({"reject_db": 20 * math.log10(passed / stopped), "code": found.code})
 
 
 if __name__ == "__main__":
