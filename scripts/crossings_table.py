@@ -82,8 +82,8 @@ def parse_where(text, crossings, where_line):
         token = rest.pop(0)
         if token.startswith("rng="):
             value = parse_number(token[4:], "rng", where_line)
-            if value not in (0, 1):
-                raise TableError(f"{where_line}: rng is {token[4:]}, not 0 or 1")
+            if value not in (0, 1, 2):
+                raise TableError(f"{where_line}: rng is {token[4:]}, not 0, 1 or 2")
             rng = str(int(value))
         elif token.startswith("temp="):
             temp = f"{parse_number(token[5:], 'temp', where_line):g}"
