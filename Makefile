@@ -106,10 +106,11 @@ model: check-corner netlist model-build
 # Crossings
 # ----------------------------------------------------------------------------
 
-# Each run's output goes to build/crossings/NAME.log. A run that fails is
-# reported, and the others still run, so every crossing has its figures.
+# Each run's output goes to build/crossings/NAME.log and its run folders to
+# build/crossings/NAME/, so a later run of the same bench keeps them. A run
+# that fails is reported, and the others still run.
 cross_sim = log=build/crossings/$(1).log; echo "== signoff sim $(CROSS) $(2)"; \
-	  signoff sim $(CROSS) $(2) >$$log 2>&1 || status=1; grep -v '^Not a sign-off' $$log
+	  signoff sim --out build/crossings/$(1) $(CROSS) $(2) >$$log 2>&1 || status=1; grep -v '^Not a sign-off' $$log
 
 crossings: crossings-each crossings-worst
 	$(MAKE) crossings-table
@@ -125,11 +126,16 @@ crossings-each: netlist model-build
 	$(call cross_sim,cmfb,cmfb --corner $(CROSSINGS) --at rng=0$(comma)1$(comma)2 --samples 0 -j 3); \
 	exit $$status
 
-# WORST has the lowest THD margin and the lowest pm_deg of crossings-each.
-# The cmfb rows give no sample count, so cmfb takes the 10 of the THD row.
+# THD takes its samples in each range at that range's crossing of highest
+# thd_dbc in the thd run of crossings-each, as RNG:CROSSING from
+# scripts/worst_crossing.py. cmfb takes them at WORST, the crossing of
+# lowest pm_deg in the first release's run (doc/crossings.rst).
 crossings-worst: netlist model-build
 	@mkdir -p build/crossings; status=0; \
-	$(call cross_sim,thd_mismatch,thd --corner $(WORST) --at rng=1 -j 3); \
+	picks=$$($(PYTHON) scripts/worst_crossing.py build/crossings/thd.log) || exit 1; \
+	for pick in $$picks; do \
+	  $(call cross_sim,thd_rng$${pick%%:*}_mismatch,thd --corner $${pick#*:} --at rng=$${pick%%:*} --samples 10 -j 3); \
+	done; \
 	$(call cross_sim,cmfb_mismatch,cmfb --corner $(WORST) --at rng=0$(comma)1$(comma)2 --samples 10 -j 3); \
 	exit $$status
 

@@ -21,7 +21,9 @@ RUNS = {
     "ac": "ac",
     "thd": "thd",
     "cmfb": "cmfb",
-    "thd_mismatch": "thd",
+    "thd_rng0_mismatch": "thd",
+    "thd_rng1_mismatch": "thd",
+    "thd_rng2_mismatch": "thd",
     "cmfb_mismatch": "cmfb",
 }
 COLUMNS = ["run", "crossing", "rng", "temp", "samples", "figure", "least", "greatest", "sigma", "worst_sample"]
