@@ -206,11 +206,17 @@ def ac_sweep(nominal):
     return f"ac dec 100 {nominal / 100:g} {nominal * 3:g}"
 
 
-def noise_analysis(setup, spectrum, total):
-    """Output noise from 1 kHz to ten times nominal f0, as density and integral."""
-    return [f"noise v(outp,outn) vinp dec 50 1k {10 * setup.nominal:g}",
-            "setplot noise1", f"write {spectrum} onoise_spectrum",
-            "setplot noise2", f"write {total} onoise_total"]
+def noise_analysis(setup, spectrum, total, devices=None):
+    """Output noise from 1 kHz to ten times nominal f0, as density and integral, with each device's integral
+    in devices when it is given."""
+    # ngspice keeps the integral of each device in noise2 only when the sweep is given a summary count
+    summary = " 1" if devices else ""
+    control = [f"noise v(outp,outn) vinp dec 50 1k {10 * setup.nominal:g}{summary}",
+               "setplot noise1", f"write {spectrum} onoise_spectrum",
+               "setplot noise2", f"write {total} onoise_total"]
+    if devices:
+        control.append(f"write {devices} all")
+    return control
 
 
 def sine(peak, tone):
