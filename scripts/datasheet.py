@@ -21,7 +21,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from lowbq import bench, rawfile, trim  # noqa: E402
+from lowbq import bench, noise_shares, rawfile, trim  # noqa: E402
 
 CONFIGS = {"lowbq": "signoff/lowbq.toml", "lowbq_gm": "signoff/lowbq_gm.toml"}
 CROSSINGS_CONFIG = ROOT / "crossings" / "lowbq_crossings.toml"
@@ -62,6 +62,18 @@ FIT_NAMES = {
     "vl_mv": "Linear range VL",
     "noise_white_pa_rthz": "White noise current density",
     "noise_corner_hz": "Flicker noise corner",
+}
+
+# Device groups of the noise bench, with the devices that each holds
+NOISE_GROUPS = {
+    "pair":         ("Input pairs", "slice"),
+    "load":         ("Loads", "slice"),
+    "cascode":      ("Load cascodes", "slice"),
+    "tail":         ("Half tails", "slice"),
+    "degeneration": ("Degeneration resistors", "slice"),
+    "bias":         ("Bias, replica, common-mode loop and switches", "the rest of lowbq_gm"),
+    "dac":          ("Bias DAC", "lowbq_dac"),
+    "source":       ("Testbench", "2 kOhm sources, VCM and logic-pin resistors"),
 }
 
 PINS = [
@@ -568,6 +580,41 @@ def noise_spectrum(path):
     return np.real(raw.vector("frequency")), np.abs(raw.vector("onoise_spectrum"))
 
 
+def printed_figures(folder):
+    """The name = value lines that a command bench printed into command.log."""
+    path = Path(folder) / "command.log"
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise SourceError(f"cannot read {path}: {error.strerror}") from None
+    figures = {}
+    for line_number, line in enumerate(lines, 1):
+        name, equals, value = line.partition(" = ")
+        if not equals or not re.fullmatch(r"[A-Za-z_]\w*", name):
+            continue
+        if name in figures:
+            raise SourceError(f"{path}:{line_number}: {name} is printed twice")
+        figures[name] = number(value, f"{path}:{line_number}")
+    return figures
+
+
+def printed_shares(folder, values):
+    """Shares of the device groups that the noise bench printed, in the run whose vn_uv the table gives as values."""
+    path = Path(folder) / "command.log"
+    figures = printed_figures(folder)
+    if "vn_uv" not in figures:
+        raise SourceError(f"{path} has no vn_uv")
+    if any(abs(value - figures["vn_uv"]) > 1e-4 * abs(value) for value in values):
+        raise SourceError(f"{path} gives vn_uv = {figures['vn_uv']:g}, and the table {values[0]:g}")
+    shares = {}
+    for group in noise_shares.GROUPS:
+        name = f"share_{group}_pct"
+        if name not in figures:
+            raise SourceError(f"{path} has no {name}; the noise bench of this run printed no shares")
+        shares[group] = figures[name]
+    return shares
+
+
 # -----------------------------------------------------------------------------
 # Model records
 # -----------------------------------------------------------------------------
@@ -1043,6 +1090,32 @@ def trim_section(lines, rows, searches, label, run):
     return codes
 
 
+def noise_values(rows, corner, rng):
+    """vn_uv of the table at a corner and range, without mismatch."""
+    values = [value.value for row in rows
+              if row.spec["figure"] == "noise.vn_uv" and not row.spec.get("at", {}).get("tune")
+              for value in row.values
+              if value.where.corner == corner and value.where.rng == rng and value.where.sample is None]
+    if not values:
+        raise SourceError(f"no noise.vn_uv value at {corner} rng={rng} to check the noise bench's output against")
+    return values
+
+
+def noise_section(lines, shares, labels, configs, run):
+    lines += heading("8. Noise")
+    lines += paragraph(
+        "The table below gives each device group's share of the output noise power, integrated from 1 kHz to ten "
+        f"times nominal f0, at tt with the picked code, in percent, as the noise bench printed it in run {run} "
+        f"(source {labels['lowbq'][0]}, {netlist_text(configs['lowbq'])}).")
+    body = []
+    for group in noise_shares.GROUPS:
+        title, devices = NOISE_GROUPS[group]
+        if devices == "slice":
+            devices = join(name for name, owner in noise_shares.SLICE.items() if owner == group) + " of each slice"
+        body.append((title, devices, *(f"{shares[rng][group]:.1f}" for rng in ORDER)))
+    lines += table(["Group", "Devices", *(range_name(rng) for rng in ORDER)], body)
+
+
 def crossings_section(lines, pending):
     if "crossings" not in pending:
         raise SourceError("signoff/pending no longer lists crossings, and the datasheet does not read "
@@ -1050,7 +1123,7 @@ def crossings_section(lines, pending):
     config = read_toml(CROSSINGS_CONFIG)
     if not config.get("corner"):
         raise SourceError(f"{CROSSINGS_CONFIG} lists no [[corner]]")
-    lines += heading("8. Crossings")
+    lines += heading("9. Crossings")
     lines += paragraph(
         "The sign-off corners tie each process corner to one supply, temperature and passive corner. The crossings "
         f"in the table below separate them ({shown(CROSSINGS_CONFIG)}).")
@@ -1062,7 +1135,7 @@ def crossings_section(lines, pending):
 
 
 def model_section(lines, models, rows, label, run):
-    lines += heading("9. Model")
+    lines += heading("10. Model")
     compared = sorted({rng for row in rows if row.bench == "model" for rng in row.ranges}, key=ORDER.index)
     missing = [rng for rng in ORDER if rng not in compared]
     text = ("The Verilog-A model of lowbq_gm is fitted to block runs of the cell's schematic at the corner and "
@@ -1137,7 +1210,7 @@ def thd_text(models):
 
 
 def plots_section(lines, images, labels, run_text, configs, models, records):
-    lines += heading("10. Typical characteristics")
+    lines += heading("11. Typical characteristics")
     lines += paragraph("The plots below are drawn from the raw files and model records of the runs named in each "
                        "caption.")
     filter_label = labels["lowbq"][0]
@@ -1164,7 +1237,7 @@ def plots_section(lines, images, labels, run_text, configs, models, records):
 
 
 def schematics_section(lines, images, pending):
-    lines += heading("11. Transconductor")
+    lines += heading("12. Transconductor")
     text = "The sliced lowbq_gm is not drawn yet, so it is shown by its schematics below. " \
         if "layout_lowbq_gm" in pending else ""
     lines += paragraph(text + "Each half tail of an enabled slice carries ib. An off slice has its tail gates at VSS "
@@ -1188,6 +1261,9 @@ def build(options):
     if set(SHORT) != set(bench.RANGES) or set(SLICES) != set(bench.RANGES):
         raise SourceError(f"lowbq/bench.py lists ranges {sorted(bench.RANGES)}, and the datasheet knows "
                           f"{sorted(SHORT)}")
+    if list(NOISE_GROUPS) != list(noise_shares.GROUPS):
+        raise SourceError(f"lowbq/noise_shares.py lists groups {', '.join(noise_shares.GROUPS)}, and the datasheet "
+                          f"knows {', '.join(NOISE_GROUPS)}")
     configs = {name: read_config(name) for name in CONFIGS}
     pending = read_pending()
     runs = {"lowbq": read_report(options.signoff, "lowbq", "R1"),
@@ -1201,8 +1277,8 @@ def build(options):
         if not path.is_file():
             raise SourceError(f"{path} does not exist; run make schematic-png")
 
-    # Raw files of the plots and the trim tables
-    responses, spectra, searches = {}, {}, {}
+    # Run folders of the plots and of the trim and noise tables
+    responses, spectra, searches, shares = {}, {}, {}, {}
     for rng in ORDER:
         for corner in CORNERS:
             folder = run_folders(options.signoff, rows, "ac", corner, rng)[0]
@@ -1211,6 +1287,7 @@ def build(options):
             searches[(corner, rng)] = trim_search(folder, rng)
         folder = run_folders(options.signoff, rows, "noise", "tt", rng)[0]
         spectra[rng] = noise_spectrum(folder / "noise_spectrum.raw")
+        shares[rng] = printed_shares(folder, noise_values(rows, "tt", rng))
 
     # Text
     records = [shown(Path(options.model) / name) for name in models]
@@ -1233,6 +1310,7 @@ def build(options):
     reported(lines, rows + gm_rows, labels, configs)
     open_items(lines, rows + gm_rows)
     trim_section(lines, rows, searches, labels["lowbq"][0], "R1")
+    noise_section(lines, shares, labels, configs, "R1")
     crossings_section(lines, pending)
     model_section(lines, models, rows, labels["model"][0], "R1")
 

@@ -1,5 +1,5 @@
 # =============================================================================
-# test_datasheet.py  readers and trim sentences of the datasheet script
+# test_datasheet.py  readers, noise shares and trim sentences of the datasheet
 # =============================================================================
 
 import importlib.util
@@ -50,6 +50,52 @@ def test_open_item_by_row_key_and_by_bare_prefix():
     assert datasheet.pending_reason(pending, "lowbq", "f0_drift_tuned_1m") == "not measured"
     assert datasheet.pending_reason(pending, "lowbq", "f0_drift_1m") is None
     assert datasheet.pending_reason(pending, "lowbq_gm", "tune_pm") is None
+
+
+# -----------------------------------------------------------------------------
+# Noise shares printed by the bench
+# -----------------------------------------------------------------------------
+
+SHARES = {"pair": 36.4, "load": 27.8, "cascode": 0.004, "tail": 21.0, "degeneration": 12.5, "bias": 0.007,
+          "dac": 2e-22, "source": 2.2}
+
+
+def command_log(folder, shares=SHARES, vn_uv=57.5601, extra=()):
+    lines = [f"vn_uv = {vn_uv}", "code = 6", *(f"share_{group}_pct = {value:.6g}" for group, value in shares.items()),
+             *extra]
+    (folder / "command.log").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def test_shares_as_the_bench_printed_them(tmp_path):
+    shares = datasheet.printed_shares(command_log(tmp_path), [57.5601])
+    assert list(shares) == list(datasheet.noise_shares.GROUPS)
+    assert shares == pytest.approx(SHARES, rel=1e-6)
+
+
+def test_missing_share_fails(tmp_path):
+    shares = {group: value for group, value in SHARES.items() if group != "degeneration"}
+    with pytest.raises(datasheet.SourceError, match="no share_degeneration_pct"):
+        datasheet.printed_shares(command_log(tmp_path, shares), [57.5601])
+
+
+def test_shares_of_another_run_fail(tmp_path):
+    with pytest.raises(datasheet.SourceError, match="gives vn_uv = 60.117, and the table 57.5601"):
+        datasheet.printed_shares(command_log(tmp_path, vn_uv=60.117), [57.5601])
+
+
+def test_share_printed_twice_fails(tmp_path):
+    with pytest.raises(datasheet.SourceError, match="share_pair_pct is printed twice"):
+        datasheet.printed_shares(command_log(tmp_path, extra=["share_pair_pct = 1"]), [57.5601])
+
+
+def test_missing_command_log_fails(tmp_path):
+    with pytest.raises(datasheet.SourceError, match="cannot read"):
+        datasheet.printed_shares(tmp_path, [57.5601])
+
+
+def test_noise_groups_of_the_datasheet_are_those_of_the_bench():
+    assert list(datasheet.NOISE_GROUPS) == list(datasheet.noise_shares.GROUPS)
 
 
 # -----------------------------------------------------------------------------
