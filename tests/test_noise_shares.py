@@ -3,11 +3,12 @@
 # =============================================================================
 
 import math
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-from lowbq import noise_shares
+from lowbq import bench, noise_shares
 from lowbq.noise_shares import ShareError
 from lowbq.rawfile import RawError
 
@@ -106,6 +107,16 @@ def test_figures_are_named_after_the_groups(tmp_path):
 def test_names_split_into_device_and_generator(name, device):
     parsed = noise_shares.parse(name)
     assert (parsed.instances, parsed.element, parsed.part) == device
+
+
+def test_sweep_keeps_device_integrals_only_when_asked():
+    setup = SimpleNamespace(nominal=1e6)
+    plain = bench.noise_analysis(setup, "spectrum.raw", "total.raw")
+    assert plain[0] == "noise v(outp,outn) vinp dec 50 1k 1e+07"
+    assert not any(line.endswith(" all") for line in plain)
+    shared = bench.noise_analysis(setup, "spectrum.raw", "total.raw", "devices.raw")
+    assert shared[0] == "noise v(outp,outn) vinp dec 50 1k 1e+07 1"
+    assert shared[1:] == plain[1:] + ["write devices.raw all"]
 
 
 # -----------------------------------------------------------------------------
