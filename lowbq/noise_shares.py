@@ -19,15 +19,17 @@ PARTS = {
     "_": {"thermal", "1overf"},
 }
 
-GROUPS = ("pair", "load", "cascode", "tail", "degeneration", "bias", "dac", "source")
+GROUPS = ("pair", "load", "cascode", "tail", "degeneration", "steering", "bias", "dac", "source")
 
 # Devices of lowbq_gm_slice, by their names in the slice
 SLICE = {
     "xm1": "pair",         "xm2": "pair",
     "xm5": "load",         "xm6": "load",
     "xm7": "cascode",      "xm8": "cascode",
-    "xm3": "tail",         "xm4": "tail",
-    "xr1": "degeneration",
+    "xm3": "tail",
+    "xr1": "degeneration", "xr2": "degeneration",
+    "xm9": "steering",     "xm10": "steering",
+    "xm11": "steering",    "xm12": "steering",
 }
 SLICE_INSTANCE = re.compile(r"xslice\d+")
 

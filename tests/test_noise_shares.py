@@ -26,7 +26,7 @@ DEVICES = [
     (f"onoise_total.m.{CELL}.xfeedbk.xslice2.xm7.{PFET}",       1.5, "cascode"),
     (f"onoise_total.m.{CELL}.xinput.xslice0.xm8.{PFET}",        0.5, "cascode"),
     (f"onoise_total.m.{CELL}.xinput.xslice0.xm3.{NFET}",       15.0, "tail"),
-    (f"onoise_total.m.{CELL}.xinput.xslice0.xm4.{NFET}",        5.0, "tail"),
+    (f"onoise_total.m.{CELL}.xinput.xslice0.xm9.{NFET}",        5.0, "steering"),
     (f"onoise_total_r.{CELL}.xinput.xslice0.xr1.x0.rbody",      6.0, "degeneration"),
     (f"onoise_total_r.{CELL}.xinput.xslice0.xr1.x0.rhead",      2.0, "degeneration"),
     (f"onoise_total.m.{CELL}.xsecond.xm10.{NFET}",              2.0, "bias"),
@@ -37,7 +37,8 @@ DEVICES = [
     ("onoise_total_rvcm",                                       0.5, "source"),
     ("onoise_total_rtrim0",                                     0.5, "source"),
 ]
-SHARES = {"pair": 40.0, "load": 20.0, "cascode": 2.0, "tail": 20.0, "degeneration": 8.0, "bias": 3.0, "dac": 1.0,
+SHARES = {"pair": 40.0, "load": 20.0, "cascode": 2.0, "tail": 15.0, "degeneration": 8.0, "steering": 5.0,
+          "bias": 3.0, "dac": 1.0,
           "source": 6.0}
 
 # Generators inside the devices and input-referred vectors, which must not be counted
@@ -124,7 +125,7 @@ def test_sweep_keeps_device_integrals_only_when_asked():
 # -----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("name, message", [
-    (f"onoise_total.m.{CELL}.xinput.xslice0.xm9.{NFET}", "lowbq_gm_slice has no known device xm9"),
+    (f"onoise_total.m.{CELL}.xinput.xslice0.xm19.{NFET}", "lowbq_gm_slice has no known device xm19"),
     (f"onoise_total.m.{CELL}.xtune.xm1.{NFET}", "no known cell xtune"),
     (f"onoise_total_r.{CELL}.rstray", "outside the cells of lowbq_core"),
     (f"onoise_total.m.{CELL}.xinput..xm1.{NFET}", "cannot read noise vector"),

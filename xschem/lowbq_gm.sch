@@ -22,11 +22,11 @@ C {devices/iopin.sym} -1400 -200 0 0 {name=p12 lab=vdd}
 C {devices/iopin.sym} -1400 -180 0 0 {name=p13 lab=vss}
 
 T {Bias} -1160 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} -1100 300 0 0 {name=M10 L=4 W=4 nf=1 mult=8
+C {sky130_fd_pr/nfet_01v8.sym} -1100 300 0 0 {name=M10 L=4 W=12 nf=1 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {8 units, the half tail's own count} -1240 380 0 0 0.2 0.2 {}
+T {2 units at ib/4, a tail unit's own current} -1240 380 0 0 0.2 0.2 {}
 N -1120 300 -1120 240 {lab=ib}
 N -1120 240 -1080 240 {lab=ib}
 N -1080 240 -1080 270 {lab=ib}
@@ -41,7 +41,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} -950 150 0 0 {name=M12 L=4 W=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} -950 300 0 0 {name=M11 L=4 W=4 nf=1 mult=2
+C {sky130_fd_pr/nfet_01v8.sym} -950 300 0 0 {name=M11 L=4 W=12 nf=1 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -68,7 +68,7 @@ T {Load bias of slices 1 to 3} -840 -120 0 0 0.3 0.3 {}
 T {one side of a slice, unit for unit} -840 -90 0 0 0.2 0.2 {}
 T {slice 0 alone takes cmfb, so the common-mode} -840 -70 0 0 0.2 0.2 {}
 T {loop gain is the same in every range} -840 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -750 0 0 0 {name=M16 L=2 W=2 nf=1 mult=4
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -750 0 0 0 {name=M16 L=8 W=2 nf=1 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -76,18 +76,18 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} -750 100 0 0 {name=M15 L=1 W=4 nf=1 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -750 200 0 0 {name=M14 L=4.5 W=2 nf=1 mult=4
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -750 200 0 0 {name=M14 L=3.3 W=5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} -750 300 0 0 {name=M13 L=4 W=4 nf=1 mult=8
+C {sky130_fd_pr/nfet_01v8.sym} -750 300 0 0 {name=M13 L=4 W=12 nf=1 mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {4 load units, one side's load} -690 10 0 0 0.2 0.2 {}
 T {4 cascode units} -690 110 0 0 0.2 0.2 {}
 T {one pair device, gate at vcm} -690 210 0 0 0.2 0.2 {}
-T {8 tail units, ib: a whole side, so the replica} -690 310
+T {8 tail units, ib: a whole side, so the replica} -690 310 0 0 0.2 0.2 {}
 T {matches the loads it biases to within +-5 % (1 sigma)} -690 330 0 0 0.2 0.2 {}
 N -730 -30 -730 -60 {lab=vdd}
 C {devices/lab_pin.sym} -730 -60 0 0 {name=l10 lab=vdd}
@@ -100,7 +100,6 @@ C {devices/lab_pin.sym} -700 100 0 1 {name=l13 lab=vdd}
 N -770 100 -785 100 {lab=cascode_bias}
 C {devices/lab_pin.sym} -785 100 0 0 {name=l14 lab=cascode_bias}
 N -730 130 -730 150 {lab=load_bias}
-N -730 150 -730 170 {lab=load_bias}
 N -770 0 -820 0 {lab=load_bias}
 N -820 0 -820 150 {lab=load_bias}
 N -820 150 -730 150 {lab=load_bias}
@@ -109,8 +108,9 @@ N -770 200 -785 200 {lab=vcm}
 C {devices/lab_pin.sym} -785 200 0 0 {name=l16 lab=vcm}
 N -730 200 -700 200 {lab=vss}
 C {devices/lab_pin.sym} -700 200 0 1 {name=l17 lab=vss}
-N -730 230 -730 270 {lab=replica_source}
-C {devices/lab_pin.sym} -730 250 0 1 {name=l18 lab=replica_source}
+C {devices/lab_pin.sym} -730 230 0 1 {name=l18 lab=replica_source}
+C {devices/lab_pin.sym} -730 270 0 1 {name=l180 lab=replica_tail}
+C {devices/lab_pin.sym} -730 170 0 1 {name=l181 lab=replica_switch}
 N -770 300 -785 300 {lab=ib}
 C {devices/lab_pin.sym} -785 300 0 0 {name=l19 lab=ib}
 N -730 300 -700 300 {lab=vss}
@@ -118,6 +118,20 @@ C {devices/lab_pin.sym} -700 300 0 1 {name=l20 lab=vss}
 N -730 330 -730 360 {lab=vss}
 C {devices/lab_pin.sym} -730 360 0 0 {name=l21 lab=vss}
 
+C {sky130_fd_pr/nfet_01v8.sym} -600 150 0 0 {name=M17 L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -580 120 0 1 {name=l182 lab=load_bias}
+C {devices/lab_pin.sym} -620 150 0 0 {name=l183 lab=vdd}
+C {devices/lab_pin.sym} -580 180 0 1 {name=l184 lab=replica_switch}
+C {devices/lab_pin.sym} -580 150 0 1 {name=l185 lab=vss}
+T {a slice's steering switch, held on} -560 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} -600 260 0 0 {name=R3 L=15 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -600 230 0 1 {name=l186 lab=replica_source}
+C {devices/lab_pin.sym} -600 290 0 1 {name=l187 lab=replica_tail}
+C {devices/lab_pin.sym} -620 260 0 0 {name=l188 lab=vss}
+T {one side's half of the degeneration} -560 250 0 0 0.2 0.2 {}
 T {Slices} -480 -180 0 0 0.3 0.3 {}
 T {slice 0 always on, slice 1 on en1, slices 2 and 3 on en2} -480 -150 0 0 0.2 0.2 {}
 T {Gm is the count of enabled slices times one slice's Gm} -480 -130 0 0 0.2 0.2 {}
@@ -126,6 +140,7 @@ C {devices/lab_pin.sym} -480 -60 0 0 {name=l22 lab=inp}
 C {devices/lab_pin.sym} -480 -40 0 0 {name=l23 lab=inn}
 C {devices/lab_pin.sym} -320 -40 0 1 {name=l24 lab=outp}
 C {devices/lab_pin.sym} -320 -20 0 1 {name=l25 lab=outn}
+C {devices/lab_pin.sym} -480 0 0 0 {name=on600 lab=vdd}
 C {devices/lab_pin.sym} -480 20 0 0 {name=l26 lab=ib}
 C {devices/lab_pin.sym} -480 40 0 0 {name=l27 lab=cmfb}
 C {devices/lab_pin.sym} -480 60 0 0 {name=l28 lab=cascode_bias}
@@ -136,7 +151,8 @@ C {devices/lab_pin.sym} -180 -60 0 0 {name=l31 lab=inp}
 C {devices/lab_pin.sym} -180 -40 0 0 {name=l32 lab=inn}
 C {devices/lab_pin.sym} -20 -40 0 1 {name=l33 lab=outp}
 C {devices/lab_pin.sym} -20 -20 0 1 {name=l34 lab=outn}
-C {devices/lab_pin.sym} -180 20 0 0 {name=l35 lab=tail1}
+C {devices/lab_pin.sym} -180 0 0 0 {name=on900 lab=en1}
+C {devices/lab_pin.sym} -180 20 0 0 {name=l35 lab=ib}
 C {devices/lab_pin.sym} -180 40 0 0 {name=l36 lab=load1}
 C {devices/lab_pin.sym} -180 60 0 0 {name=l37 lab=cascode_bias}
 C {devices/lab_pin.sym} -100 -100 0 0 {name=l38 lab=vdd}
@@ -146,7 +162,8 @@ C {devices/lab_pin.sym} 120 -60 0 0 {name=l40 lab=inp}
 C {devices/lab_pin.sym} 120 -40 0 0 {name=l41 lab=inn}
 C {devices/lab_pin.sym} 280 -40 0 1 {name=l42 lab=outp}
 C {devices/lab_pin.sym} 280 -20 0 1 {name=l43 lab=outn}
-C {devices/lab_pin.sym} 120 20 0 0 {name=l44 lab=tail2}
+C {devices/lab_pin.sym} 120 0 0 0 {name=on1200 lab=en2}
+C {devices/lab_pin.sym} 120 20 0 0 {name=l44 lab=ib}
 C {devices/lab_pin.sym} 120 40 0 0 {name=l45 lab=load2}
 C {devices/lab_pin.sym} 120 60 0 0 {name=l46 lab=cascode_bias}
 C {devices/lab_pin.sym} 200 -100 0 0 {name=l47 lab=vdd}
@@ -156,15 +173,16 @@ C {devices/lab_pin.sym} 420 -60 0 0 {name=l49 lab=inp}
 C {devices/lab_pin.sym} 420 -40 0 0 {name=l50 lab=inn}
 C {devices/lab_pin.sym} 580 -40 0 1 {name=l51 lab=outp}
 C {devices/lab_pin.sym} 580 -20 0 1 {name=l52 lab=outn}
-C {devices/lab_pin.sym} 420 20 0 0 {name=l53 lab=tail2}
+C {devices/lab_pin.sym} 420 0 0 0 {name=on1500 lab=en2}
+C {devices/lab_pin.sym} 420 20 0 0 {name=l53 lab=ib}
 C {devices/lab_pin.sym} 420 40 0 0 {name=l54 lab=load2}
 C {devices/lab_pin.sym} 420 60 0 0 {name=l55 lab=cascode_bias}
 C {devices/lab_pin.sym} 500 -100 0 0 {name=l56 lab=vdd}
 C {devices/lab_pin.sym} 500 100 0 0 {name=l57 lab=vss}
 
 T {Slice switches} 820 -420 0 0 0.3 0.3 {}
-T {at the gates only, so no DC current flows in them} 820 -390 0 0 0.2 0.2 {}
-T {an off slice has its tail gates at vss and its load gates at vdd} 820 -370 0 0 0.2 0.2 {}
+T {every slice stays biased; en1 and en2 steer its current in the slice} 820 -390 0 0 0.2 0.2 {}
+T {and switch its load gates here, to vdd when the slice is off} 820 -370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -300 0 0 {name=M20 L=0.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -214,46 +232,6 @@ C {devices/lab_pin.sym} 1120 -150 0 0 {name=l68 lab=vss}
 N 1120 -200 1150 -200 {lab=vss}
 C {devices/lab_pin.sym} 1150 -200 0 1 {name=l69 lab=vss}
 
-C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M24 L=0.5 W=1 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 900 100 0 0 {name=M25 L=0.5 W=1 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 920 -30 920 -50 {lab=ib}
-C {devices/lab_pin.sym} 920 -50 0 0 {name=l70 lab=ib}
-N 920 30 920 50 {lab=tail1}
-N 920 50 920 70 {lab=tail1}
-N 920 50 960 50 {lab=tail1}
-C {devices/lab_pin.sym} 960 50 0 1 {name=l71 lab=tail1}
-N 920 130 920 150 {lab=vss}
-C {devices/lab_pin.sym} 920 150 0 0 {name=l72 lab=vss}
-C {devices/lab_pin.sym} 880 0 0 0 {name=l73 lab=en1}
-C {devices/lab_pin.sym} 880 100 0 0 {name=l74 lab=en1b}
-C {devices/lab_pin.sym} 920 0 0 1 {name=l75 lab=vss}
-C {devices/lab_pin.sym} 920 100 0 1 {name=l76 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 0 0 0 {name=M28 L=0.5 W=1 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 100 0 0 {name=M29 L=0.5 W=1 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 1120 -30 1120 -50 {lab=ib}
-C {devices/lab_pin.sym} 1120 -50 0 0 {name=l77 lab=ib}
-N 1120 30 1120 50 {lab=tail2}
-N 1120 50 1120 70 {lab=tail2}
-N 1120 50 1160 50 {lab=tail2}
-C {devices/lab_pin.sym} 1160 50 0 1 {name=l78 lab=tail2}
-N 1120 130 1120 150 {lab=vss}
-C {devices/lab_pin.sym} 1120 150 0 0 {name=l79 lab=vss}
-C {devices/lab_pin.sym} 1080 0 0 0 {name=l80 lab=en2}
-C {devices/lab_pin.sym} 1080 100 0 0 {name=l81 lab=en2b}
-C {devices/lab_pin.sym} 1120 0 0 1 {name=l82 lab=vss}
-C {devices/lab_pin.sym} 1120 100 0 1 {name=l83 lab=vss}
 
 C {sky130_fd_pr/pfet_01v8.sym} 900 250 0 0 {name=M27 L=0.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -325,8 +303,8 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 -300 0 0 {name=M47 L=1 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {1/1 mirror: a small gate, so its pole}
-T {stays far above the crossover} 1960 -290 0 0 0.2 0.2 {} 1960 -310 0 0 0.2 0.2 {}
+T {1/1 mirror: a small gate, so its pole} 1960 -310 0 0 0.2 0.2 {}
+T {stays far above the crossover} 1960 -290 0 0 0.2 0.2 {}
 N 1620 -330 1620 -350 {lab=vdd}
 C {devices/lab_pin.sym} 1620 -350 0 0 {name=l98 lab=vdd}
 N 1920 -330 1920 -350 {lab=vdd}
@@ -372,7 +350,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 T {1.5/8 lvt at ib/4 each: twice the slew of ib/8,} 1540 -60 0 0 0.2 0.2 {}
-T {and 54 mV above saturation for the tails at ss, code 15} 1540 -40 0 0 0.2 0.2 {}
+T {with wide tails for headroom at ss, code 15} 1540 -40 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1580 -100 0 0 {name=l104 lab=senp}
 C {devices/lab_pin.sym} 1770 -100 0 1 {name=l105 lab=vcm}
 C {devices/lab_pin.sym} 1880 -100 0 0 {name=l106 lab=senn}
@@ -393,15 +371,15 @@ N 2020 -50 2030 -50 {lab=dda_b}
 N 2030 -50 2030 -70 {lab=dda_b}
 N 2020 -50 2020 -30 {lab=dda_b}
 C {devices/lab_pin.sym} 1970 -50 0 1 {name=l113 lab=dda_b}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 0 0 0 {name=M44 L=8 W=8 nf=1 mult=2
+C {sky130_fd_pr/nfet_01v8.sym} 1700 0 0 0 {name=M44 L=8 W=24 nf=1 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=M45 L=8 W=8 nf=1 mult=2
+C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=M45 L=8 W=24 nf=1 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {8/8 x2, ib/4 each} 1540 60 0 0 0.2 0.2 {}
+T {24/8 x2, ib/4 each} 1540 60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1680 0 0 0 {name=l114 lab=ib}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l115 lab=ib}
 C {devices/lab_pin.sym} 1720 0 0 1 {name=l116 lab=vss}
@@ -439,12 +417,12 @@ T {starts charged near its working point at power-up, and M52 (ib/4)} 2000 180 0
 T {bounds what it takes while the loop slews after an overload} 2000 200 0 0 0.2 0.2 {}
 
 T {Compensation reference} 2340 -420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -300 0 0 {name=M51 L=2 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -300 0 0 {name=M51 L=8 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {one load unit as a diode} 2460 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 -150 0 0 {name=M52 L=4 W=4 nf=1 mult=2
+C {sky130_fd_pr/nfet_01v8.sym} 2400 -150 0 0 {name=M52 L=4 W=12 nf=1 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

@@ -14,8 +14,9 @@ C {devices/opin.sym} -520 -270 0 0 {name=p4 lab=outn}
 C {devices/ipin.sym} -560 -250 0 0 {name=p5 lab=tail_gate}
 C {devices/ipin.sym} -560 -230 0 0 {name=p6 lab=load_gate}
 C {devices/ipin.sym} -560 -210 0 0 {name=p7 lab=cascode_gate}
-C {devices/iopin.sym} -560 -190 0 0 {name=p8 lab=vdd}
-C {devices/iopin.sym} -560 -170 0 0 {name=p9 lab=vss}
+C {devices/ipin.sym} -560 -190 0 0 {name=p8 lab=on}
+C {devices/iopin.sym} -560 -170 0 0 {name=p9 lab=vdd}
+C {devices/iopin.sym} -560 -150 0 0 {name=p10 lab=vss}
 
 N -300 -260 -180 -260 {lab=vdd}
 N -180 -260 180 -260 {lab=vdd}
@@ -24,16 +25,17 @@ N 180 -260 180 -230 {lab=vdd}
 C {devices/lab_pin.sym} -300 -260 0 0 {name=l1 lab=vdd}
 
 T {Loads} 440 -250 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 -200 0 0 {name=M5 L=2 W=2 nf=1 mult=4
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 -200 0 0 {name=M5 L=8 W=2 nf=1 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -200 0 1 {name=M6 L=2 W=2 nf=1 mult=4
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -200 0 1 {name=M6 L=8 W=2 nf=1 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {4 units of 2/2, one per half tail unit pair} 440 -220 0 0 0.2 0.2 {}
-T {gm/ID near 10, so the loads stay under the pair's noise} 440 -200 0 0 0.2 0.2 {}
+T {4 units of 2/8, gm/ID near 5 at ib} 440 -220 0 0 0.2 0.2 {}
+T {half the gm of 2/2 units, so a fifth of the noise and} 440 -200 0 0 0.2 0.2 {}
+T {of the offset that the 2/2 loads gave} 440 -180 0 0 0.2 0.2 {}
 N -220 -200 -260 -200 {lab=load_gate}
 N 220 -200 260 -200 {lab=load_gate}
 C {devices/lab_pin.sym} -260 -200 0 0 {name=l2 lab=load_gate}
@@ -42,14 +44,8 @@ N -180 -200 -150 -200 {lab=vdd}
 N 180 -200 150 -200 {lab=vdd}
 C {devices/lab_pin.sym} -150 -200 0 1 {name=l4 lab=vdd}
 C {devices/lab_pin.sym} 150 -200 0 0 {name=l5 lab=vdd}
-N -180 -170 -180 -150 {lab=load_n}
-N -180 -150 -180 -130 {lab=load_n}
-N -180 -150 -120 -150 {lab=load_n}
-C {devices/lab_pin.sym} -120 -150 0 1 {name=l22 lab=load_n}
-N 180 -170 180 -150 {lab=load_p}
-N 180 -150 180 -130 {lab=load_p}
-N 180 -150 120 -150 {lab=load_p}
-C {devices/lab_pin.sym} 120 -150 0 0 {name=l23 lab=load_p}
+N -180 -170 -180 -130 {lab=load_n}
+N 180 -170 180 -130 {lab=load_p}
 
 T {Cascodes} 440 -130 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 -100 0 0 {name=M7 L=1 W=4 nf=1 mult=4
@@ -70,7 +66,6 @@ N -180 -100 -150 -100 {lab=vdd}
 N 180 -100 150 -100 {lab=vdd}
 C {devices/lab_pin.sym} -150 -100 0 1 {name=l8 lab=vdd}
 C {devices/lab_pin.sym} 150 -100 0 0 {name=l9 lab=vdd}
-
 N -180 -70 -180 -50 {lab=outn}
 N -180 -50 -180 -30 {lab=outn}
 N -400 -50 -180 -50 {lab=outn}
@@ -80,64 +75,113 @@ N 180 -50 180 -30 {lab=outp}
 N 180 -50 400 -50 {lab=outp}
 C {devices/lab_pin.sym} 400 -50 0 1 {name=l11 lab=outp}
 
-T {Input pair} 440 -20 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -200 0 0 0 {name=M1 L=4.5 W=8 nf=1 mult=1
+T {Steering} 440 -20 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} -200 0 0 0 {name=M9 L=0.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 0 0 1 {name=M2 L=4.5 W=8 nf=1 mult=1
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 1 {name=M10 L=0.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {8/4.5, gm/ID near 9 at 5.6 uA} 440 0 0 0 0.2 0.2 {}
-T {gm near 56 uS at 5 uA into ib, so gm R/2 is about 0.42} 440 20 0 0 0.2 0.2 {}
-N -220 0 -260 0 {lab=inp}
-N 220 0 260 0 {lab=inn}
-C {devices/lab_pin.sym} -260 0 0 0 {name=l12 lab=inp}
-C {devices/lab_pin.sym} 260 0 0 1 {name=l13 lab=inn}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -400 80 0 0 {name=M11 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 80 0 1 {name=M12 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {on high: M9, M10 pass the pair's current to the outputs} 440 10 0 0 0.2 0.2 {}
+T {on low: M11, M12 dump it to vdd, and the pair stays biased,} 440 30 0 0 0.2 0.2 {}
+T {so its gate capacitance on the input nodes is the same in every range} 440 50 0 0 0.2 0.2 {}
+T {small switches: each on slice adds their junctions to the outputs} 440 70 0 0 0.2 0.2 {}
+N -220 0 -260 0 {lab=on}
+N 220 0 260 0 {lab=on}
+C {devices/lab_pin.sym} -260 0 0 0 {name=l12 lab=on}
+C {devices/lab_pin.sym} 260 0 0 1 {name=l13 lab=on}
 N -180 0 -150 0 {lab=vss}
 N 180 0 150 0 {lab=vss}
 C {devices/lab_pin.sym} -150 0 0 1 {name=l14 lab=vss}
 C {devices/lab_pin.sym} 150 0 0 0 {name=l15 lab=vss}
+C {devices/lab_pin.sym} -420 80 0 0 {name=l16 lab=on}
+C {devices/lab_pin.sym} 420 80 0 1 {name=l17 lab=on}
+C {devices/lab_pin.sym} -380 50 0 1 {name=l18 lab=vdd}
+C {devices/lab_pin.sym} 380 50 0 0 {name=l19 lab=vdd}
+N -380 80 -350 80 {lab=vdd}
+N 380 80 350 80 {lab=vdd}
+C {devices/lab_pin.sym} -350 80 0 1 {name=l20 lab=vdd}
+C {devices/lab_pin.sym} 350 80 0 0 {name=l21 lab=vdd}
+C {devices/lab_pin.sym} -380 110 0 1 {name=l22 lab=drain_n}
+C {devices/lab_pin.sym} 380 110 0 0 {name=l23 lab=drain_p}
+N -180 30 -180 50 {lab=drain_n}
+N -180 50 -180 70 {lab=drain_n}
+N 180 30 180 50 {lab=drain_p}
+N 180 50 180 70 {lab=drain_p}
+C {devices/lab_pin.sym} -180 50 0 0 {name=l24 lab=drain_n}
+C {devices/lab_pin.sym} 180 50 0 1 {name=l25 lab=drain_p}
 
-N -180 30 -180 70 {lab=source_p}
-N -180 70 -180 170 {lab=source_p}
-N -180 70 0 70 {lab=source_p}
-C {devices/lab_pin.sym} -100 70 0 0 {name=l24 lab=source_p}
-N 180 30 180 130 {lab=source_n}
-N 180 130 180 170 {lab=source_n}
-N 0 130 180 130 {lab=source_n}
-C {devices/lab_pin.sym} 100 130 0 1 {name=l25 lab=source_n}
+T {Input pair} 440 100 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -200 100 0 0 {name=M1 L=3.3 W=5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 100 0 1 {name=M2 L=3.3 W=5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {5/3.3, gm/ID near 10 at 5.4 uA} 440 130 0 0 0.2 0.2 {}
+T {16.5 um2: a shorter channel for less excess phase at 1 MHz} 440 150 0 0 0.2 0.2 {}
+N -220 100 -260 100 {lab=inp}
+N 220 100 260 100 {lab=inn}
+C {devices/lab_pin.sym} -260 100 0 0 {name=l26 lab=inp}
+C {devices/lab_pin.sym} 260 100 0 1 {name=l27 lab=inn}
+N -180 100 -150 100 {lab=vss}
+N 180 100 150 100 {lab=vss}
+C {devices/lab_pin.sym} -150 100 0 1 {name=l28 lab=vss}
+C {devices/lab_pin.sym} 150 100 0 0 {name=l29 lab=vss}
+N -180 130 -180 150 {lab=source_p}
+N -180 150 -180 170 {lab=source_p}
+N -180 170 -100 170 {lab=source_p}
+N 180 130 180 150 {lab=source_n}
+N 180 150 180 170 {lab=source_n}
+N 100 170 180 170 {lab=source_n}
+C {devices/lab_pin.sym} -180 150 0 1 {name=l30 lab=source_p}
+C {devices/lab_pin.sym} 180 150 0 0 {name=l31 lab=source_n}
 
-T {Degeneration} 440 80 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 0 100 0 0 {name=R1 L=30 model=res_high_po_0p69 spiceprefix=X mult=1}
-T {about 15 kOhm, carries no DC current} 440 110 0 0 0.2 0.2 {}
-T {VL 460 mV against 300 mV undegenerated, at the same Gm per uA} 440 130 0 0 0.2 0.2 {}
-N -20 100 -50 100 {lab=vss}
-C {devices/lab_pin.sym} -50 100 0 0 {name=l16 lab=vss}
+T {Degeneration} 440 180 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} -100 200 0 0 {name=R1 L=15 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 100 200 0 0 {name=R2 L=15 model=res_high_po_0p69 spiceprefix=X mult=1}
+T {about 7.5 kOhm a side, ib through each} 440 210 0 0 0.2 0.2 {}
+T {gm R/2 near 0.4; one tail, so its noise is common mode} 440 230 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -120 200 0 0 {name=l32 lab=vss}
+C {devices/lab_pin.sym} 80 200 0 0 {name=l33 lab=vss}
+N -100 230 -100 260 {lab=tail}
+N 100 230 100 260 {lab=tail}
+N -100 260 0 260 {lab=tail}
+N 0 260 100 260 {lab=tail}
+N 0 260 0 290 {lab=tail}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -20 60 0 0 {name=C1 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 20 60 0 0 {name=C2 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -20 30 0 0 {name=l34 lab=source_p}
+C {devices/lab_pin.sym} -20 90 0 0 {name=l35 lab=source_n}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l36 lab=source_n}
+C {devices/lab_pin.sym} 20 90 0 1 {name=l37 lab=source_p}
+T {Lead} 440 260 0 0 0.3 0.3 {}
+T {C1 and C2, 0.13 pF each, plates crossed} 440 290 0 0 0.2 0.2 {}
+T {a zero near 80 MHz offsets the excess phase of the cell, so} 440 310 0 0 0.2 0.2 {}
+T {the 1 MHz range tracks four times the 250 kHz range} 440 330 0 0 0.2 0.2 {}
 
-T {Half tails} 440 180 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} -200 200 0 0 {name=M3 L=4 W=4 nf=1 mult=8
+T {Tail} 440 370 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} -20 320 0 0 {name=M3 L=4 W=12 nf=1 mult=16
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 1 {name=M4 L=4 W=4 nf=1 mult=8
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {8 units of 4/4 each, so each half tail carries ib} 440 200 0 0 0.2 0.2 {}
-T {wide units keep Vdsat near 70 mV, 140 mV margin at ss, -40 C} 440 220 0 0 0.2 0.2 {}
-N -220 200 -260 200 {lab=tail_gate}
-N 220 200 260 200 {lab=tail_gate}
-C {devices/lab_pin.sym} -260 200 0 0 {name=l17 lab=tail_gate}
-C {devices/lab_pin.sym} 260 200 0 1 {name=l18 lab=tail_gate}
-N -180 200 -150 200 {lab=vss}
-N 180 200 150 200 {lab=vss}
-C {devices/lab_pin.sym} -150 200 0 1 {name=l19 lab=vss}
-C {devices/lab_pin.sym} 150 200 0 0 {name=l20 lab=vss}
-
-N -300 260 -180 260 {lab=vss}
-N -180 260 180 260 {lab=vss}
-N -180 230 -180 260 {lab=vss}
-N 180 230 180 260 {lab=vss}
-C {devices/lab_pin.sym} -300 260 0 0 {name=l21 lab=vss}
+T {16 units of 12/4, 2 ib} 440 400 0 0 0.2 0.2 {}
+T {wide units keep 77 mV above saturation at ss, code 15} 440 420 0 0 0.2 0.2 {}
+N -40 320 -80 320 {lab=tail_gate}
+C {devices/lab_pin.sym} -80 320 0 0 {name=l38 lab=tail_gate}
+N 0 320 30 320 {lab=vss}
+C {devices/lab_pin.sym} 30 320 0 1 {name=l39 lab=vss}
+N 0 350 0 380 {lab=vss}
+C {devices/lab_pin.sym} 0 380 0 0 {name=l40 lab=vss}

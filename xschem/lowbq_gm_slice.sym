@@ -36,6 +36,9 @@ T {load_gate} -55 35 0 0 0.2 0.2 {}
 B 5 -82.5 57.5 -77.5 62.5 {name=cascode_gate dir=in}
 L 4 -80 60 -60 60 {}
 T {cascode_gate} -55 55 0 0 0.2 0.2 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=on dir=in}
+L 4 -80 0 -60 0 {}
+T {on} -55 -5 0 0 0.2 0.2 {}
 B 5 -2.5 -102.5 2.5 -97.5 {name=vdd dir=inout}
 L 4 0 -100 0 -80 {}
 T {vdd} -10 -78 0 0 0.2 0.2 {}
