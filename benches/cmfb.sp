@@ -82,21 +82,21 @@ foreach code 0 15
   end
 
   * load currents
-  * Each enabled slice's load must carry the half-tail current of its own
-  * side, so the error is read against that tail, not against ib. The kit's
+  * Each enabled slice's load must carry the current of its own side's pair
+  * device, so the error is read against that device, not against ib. The kit's
   * pfet reports its drain current as a positive number, so magnitudes are used.
   op
   foreach cell xinput xdamping xfeedbk xsecond
     foreach slice 0 1 2 3
       if $slice < slices
-        let tail_n = abs(@m.xdut.{$cell}.xslice{$slice}.xm3.msky130_fd_pr__nfet_01v8[id])
-        let tail_p = abs(@m.xdut.{$cell}.xslice{$slice}.xm4.msky130_fd_pr__nfet_01v8[id])
+        let pair_n = abs(@m.xdut.{$cell}.xslice{$slice}.xm1.msky130_fd_pr__nfet_01v8_lvt[id])
+        let pair_p = abs(@m.xdut.{$cell}.xslice{$slice}.xm2.msky130_fd_pr__nfet_01v8_lvt[id])
         let load_n = abs(@m.xdut.{$cell}.xslice{$slice}.xm5.msky130_fd_pr__pfet_01v8_lvt[id])
         let load_p = abs(@m.xdut.{$cell}.xslice{$slice}.xm6.msky130_fd_pr__pfet_01v8_lvt[id])
-        let load_err_pct = 100 * (load_n / tail_n - 1)
+        let load_err_pct = 100 * (load_n / pair_n - 1)
         echo "load of $cell slice $slice outn side, code $code"
         print load_err_pct
-        let load_err_pct = 100 * (load_p / tail_p - 1)
+        let load_err_pct = 100 * (load_p / pair_p - 1)
         echo "load of $cell slice $slice outp side, code $code"
         print load_err_pct
       end

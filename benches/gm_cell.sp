@@ -4,7 +4,7 @@ lowbq_gm block testbench
 * ----------------------------------------------------------------------------
 
 .param vdd   = 1.8
-.param ibias = 5u
+.param ibias = 1.38u
 .param rng   = 1
 .param tune  = 0
 
@@ -133,20 +133,20 @@ foreach slice 0 1 2 3
   if $slice >= slices
     break
   end
-  foreach device xm1.msky130_fd_pr__nfet_01v8_lvt xm2.msky130_fd_pr__nfet_01v8_lvt xm3.msky130_fd_pr__nfet_01v8 xm4.msky130_fd_pr__nfet_01v8 xm5.msky130_fd_pr__pfet_01v8_lvt xm6.msky130_fd_pr__pfet_01v8_lvt xm7.msky130_fd_pr__pfet_01v8_lvt xm8.msky130_fd_pr__pfet_01v8_lvt
+  foreach device xm1.msky130_fd_pr__nfet_01v8_lvt xm2.msky130_fd_pr__nfet_01v8_lvt xm3.msky130_fd_pr__nfet_01v8 xm4.msky130_fd_pr__nfet_01v8 xm19.msky130_fd_pr__nfet_01v8 xm5.msky130_fd_pr__pfet_01v8_lvt xm6.msky130_fd_pr__pfet_01v8_lvt xm7.msky130_fd_pr__pfet_01v8_lvt xm8.msky130_fd_pr__pfet_01v8_lvt
     let margin = 1e3*(abs(@m.xdut.xslice{$slice}.{$device}[vds])-abs(@m.xdut.xslice{$slice}.{$device}[vdsat]))
     if margin < sat_min_mv
       let sat_min_mv = margin
     end
   end
 end
-foreach device xm10.msky130_fd_pr__nfet_01v8 xm11.msky130_fd_pr__nfet_01v8 xm12.msky130_fd_pr__pfet_01v8_lvt xm13.msky130_fd_pr__nfet_01v8 xm14.msky130_fd_pr__nfet_01v8_lvt xm15.msky130_fd_pr__pfet_01v8_lvt xm16.msky130_fd_pr__pfet_01v8_lvt xm40.msky130_fd_pr__nfet_01v8_lvt xm41.msky130_fd_pr__nfet_01v8_lvt xm42.msky130_fd_pr__nfet_01v8_lvt xm43.msky130_fd_pr__nfet_01v8_lvt xm44.msky130_fd_pr__nfet_01v8 xm45.msky130_fd_pr__nfet_01v8 xm46.msky130_fd_pr__pfet_01v8_lvt xm47.msky130_fd_pr__pfet_01v8_lvt
+foreach device xm10.msky130_fd_pr__nfet_01v8 xm11.msky130_fd_pr__nfet_01v8 xm12.msky130_fd_pr__pfet_01v8_lvt xm13.msky130_fd_pr__nfet_01v8 xm18.msky130_fd_pr__nfet_01v8 xm14.msky130_fd_pr__nfet_01v8_lvt xm15.msky130_fd_pr__pfet_01v8_lvt xm16.msky130_fd_pr__pfet_01v8_lvt xm40.msky130_fd_pr__nfet_01v8_lvt xm41.msky130_fd_pr__nfet_01v8_lvt xm42.msky130_fd_pr__nfet_01v8_lvt xm43.msky130_fd_pr__nfet_01v8_lvt xm44.msky130_fd_pr__nfet_01v8 xm45.msky130_fd_pr__nfet_01v8 xm46.msky130_fd_pr__pfet_01v8_lvt xm47.msky130_fd_pr__pfet_01v8_lvt
   let margin = 1e3*(abs(@m.xdut.{$device}[vds])-abs(@m.xdut.{$device}[vdsat]))
   if margin < sat_min_mv
     let sat_min_mv = margin
   end
 end
-let tail_margin_mv = 1e3*(@m.xdut.xslice0.xm3.msky130_fd_pr__nfet_01v8[vds]-@m.xdut.xslice0.xm3.msky130_fd_pr__nfet_01v8[vdsat])
+let tail_margin_mv = 1e3*(@m.xdut.xslice0.xm19.msky130_fd_pr__nfet_01v8[vds]-@m.xdut.xslice0.xm19.msky130_fd_pr__nfet_01v8[vdsat])
 echo "sat_min_mv = $&sat_min_mv"
 echo "tail_margin_mv = $&tail_margin_mv"
 

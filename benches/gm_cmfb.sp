@@ -26,7 +26,7 @@ venable2 en2 0 dc 0
 
 * ---------------------------------------------------------------- V2 cell
 xdut cmi cmi outp outn senp senn vcm cmfb ib en1 en2 vdd vss lowbq_gm
-ibias vdd ib dc 5u
+ibias vdd ib dc 1.38u
 vinjp senp outp dc 0 ac 1
 vinjn senn outn dc 0 ac 1
 
@@ -37,7 +37,7 @@ xbaln outn vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 m=1
 cwirep outp vss 180f
 cwiren outn vss 180f
 xfeedback outn outp fbp fbn fbp fbn vcm fbcmfb ibf en1 en2 vdd vss lowbq_gm
-ibiasf vdd ibf dc 5u
+ibiasf vdd ibf dc 1.38u
 cfbp fbp 0 1p
 cfbn fbn 0 1p
 
@@ -46,9 +46,9 @@ cfbn fbn 0 1p
 xinput cmi cmi v1p v1n sen1p sen1n vcm cmfb1 ib1 en1 en2 vdd vss lowbq_gm
 xdamping v1n v1p v1p v1n vcm vcm vcm cmfb1 ib2 en1 en2 vdd vss lowbq_gm
 xfeedbk cmi cmi v1p v1n vcm vcm vcm cmfb1 ib3 en1 en2 vdd vss lowbq_gm
-ibias1 vdd ib1 dc 5u
-ibias2 vdd ib2 dc 5u
-ibias3 vdd ib3 dc 5u
+ibias1 vdd ib1 dc 1.38u
+ibias2 vdd ib2 dc 1.38u
+ibias3 vdd ib3 dc 1.38u
 vinj1p sen1p v1p dc 0 ac 1
 vinj1n sen1n v1n dc 0 ac 1
 
@@ -57,7 +57,7 @@ xmim1n v1n vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 m=4
 cwire1p v1p vss 110f
 cwire1n v1n vss 110f
 xsecond v1p v1n secp secn secp secn vcm seccmfb ib4 en1 en2 vdd vss lowbq_gm
-ibias4 vdd ib4 dc 5u
+ibias4 vdd ib4 dc 1.38u
 csecp secp 0 2p
 csecn secn 0 2p
 
@@ -85,14 +85,14 @@ op
 let level = v(vdd)
 
 * one slice (250 kHz range) and four (1 MHz range), each at the ib of codes 0
-* and 15, iref/24 times 7 and times 22
+* and 15, iref/24 times 7 and times 22, times 16/58 in the fan-out
 foreach slices 1 4
   setplot op1
   if $slices = 4
     alter venable1 dc = $&level
     alter venable2 dc = $&level
   end
-  foreach current 2.92u 9.17u
+  foreach current 0.805u 2.53u
     alter ibias dc = $current
     alter ibiasf dc = $current
     alter ibias1 dc = $current

@@ -26,7 +26,7 @@ SLICE = {
     "xm1": "pair",         "xm2": "pair",
     "xm5": "load",         "xm6": "load",
     "xm7": "cascode",      "xm8": "cascode",
-    "xm3": "tail",
+    "xm3": "tail",         "xm4": "tail",         "xm19": "tail",
     "xr1": "degeneration", "xr2": "degeneration",
     "xm9": "steering",     "xm10": "steering",
     "xm11": "steering",    "xm12": "steering",

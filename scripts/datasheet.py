@@ -69,7 +69,7 @@ NOISE_GROUPS = {
     "pair":         ("Input pairs", "slice"),
     "load":         ("Loads", "slice"),
     "cascode":      ("Load cascodes", "slice"),
-    "tail":         ("Tails", "slice"),
+    "tail":         ("Half tails", "slice"),
     "degeneration": ("Degeneration resistors", "slice"),
     "steering":     ("Steering switches", "slice"),
     "bias":         ("Bias, replica, common-mode loop and switches", "the rest of lowbq_gm"),

@@ -125,7 +125,7 @@ def test_sweep_keeps_device_integrals_only_when_asked():
 # -----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("name, message", [
-    (f"onoise_total.m.{CELL}.xinput.xslice0.xm19.{NFET}", "lowbq_gm_slice has no known device xm19"),
+    (f"onoise_total.m.{CELL}.xinput.xslice0.xm29.{NFET}", "lowbq_gm_slice has no known device xm29"),
     (f"onoise_total.m.{CELL}.xtune.xm1.{NFET}", "no known cell xtune"),
     (f"onoise_total_r.{CELL}.rstray", "outside the cells of lowbq_core"),
     (f"onoise_total.m.{CELL}.xinput..xm1.{NFET}", "cannot read noise vector"),

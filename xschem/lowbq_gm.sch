@@ -22,7 +22,7 @@ C {devices/iopin.sym} -1400 -200 0 0 {name=p12 lab=vdd}
 C {devices/iopin.sym} -1400 -180 0 0 {name=p13 lab=vss}
 
 T {Bias} -1160 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} -1100 300 0 0 {name=M10 L=4 W=12 nf=1 mult=2
+C {sky130_fd_pr/nfet_01v8.sym} -1100 300 0 0 {name=M10 L=4 W=4 nf=1 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -41,7 +41,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} -950 150 0 0 {name=M12 L=4 W=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} -950 300 0 0 {name=M11 L=4 W=12 nf=1 mult=2
+C {sky130_fd_pr/nfet_01v8.sym} -950 300 0 0 {name=M11 L=4 W=4 nf=1 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -68,7 +68,7 @@ T {Load bias of slices 1 to 3} -840 -120 0 0 0.3 0.3 {}
 T {one side of a slice, unit for unit} -840 -90 0 0 0.2 0.2 {}
 T {slice 0 alone takes cmfb, so the common-mode} -840 -70 0 0 0.2 0.2 {}
 T {loop gain is the same in every range} -840 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -750 0 0 0 {name=M16 L=8 W=2 nf=1 mult=4
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -750 0 0 0 {name=M16 L=2 W=2 nf=1 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -80,14 +80,14 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} -750 200 0 0 {name=M14 L=3.3 W=5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} -750 300 0 0 {name=M13 L=4 W=12 nf=1 mult=8
+C {sky130_fd_pr/nfet_01v8.sym} -750 300 0 0 {name=M13 L=4 W=4 nf=1 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {4 load units, one side's load} -690 10 0 0 0.2 0.2 {}
 T {4 cascode units} -690 110 0 0 0.2 0.2 {}
 T {one pair device, gate at vcm} -690 210 0 0 0.2 0.2 {}
-T {8 tail units, ib: a whole side, so the replica} -690 310 0 0 0.2 0.2 {}
+T {4 half-tail units and 4 units behind R3, ib: a whole side, so the replica} -690 310 0 0 0.2 0.2 {}
 T {matches the loads it biases to within +-5 % (1 sigma)} -690 330 0 0 0.2 0.2 {}
 N -730 -30 -730 -60 {lab=vdd}
 C {devices/lab_pin.sym} -730 -60 0 0 {name=l10 lab=vdd}
@@ -109,7 +109,7 @@ C {devices/lab_pin.sym} -785 200 0 0 {name=l16 lab=vcm}
 N -730 200 -700 200 {lab=vss}
 C {devices/lab_pin.sym} -700 200 0 1 {name=l17 lab=vss}
 C {devices/lab_pin.sym} -730 230 0 1 {name=l18 lab=replica_source}
-C {devices/lab_pin.sym} -730 270 0 1 {name=l180 lab=replica_tail}
+C {devices/lab_pin.sym} -730 270 0 1 {name=l180 lab=replica_source}
 C {devices/lab_pin.sym} -730 170 0 1 {name=l181 lab=replica_switch}
 N -770 300 -785 300 {lab=ib}
 C {devices/lab_pin.sym} -785 300 0 0 {name=l19 lab=ib}
@@ -132,6 +132,15 @@ C {devices/lab_pin.sym} -600 230 0 1 {name=l186 lab=replica_source}
 C {devices/lab_pin.sym} -600 290 0 1 {name=l187 lab=replica_tail}
 C {devices/lab_pin.sym} -620 260 0 0 {name=l188 lab=vss}
 T {one side's half of the degeneration} -560 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -600 360 0 0 {name=M18 L=4 W=4 nf=1 mult=4
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -580 330 0 1 {name=l189 lab=replica_tail}
+C {devices/lab_pin.sym} -620 360 0 0 {name=l190 lab=ib}
+C {devices/lab_pin.sym} -580 360 0 1 {name=l191 lab=vss}
+C {devices/lab_pin.sym} -580 390 0 1 {name=l192 lab=vss}
+T {one side's half of the middle tail} -560 380 0 0 0.2 0.2 {}
 T {Slices} -480 -180 0 0 0.3 0.3 {}
 T {slice 0 always on, slice 1 on en1, slices 2 and 3 on en2} -480 -150 0 0 0.2 0.2 {}
 T {Gm is the count of enabled slices times one slice's Gm} -480 -130 0 0 0.2 0.2 {}
@@ -350,7 +359,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 T {1.5/8 lvt at ib/4 each: twice the slew of ib/8,} 1540 -60 0 0 0.2 0.2 {}
-T {with wide tails for headroom at ss, code 15} 1540 -40 0 0 0.2 0.2 {}
+T {and 54 mV above saturation for the tails at ss, code 15} 1540 -40 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1580 -100 0 0 {name=l104 lab=senp}
 C {devices/lab_pin.sym} 1770 -100 0 1 {name=l105 lab=vcm}
 C {devices/lab_pin.sym} 1880 -100 0 0 {name=l106 lab=senn}
@@ -371,15 +380,15 @@ N 2020 -50 2030 -50 {lab=dda_b}
 N 2030 -50 2030 -70 {lab=dda_b}
 N 2020 -50 2020 -30 {lab=dda_b}
 C {devices/lab_pin.sym} 1970 -50 0 1 {name=l113 lab=dda_b}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 0 0 0 {name=M44 L=8 W=24 nf=1 mult=2
+C {sky130_fd_pr/nfet_01v8.sym} 1700 0 0 0 {name=M44 L=8 W=8 nf=1 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=M45 L=8 W=24 nf=1 mult=2
+C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=M45 L=8 W=8 nf=1 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {24/8 x2, ib/4 each} 1540 60 0 0 0.2 0.2 {}
+T {8/8 x2, ib/4 each} 1540 60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1680 0 0 0 {name=l114 lab=ib}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l115 lab=ib}
 C {devices/lab_pin.sym} 1720 0 0 1 {name=l116 lab=vss}
@@ -417,12 +426,12 @@ T {starts charged near its working point at power-up, and M52 (ib/4)} 2000 180 0
 T {bounds what it takes while the loop slews after an overload} 2000 200 0 0 0.2 0.2 {}
 
 T {Compensation reference} 2340 -420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -300 0 0 {name=M51 L=8 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -300 0 0 {name=M51 L=2 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {one load unit as a diode} 2460 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 -150 0 0 {name=M52 L=4 W=12 nf=1 mult=2
+C {sky130_fd_pr/nfet_01v8.sym} 2400 -150 0 0 {name=M52 L=4 W=4 nf=1 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

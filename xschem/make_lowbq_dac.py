@@ -15,7 +15,7 @@ SYM = HERE / "lowbq_dac.sym"
 # The reference count sets the unit; W_DIODE can trim it finely without touching the legs.
 BASE            = 7         # B, always-on unit legs; f0 grows only as ib^0.39
 REFERENCE_UNITS = 24        # leg unit iref / 24, near 0.42 uA
-W_DIODE         = "58"      # fan-out diode width, four outputs of a quarter each
+W_DIODE         = "64"      # fan-out diode width: each output carries a quarter of the leg sum
 W_OUTPUT        = "16"
 L_PMOS          = "16"
 
@@ -114,7 +114,7 @@ text("L = 0.5 switches for low off leakage", 900, -480)
 text("Fan-out", 1800, -640, 0.3)
 text("scale set by W of MPD", 1800, -600)
 text("pfet_01v8_lvt for headroom at ss, 1.7 V, -40 C", 1800, -580)
-text("outputs 16/16 from a 64/16 diode: each carries a quarter of the leg sum", 1800, -560)
+text("outputs 16/16 from a 64/16 diode, a quarter of the leg sum each", 1800, -560)
 fet("pfet_01v8_lvt", 1800, -400, "MPD", W_DIODE, L_PMOS, "pbias", "pbias", "vdd", "vdd")
 text("one diode takes the leg sum", 1760, -330)
 for k, x in enumerate((2000, 2200, 2400, 2600)):
