@@ -80,14 +80,14 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} -750 200 0 0 {name=M14 L=3.3 W=5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} -750 300 0 0 {name=M13 L=4 W=4 nf=1 mult=4
+C {sky130_fd_pr/nfet_01v8.sym} -750 300 0 0 {name=M13 L=8 W=4 nf=1 mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {4 load units, one side's load} -690 10 0 0 0.2 0.2 {}
 T {4 cascode units} -690 110 0 0 0.2 0.2 {}
 T {one pair device, gate at vcm} -690 210 0 0 0.2 0.2 {}
-T {4 half-tail units and 4 units behind R3, ib: a whole side, so the replica} -690 310 0 0 0.2 0.2 {}
+T {a half tail and half the middle tail behind R3, ib: a whole side, so the replica} -690 310 0 0 0.2 0.2 {}
 T {matches the loads it biases to within +-5 % (1 sigma)} -690 330 0 0 0.2 0.2 {}
 N -730 -30 -730 -60 {lab=vdd}
 C {devices/lab_pin.sym} -730 -60 0 0 {name=l10 lab=vdd}
