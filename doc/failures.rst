@@ -179,6 +179,79 @@ The switch that passes ``load_bias`` to the loads of slices 1 to 3 was a single 
 loads started starved after power-up (hand runs, schematic). Each switch is now a transmission gate of a
 pfet_01v8_lvt and an nfet_01v8_lvt.
 
+1.18 Ranges below 1 : 2 : 4 at one code
+---------------------------------------
+
+With the code picked in the 250 kHz range, the 1 MHz range ran 2.5 % below four times the 250 kHz f0 at tt
+(code 5) and 2.9 % at ff. The cell's differential input capacitance read 170.1, 208.3 and 284.7 fF with one, two
+and four slices enabled (``signoff sim`` of ``gm_cell`` at tt, schematic), so an enabled pair loads V1 and V2
+with about 71 fF and a disabled one, whose tail is off and whose source floats, with about 33 fF. Capacitors of
+that difference added to V1 and V2 in the 250 kHz range moved its f0 by −1.62 % of the −2.49 %, and the 2 kOhm
+sources into the input cell's capacitance took another −0.43 %. The rest, −0.45 %, is the cells' own excess
+phase, 0.22 deg with one slice at 250 kHz against 0.56 deg with four at 1 MHz (hand runs of the filter and of one
+cell at tt, schematic). Every slice's tail now stays on, and the range steers each disabled slice's drain current
+to vdd through a switch, so the input capacitance no longer follows the range. A lead capacitor across the sources
+offsets the delay-like part. The 1 MHz range now reads −0.23, +0.70 and −0.54 % at tt, ss and ff (``signoff sim``
+of ``trim``, schematic).
+
+1.19 Lead too strong at ss and too weak at ff
+---------------------------------------------
+
+The first cut of the lead was two 11 x 11 um MIM units (about 0.5 pF) across the sources of the 8/4.5 pair, with
+4/0.5 steering switches. It read −0.64, +0.68 and −1.28 % at tt, ss and ff (``signoff sim`` of ``trim``,
+schematic). The lead grows with gm·R, so it is largest at ss, where the trim picks code 13, and the pair's lag is
+largest at ff, where it picks code 1. The junctions of each enabled slice's switches also load the outputs, and
+0.5/0.5 switches moved ff by +0.25 % (hand runs, schematic). The pair is now 5/3.3, whose shorter channel lags
+less, the switches are 1/0.5 and 0.42/0.5, and the lead is two 7 x 7 um units.
+
+1.20 Feed-forward capacitors as a lead
+--------------------------------------
+
+Capacitors of 0.1 pF from each input to a pair drain were tried as a lead that does not follow gm·R. Either way
+round they add capacitance on the steered side, which follows the range, and the 1 MHz range fell to −4.0 % and
+−3.1 % at tt (hand runs, schematic). They were dropped.
+
+1.21 Long loads and the common-mode loops
+-----------------------------------------
+
+Loads of 2/8 would have cut their noise share from 28 to 22 %, but their gate area on ``cmfb`` and ``load_bias``
+put a pole near the loops' crossover. The ``overload`` bench read 494 mV at ss in the 1 MHz range, a limit cycle of
+the output common mode from power-up on (``signoff run``, schematic), and the margins fell to 26 to 45 deg.
+Loads of 2/4 recovered from the overload but left 50.5 deg at ff, 2/5 recovered and 2/6 did not (188 mV) (hand
+runs, schematic). The loads are 2/2 again, and so is the compensation reference diode.
+
+1.22 One tail per slice
+-----------------------
+
+One tail of 2 ib under the two halves of the degeneration makes the tail's noise common mode, and it read
+49.5 uVrms at tt in the 250 kHz range (``signoff sim`` of ``noise``, schematic). Each half resistor then carries
+ib, and the tail kept only 35 to 52 mV above saturation at ss, 1.7 V, −40 C with the current of code 15. Its
+output conductance then couples the V1 and V2 common modes through the feedback and second cells with a positive
+sign, and the V2 loop read a negative gain at DC at code 15 (``cmfb`` deck, schematic). The tail is now split: a
+middle tail of ib where the resistor halves meet and a half tail of ib/2 on each source. Each half resistor
+carries ib/2, and half the tail current is common mode.
+
+1.23 Split half tails alone
+---------------------------
+
+Half tails of long 4/8 units alone, with the 2/2 loads, read 60.2 uVrms at tt in the 250 kHz range, no better
+than before, and left 65 mV above saturation at ss with the current of code 15 (``signoff sim`` of ``noise``, hand
+operating point, schematic). The split tail of note 1.22 replaced them.
+
+1.24 Replica half tail of the wrong unit
+----------------------------------------
+
+After the half tails moved to 4/8 units, the replica still had four 4/4 units for its half tail. Its loads then
+ran 13 % short of their pairs in every cell at ss in the 1 MHz range and slice 0's loads 39 % over, and the
+load-current row failed at 49.4 % in a mismatch sample (``signoff run``, schematic). The replica's half tail is now
+eight 4/8 units, as in the slice, and the nominal error is under 0.4 %.
+
+1.25 Trim window after the tail change
+--------------------------------------
+
+With each DAC output at 16/58 of the leg sum, the split tail's higher Gm put ff at code 0 in every range
+(``signoff sim`` of ``trim``, schematic). At 16/64, a quarter, the codes are 5, 13 and 1 at tt, ss and ff.
+
 2. Bench and tool failures
 ==========================
 
@@ -300,3 +373,19 @@ The ``gm_cell`` deck loaded V1 with 1 pF a side, its value from before V1 gained
 V1 loop read 44.7 deg at ss with the current of code 15. With 3.4 pF a side, the four units and the wire estimate,
 it reads 64.2 deg there and 66.3 to 67.3 deg at the bench's 5 uA at tt, ss and ff (``signoff sim`` of
 ``gm_cell``, schematic). The deck gates no row.
+
+2.16 Block decks left on the old slice
+--------------------------------------
+
+After the slice change, ``cmfb.sp`` and ``gm_cell.sp`` still probed the second half tail by its old name and
+``gm_cmfb.sp`` still drove the cells with the currents of the old fan-out, so the CMFB and load-current rows gave no
+figure and the cell's own row was judged at 3.6 times its currents (``signoff run``, and the review of the changed
+slice). ``cmfb.sp`` now reads each load against its own pair device, and the decks drive ib at a quarter of the
+half-tail current, 0.805 and 2.53 uA for codes 0 and 15.
+
+2.17 Per-device noise needs the summary count
+---------------------------------------------
+
+``noise v(outp,outn) vinp dec 50 1k F`` writes only the total into the second noise plot. ngspice adds one vector
+per device only when the sweep is given a points-per-summary count after F, so the noise bench passes 1 there and
+writes that plot whole.

@@ -134,7 +134,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 100 0 1 {name=M2 L=3.3 W=5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {5/3.3, gm/ID near 10 at 5.4 uA} 440 130 0 0 0.2 0.2 {}
+T {5/3.3, gm/ID near 10 at 5 uA} 440 130 0 0 0.2 0.2 {}
 T {16.5 um2: a shorter channel for less excess phase at 1 MHz} 440 150 0 0 0.2 0.2 {}
 N -220 100 -260 100 {lab=inp}
 N 220 100 260 100 {lab=inn}
