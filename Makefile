@@ -121,7 +121,7 @@ crossings-each: netlist model-build
 	$(call cross_sim,gm_cell,gm_cell --corner $(CROSSINGS) --schematic -j 3); \
 	$(call cross_sim,dac_cell,dac_cell --corner $(CROSSINGS) -j 3); \
 	$(call cross_sim,trim_codes,trim_codes --corner $(CROSSINGS) --at rng=0$(comma)1$(comma)2 --samples 0 -j 3); \
-	$(call cross_sim,ac,ac --corner $(CROSSINGS) --at rng=0$(comma)1$(comma)2 --samples 0 -j 3); \
+	$(call cross_sim,ac,ac --corner $(CROSSINGS) --at rng=0$(comma)1$(comma)2 --at tune=0 --samples 0 -j 3); \
 	$(call cross_sim,thd,thd --corner $(CROSSINGS) --at rng=0$(comma)1$(comma)2 --samples 0 -j 3); \
 	$(call cross_sim,cmfb,cmfb --corner $(CROSSINGS) --at rng=0$(comma)1$(comma)2 --samples 0 -j 3); \
 	exit $$status

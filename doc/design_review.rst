@@ -348,3 +348,83 @@ until those are built, and ``signoff/pending`` lists them.
      - minor
      - Open with the drawn capacitor array.
      - the datasheet's area table (open)
+
+6. Slice repairs
+================
+
+The sliced revision missed the 250 kHz THD row at two crossings, tracked 2.5 to 3 % below 1 : 2 : 4 at one code, and
+had lost 1.3 to 2.9 dB of its noise. The repairs pull against each other and against the supply row, so their budget
+was set first, and the changed slice was reviewed as in section 1.
+
+6.1 Budget
+----------
+
+The table gives each quantity of the slice's budget before the repairs (the revision before them, run here with
+``signoff sim``) and after them (``signoff run signoff/lowbq.toml`` of this revision, or the run named). Every figure
+is from the schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Quantity
+     - Before
+     - After
+     - Run
+   * - Current per slice side at tt, 1 MHz range (the trimmed code)
+     - 5.42 uA (code 6)
+     - 5.00 uA (code 5)
+     - ``trim``
+   * - Droop of Gm at ±100 mV, 250 kHz range, ss_passives_low, at the current of the code picked there (code 1)
+     - 18.1 % at 3.33 uA a side
+     - DROOP_AFTER
+     - ``gm_cell`` at the crossing, with ``--at ibias``
+   * - C1 and C2
+     - 6.52 pF and 16.3 pF floating, four MIM units a side on V1 and one on each output
+     - unchanged
+     - ``lowbq_caps``
+   * - Noise at tt, 250 / 500 kHz / 1 MHz
+     - 60.1 / 57.9 / 57.6 uVrms
+     - 59.1 / 56.6 / 55.3 uVrms
+     - ``noise``
+   * - Shares of the noise power at tt, 250 kHz range: pairs, loads, tails, degeneration
+     - 36, 30, 23, 11 %
+     - 43, 34, 11, 12 %
+     - ``noise``
+   * - Exponent of f0 against the tail current, codes 0 to 15, tt / ss / ff
+     - about 0.39
+     - 0.36 / 0.35 / 0.38
+     - ``trim`` (f0 at codes 0 and 15)
+   * - DAC law, reach and largest step
+     - (iref/24)(7 + code), codes 1 to 13 used, 6.3 to 6.7 % from code 0 to 1
+     - the same law, codes 1 to 13 used, 6.1 % from code 0 to 1 at ff; f0 reach 173.8 to 370.6 kHz at codes 0 and 15
+     - ``trim``
+   * - Supply current at tt, 1 MHz range
+     - 244.2 uA
+     - 231.0 uA
+     - ``idd``
+   * - Tail above saturation at ss, 1.7 V, −40 C, code 15, inputs at 0.9 V
+     - 121.9 mV
+     - 53.6 mV (middle tail), 93 mV (half tails)
+     - hand operating point
+   * - 1 MHz range at the 250 kHz code against four times its f0, tt / ss / ff
+     - −2.49 / −1.81 / −2.90 %
+     - −0.21 / +0.71 / −0.52 %
+     - ``trim``
+   * - THD, 250 kHz range, ss_passives_low / ff_cold_low
+     - −38.7 / −39.0 dBc
+     - −41.7 / −42.0 dBc
+     - ``make crossings``
+   * - CMFB margin, worst
+     - 60.0 deg
+     - 56.8 deg (ss, 1 MHz)
+     - ``cmfb``
+
+The repairs are these. Every slice stays biased in every range and its drain current is steered to the outputs or
+to vdd, so the input capacitance no longer follows the range. A lead across the sources and a shorter pair offset the
+excess phase. The tail is split into a middle tail of ib under the two halves of the degeneration and a half tail of
+ib/2 on each source, so half the tail current is common mode and the tails' share of the noise halves. Each cell
+takes a quarter of its bias current from the DAC, which pays for most of the change in supply current. The noise at
+tt no longer rises, and the supply stays within 240 uA. Three targets are missed and listed in ``signoff/pending``
+with their best figures: noise of 50 uVrms at tt, the CMFB margin of 60 deg (56.8 deg), and the tail headroom of
+75 mV at ss and code 15 (53.6 mV on the middle tail).

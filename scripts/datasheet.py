@@ -1130,9 +1130,9 @@ def crossings_section(lines, pending):
         f"in the table below separate them ({shown(CROSSINGS_CONFIG)}).")
     lines += table(["Crossing", "Process", "VDD", "Temp", "Passives"], corner_rows(config["corner"], None))
     lines += paragraph(
-        "The crossings are not yet run on the sliced cell. The figures of doc/crossings.rst and "
-        "crossings/results.csv are of the unsliced, extracted lowbq_gm of the first release, so none of them is "
-        "given here.")
+        "The crossings of this revision are run on the schematics by make crossings, and doc/crossings.rst gives "
+        "their figures with the run that made them. Their run on the extracted cell waits for the redrawn "
+        "lowbq_gm, so none of them is repeated here.")
 
 
 def model_section(lines, models, rows, label, run):

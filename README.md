@@ -108,53 +108,62 @@ rows use 10 samples at every corner.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| f0 after trim, 250 kHz range, 27 C | 240 to 260 kHz | 252.3 kHz | tt |
-| f0 after trim, 500 kHz range, 27 C | 480 to 520 kHz | 496.1 kHz | ff |
-| f0 after trim, 1 MHz range, 27 C | 960 to 1040 kHz | 1026.9 kHz | ff |
-| Output noise, 1 kHz to 2.5 MHz, 250 kHz range | ≤ 200 uVrms | 66.6 uVrms | ff |
-| Output noise, 1 kHz to 5 MHz, 500 kHz range | ≤ 200 uVrms | 65.3 uVrms | ff |
-| Output noise, 1 kHz to 10 MHz, 1 MHz range | ≤ 200 uVrms | 65.6 uVrms | ff |
-| THD, 200 mVpp, 50 kHz, 250 kHz range | ≤ −40 dBc | −43.6 dBc | ff |
-| THD, 200 mVpp, 50 kHz, 500 kHz range | ≤ −40 dBc | −48.1 dBc | ff |
-| THD, 200 mVpp, 50 kHz, 1 MHz range | ≤ −40 dBc | −55.8 dBc | ff |
-| THD, as above, 1 MHz range, 10 mismatch samples | ≤ −40 dBc | −54.7 dBc | tt |
-| Gain at f0 relative to DC, 250 kHz range | −3.6 to −2.4 dB | −3.26 dB | ss |
-| Gain at f0 relative to DC, 500 kHz range | −3.6 to −2.4 dB | −3.20 dB | ss |
-| Gain at f0 relative to DC, 1 MHz range | −3.6 to −2.4 dB | −3.08 dB | ss |
-| Gain at f0, 250 kHz and 1 MHz ranges, 10 mismatch samples | −3.6 to −2.4 dB | −3.31 dB | tt |
-| CMFB phase margin, 250 kHz range | ≥ 50 deg | 62.2 deg | tt |
-| CMFB phase margin, 500 kHz range | ≥ 50 deg | 61.9 deg | tt |
-| CMFB phase margin, 1 MHz range | ≥ 50 deg | 60.0 deg | ss |
-| Load current of each enabled slice against its half tail, 10 samples | ±30 % | −15.1 % | ss, 1 MHz |
-| Rejection of VDD at the differential output, 100 kHz and 1 MHz, 10 samples | ≥ 60 dB | 67.9 dB | ss, 250 kHz |
-| Supply current, 1 MHz range, tt, 1.8 V | ≤ 300 uA | 244.2 uA | tt |
-| Output common mode 25 us after input common-mode steps to 0.2 and 1.6 V | ≤ 20 mV | 0.9 mV | ff, 500 kHz |
-| Rejection after power-up and range switch, tt | 34 to 48 dB | 39.5 dB | tt |
-| Rejection after power-up and range switch | 34 to 48 dB | 37.7 dB | ss |
-| Model f0 against the transistors, 250 kHz range | ±3 % | +0.12 % | ff |
-| Model f0 against the transistors, 1 MHz range | ±3 % | +0.49 % | ff |
+| f0 after trim, 250 kHz range, 27 C | 240 to 260 kHz | 256.0 kHz | ff |
+| f0 after trim, 500 kHz range, 27 C | 480 to 520 kHz | 511.2 kHz | ff |
+| f0 after trim, 1 MHz range, 27 C | 960 to 1040 kHz | 1018.8 kHz | ff |
+| f0 of the 500 kHz range at the 250 kHz code, against twice the 250 kHz f0 | ±1 % | +0.23 % | ss |
+| f0 of the 1 MHz range at the 250 kHz code, against four times the 250 kHz f0 | ±1 % | +0.71 % | ss |
+| Output noise, 1 kHz to 2.5 MHz, 250 kHz range | ≤ 200 uVrms | 67.6 uVrms | ff |
+| Output noise, 1 kHz to 5 MHz, 500 kHz range | ≤ 200 uVrms | 65.8 uVrms | ff |
+| Output noise, 1 kHz to 10 MHz, 1 MHz range | ≤ 200 uVrms | 65.0 uVrms | ff |
+| THD, 200 mVpp, 50 kHz, 250 kHz range | ≤ −40 dBc | −46.1 dBc | ff |
+| THD, 200 mVpp, 50 kHz, 500 kHz range | ≤ −40 dBc | −50.7 dBc | ff |
+| THD, 200 mVpp, 50 kHz, 1 MHz range | ≤ −40 dBc | −56.5 dBc | ff |
+| THD, as above, 1 MHz range, 10 mismatch samples | ≤ −40 dBc | −53.5 dBc | tt |
+| Gain at f0 relative to DC, 250 kHz range | −3.6 to −2.4 dB | −3.37 dB | ff |
+| Gain at f0 relative to DC, 500 kHz range | −3.6 to −2.4 dB | −3.36 dB | ss |
+| Gain at f0 relative to DC, 1 MHz range | −3.6 to −2.4 dB | −3.44 dB | ss |
+| Gain at f0, 250 kHz and 1 MHz ranges, 10 mismatch samples | −3.6 to −2.4 dB | −3.44 dB | tt |
+| CMFB phase margin, 250 kHz range | ≥ 50 deg | 60.1 deg | ss |
+| CMFB phase margin, 500 kHz range | ≥ 50 deg | 59.7 deg | ss |
+| CMFB phase margin, 1 MHz range | ≥ 50 deg | 56.8 deg | ss |
+| Load current of each enabled slice against its own pair device, 10 samples | ±30 % | −19.1 % | ff, 1 MHz |
+| Rejection of VDD at the differential output, 100 kHz and 1 MHz, 10 samples | ≥ 60 dB | 64.8 dB | tt, 250 kHz |
+| Supply current, 1 MHz range, tt, 1.8 V | ≤ 300 uA | 231.0 uA | tt |
+| Output common mode 25 us after input common-mode steps to 0.2 and 1.6 V | ≤ 20 mV | 1.4 mV | ff, 500 kHz |
+| Rejection after power-up and range switch, tt | 34 to 48 dB | 39.7 dB | tt |
+| Rejection after power-up and range switch | 34 to 48 dB | 37.3 dB | ss |
+| Model f0 against the transistors, 250 kHz range | ±3 % | −0.49 % | ss |
+| Model f0 against the transistors, 1 MHz range | ±3 % | −1.13 % | ss |
 
-The project's load-current, THD, 500 kHz, supply-rejection and overload rows are its own, in `signoff/lowbq.toml`. The
-tuning-mode rows of the specification are not measured, because the tuning block is not built (section 7).
+The project's one-code, load-current, THD, 500 kHz, supply-rejection and overload rows are its own, in
+`signoff/lowbq.toml`. The tuning-mode rows of the specification are not measured, because the tuning block is not
+built (section 7).
 
-Stretch rows are printed and gate nothing. The noise target of 120 uVrms and the CMFB target of 60 deg are met by
-the figures above, and the output common mode rejects VDD by at least 36.2 dB (ff, 1 MHz range) against a
-target of 20 dB. THD in the 250 kHz range misses its −46 dBc target at ff, and reads −48.2 and −54.8 dBc at tt
-and ss. The reported figures of the same run are given in the next table.
+Noise is the headline figure. At tt it reads 59.1, 56.6 and 55.3 uVrms in the 250 kHz, 500 kHz and 1 MHz ranges,
+against 60.1, 57.9 and 57.6 uVrms for the slice of the previous revision (`signoff sim` of `noise`, schematic, both).
+The `noise` bench prints each device group's share of the output noise power, and the datasheet tabulates them.
+In the 250 kHz range at tt the pairs carry 43 %, the loads 34 %, the tails 11 % and the degeneration resistors
+12 % (before: 36, 30, 23 and 11 %). The kit's res_high_po makes its thermal noise under the combined models that the benches load.
+
+Stretch rows are printed and gate nothing. The noise target of 120 uVrms and the THD target of −46 dBc in every
+range are met by the figures above, and the output common mode rejects VDD by at least 35.2 dB (ff, 1 MHz range)
+against a target of 20 dB. The CMFB target of 60 deg is missed by 3.2 deg in the 1 MHz range at ss, and the plan's
+noise target of 50 uVrms at tt is missed in every range (section 7). The reported figures of the same run are
+given in the next table.
 
 | Figure | Value |
 |---|---|
-| Untrimmed f0 (code 8), 250 kHz range, 27 C | 232.6 to 326.6 kHz |
-| Untrimmed f0 (code 8), 1 MHz range, 27 C | 913.7 to 1268.7 kHz |
-| f0 drift from 27 C with the code held, 250 kHz range | −14.1 % to +14.1 % |
-| f0 drift from 27 C with the code held, 1 MHz range | −13.6 % to +14.1 % |
-| Output offset, mean ± 3 sigma of 20 samples | −20.8 to +22.0 mV |
-| Supply current, 1 MHz range, trimmed code, tt, ss and ff | 244.2, 365.1 and 172.8 uA |
+| Untrimmed f0 (code 8), 250 kHz range, 27 C | 230.2 to 327.0 kHz |
+| Untrimmed f0 (code 8), 1 MHz range, 27 C | 924.9 to 1303.0 kHz |
+| f0 drift from 27 C with the code held, 250 kHz range | −15.0 % to +15.8 % |
+| f0 drift from 27 C with the code held, 1 MHz range | −15.0 % to +15.9 % |
+| Output offset, mean ± 3 sigma of 20 samples | −18.0 to +16.4 mV |
+| Supply current, 1 MHz range, trimmed code, tt, ss and ff | 231.0, 354.3 and 156.5 uA |
 
 The cell alone runs its own configuration, `signoff run signoff/lowbq_gm.toml`, on its schematic until it is
 redrawn. The `gm_cmfb` deck loads it as at V1 and as at V2 with one and four slices, and its worst margin is
-61.3 deg (ss). The crossings of process, supply, temperature and passives in `doc/crossings.rst` were run on the
-first release's unsliced cell and are not yet run on the sliced one.
+60.0 deg (ss). The crossings of process, supply, temperature and passives are in `doc/crossings.rst`.
 
 ## 3. Set-up
 
@@ -206,18 +215,18 @@ picked code simulated again at 27 C against the search's.
 
 | Bench | Kind | Figures |
 |---|---|---|
-| `trim` | command | `f0_khz`, `f0_untrimmed_khz`, `code`, `f0_code0_khz`, `f0_code15_khz` |
+| `trim` | command | `f0_khz`, `f0_untrimmed_khz`, `code`, `f0_code0_khz`, `f0_code15_khz`, and in the 250 kHz range `f0_500k_khz`, `f0_1m_khz`, `track_500k_pct` and `track_1m_pct`, the other ranges at the picked code against two and four times its f0 |
 | `ac` | command | `gain_f0_db`, `f0_drift_pct`, `draw_check_pct` |
-| `noise` | command | `vn_uv` |
+| `noise` | command | `vn_uv`, and `share_pair_pct`, `share_load_pct`, `share_cascode_pct`, `share_tail_pct`, `share_degeneration_pct`, `share_steering_pct`, `share_bias_pct`, `share_dac_pct` and `share_source_pct`, each group's share of the output noise power |
 | `thd` | command | `thd_dbc` |
 | `idd` | command | `idd_ua`, averaged 25 to 30 us after power-up |
-| `func` | command | `reject_db`, after power-up in another range and a switch into the range under test |
+| `func` | command | `reject_db`, after power-up in another range and a switch of RNG and RNG1 into the range under test, with TRIM held at the code picked in the 250 kHz range |
 | `overload` | command | `cm_error_mv`, the output common mode's largest error from 0.9 V, 25 to 30 us after each of two 5 us input common-mode steps, to 0.2 V and to 1.6 V |
 | `psrr` | command | `psrr_dm_db` and `psrr_cm_db`, the rejection of VDD at the differential and common-mode output at 100 kHz and 1 MHz |
 | `model` | command | `f0_err_pct` of the model filter against the transistor filter at the corner's temperature, and the fit (`gm_us`, `k3_per_v2`, `vl_mv`, `gout_us`, `cin_ff`, `cout_ff`, `noise_white_pa_rthz`, `noise_corner_hz`) |
-| `cmfb` | deck | `pm_deg` of the V1 and V2 loops at codes 0 and 15, and `load_err_pct` of every enabled slice's load on each side of each cell |
+| `cmfb` | deck | `pm_deg` of the V1 and V2 loops at codes 0 and 15, and `load_err_pct` of every enabled slice's load on each side of each cell against that side's pair device |
 | `offset` | deck | `vos_mv`, and `vos_settle_uv`, the drift of a 60 us transient from the operating point |
-| `gm_cmfb` | deck | `pm_deg` of `lowbq_gm` alone, loaded as at V1 and as at V2, with one and four slices, at 2.92 and 9.17 uA into ib, the currents of codes 0 and 15 (`signoff/lowbq_gm.toml`) |
+| `gm_cmfb` | deck | `pm_deg` of `lowbq_gm` alone, loaded as at V1 and as at V2, with one and four slices, at 0.805 and 2.53 uA into ib, the currents of codes 0 and 15 (`signoff/lowbq_gm.toml`) |
 | `gm_cell`, `dac_cell` | deck | block figures, run by hand with `signoff sim` (`gm_cell` with `--schematic`). `dac_cell` prints `step_lsb`, each code step of each output over the mean step |
 
 Every CMFB deck sweeps from 0.1 Hz and counts the loop's phase lag from DC. A lag that reads as a lead comes from
@@ -226,9 +235,8 @@ a right-half-plane pole, so it is counted a whole turn down and the margin reads
 Every bench drives the inputs through 2 kOhm per side and loads each output with 2 pF. The logic pins and VCM are
 fed through 1 kOhm, and IREF comes from a supply other than VDD.
 
-ngspice gives the kit's res_high_po no noise in `.noise`. The degeneration resistors therefore add nothing to the
-noise figures, and a hand run with an ideal noisy resistor of the same value in their place moved the integrated
-noise by a negligible amount (schematic).
+The kit's res_high_po makes its thermal noise in `.noise` under the combined models that `signoff` loads, and the
+`noise` bench counts the degeneration resistors as a group of their own (section 2).
 
 ## 6. Planted faults
 
@@ -238,9 +246,9 @@ Each fault is a patch in `tests/faults/` that `signoff run` applies to a copy of
 | Fault | Slip | Caught by |
 |---|---|---|
 | `compensation_on_mirror` | the lead network of the common-mode loop wired to the DDA's diode node instead of `cmfb`, in `lowbq_gm.sch` | `cmfb_pm_1m` of `signoff/lowbq.toml` |
-| `half_tail_units` | each half tail of the slice at 6 units against the bias diode's 8, in `lowbq_gm_slice.sch` | `f0_1m` of `signoff/lowbq.toml` |
+| `half_tail_units` | each half tail of the slice at 4 long units instead of 8, in `lowbq_gm_slice.sch` | `f0_1m` of `signoff/lowbq.toml` |
 
-The tail fault lowers every slice's current to 0.75 ib, so it moves the fitted Gm of the `model` bench and the
+The tail fault lowers every slice's current to three quarters, so it moves the fitted Gm of the `model` bench and the
 picked codes. The layout fault returns with the redrawn `lowbq_gm` (section 7).
 
 ## 7. Open items
