@@ -405,8 +405,8 @@ is from the schematics.
      - ``idd``
    * - Tail above saturation at ss, 1.7 V, −40 C, code 15, inputs at 0.9 V
      - 121.9 mV
-     - 53.6 mV (middle tail), 93 mV (half tails)
-     - hand operating point
+     - 60.3 mV (middle tail), 90.5 mV (half tails)
+     - ``gm_cell`` at 2.28 uA, and an operating point
    * - 1 MHz range at the 250 kHz code against four times its f0, tt / ss / ff
      - −2.49 / −1.81 / −2.90 %
      - −0.21 / +0.71 / −0.52 %
@@ -427,4 +427,96 @@ ib/2 on each source, so half the tail current is common mode and the tails' shar
 takes a quarter of its bias current from the DAC, which pays for most of the change in supply current. The noise at
 tt no longer rises, and the supply stays within 240 uA. Three targets are missed and listed in ``signoff/pending``
 with their best figures: noise of 50 uVrms at tt, the CMFB margin of 60 deg (56.8 deg), and the tail headroom of
-75 mV at ss and code 15 (53.6 mV on the middle tail).
+75 mV at ss and code 15 (60.3 mV on the middle tail).
+
+6.2 Review of the changed slice
+-------------------------------
+
+The changed slice was reviewed twice as in section 1, each time by one reviewer with the specification, the plan
+and a note of the change, working concrete cases by hand and with ``signoff sim`` and decks of their own on the
+schematics. Rows R26 to R30 come from the first review, of a slice with one tail and 2/8 loads, and rows R31 to R37
+from the second, of the slice as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 30 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - R26
+     - The 2/8 loads put four times the gate area on ``cmfb`` and ``load_bias``. The V2 loop kept 12 to 29 deg, and at
+       ss in the 1 MHz range the output common mode swung from 0.52 to 1.39 V while ``reject_db`` still passed.
+     - serious
+     - Loads and the compensation reference back to 2/2 (failure note 1.21). The worst margin is 56.8 deg, and the
+       overload row, which failed at 494 mV on the 2/8 loads, reads 1.4 mV.
+     - ``cmfb_pm_*``, ``overload_recovery``
+   * - R27
+     - One tail per slice kept 35 to 46 mV above saturation at ss and code 15, and its output conductance made the
+       V2 loop read a negative gain at DC.
+     - serious
+     - The split tail of failure note 1.22, with half the tail current through the resistor halves.
+     - ``cmfb_pm_1m``, ``gm_cell``
+   * - R28
+     - ``cmfb.sp`` read a device that no longer exists, and ``gm_cmfb.sp`` drove the cells at 3.6 times the currents
+       of codes 0 and 15.
+     - serious
+     - Both decks corrected (failure note 2.16).
+     - ``cmfb_pm_*``, ``load_current``, ``gm_cmfb_pm``
+   * - R29
+     - The tail fault no longer applied, and ``gm_cell.sp`` and ``dac_cell.sp`` still had the old tail and diode.
+     - minor
+     - The fault is replanted on the half tails and caught by ``f0_1m``. Both decks follow the new slice.
+     - the ``half_tail_units`` fault
+   * - R30
+     - THD in the 250 kHz range at ss_passives_low was −41.0 dBc, 0.5 dB inside the row in four samples.
+     - minor
+     - Rerun on the slice as built (failure note 1.26). One sample of ten misses, at −39.0 dBc, and is listed.
+     - ``make crossings``
+   * - R31
+     - Only the input cell's amplifier senses V1, but the damping and feedback cells' amplifiers still drive
+       ``cmfb1`` with their offsets. V1's common mode spreads with σ 16.4 mV at ss, against 2.6 mV for V2, and a
+       sample at 0.881 V leaves the damping cell's middle tail 44 mV above saturation.
+     - minor
+     - Not changed in this revision. Switching those two amplifiers off needs a port of ``lowbq_gm``, which the
+       redraw adds. Listed with the tail headroom target.
+     - ``signoff/pending``
+   * - R32
+     - The replica's cascode leaves saturation at ff, 1.9 V, 125 C (43 mV against a Vdsat of 199 mV), and the
+       hot crossings show it in ``gm_cell``. The revision before the repairs shows the same.
+     - minor
+     - The replica still sets the loads, −19.1 % at worst with mismatch against ±30 %. Listed, with the cascode
+       bias to be made to track temperature.
+     - ``load_current``, ``signoff/pending``
+   * - R33
+     - The step from code 0 to code 1 is 6.1 % at ff against the plan's 5.4 %, and a mismatch sample at ff can pick
+       code 0.
+     - minor
+     - The f0 rows hold at ±4 %. With four binary bits a larger base cuts the reach that ss needs, so the step is
+       listed against its target.
+     - ``f0_250k``, ``f0_1m``, ``signoff/pending``
+   * - R34
+     - Noise misses the plan's 50 uVrms at tt and 65 uVrms at ff, and the half tails still carry about a fifth of
+       the noise at ss.
+     - minor
+     - Listed. Less current in the half tails would cost the middle tail's headroom of R31.
+     - ``noise_*``, ``signoff/pending``
+   * - R35
+     - The output offset in the 250 kHz range reaches ±27 mV at 3 sigma at code 8, against the plan's 20 mV.
+     - minor
+     - Reported, not a row. The ``offset`` deck reads −18.0 to +16.4 mV over both ranges at its own code.
+     - ``offset``
+   * - R36
+     - The V2 loop's margin misses 60 deg, and with mismatch reaches 53.6 deg at ss in the 1 MHz range, which no
+       locked row runs.
+     - minor
+     - Listed against the 60 deg target. The crossing run with ten samples at ff_cold_low reads 55.4 deg.
+     - ``cmfb_pm_target``, ``make crossings``
+   * - R37
+     - The note gave code 13 at ss in every range (the 1 MHz range picks 12), the middle tail's margin as 54 mV
+       (it is 60.3 mV), and the fault's comment the old unit count.
+     - minor
+     - Corrected here and in ``signoff/lowbq.toml``.
+     - none

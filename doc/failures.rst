@@ -252,6 +252,24 @@ eight 4/8 units, as in the slice, and the nominal error is under 0.4 %.
 With each DAC output at 16/58 of the leg sum, the split tail's higher Gm put ff at code 0 in every range
 (``signoff sim`` of ``trim``, schematic). At 16/64, a quarter, the codes are 5, 13 and 1 at tt, ss and ff.
 
+1.26 THD of one mismatch sample at ss_passives_low
+--------------------------------------------------
+
+In the 250 kHz range at ss_passives_low, where the trim picks code 1, the slice of the previous revision read
+−38.7 dBc. Three repairs were run there with ten mismatch samples, or with the samples that a run could afford.
+
+1. One tail per slice (note 1.22): −41.0 dBc nominal, −41.1 to −40.5 dBc in four samples (``signoff sim`` of
+   ``thd`` at the crossing, schematic). Dropped for its common-mode loops.
+2. The split middle and half tails with the 5/3.3 pair, as built: −41.7 dBc nominal and −42.0 to −39.0 dBc in ten
+   samples (``make crossings``, schematic). Sample 2 misses the row by 1.0 dB, with HD2 at −43.4 dBc from the offset
+   between the input and feedback cells and HD3 at −40.9 dBc.
+3. The same slice with a 6.5/4.3 pair, whose larger area lowers that offset: −41.9 dBc nominal and −43.7 to
+   −41.1 dBc in ten samples, but the larger pair has less Gm per current, so the trim picks code 6 at tt and the
+   supply reads 249.5 uA against the budget of 240 uA, and the 1 MHz range tracks −0.87 % at ff (``signoff sim``
+   of ``thd``, ``idd`` and ``trim``, schematic). Not taken, because the supply budget stands.
+
+The case stays listed with its best figure of the design as built, −39.0 dBc in one sample of ten.
+
 2. Bench and tool failures
 ==========================
 

@@ -89,6 +89,10 @@ def parse_where(text, crossings, where_line):
             rng = str(int(value))
         elif token.startswith("temp="):
             temp = f"{parse_number(token[5:], 'temp', where_line):g}"
+        elif token.startswith("tune="):
+            # The fixed-reference mode, which the crossings' ac run names
+            if parse_number(token[5:], "tune", where_line) != 0:
+                raise TableError(f"{where_line}: tune is {token[5:]}; the crossings run the fixed-reference mode")
         elif token == "sample" and rest and rest[0].isdigit():
             sample = rest.pop(0)
         elif token == "mismatch" and not rest:

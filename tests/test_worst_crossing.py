@@ -128,3 +128,18 @@ def test_rows_of_another_figure_only():
     rows = [{"crossing": "ss_hot", "rng": "0", "samples": "", "figure": "code", "least": "3", "greatest": "3"}]
     with pytest.raises(TableError, match="no thd_dbc at rng=0 for ss_hot"):
         worst_crossing.worst_crossings(rows, "thd_dbc", ["ss_hot"], ranges=(0,))
+
+
+# -----------------------------------------------------------------------------
+# Mode of the crossings' ac run
+# -----------------------------------------------------------------------------
+
+def test_fixed_reference_mode_is_read():
+    from crossings_table import parse_where
+    assert parse_where("ss_hot rng=1.0 temp=-40 tune=0.0", CROSSINGS, "ac.log:1") == ("ss_hot", "1", "-40", "", False)
+
+
+def test_tuning_mode_fails():
+    from crossings_table import parse_where
+    with pytest.raises(TableError, match="tune is 1"):
+        parse_where("ss_hot rng=1.0 temp=-40 tune=1", CROSSINGS, "ac.log:1")

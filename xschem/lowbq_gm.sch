@@ -118,29 +118,29 @@ C {devices/lab_pin.sym} -700 300 0 1 {name=l20 lab=vss}
 N -730 330 -730 360 {lab=vss}
 C {devices/lab_pin.sym} -730 360 0 0 {name=l21 lab=vss}
 
-C {sky130_fd_pr/nfet_01v8.sym} -600 150 0 0 {name=M17 L=0.5 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} -750 470 0 0 {name=M17 L=0.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -580 120 0 1 {name=l182 lab=load_bias}
-C {devices/lab_pin.sym} -620 150 0 0 {name=l183 lab=vdd}
-C {devices/lab_pin.sym} -580 180 0 1 {name=l184 lab=replica_switch}
-C {devices/lab_pin.sym} -580 150 0 1 {name=l185 lab=vss}
-T {a slice's steering switch, held on} -560 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} -600 260 0 0 {name=R3 L=15 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} -600 230 0 1 {name=l186 lab=replica_source}
-C {devices/lab_pin.sym} -600 290 0 1 {name=l187 lab=replica_tail}
-C {devices/lab_pin.sym} -620 260 0 0 {name=l188 lab=vss}
-T {one side's half of the degeneration} -560 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -600 360 0 0 {name=M18 L=4 W=4 nf=1 mult=4
+C {devices/lab_pin.sym} -730 440 0 1 {name=l182 lab=load_bias}
+C {devices/lab_pin.sym} -770 470 0 0 {name=l183 lab=vdd}
+C {devices/lab_pin.sym} -730 500 0 1 {name=l184 lab=replica_switch}
+C {devices/lab_pin.sym} -730 470 0 1 {name=l185 lab=vss}
+T {a slice's steering switch, held on} -710 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} -750 580 0 0 {name=R3 L=15 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -750 550 0 1 {name=l186 lab=replica_source}
+C {devices/lab_pin.sym} -750 610 0 1 {name=l187 lab=replica_tail}
+C {devices/lab_pin.sym} -770 580 0 0 {name=l188 lab=vss}
+T {one side's half of the degeneration} -710 570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -750 680 0 0 {name=M18 L=4 W=4 nf=1 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -580 330 0 1 {name=l189 lab=replica_tail}
-C {devices/lab_pin.sym} -620 360 0 0 {name=l190 lab=ib}
-C {devices/lab_pin.sym} -580 360 0 1 {name=l191 lab=vss}
-C {devices/lab_pin.sym} -580 390 0 1 {name=l192 lab=vss}
-T {one side's half of the middle tail} -560 380 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -730 650 0 1 {name=l189 lab=replica_tail}
+C {devices/lab_pin.sym} -770 680 0 0 {name=l190 lab=ib}
+C {devices/lab_pin.sym} -730 680 0 1 {name=l191 lab=vss}
+C {devices/lab_pin.sym} -730 710 0 1 {name=l192 lab=vss}
+T {one side's half of the middle tail} -710 700 0 0 0.2 0.2 {}
 T {Slices} -480 -180 0 0 0.3 0.3 {}
 T {slice 0 always on, slice 1 on en1, slices 2 and 3 on en2} -480 -150 0 0 0.2 0.2 {}
 T {Gm is the count of enabled slices times one slice's Gm} -480 -130 0 0 0.2 0.2 {}

@@ -166,12 +166,12 @@ N -100 260 0 260 {lab=tail}
 N 0 260 100 260 {lab=tail}
 N 0 260 0 290 {lab=tail}
 C {devices/lab_pin.sym} 0 260 0 0 {name=l36 lab=tail}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -20 60 0 0 {name=C1 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 20 60 0 0 {name=C2 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} -20 30 0 0 {name=l37 lab=source_p}
-C {devices/lab_pin.sym} -20 90 0 0 {name=l38 lab=source_n}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l39 lab=source_n}
-C {devices/lab_pin.sym} 20 90 0 1 {name=l40 lab=source_p}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -80 40 0 0 {name=C1 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 80 40 0 0 {name=C2 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -80 10 0 0 {name=l37 lab=source_p}
+C {devices/lab_pin.sym} -80 70 0 0 {name=l38 lab=source_n}
+C {devices/lab_pin.sym} 80 10 0 1 {name=l39 lab=source_n}
+C {devices/lab_pin.sym} 80 70 0 1 {name=l40 lab=source_p}
 T {Lead} 440 260 0 0 0.3 0.3 {}
 T {C1 and C2, 0.10 pF each, plates crossed} 440 290 0 0 0.2 0.2 {}
 T {a zero near 80 MHz offsets the excess phase of the cell, so} 440 310 0 0 0.2 0.2 {}

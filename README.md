@@ -53,7 +53,7 @@ into the slice enables `en1` (RNG or RNG1) and `en2` (RNG).
 The ranges track one another at one code. With the code picked in the 250 kHz range, f0 of the 500 kHz range lies
 within −0.18 to +0.23 % of twice the 250 kHz f0 and f0 of the 1 MHz range within −0.52 to +0.71 % of four times it
 at tt, ss and ff, so one code serves every range (`signoff run signoff/lowbq.toml`, schematic). The trim search picks
-codes 5, 13 and 1 at tt, ss and ff in every range.
+codes 5, 13 and 1 at tt, ss and ff in the 250 and 500 kHz ranges, and 12 at ss in the 1 MHz range.
 
 Each cell has a DDA common-mode loop. The three cells on V1 share one `cmfb` node, and only the input cell senses
 V1, so their three amplifiers act as one loop on three cells' loads. The second cell keeps its own loop on V2. The
@@ -261,10 +261,15 @@ configurations end in SIGNOFF OPEN with only these items open:
 - the layouts: `lowbq_gm` is not redrawn for the slices, so `gm_cmfb_pm` of `signoff/lowbq_gm.toml` is met only on
   the schematic and the planted layout fault waits for it, and `lowbq_dac`, `lowbq_caps` and `lowbq_tune` are not
   drawn, so their configurations are not written yet (their locked limits are copied into `signoff/`),
-- the crossings, which are not yet rerun on the sliced cell,
-- the THD target of −46 dBc in the 250 kHz range at ff. The trim picks code 1 there, the lowest current of any
-  corner, and a wider linear range at the same Gm costs tail current at every corner, against a supply target of
-  280 uA at tt for the tuning mode.
+- the crossings on the extracted cell. `make crossings` has run on the schematics of this revision
+  (`doc/crossings.rst`),
+- one crossing case, listed after three recorded attempts: THD in the 250 kHz range at ss_passives_low, where one
+  of ten mismatch samples reads −39.0 dBc against the −40 dBc row (HD2 from the offset between the input and
+  feedback cells),
+- the replica's cascode, which leaves saturation at the hot crossings as it did before the slice repairs,
+- targets of the plan that are missed, each with its best figure: noise of 50 uVrms at tt, the CMFB margin of
+  60 deg, the tail headroom of 75 mV at ss and code 15, the largest trim step of 5.4 %, and −42 dBc in every
+  mismatch sample at the worst crossing in the 250 and 500 kHz ranges.
 
 The metal3 trunks of the first release's layout coupled `cmfb` to outn by 38.8 fF against 26.8 fF to outp. That
 case is repaired by the redraw of `lowbq_gm`, and `doc/design_review.rst` lists it until then.
