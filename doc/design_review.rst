@@ -520,3 +520,46 @@ from the second, of the slice as built.
      - minor
      - Corrected here and in ``signoff/lowbq.toml``.
      - none
+
+6.3 Cases of the repairs
+------------------------
+
+Each case that the repairs were made for is given below with the run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 30 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - R38
+     - THD in the 250 kHz range read −38.7 dBc at ss_passives_low and −39.0 dBc at ff_cold_low (code 1), all of it
+       HD3 from the cell's own cubic term at the lowest current that the trim picks.
+     - serious
+     - The split tail and the 5/3.3 pair give more current for the same Gm, and the cell's droop at ±100 mV at that
+       current falls from 18.1 to 13.4 % (``gm_cell``). The crossings read −41.7 and −42.0 dBc. One mismatch sample
+       of ten at ss_passives_low reads −39.0 dBc and is listed (failure note 1.26).
+     - ``thd_250k``, ``make crossings``
+   * - R39
+     - At the code picked in the 250 kHz range the 1 MHz range ran 2.5 to 2.9 % below four times its f0, from the
+       gate capacitance of the enabled pairs and the excess phase at 1 MHz (failure note 1.18).
+     - serious
+     - Steered slices, a lead across the sources and a shorter pair. The project's rows hold both ranges within
+       ±1 % of 1 : 2 : 4 at every corner, at +0.71 % worst, and ``func`` switches RNG with TRIM static.
+     - ``one_code_500k``, ``one_code_1m``, ``function``, ``function_tt``
+   * - R40
+     - The README said that res_high_po makes no noise, while the degeneration carried 11 to 13 % of the noise power,
+       and the slicing had raised the noise at tt to 60.1 and 57.6 uVrms.
+     - serious
+     - The ``noise`` bench prints each group's share and the datasheet tabulates it. Noise at tt reads 59.1, 56.6
+       and 55.3 uVrms, lower in every range. The 50 uVrms target is listed.
+     - ``noise_*``, the datasheet's noise section
+   * - R41
+     - The supply current at tt in the 1 MHz range was 244.2 uA against the plan's 240 uA.
+     - minor
+     - Each cell takes a quarter of its bias from the DAC, and the supply reads 231.0 uA although the lower ranges
+       now draw the same current as the 1 MHz range.
+     - ``idd_1m``
