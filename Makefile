@@ -12,7 +12,7 @@ RANGE     ?= 1M
 GM_CONFIG := signoff/lowbq_gm.toml
 CROSS     := crossings/lowbq_crossings.toml
 CROSSINGS := ss_hot,ff_cold_low,ss_passives_low,ff_passives_high,ff_hot_low
-WORST     := ff_cold_low
+WORST     := ss_hot
 
 XSCHEM    := xschem -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 MAGIC     := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -112,8 +112,11 @@ model: check-corner netlist model-build
 cross_sim = log=build/crossings/$(1).log; echo "== signoff sim $(CROSS) $(2)"; \
 	  signoff sim --out build/crossings/$(1) $(CROSS) $(2) >$$log 2>&1 || status=1; grep -v '^Not a sign-off' $$log
 
-crossings: crossings-each crossings-worst
-	$(MAKE) crossings-table
+# A listed miss makes a run fail, so every step still runs and the table is
+# written before the status is returned.
+crossings:
+	@status=0; $(MAKE) crossings-each || status=1; $(MAKE) crossings-worst || status=1; \
+	$(MAKE) crossings-table || status=1; exit $$status
 
 # gm_cell probes device operating points, so it runs on the schematic of lowbq_gm
 crossings-each: netlist model-build
@@ -129,7 +132,7 @@ crossings-each: netlist model-build
 # THD takes its samples in each range at that range's crossing of highest
 # thd_dbc in the thd run of crossings-each, as RNG:CROSSING from
 # scripts/worst_crossing.py. cmfb takes them at WORST, the crossing of
-# lowest pm_deg in the first release's run (doc/crossings.rst).
+# lowest pm_deg in crossings-each at this revision (doc/crossings.rst).
 crossings-worst: netlist model-build
 	@mkdir -p build/crossings; status=0; \
 	picks=$$($(PYTHON) scripts/worst_crossing.py build/crossings/thd.log) || exit 1; \

@@ -80,9 +80,10 @@ Range    Nominal          10 samples           Worst against −40 dBc
 =======  ===============  ===================  =====================
 
 The common-mode loops keep at least 55.3 deg of margin at the crossings (ss_hot, 1 MHz range) and every load
-carries its pair's current to within 6.8 % without mismatch. With ten mismatch samples at ff_cold_low, the crossing of
-least margin in the first release's run, the margin is at least 55.4 deg and the load errors stay within −16.9 and
-+10.2 % (limit ±30 %).
+carries its pair's current to within 6.8 % without mismatch. With ten mismatch samples at ss_hot, the crossing of
+least margin in this run, the margin is at least 51.4 deg in the 1 MHz range (limit 50 deg) and the load errors
+stay within −14.3 and +8.2 % (limit ±30 %). At ff_cold_low, the crossing of least margin in the first release's
+run, ten samples gave at least 55.4 deg and −16.9 to +10.2 %.
 
 4. Blocks
 =========

@@ -512,7 +512,7 @@ from the second, of the slice as built.
      - The V2 loop's margin misses 60 deg, and with mismatch reaches 53.6 deg at ss in the 1 MHz range, which no
        locked row runs.
      - minor
-     - Listed against the 60 deg target. The crossing run with ten samples at ff_cold_low reads 55.4 deg.
+     - Listed against the 60 deg target. The crossing run with ten samples at ss_hot reads 51.4 deg at worst.
      - ``cmfb_pm_target``, ``make crossings``
    * - R37
      - The note gave code 13 at ss in every range (the 1 MHz range picks 12), the middle tail's margin as 54 mV

@@ -199,7 +199,7 @@ The targets are listed below. CORNER is one of tt, ss and ff, and RANGE one of 2
 | `make model CORNER=ss RANGE=1M` | the `model` bench at one corner, then the long records on the model alone (THD against amplitude and tone, noise spectrum) with the transistors at 200 and 400 mVpp and the integrated noise, into `build/model/CORNER_RANGE/` |
 | `make model-records` | after `make check`: the same long records, in the 250 kHz and 1 MHz ranges at tt, from the fits of the sign-off run, into `build/model/tt_1M/` and `build/model/tt_250k/` |
 | `make datasheet` | `make model-records`, then `doc/datasheet.rst` and its plots |
-| `make crossings` | block benches, trim, ac, thd and cmfb in all three ranges at the five crossings, then thd with 10 mismatch samples in every range at that range's crossing of least THD margin, and cmfb with 10 at ff_cold_low, into `build/crossings/` |
+| `make crossings` | block benches, trim, ac, thd and cmfb in all three ranges at the five crossings, then thd with 10 mismatch samples in every range at that range's crossing of least THD margin, and cmfb with 10 at ss_hot, into `build/crossings/` |
 | `make test` | pytest on the trim picker, the measurements, the netlist script, the model fit and the datasheet |
 | `make signoff` | `signoff run signoff/lowbq.toml` |
 | `make release` | `signoff run --release` on each configuration, which allows no open item |
