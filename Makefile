@@ -60,10 +60,21 @@ doc/%_schematic.png: xschem/%.sch
 # Layout of lowbq_gm
 # ----------------------------------------------------------------------------
 
-# The layout script still draws the unsliced cell of the first release, so
-# these targets stop until it is redrawn for the slices (signoff/pending).
-layout extract:
-	@echo "make: layout/lowbq_gm.tcl draws the unsliced cell; it is not redrawn for the slices yet" >&2; exit 1
+# The script exits non-zero on any error of Magic's full DRC
+layout: build/layout/lowbq_gm.mag
+
+build/layout/lowbq_gm.mag: layout/lowbq_gm.tcl
+	$(MAGIC) layout/lowbq_gm.tcl </dev/null || { rm -f $@; exit 1; }
+
+# Magic's netlist, then the same with its parallel units folded, which the
+# filter's benches simulate
+EXTRACTED := build/extracted/lowbq_gm.merged.spice
+
+extract: $(EXTRACTED)
+
+$(EXTRACTED): build/layout/lowbq_gm.mag build/netlist/lowbq_gm.spice scripts/merge_units.py
+	signoff extract $(GM_CONFIG) lowbq_gm
+	$(PYTHON) scripts/merge_units.py build/extracted/lowbq_gm.spice $@
 
 # PYTHON_EXE names the machine's Python with the klayout module
 layout-png: extract
@@ -97,7 +108,7 @@ trim: check-corner netlist model-build
 	signoff sim $(CONFIG) trim_codes --corner $(CORNER) --at rng=$(rng_$(RANGE))
 
 # The fit and f0 as sign-off runs them, then the long records on the model
-model: check-corner netlist model-build
+model: check-corner netlist extract model-build
 	signoff sim $(CONFIG) model --corner $(CORNER) --at rng=$(rng_$(RANGE)) --samples 0
 	$(PYTHON) benches/model_records.py build/signoff/lowbq.sim.model/spec/model/$(CORNER)_rng_$(rng_$(RANGE)).0 \
 	  build/model/$(CORNER)_$(RANGE)
@@ -119,7 +130,7 @@ crossings:
 	$(MAKE) crossings-table || status=1; exit $$status
 
 # gm_cell probes device operating points, so it runs on the schematic of lowbq_gm
-crossings-each: netlist model-build
+crossings-each: netlist extract model-build
 	@mkdir -p build/crossings; status=0; \
 	$(call cross_sim,gm_cell,gm_cell --corner $(CROSSINGS) --schematic -j 3); \
 	$(call cross_sim,dac_cell,dac_cell --corner $(CROSSINGS) -j 3); \
@@ -133,7 +144,7 @@ crossings-each: netlist model-build
 # thd_dbc in the thd run of crossings-each, as RNG:CROSSING from
 # scripts/worst_crossing.py. cmfb takes them at WORST, the crossing of
 # lowest pm_deg in crossings-each at this revision (doc/crossings.rst).
-crossings-worst: netlist model-build
+crossings-worst: netlist extract model-build
 	@mkdir -p build/crossings; status=0; \
 	picks=$$($(PYTHON) scripts/worst_crossing.py build/crossings/thd.log) || exit 1; \
 	for pick in $$picks; do \
@@ -152,7 +163,7 @@ crossings-table:
 test: netlist
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff: netlist model-build
+signoff: netlist extract model-build
 	signoff run $(CONFIG)
 
 # ----------------------------------------------------------------------------
@@ -171,12 +182,12 @@ datasheet: model-records
 	$(PYTHON) scripts/datasheet.py
 
 # The release bars on every configuration; nothing may be open
-release: netlist model-build
+release: netlist extract model-build
 	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "== signoff run $$config --release"; signoff run $$config --release; done
 
 # Every configuration in signoff/, the datasheet from those runs, then the open items
-check: test netlist model-build
+check: test netlist extract model-build
 	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "== signoff run $$config"; signoff run $$config; done
 	$(MAKE) datasheet

@@ -1,57 +1,51 @@
 # =============================================================================
-# lowbq_gm.tcl  Magic layout of the lowbq_gm transconductor
+# lowbq_gm.tcl  Magic layout of the sliced lowbq_gm transconductor
 # =============================================================================
 
 # -----------------------------------------------------------------------------
 # Size table
 # -----------------------------------------------------------------------------
-# The values must equal those of make_lowbq_gm.py. Where the schematic gives
-# mult, W is the width of one unit and *_units is mult. Elsewhere W is the
-# whole device, drawn as *_units units per side of nf fingers each.
+# The sizes must equal those of xschem/make_lowbq_gm_slice.py and
+# xschem/lowbq_gm.sch. Every device is drawn as units of one finger, and a
+# schematic mult of n is n units. The 5/3.3 pair devices are two units of 2.5
+# each, so that each slice's pair is a cross-coupled quad.
 
-# input pair M1/M2 (nfet_01v8_lvt)
-set pair_w         16.0
-set pair_l          4.5
-set pair_units      2
-set pair_nf         2
-
-# loads M5/M6 (pfet_01v8_lvt), per schematic unit
-set load_w          2.0
+# slice (four of them)
+set pair_w          2.5    ;# M1/M2 nfet_01v8_lvt, two units each
+set pair_l          3.3
+set steer_w         1.0    ;# M9/M10 nfet_01v8
+set steer_l         0.5
+set dump_w          0.42   ;# M11/M12 pfet_01v8
+set dump_l          0.5
+set degen_l        15.0    ;# R1/R2 res_high_po_0p69
+set lead_w          7.0    ;# C1/C2 cap_mim_m3_1
+set middle_w        4.0    ;# M19 nfet_01v8, 8 units
+set middle_l        4.0
+set half_w          4.0    ;# M3/M4 nfet_01v8, 8 units each
+set half_l          8.0
+set load_w          2.0    ;# M5/M6 pfet_01v8_lvt, 4 units each
 set load_l          2.0
-set load_units     18
-set load_nf         2   ;# schematic units in one drawn unit
-set load_rows       2
-
-# cascodes M7/M8 (pfet_01v8_lvt)
-set casc_w         36.0
+set casc_w          4.0    ;# M7/M8 pfet_01v8_lvt, 4 units each
 set casc_l          1.0
-set casc_units      4
-set casc_nf         2
 
-# tail M3, bias diode M4 and M17 (nfet_01v8), per unit
-set tail_w          4.0
-set tail_l          4.0
-set tail_units     36
-set diode_units     4
-set tail_rows       4
-
-# CMFB tails M13/M14 (nfet_01v8)
-set dda_tail_w      4.0
-set dda_tail_l      8.0
-
-# CMFB sense devices M9..M12 (nfet_01v8_lvt)
-set sense_w         1.0
+# cell
+set sense_w         1.5    ;# M40..M43 nfet_01v8_lvt
 set sense_l         8.0
-
-# CMFB mirror M15/M16 and cascode bias diode M18 (pfet_01v8_lvt)
-set mirror_w        2.0
-set mirror_l        4.0
-set cbias_w         0.5
+set dda_w           8.0    ;# M44/M45 nfet_01v8, 2 units each
+set dda_l           8.0
+set mirror_w        1.0    ;# M46/M47 pfet_01v8_lvt
+set mirror_l        1.0
+set cbias_w         0.5    ;# M12 pfet_01v8_lvt
 set cbias_l         4.0
-
-# Miller capacitors C1/C2 (cap_mim_m3_1)
-set cap_w          17.0
-set cap_l          17.0
+set cref_w          2.0    ;# M51 pfet_01v8_lvt
+set cref_l          2.0
+set mcap_w         20.0    ;# M48 pfet_01v8, 10 units
+set mcap_l         10.0
+set comp_l         10.0    ;# R2 res_high_po_0p35
+set logic_w         1.0    ;# M17, M20, M22, M26, M27, M30..M33
+set logic_l         0.5
+set inv_w           0.5    ;# M21/M23 nfet_01v8
+set inv_l           0.5
 
 # -----------------------------------------------------------------------------
 # Drawing rules, in internal units of 5 nm
@@ -62,20 +56,22 @@ set track_pitch   140
 set trunk_w        90
 set trunk_pitch   150
 set unit_gap      120
+set res_gap       300
 set row_margin    100
 set ring_w        120
 set tap_h         100
 set ring_space    160
 set group_gap     300
 set well_margin   100
+set well_gap      800
+set cap_pitch    1900
+set cap_space     600
 
 set root [file normalize [file dirname [info script]]/..]
 set out  $root/build/layout
 file mkdir $out
 foreach old [glob -nocomplain $out/*.mag] { file delete $old }
 cd $out
-
-proc finger {total count} { expr {round(double($total) / $count * 200.0) / 200.0} }
 
 proc rect {layer x1 y1 x2 y2} {
   box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
@@ -104,8 +100,9 @@ proc via3 {x y} {
 # -----------------------------------------------------------------------------
 # Device cells
 # -----------------------------------------------------------------------------
-# Each generated cell is read back from its .mag to find the source/drain
-# contacts and the gate contacts, which the wiring below lands on.
+# Each generated cell is read back from its .mag to find the contacts that
+# the wiring lands on. A transistor's are its source/drain and gate contacts,
+# a resistor's its bottom and top heads.
 
 array set device {}
 
@@ -129,15 +126,25 @@ proc mag_rects {file layers} {
   return [lsort -integer -index 0 $found]
 }
 
-proc make_fet {key model w l nf} {
-  global device
+proc make_fet {key model w l} {
+  global device unit_gap
   set name [magic::gencell_makecell sky130::sky130_fd_pr__$model \
-              w $w l $l nf $nf m 1 guard 0 topc 1 botc 0]
+              w $w l $l nf 1 m 1 guard 0 topc 1 botc 0]
   load $name
   save $name
   set sd   [mag_rects $name.mag {ndiffc pdiffc}]
   set gate [mag_rects $name.mag {polycont}]
-  set device($key) [list $name $sd $gate]
+  set device($key) [list $name $sd $gate $unit_gap]
+}
+
+proc make_res {key model w l} {
+  global device res_gap
+  set name [magic::gencell_makecell sky130::sky130_fd_pr__$model \
+              w $w l $l m 1 nx 1 guard 0 dummy 0]
+  load $name
+  save $name
+  set heads [lsort -integer -index 1 [mag_rects $name.mag {xpolycontact}]]
+  set device($key) [list $name [lrange $heads 0 0] [lrange $heads 1 1] $res_gap]
 }
 
 proc make_cap {key w l} {
@@ -149,70 +156,70 @@ proc make_cap {key w l} {
   set device($key) [list $name [mag_rects $name.mag {metal3}] [mag_rects $name.mag {mimcapcontact}]]
 }
 
-set pair_finger [finger $pair_w [expr {$pair_units * $pair_nf}]]
-set casc_finger [finger $casc_w [expr {$casc_units * $casc_nf}]]
-
-# A load count that the finger count does not divide is drawn one finger a unit
-if {$load_units % $load_nf != 0} { set load_nf 1 }
-
-make_fet pair     nfet_01v8_lvt $pair_finger $pair_l   $pair_nf
-make_fet pair_x   nfet_01v8_lvt $pair_finger $pair_l   1
-make_fet load     pfet_01v8_lvt $load_w      $load_l   $load_nf
-make_fet load_x   pfet_01v8_lvt $load_w      $load_l   1
-make_fet casc     pfet_01v8_lvt $casc_finger $casc_l   $casc_nf
-make_fet casc_x   pfet_01v8_lvt $casc_finger $casc_l   1
-make_fet tail     nfet_01v8     $tail_w      $tail_l   1
-make_fet dtail    nfet_01v8     $dda_tail_w  $dda_tail_l 1
-make_fet sense    nfet_01v8_lvt $sense_w     $sense_l  1
-make_fet mirror   pfet_01v8_lvt $mirror_w    $mirror_l 1
-make_fet cbias    pfet_01v8_lvt $cbias_w     $cbias_l  1
-make_cap cap      $cap_w $cap_l
+make_fet pair     nfet_01v8_lvt $pair_w   $pair_l
+make_fet steer    nfet_01v8     $steer_w  $steer_l
+make_fet inv      nfet_01v8     $inv_w    $inv_l
+make_fet nlogic   nfet_01v8_lvt $logic_w  $logic_l
+make_fet middle   nfet_01v8     $middle_w $middle_l
+make_fet half     nfet_01v8     $half_w   $half_l
+make_fet dda      nfet_01v8     $dda_w    $dda_l
+make_fet sense    nfet_01v8_lvt $sense_w  $sense_l
+make_fet dump     pfet_01v8     $dump_w   $dump_l
+make_fet plogic   pfet_01v8     $logic_w  $logic_l
+make_fet pswitch  pfet_01v8_lvt $logic_w  $logic_l
+make_fet load     pfet_01v8_lvt $load_w   $load_l
+make_fet casc     pfet_01v8_lvt $casc_w   $casc_l
+make_fet mirror   pfet_01v8_lvt $mirror_w $mirror_l
+make_fet cbias    pfet_01v8_lvt $cbias_w  $cbias_l
+make_fet cref     pfet_01v8_lvt $cref_w   $cref_l
+make_fet mcap     pfet_01v8     $mcap_w   $mcap_l
+make_res degen    res_high_po_0p69 0.69 $degen_l
+make_res comp     res_high_po_0p35 0.35 $comp_l
+make_cap lead     $lead_w $lead_w
 
 # -----------------------------------------------------------------------------
-# Placement patterns
+# Nets
 # -----------------------------------------------------------------------------
+# The order of the trunks, left to right. Each row's tracks follow it too.
+# outp and outn sit mirrored about cmfb, a static trunk between each of
+# them and cmfb, so that cmfb couples little and equally to both.
 
-# Common-centroid order ABBA for an even count per side, else ABAB
-proc centroid {count} {
-  set order {}
-  if {$count % 2 == 0} {
-    for {set i 0} {$i < $count / 2} {incr i} { lappend order A B B A }
-  } else {
-    for {set i 0} {$i < $count} {incr i} { lappend order A B }
-  }
-  return $order
-}
+set ports {inp inn outp outn senp senn vcm cmfb ib en1 en2 vdd vss}
 
-proc alternate {source drain nf} {
-  set nets [list $source]
-  for {set i 0} {$i < $nf} {incr i} {
-    lappend nets [expr {$i % 2 == 0 ? $drain : $source}]
-  }
-  return $nets
+set trunk_order {vss ib inp inn vcm senp senn}
+foreach k {0 1 2 3} {
+  lappend trunk_order source_p$k source_n$k tail$k load_n$k load_p$k
 }
+lappend trunk_order replica_source replica_tail replica_switch replica_drain load_bias \
+  en1b load1 outp en1 cmfb en2 outn load2 en2b cascode_bias mirror comp_ref compensation dda_a dda_b vdd
 
-proc split_rows {order rows} {
-  set per [expr {int(ceil([llength $order] / double($rows)))}]
-  set result {}
-  for {set r 0} {$r < $rows} {incr r} {
-    lappend result [lrange $order [expr {$r * $per}] [expr {($r + 1) * $per - 1}]]
-  }
-  return $result
-}
+# gates of each slice's loads and switches
+set load_gate {cmfb load1 load2 load2}
+set slice_on  {vdd en1 en2 en2}
 
 # -----------------------------------------------------------------------------
 # Row builder
 # -----------------------------------------------------------------------------
 # A row is units side by side, source/drain tracks on metal2 below and gate
 # tracks above. A unit is {device gate {nets of the contacts, left to right}};
-# a gate of "-" ties the unit as a dummy to its contacts.
+# a gate of "-" ties the unit as a dummy to its contacts. A resistor's bottom
+# head is its contact below and its top head its gate.
 
 set tracks {}
 set taps {}
+set rows {}
 set inst_count 0
 
+proc by_trunk {nets} {
+  global trunk_order
+  lsort -command {apply {{a b} {
+    global trunk_order
+    expr {[lsearch -exact $trunk_order $a] - [lsearch -exact $trunk_order $b]}
+  }}} $nets
+}
+
 proc build_row {x0 y0 units} {
-  global device tracks taps tap_h track_pitch track_w unit_gap row_margin inst_count
+  global device tracks taps rows tap_h track_pitch track_w row_margin inst_count
 
   set below {}
   set above {}
@@ -221,9 +228,13 @@ proc build_row {x0 y0 units} {
     foreach net $nets { if {[lsearch -exact $below $net] < 0} { lappend below $net } }
     if {$gate ne "-" && [lsearch -exact $above $gate] < 0} { lappend above $gate }
   }
+  set below [by_trunk $below]
+  set above [by_trunk $above]
+  lappend rows [lsort -unique [concat $below $above]]
 
   lappend taps $y0
   set track_y [dict create]
+  set reach [dict create]
   set y [expr {$y0 + $tap_h + $row_margin}]
   foreach net $below {
     dict set track_y below,$net $y
@@ -236,17 +247,17 @@ proc build_row {x0 y0 units} {
   set placed {}
   foreach unit $units {
     lassign $unit key gate nets
-    lassign $device($key) name sd gates
+    lassign $device($key) name sd gates gap
     set dy [expr {$contact_y - [lindex $sd 0 1]}]
     set dx [expr {$x - [lindex $sd 0 0] + 12}]
     box values $dx $dy $dx $dy
     getcell $name child 0 0
     identify unit[incr inst_count]
     lappend placed [list $dx $dy $unit]
-    set x [expr {$dx + [lindex $sd end 2] + 12 + $unit_gap}]
+    set x [expr {$dx + [lindex $sd end 2] + 12 + $gap}]
     foreach g $gates { set gate_top [expr {max($gate_top, $dy + [lindex $g 3] + 6)}] }
   }
-  set right [expr {$x - $unit_gap}]
+  set right [expr {$x - $gap}]
 
   set y [expr {$gate_top + $row_margin}]
   foreach net $above {
@@ -267,6 +278,7 @@ proc build_row {x0 y0 units} {
       set ty [dict get $track_y below,$net]
       rect metal1 [expr {$cx - 23}] [expr {$ty - 32}] [expr {$cx + 23}] [expr {$dy + $y2}]
       via1 $cx $ty
+      dict lappend reach below,$net $cx
     }
 
     # gate contacts joined, then up to the gate track
@@ -284,13 +296,32 @@ proc build_row {x0 y0 units} {
       set ty [dict get $track_y above,$gate]
       rect metal1 [expr {$cx - 23}] $gy1 [expr {$cx + 23}] [expr {$ty + 32}]
       via1 $cx $ty
+      dict lappend reach above,$gate $cx
     }
   }
 
   dict for {tag ty} $track_y {
-    lappend tracks [list [lindex [split $tag ,] 1] $ty $x0 $right]
+    set xs [expr {[dict exists $reach $tag] ? [dict get $reach $tag] : {}}]
+    lappend tracks [list [lindex [split $tag ,] 1] $ty $x0 $right $xs]
   }
   return [list $right $top]
+}
+
+# Rows stacked from y0 up inside a guard ring of the given kind
+proc build_group {kind x0 y0 row_list} {
+  global ring_w ring_space
+  set y [expr {$y0 + $ring_w + $ring_space}]
+  set row_x [expr {$x0 + $ring_w + $ring_space}]
+  set first [llength $::taps]
+  set width 0
+  foreach units $row_list {
+    lassign [build_row $row_x $y $units] right y
+    set width [expr {max($width, $right)}]
+  }
+  set box [list $x0 $y0 [expr {$width + $ring_space + $ring_w}] [expr {$y + $ring_space + $ring_w}]]
+  ring $kind {*}$box
+  tap_strips $kind $box [lrange $::taps $first end]
+  return $box
 }
 
 # Guard ring of tap diffusion, contacted up to metal1
@@ -312,15 +343,22 @@ proc ring {kind x1 y1 x2 y2} {
 
 # Tap strip under every row, joined to the ring at both ends, to keep every
 # diffusion within the 15 um latch-up distance (LU.2, LU.3)
-proc tap_strips {kind x1 y1 x2 y2} {
-  global taps tap_h
+proc tap_strips {kind box ys} {
+  global tap_h
+  lassign $box x1 y1 x2 y2
   if {$kind eq "p"} { set diff psubdiff; set cont psubdiffcont } else { set diff nsubdiff; set cont nsubdiffcont }
-  foreach y $taps {
-    if {$y < $y1 || $y > $y2} { continue }
+  foreach y $ys {
     rect $diff   $x1 $y $x2 [expr {$y + $tap_h}]
     rect $cont   [expr {$x1 + 30}] [expr {$y + 30}] [expr {$x2 - 30}] [expr {$y + $tap_h - 30}]
     rect locali  [expr {$x1 + 10}] [expr {$y + 10}] [expr {$x2 - 10}] [expr {$y + $tap_h - 10}]
   }
+}
+
+proc nwell_over {box} {
+  global well_margin
+  lassign $box x1 y1 x2 y2
+  rect nwell [expr {$x1 - $well_margin - 80}] [expr {$y1 - $well_margin - 80}] \
+             [expr {$x2 + $well_margin + 80}] [expr {$y2 + $well_margin + 80}]
 }
 
 # -----------------------------------------------------------------------------
@@ -331,159 +369,222 @@ proc dummy {key supply} {
   return [list $key - [list $supply $supply]]
 }
 
-proc share {total parts index} {
-  expr {$total / $parts + ($index < $total % $parts ? 1 : 0)}
+proc repeat {count unit} {
+  lrepeat $count $unit
 }
 
-# tail array, the diodes and M17 in its centre column
+# Tail array: each slice's half tails (ABBA) around its middle tail, one row
+# of the slice on each side of the bias diode row
+proc tail_row {k} {
+  set a [list half ib [list vss source_p$k]]
+  set b [list half ib [list vss source_n$k]]
+  set m [list middle ib [list vss tail$k]]
+  concat [list [dummy half vss]] [list $a $b $b $a] [repeat 4 $m] [list $a $b $b $a] [list [dummy half vss]]
+}
 
-set tail_rows_units {}
-set tail_columns 0
-for {set r 0} {$r < $tail_rows} {incr r} {
-  set tail_count  [share $tail_units $tail_rows $r]
-  set diode_count [share $diode_units $tail_rows [expr {$tail_rows - 1 - $r}]]
-  set left  [expr {$r % 2 == 0 ? $tail_count / 2 : $tail_count - $tail_count / 2}]
-  set right [expr {$tail_count - $left}]
-  set units {}
-  for {set i 0} {$i < $left} {incr i} { lappend units {tail ib {vss tail}} }
-  for {set i 0} {$i < $diode_count / 2} {incr i} { lappend units {tail ib {vss ib}} }
-  if {$r == $tail_rows / 2} {
-    lappend units {tail ib {vss cascode_bias}}
+set replica_row [concat [repeat 3 [dummy half vss]] [list [dummy middle vss]] \
+  [repeat 2 {half ib {vss replica_source}}] [repeat 2 {middle ib {vss replica_tail}}] \
+  [repeat 2 {half ib {vss replica_source}}] [list [dummy middle vss]] [repeat 3 [dummy half vss]]]
+
+set diode_row [concat [list [dummy half vss]] [repeat 2 [dummy middle vss]] \
+  [list {dda ib {vss dda_a}} {dda ib {vss dda_b}} {middle ib {vss cascode_bias}} {middle ib {vss ib}} \
+        {middle ib {vss comp_ref}} {middle ib {vss comp_ref}} {middle ib {vss ib}} {middle ib {vss cascode_bias}} \
+        {dda ib {vss dda_b}} {dda ib {vss dda_a}}] \
+  [repeat 2 [dummy middle vss]] [list [dummy half vss]]]
+
+set tail_rows [list $replica_row [tail_row 3] [tail_row 2] [tail_row 1] [tail_row 0] $diode_row \
+  [tail_row 0] [tail_row 1] [tail_row 2] [tail_row 3] $replica_row]
+
+# Input pairs: a cross-coupled quad for each slice, slice 0's quad in the
+# middle and the replica pair at the end. A quad keeps its slice's drain
+# wiring short, because the drain nets reach the output while the slice is on.
+set quad_order {3 1 0 2}
+
+proc pair_unit {side k} {
+  if {$side eq "A"} {
+    list pair inp [list source_p$k drain_n$k]
   } else {
-    lappend units [dummy tail vss]
+    list pair inn [list source_n$k drain_p$k]
   }
-  for {set i [expr {$diode_count / 2}]} {$i < $diode_count} {incr i} { lappend units {tail ib {vss ib}} }
-  for {set i 0} {$i < $right} {incr i} { lappend units {tail ib {vss tail}} }
-  set tail_columns [expr {max($tail_columns, [llength $units])}]
-  lappend tail_rows_units $units
 }
-
-# Shorter rows are filled with dummies, so the array stays rectangular
-set filled {}
-foreach units $tail_rows_units {
-  while {[llength $units] < $tail_columns} {
-    if {[llength $units] % 2 == 0} { set units [linsert $units 0 [dummy tail vss]] } else { lappend units [dummy tail vss] }
-  }
-  lappend filled [concat [list [dummy tail vss]] $units [list [dummy tail vss]]]
+set replica_pair {pair vcm {replica_source replica_switch}}
+set pair_first  [list [dummy pair vss]]
+set pair_second [list [dummy pair vss]]
+foreach k $quad_order {
+  lappend pair_first  [pair_unit A $k] [pair_unit B $k]
+  lappend pair_second [pair_unit B $k] [pair_unit A $k]
 }
-set tail_rows_units $filled
+lappend pair_first  $replica_pair [dummy pair vss]
+lappend pair_second $replica_pair [dummy pair vss]
 
-set dda_tail_units [list [dummy dtail vss] {dtail ib {vss dda_a}} {dtail ib {vss dda_b}} [dummy dtail vss]]
+# Degeneration, each slice's two resistors side by side in the quad order
+set res_row [list {degen vss {vss}}]
+foreach k $quad_order { lappend res_row [list degen tail$k [list source_p$k]] [list degen tail$k [list source_n$k]] }
+lappend res_row {degen replica_tail {replica_source}} {degen vss {vss}} {comp compensation {cmfb}}
 
-set sense_units [list [dummy sense vss] \
-  {sense senp {dda_a mirror}} {sense vcm {dda_a cmfb}} \
-  {sense vcm {dda_b cmfb}} {sense senn {dda_b mirror}} [dummy sense vss]]
+# Current steering in the quad order; replica switch and the enable
+# inverters' pull-downs
+set steer_row [list [dummy steer vss]]
+foreach k $quad_order {
+  set on [lindex $slice_on $k]
+  lappend steer_row [list steer $on [list drain_n$k outn]] [list steer $on [list drain_p$k outp]]
+}
+lappend steer_row [dummy steer vss] {steer vdd {replica_switch load_bias}} \
+  {inv en1 {vss en1b}} {inv en2 {vss en2b}}
 
-# A matched pair in one row, centroid order, a dummy at each end
-proc matched_row {key dummy_key supply units gate_a nets_a gate_b nets_b} {
-  set row [list [dummy $dummy_key $supply]]
-  foreach side [centroid $units] {
-    if {$side eq "A"} {
-      lappend row [list $key $gate_a $nets_a]
+# CMFB sense pairs, and the switches that tie load1/load2 to the replica
+set sense_row [list [dummy sense vss] {sense senp {dda_a mirror}} {sense vcm {dda_a cmfb}} \
+  {sense vcm {dda_b cmfb}} {sense senn {dda_b mirror}} [dummy sense vss] \
+  {nlogic en1 {load_bias load1}} {nlogic en2 {load_bias load2}}]
+
+# Dump switches in the quad order, and the enable logic
+set dump_row [list [dummy dump vdd]]
+foreach k $quad_order {
+  set on [lindex $slice_on $k]
+  lappend dump_row [list dump $on [list vdd drain_n$k]] [list dump $on [list vdd drain_p$k]]
+}
+lappend dump_row [dummy dump vdd] {plogic en1 {vdd en1b}} {plogic en2 {vdd en2b}} \
+  {plogic en1 {vdd load1}} {plogic en2 {vdd load2}}
+
+set pbias_row [list [dummy mirror vdd] {mirror mirror {vdd mirror}} {mirror mirror {vdd cmfb}} \
+  [dummy mirror vdd] {cbias cascode_bias {vdd cascode_bias}} {cref comp_ref {vdd comp_ref}} \
+  {pswitch en1b {load1 load_bias}} {pswitch en2b {load2 load_bias}}]
+
+# Loads and cascodes: rows alternate, each two mirrored halves of a quad per
+# slice like the pairs, the replica's units at the row's ends
+proc pmos_row {key} {
+  global load_gate
+  foreach k {0 1 2 3} {
+    if {$key eq "load"} {
+      set a($k) [list load [lindex $load_gate $k] [list vdd load_n$k]]
+      set b($k) [list load [lindex $load_gate $k] [list vdd load_p$k]]
     } else {
-      lappend row [list $key $gate_b $nets_b]
+      set a($k) [list casc cascode_bias [list load_n$k outn]]
+      set b($k) [list casc cascode_bias [list load_p$k outp]]
     }
   }
-  lappend row [dummy $dummy_key $supply]
-}
-
-set pair_units_list [matched_row pair pair_x vss $pair_units \
-  inp [alternate tail outn $pair_nf] inn [alternate tail outp $pair_nf]]
-
-set casc_units_list [matched_row casc casc_x vdd $casc_units \
-  cascode_bias [alternate load_n outn $casc_nf] cascode_bias [alternate load_p outp $casc_nf]]
-
-set load_drawn [expr {$load_units / $load_nf}]
-set load_rows_units {}
-foreach order [split_rows [centroid $load_drawn] $load_rows] {
-  set units [list [dummy load_x vdd]]
-  foreach side $order {
-    if {$side eq "A"} {
-      lappend units [list load cmfb [alternate vdd load_n $load_nf]]
-    } else {
-      lappend units [list load cmfb [alternate vdd load_p $load_nf]]
-    }
+  if {$key eq "load"} {
+    set replica {load load_bias {vdd replica_drain}}
+  } else {
+    set replica {casc cascode_bias {replica_drain load_bias}}
   }
-  lappend units [dummy load_x vdd]
-  lappend load_rows_units $units
+  set row [list [dummy $key vdd] $replica]
+  foreach k {3 2 1 0} { lappend row $a($k) }
+  foreach k {0 1 2 3} { lappend row $b($k) }
+  foreach k {3 2 1 0} { lappend row $b($k) }
+  foreach k {0 1 2 3} { lappend row $a($k) }
+  lappend row $replica [dummy $key vdd]
 }
 
-set bias_units [list [dummy mirror vdd] {mirror mirror {vdd mirror}} \
-  {mirror mirror {vdd cmfb}} [dummy mirror vdd] {cbias cascode_bias {vdd cascode_bias}}]
+set pmos_rows [list $dump_row $pbias_row]
+foreach index {0 1} {
+  lappend pmos_rows [pmos_row load] [pmos_row casc]
+}
+
+# Compensation capacitor in its own well on the compensation node
+set mcap_row [repeat 10 {mcap comp_ref {compensation compensation}}]
 
 # -----------------------------------------------------------------------------
 # Floorplan
 # -----------------------------------------------------------------------------
-# Miller capacitors on the left, a column of metal3 trunks, then the device
-# groups stacked from the tail array up to the PMOS block.
+# A column of metal3 trunks on the left, then the groups stacked from the
+# tail array up to the compensation capacitor. The lead capacitors stand in a
+# column to the right of the pair group and reach their trunks on metal4.
 
 load lowbq_gm
 box values 0 0 0 0
 
-set trunk_nets {vss vdd ib tail outp outn cmfb cascode_bias mirror dda_a dda_b load_n load_p}
+set group_x 0
+set trunk_count 0
 
-lassign $device(cap) cap_name cap_m3 cap_top
-set cap_left   [lindex $cap_m3 0 0]
-set cap_right  [tcl::mathfunc::max {*}[lmap r $cap_m3 {lindex $r 2}]]
-set cap_bottom [tcl::mathfunc::min {*}[lmap r $cap_m3 {lindex $r 1}]]
-set cap_height [expr {-2 * $cap_bottom}]
-set cap_x      [expr {-$cap_left}]
-set trunk_x0   [expr {$cap_x + $cap_right + 400}]
-set group_x    [expr {$trunk_x0 + [llength $trunk_nets] * $trunk_pitch + 200}]
-set row_x      [expr {$group_x + $ring_w + $ring_space}]
-
-# NMOS bias group: tail array, CMFB tails, CMFB sense row
-set y [expr {$ring_w + $ring_space}]
-set width 0
-set group_bottom 0
-foreach units [concat $tail_rows_units [list $dda_tail_units $sense_units]] {
-  lassign [build_row $row_x $y $units] right y
-  set width [expr {max($width, $right)}]
+# Nets of more than one row or group are on a trunk; the trunk column width
+# is known once the rows are listed, so the groups are placed after it.
+proc count_nets {row_lists} {
+  set seen [dict create]
+  foreach units $row_lists {
+    set nets {}
+    foreach unit $units {
+      lassign $unit key gate unit_nets
+      lappend nets {*}$unit_nets
+      if {$gate ne "-"} { lappend nets $gate }
+    }
+    foreach net [lsort -unique $nets] { dict incr seen $net }
+  }
+  return $seen
 }
-set bias_ring [list $group_x $group_bottom [expr {$width + $ring_space + $ring_w}] [expr {$y + $ring_space + $ring_w}]]
-ring p {*}$bias_ring
-tap_strips p {*}$bias_ring
 
-# input pair
-set group_bottom [expr {[lindex $bias_ring 3] + $group_gap}]
-set y [expr {$group_bottom + $ring_w + $ring_space}]
-lassign [build_row $row_x $y $pair_units_list] right y
-set pair_ring [list $group_x $group_bottom [expr {$right + $ring_space + $ring_w}] [expr {$y + $ring_space + $ring_w}]]
-ring p {*}$pair_ring
-tap_strips p {*}$pair_ring
+set all_rows [concat $tail_rows [list $sense_row $steer_row $pair_first $pair_second $res_row] $pmos_rows [list $mcap_row]]
+set seen [count_nets $all_rows]
+set trunk_nets {}
+foreach net $trunk_order {
+  set rows_of [expr {[dict exists $seen $net] ? [dict get $seen $net] : 0}]
+  if {$rows_of > 1 || [string match source_* $net] || ([lsearch -exact $ports $net] >= 0 && $rows_of > 0)} {
+    lappend trunk_nets $net
+  }
+}
+set local_nets {}
+foreach k {0 1 2 3} { lappend local_nets drain_n$k drain_p$k }
+
+foreach net [dict keys $seen] {
+  if {[lsearch -exact $trunk_order $net] < 0 && [lsearch -exact $local_nets $net] < 0} {
+    puts stderr "lowbq_gm.tcl: net $net has no place in the trunk order"
+    exit 1
+  }
+}
+
+set trunk_x0 200
+set group_x  [expr {$trunk_x0 + [llength $trunk_nets] * $trunk_pitch + 300}]
+
+# NMOS tail array
+set tail_ring [build_group p $group_x 0 $tail_rows]
+
+# Pairs, degeneration, switches and CMFB sense
+set pair_bottom [expr {[lindex $tail_ring 3] + $group_gap}]
+set pair_ring [build_group p $group_x $pair_bottom \
+  [list $sense_row $res_row $pair_first $pair_second $steer_row]]
 
 # PMOS group in one n-well
-set group_bottom [expr {[lindex $pair_ring 3] + $group_gap + $well_margin + 200}]
-set y [expr {$group_bottom + $ring_w + $ring_space}]
-set width 0
-foreach units [concat [list $casc_units_list] $load_rows_units [list $bias_units]] {
-  lassign [build_row $row_x $y $units] right y
-  set width [expr {max($width, $right)}]
-}
-set pmos_ring [list $group_x $group_bottom [expr {$width + $ring_space + $ring_w}] [expr {$y + $ring_space + $ring_w}]]
-ring n {*}$pmos_ring
-tap_strips n {*}$pmos_ring
-lassign $pmos_ring x1 y1 x2 y2
-rect nwell [expr {$x1 - $well_margin - 80}] [expr {$y1 - $well_margin - 80}] \
-           [expr {$x2 + $well_margin + 80}] [expr {$y2 + $well_margin + 80}]
+set pmos_bottom [expr {[lindex $pair_ring 3] + $group_gap + $well_margin + 200}]
+set pmos_ring [build_group n $group_x $pmos_bottom $pmos_rows]
+nwell_over $pmos_ring
 
-set top [expr {[lindex $pmos_ring 3] + $well_margin + 80}]
+# Compensation capacitor in a well of its own
+set mcap_bottom [expr {[lindex $pmos_ring 3] + $well_gap + 2 * ($well_margin + 80)}]
+set mcap_ring [build_group n $group_x $mcap_bottom [list $mcap_row]]
+nwell_over $mcap_ring
+
+set top [expr {[lindex $mcap_ring 3] + $well_margin + 80}]
 
 # -----------------------------------------------------------------------------
 # Trunks and tracks
 # -----------------------------------------------------------------------------
 
+# Each trunk runs only from its lowest to its highest track, and on to the
+# top edge for a port, which keeps the outputs' wiring capacitance low.
 set trunk_x [dict create]
+set index 0
 foreach net $trunk_nets {
-  dict set trunk_x $net [expr {$trunk_x0 + [lsearch $trunk_nets $net] * $trunk_pitch + $trunk_w / 2}]
+  dict set trunk_x $net [expr {$trunk_x0 + $index * $trunk_pitch + $trunk_w / 2}]
+  incr index
 }
-dict for {net x} $trunk_x {
-  rect metal3 [expr {$x - $trunk_w / 2}] 0 [expr {$x + $trunk_w / 2}] $top
+
+set span [dict create]
+foreach track $tracks {
+  lassign $track net ty
+  if {![dict exists $trunk_x $net]} { continue }
+  if {[dict exists $span $net]} {
+    lassign [dict get $span $net] low high
+    dict set span $net [list [expr {min($low, $ty)}] [expr {max($high, $ty)}]]
+  } else {
+    dict set span $net [list $ty $ty]
+  }
 }
 
 foreach track $tracks {
   lassign $track net ty x1 x2
-  if {[dict exists $trunk_x $net]} {
+  if {[lsearch -exact $local_nets $net] >= 0} {
+    continue
+  } elseif {[dict exists $trunk_x $net]} {
     set tx [dict get $trunk_x $net]
     rect metal2 [expr {$tx - 45}] [expr {$ty - $track_w / 2}] $x2 [expr {$ty + $track_w / 2}]
     via2 $tx $ty
@@ -492,10 +593,27 @@ foreach track $tracks {
   }
 }
 
-# supply tracks tie the rings on their left side
+# A local net's rows are joined by a metal3 riser at its first contact in
+# its lowest row, and each of its tracks runs only as far as it needs.
+foreach net $local_nets {
+  set own [lsort -integer -index 1 [lsearch -all -inline -index 0 $tracks $net]]
+  set riser_x [lindex $own 0 4 0]
+  foreach track $own {
+    lassign $track net ty x1 x2 xs
+    set left  [tcl::mathfunc::min $riser_x {*}$xs]
+    set right [tcl::mathfunc::max $riser_x {*}$xs]
+    rect metal2 [expr {$left - 32}] [expr {$ty - $track_w / 2}] [expr {$right + 32}] [expr {$ty + $track_w / 2}]
+    via2 $riser_x $ty
+  }
+  set low  [lindex $own 0 1]
+  set high [lindex $own end 1]
+  rect metal3 [expr {$riser_x - 45}] [expr {$low - 45}] [expr {$riser_x + 45}] [expr {$high + 45}]
+}
+
+# Supply tracks tie the rings on their left side
 foreach track $tracks {
   lassign $track net ty
-  foreach {supply ring_box} [list vss $bias_ring vss $pair_ring vdd $pmos_ring] {
+  foreach {supply ring_box} [list vss $tail_ring vss $pair_ring vdd $pmos_ring compensation $mcap_ring] {
     lassign $ring_box x1 y1 x2 y2
     if {$net eq $supply && $ty > $y1 && $ty < $y2} {
       via1 [expr {$x1 + $ring_w / 2}] $ty
@@ -504,60 +622,80 @@ foreach track $tracks {
 }
 
 # -----------------------------------------------------------------------------
-# Miller capacitors
+# Lead capacitors
 # -----------------------------------------------------------------------------
-# Each cap's bottom plate leaves on its metal4 strap at the right edge, and the
-# top plate leaves upward on metal4 above that strap.
+# Each slice's two capacitors stand together, plates crossed. The top plate
+# leaves to the left at mid-height, and the bottom plate's strap at the right
+# edge runs up over the capacitor and then left.
 
-set cap_pitch [expr {$cap_height + 900}]
-set top_x1 [lindex $cap_top 0 0]
-set strap_x [expr {$cap_x + $cap_right - 48}]
-foreach {cap_key bottom_net} {1 outp 2 outn} {
-  set cy [expr {400 - $cap_bottom + ($cap_key - 1) * $cap_pitch}]
-  box values $cap_x $cy $cap_x $cy
+lassign $device(lead) cap_name cap_m3 cap_top
+set cap_left   [tcl::mathfunc::min {*}[lmap r $cap_m3 {lindex $r 0}]]
+set cap_right  [tcl::mathfunc::max {*}[lmap r $cap_m3 {lindex $r 2}]]
+set cap_bottom [tcl::mathfunc::min {*}[lmap r $cap_m3 {lindex $r 1}]]
+set cap_upper  [tcl::mathfunc::max {*}[lmap r $cap_m3 {lindex $r 3}]]
+set plate_x1   [lindex $cap_top 0 0]
+set strap_x    [expr {$cap_right - 48}]
+
+set cap_x [expr {[lindex $pair_ring 2] + $cap_space - $cap_left}]
+set cap_y [expr {[lindex $pair_ring 1] + $ring_w + $ring_space - $cap_bottom}]
+set caps {}
+set taps_of_caps {}
+foreach k {0 1 2 3} {
+  set first  [list source_p$k source_n$k]
+  set second [list source_n$k source_p$k]
+  if {$k % 2 == 0} { lappend caps $first $second } else { lappend caps $second $first }
+}
+
+foreach nets $caps {
+  lassign $nets top_net bottom_net
+  box values $cap_x $cap_y $cap_x $cap_y
   getcell $cap_name child 0 0
-  identify C$cap_key
+  identify lead[incr inst_count]
+
+  set tx [dict get $trunk_x $top_net]
+  rect metal4 [expr {$tx - 45}] [expr {$cap_y - 45}] [expr {$cap_x + $plate_x1 + 200}] [expr {$cap_y + 45}]
+  via3 $tx $cap_y
+  lappend taps_of_caps [list $top_net $cap_y]
 
   set tx [dict get $trunk_x $bottom_net]
-  rect metal4 $strap_x [expr {$cy - 45}] [expr {$tx + 45}] [expr {$cy + 45}]
-  via3 $tx $cy
-
-  set wire_y [expr {$cy + $cap_height / 2 + 200}]
-  set plate_x [expr {$cap_x + $top_x1 + 200}]
-  set tx [dict get $trunk_x cmfb]
-  rect metal4 $plate_x [expr {$cy}] [expr {$plate_x + 100}] [expr {$wire_y + 45}]
-  rect metal4 $plate_x [expr {$wire_y - 45}] [expr {$tx + 45}] [expr {$wire_y + 45}]
+  set wire_y [expr {$cap_y + $cap_upper + 200}]
+  rect metal4 [expr {$cap_x + $strap_x - 48}] [expr {$cap_y}] [expr {$cap_x + $strap_x + 48}] [expr {$wire_y + 45}]
+  rect metal4 [expr {$tx - 45}] [expr {$wire_y - 45}] [expr {$cap_x + $strap_x + 48}] [expr {$wire_y + 45}]
   via3 $tx $wire_y
+  lappend taps_of_caps [list $bottom_net $wire_y]
+
+  set cap_y [expr {$cap_y + $cap_pitch}]
 }
 
 # -----------------------------------------------------------------------------
-# Labels
+# Trunks and labels
 # -----------------------------------------------------------------------------
+# Every port is on a trunk, labelled at its upper end.
 
-set ports {inp inn outp outn senp senn vcm ib vdd vss}
+foreach tap $taps_of_caps {
+  lassign $tap net y
+  lassign [dict get $span $net] low high
+  dict set span $net [list [expr {min($low, $y)}] [expr {max($high, $y)}]]
+}
+
+dict for {net x} $trunk_x {
+  lassign [dict get $span $net] low high
+  set high [expr {max($high, $low + 200)}]
+  dict set span $net [list $low $high]
+  rect metal3 [expr {$x - $trunk_w / 2}] [expr {$low - 45}] [expr {$x + $trunk_w / 2}] [expr {$high + 45}]
+}
 
 proc port_label {net index} {
-  global trunk_x tracks top
-  if {[dict exists $trunk_x $net]} {
-    set x [dict get $trunk_x $net]
-    box values [expr {$x - 40}] [expr {$top - 200}] [expr {$x + 40}] [expr {$top - 120}]
-    label $net c metal3
-  } else {
-    set track [lsearch -inline -index 0 $tracks $net]
-    lassign $track net ty x1 x2
-    box values [expr {$x1 + 40}] [expr {$ty - 20}] [expr {$x1 + 120}] [expr {$ty + 20}]
-    label $net c metal2
-  }
-  if {$index > 0} {
-    port make $index
-  }
+  global trunk_x span
+  set x [dict get $trunk_x $net]
+  set high [lindex [dict get $span $net] 1]
+  box values [expr {$x - 40}] [expr {$high - 40}] [expr {$x + 40}] [expr {$high + 40}]
+  label $net c metal3
+  port make $index
 }
 
 set index 0
 foreach net $ports { port_label $net [incr index] }
-foreach net $trunk_nets {
-  if {[lsearch -exact $ports $net] < 0} { port_label $net 0 }
-}
 
 # -----------------------------------------------------------------------------
 # Save and check
@@ -565,9 +703,9 @@ foreach net $trunk_nets {
 
 select top cell
 set bbox [box values]
-puts [format "lowbq_gm.tcl: cell %.2f x %.2f um" \
+puts [format "lowbq_gm.tcl: cell %.2f x %.2f um, %d trunks" \
   [expr {([lindex $bbox 2] - [lindex $bbox 0]) / 200.0}] \
-  [expr {([lindex $bbox 3] - [lindex $bbox 1]) / 200.0}]]
+  [expr {([lindex $bbox 3] - [lindex $bbox 1]) / 200.0}] [llength $trunk_nets]]
 save lowbq_gm
 
 drc style drc(full)
