@@ -47,14 +47,31 @@ build/netlist/lowbq_gm.spice: xschem/lowbq_gm_slice.sch xschem/lowbq_gm_slice.sy
 # Schematic pictures for the datasheet
 # ----------------------------------------------------------------------------
 
-SCHEMATIC_PNGS := doc/lowbq_gm_schematic.png doc/lowbq_gm_slice_schematic.png
+# Each part is drawn at SCHEMATIC_SCALE pixels per schematic unit, which sets
+# text of size 0.2 (device names, W/L, notes) at 12 px. The cuts of lowbq_gm
+# are schematic x between its sections.
+SCHEMATIC_SCALE := 1.15
+GM_CUTS         := -650 700 1500
+GM_PNGS         := $(foreach part,1 2 3 4,doc/lowbq_gm_schematic_$(part).png)
+SLICE_PNGS      := doc/lowbq_gm_slice_schematic.png
+SCHEMATIC_PNGS  := $(GM_PNGS) $(SLICE_PNGS)
 
 schematic-png: $(SCHEMATIC_PNGS)
 
-doc/%_schematic.png: xschem/%.sch
+define schematic_png
 	@mkdir -p build/png $(HOME)/.xschem
-	$(XSCHEM) --tcl 'set dark_colorscheme 0' --svg --plotfile build/png/$*.svg $<
-	rsvg-convert -w 1600 -b white build/png/$*.svg -o $@
+	$(XSCHEM) --tcl 'set dark_colorscheme 0' --svg --plotfile build/png/$(1).svg xschem/$(1).sch
+	$(PYTHON) scripts/schematic_png.py crop build/png/$(1).svg xschem/$(1).sch $(2:doc/%.png=build/png/%.svg) \
+	  --scale $(SCHEMATIC_SCALE) $(3:%=--cut %)
+	for png in $(2); do rsvg-convert -b white build/png/$$(basename $$png .png).svg -o $$png || exit 1; done
+	$(PYTHON) scripts/schematic_png.py palette $(2)
+endef
+
+$(GM_PNGS) &: xschem/lowbq_gm.sch xschem/lowbq_gm_slice.sym scripts/schematic_png.py
+	$(call schematic_png,lowbq_gm,$(GM_PNGS),$(GM_CUTS))
+
+$(SLICE_PNGS) &: xschem/lowbq_gm_slice.sch scripts/schematic_png.py
+	$(call schematic_png,lowbq_gm_slice,$(SLICE_PNGS))
 
 # ----------------------------------------------------------------------------
 # Layout of lowbq_gm

@@ -27,7 +27,8 @@ CONFIGS = {"lowbq": "signoff/lowbq.toml", "lowbq_gm": "signoff/lowbq_gm.toml"}
 CROSSINGS_CONFIG = ROOT / "crossings" / "lowbq_crossings.toml"
 PENDING = ROOT / "signoff" / "pending"
 TOP = ROOT / "spice" / "lowbq.spice"
-SCHEMATIC_PNGS = ["lowbq_gm_schematic.png", "lowbq_gm_slice_schematic.png"]
+GM_SCHEMATIC_PNGS = [f"lowbq_gm_schematic_{part}.png" for part in range(1, 5)]
+SCHEMATIC_PNGS = GM_SCHEMATIC_PNGS + ["lowbq_gm_slice_schematic.png"]
 
 CORNERS = ["tt", "ss", "ff"]
 
@@ -1243,14 +1244,21 @@ def schematics_section(lines, images, pending):
         if "layout_lowbq_gm" in pending else ""
     lines += paragraph(text + "The middle tail of each slice carries I and each half tail I/2. A disabled slice keeps "
                        "its bias, its drain current goes to VDD through its steering switches, and its load gates "
-                       "sit at VDD.")
-    lines += figure(images["lowbq_gm_schematic.png"],
-                    "Figure 5. Schematic of lowbq_gm, xschem/lowbq_gm.sch, with its bias, the replica that biases the "
-                    "loads of slices 1 to 3, the four slices, the slice switches, the common-mode loop and its "
-                    "compensation reference (make schematic-png).")
+                       "sit at VDD. The schematic of lowbq_gm is shown in four parts, from left to right.")
+    parts = ["its pins, its bias and the replica that biases the loads of slices 1 to 3",
+             "the four slices and the nets that enable them",
+             "the slice switches, which invert en1 and en2 and switch the load gates of slices 1 to 3",
+             "the common-mode loop and its compensation reference"]
+    if len(parts) != len(GM_SCHEMATIC_PNGS):
+        raise SourceError(f"{len(GM_SCHEMATIC_PNGS)} pictures of lowbq_gm, and {len(parts)} captions")
+    for number, (name, part) in enumerate(zip(GM_SCHEMATIC_PNGS, parts), start=5):
+        lines += figure(images[name],
+                        f"Figure {number}. Schematic of lowbq_gm, xschem/lowbq_gm.sch, part {number - 4} of "
+                        f"{len(parts)}, with {part} (make schematic-png).")
     lines += figure(images["lowbq_gm_slice_schematic.png"],
-                    "Figure 6. Schematic of one slice, xschem/lowbq_gm_slice.sch, with its loads, cascodes, "
-                    "steering switches, degenerated input pair, lead capacitors and tails (make schematic-png).")
+                    f"Figure {5 + len(parts)}. Schematic of one slice, xschem/lowbq_gm_slice.sch, with its loads, "
+                    "cascodes, steering switches, degenerated input pair, lead capacitors and tails "
+                    "(make schematic-png).")
 
 
 # -----------------------------------------------------------------------------

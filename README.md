@@ -78,9 +78,16 @@ The blocks are listed in the table below.
 The schematics of `lowbq_gm` and `lowbq_caps` are drawn in xschem with wires, with the reason for each size beside
 its device. `lowbq_gm_slice.sch` is typed out by `xschem/make_lowbq_gm_slice.py` and `lowbq_dac.sch` by
 `xschem/make_lowbq_dac.py`, each of which holds its sizes and places its devices and wires by coordinates.
-`make schematic-png` draws `doc/lowbq_gm_schematic.png` and `doc/lowbq_gm_slice_schematic.png`.
+`make schematic-png` draws the schematic of `lowbq_gm` in four parts, from left to right, as
+`doc/lowbq_gm_schematic_1.png` to `doc/lowbq_gm_schematic_4.png`, and its slice as `doc/lowbq_gm_slice_schematic.png`.
 
-![lowbq_gm schematic](doc/lowbq_gm_schematic.png)
+![lowbq_gm schematic, part 1](doc/lowbq_gm_schematic_1.png)
+
+![lowbq_gm schematic, part 2](doc/lowbq_gm_schematic_2.png)
+
+![lowbq_gm schematic, part 3](doc/lowbq_gm_schematic_3.png)
+
+![lowbq_gm schematic, part 4](doc/lowbq_gm_schematic_4.png)
 
 No block of this revision is drawn. `layout/lowbq_gm.tcl` still draws the unsliced cell of the first release, so
 `make layout` and `make extract` stop with a message, and every figure below is from the schematics.
@@ -191,7 +198,7 @@ The targets are listed below. CORNER is one of tt, ss and ff, and RANGE one of 2
 | Target | Action |
 |---|---|
 | `make netlist` | xschem in batch Tcl on the leaf schematics, into `build/netlist/` |
-| `make schematic-png` | the schematic pictures of `lowbq_gm` and its slice, through xschem's SVG and rsvg-convert |
+| `make schematic-png` | the schematic pictures of `lowbq_gm`, in four parts, and of its slice, from xschem's SVG cropped by `scripts/schematic_png.py`, drawn by rsvg-convert and reduced to a palette with Pillow |
 | `make sim CORNER=tt RANGE=1M` | AC, .noise and the 50 kHz single-tone transient at one corner |
 | `make trim CORNER=ff RANGE=250k` | all 16 codes at 27 C, and the code nearest nominal f0 |
 | `make layout`, `make extract` | stop with a message until `lowbq_gm` is redrawn for the slices |
@@ -200,7 +207,7 @@ The targets are listed below. CORNER is one of tt, ss and ff, and RANGE one of 2
 | `make model-records` | after `make check`: the same long records, in the 250 kHz and 1 MHz ranges at tt, from the fits of the sign-off run, into `build/model/tt_1M/` and `build/model/tt_250k/` |
 | `make datasheet` | `make model-records`, then `doc/datasheet.rst` and its plots |
 | `make crossings` | block benches, trim, ac, thd and cmfb in all three ranges at the five crossings, then thd with 10 mismatch samples in every range at that range's crossing of least THD margin, and cmfb with 10 at ss_hot, into `build/crossings/` |
-| `make test` | pytest on the trim picker, the measurements, the netlist script, the model fit and the datasheet |
+| `make test` | pytest on the trim picker, the measurements, the netlist script, the model fit, the datasheet and the cropping of the schematic pictures |
 | `make signoff` | `signoff run signoff/lowbq.toml` |
 | `make release` | `signoff run --release` on each configuration, which allows no open item |
 | `make check` | `make test`, then `signoff run` on each configuration, then `make datasheet` and the open items |
