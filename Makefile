@@ -51,7 +51,7 @@ build/netlist/lowbq_gm.spice: xschem/lowbq_gm_slice.sch xschem/lowbq_gm_slice.sy
 # text of size 0.2 (device names, W/L, notes) at 12 px. The cuts of lowbq_gm
 # are schematic x between its sections.
 SCHEMATIC_SCALE := 1.15
-GM_CUTS         := -650 700 1500
+GM_CUTS         := -200 1280 2150
 GM_PNGS         := $(foreach part,1 2 3 4,doc/lowbq_gm_schematic_$(part).png)
 SLICE_PNGS      := doc/lowbq_gm_slice_schematic.png
 SCHEMATIC_PNGS  := $(GM_PNGS) $(SLICE_PNGS)

@@ -24,7 +24,7 @@ N -180 -260 -180 -230 {lab=vdd}
 N 180 -260 180 -230 {lab=vdd}
 C {devices/lab_pin.sym} -300 -260 0 0 {name=l1 lab=vdd}
 
-T {Loads} 440 -250 0 0 0.3 0.3 {}
+T {Loads} 560 -250 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 -200 0 0 {name=M5 L=2 W=2 nf=1 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -33,17 +33,17 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -200 0 1 {name=M6 L=2 W=2 nf=1 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {4 units of 2/2, one per pair of tail units} 440 -220 0 0 0.2 0.2 {}
-T {gm/ID near 10; a longer gate slows the load-gate nodes} 440 -200 0 0 0.2 0.2 {}
-T {and costs the common-mode loops their margin} 440 -180 0 0 0.2 0.2 {}
+T {4 units of 2/2, one per pair of tail units} 560 -220 0 0 0.2 0.2 {}
+T {gm/ID near 10; a longer gate slows the load-gate nodes} 560 -200 0 0 0.2 0.2 {}
+T {and costs the common-mode loops their margin} 560 -180 0 0 0.2 0.2 {}
 N -220 -200 -260 -200 {lab=load_gate}
 N 220 -200 260 -200 {lab=load_gate}
 C {devices/lab_pin.sym} -260 -200 0 0 {name=l2 lab=load_gate}
 C {devices/lab_pin.sym} 260 -200 0 1 {name=l3 lab=load_gate}
-N -180 -200 -150 -200 {lab=vdd}
-N 180 -200 150 -200 {lab=vdd}
-C {devices/lab_pin.sym} -150 -200 0 1 {name=l4 lab=vdd}
-C {devices/lab_pin.sym} 150 -200 0 0 {name=l5 lab=vdd}
+N -180 -200 -140 -200 {lab=vdd}
+N 180 -200 140 -200 {lab=vdd}
+C {devices/lab_pin.sym} -140 -200 0 1 {name=l4 lab=vdd}
+C {devices/lab_pin.sym} 140 -200 0 0 {name=l5 lab=vdd}
 N -180 -170 -180 -150 {lab=load_n}
 N -180 -150 -180 -130 {lab=load_n}
 C {devices/lab_pin.sym} -180 -150 0 1 {name=l6 lab=load_n}
@@ -51,7 +51,7 @@ N 180 -170 180 -150 {lab=load_p}
 N 180 -150 180 -130 {lab=load_p}
 C {devices/lab_pin.sym} 180 -150 0 0 {name=l7 lab=load_p}
 
-T {Cascodes} 440 -130 0 0 0.3 0.3 {}
+T {Cascodes} 560 -130 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 -100 0 0 {name=M7 L=1 W=4 nf=1 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -60,16 +60,16 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -100 0 1 {name=M8 L=1 W=4 nf=1 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {4 units of 4/1} 440 -100 0 0 0.2 0.2 {}
-T {cell gain Gm Rout above 150 at ff, 125 C} 440 -80 0 0 0.2 0.2 {}
+T {4 units of 4/1} 560 -100 0 0 0.2 0.2 {}
+T {cell gain Gm Rout above 150 at ff, 125 C} 560 -80 0 0 0.2 0.2 {}
 N -220 -100 -260 -100 {lab=cascode_gate}
 N 220 -100 260 -100 {lab=cascode_gate}
 C {devices/lab_pin.sym} -260 -100 0 0 {name=l8 lab=cascode_gate}
 C {devices/lab_pin.sym} 260 -100 0 1 {name=l9 lab=cascode_gate}
-N -180 -100 -150 -100 {lab=vdd}
-N 180 -100 150 -100 {lab=vdd}
-C {devices/lab_pin.sym} -150 -100 0 1 {name=l10 lab=vdd}
-C {devices/lab_pin.sym} 150 -100 0 0 {name=l11 lab=vdd}
+N -180 -100 -140 -100 {lab=vdd}
+N 180 -100 140 -100 {lab=vdd}
+C {devices/lab_pin.sym} -140 -100 0 1 {name=l10 lab=vdd}
+C {devices/lab_pin.sym} 140 -100 0 0 {name=l11 lab=vdd}
 N -180 -70 -180 -50 {lab=outn}
 N -180 -50 -180 -30 {lab=outn}
 N -400 -50 -180 -50 {lab=outn}
@@ -79,7 +79,7 @@ N 180 -50 180 -30 {lab=outp}
 N 180 -50 400 -50 {lab=outp}
 C {devices/lab_pin.sym} 400 -50 0 1 {name=l13 lab=outp}
 
-T {Steering} 440 -20 0 0 0.3 0.3 {}
+T {Steering} 560 -20 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} -200 0 0 0 {name=M9 L=0.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -88,36 +88,40 @@ C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 1 {name=M10 L=0.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} -400 80 0 0 {name=M11 L=0.5 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} -460 90 0 0 {name=M11 L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 400 80 0 1 {name=M12 L=0.5 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 460 90 0 1 {name=M12 L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {on high: M9, M10 pass the pair's current to the outputs} 440 10 0 0 0.2 0.2 {}
-T {on low: M11, M12 dump it to vdd, and the pair stays biased,} 440 30 0 0 0.2 0.2 {}
-T {so its gate capacitance on the input nodes is the same in every range} 440 50 0 0 0.2 0.2 {}
-T {small switches: each on slice adds their junctions to the outputs} 440 70 0 0 0.2 0.2 {}
+T {on high: M9, M10 pass the pair's current to the outputs} 560 10 0 0 0.2 0.2 {}
+T {on low: M11, M12 dump it to vdd, and the pair stays biased,} 560 30 0 0 0.2 0.2 {}
+T {so its gate capacitance on the input nodes is the same in every range} 560 50 0 0 0.2 0.2 {}
+T {small switches: each on slice adds their junctions to the outputs} 560 70 0 0 0.2 0.2 {}
 N -220 0 -260 0 {lab=on}
 N 220 0 260 0 {lab=on}
 C {devices/lab_pin.sym} -260 0 0 0 {name=l14 lab=on}
 C {devices/lab_pin.sym} 260 0 0 1 {name=l15 lab=on}
-N -180 0 -150 0 {lab=vss}
-N 180 0 150 0 {lab=vss}
-C {devices/lab_pin.sym} -150 0 0 1 {name=l16 lab=vss}
-C {devices/lab_pin.sym} 150 0 0 0 {name=l17 lab=vss}
-C {devices/lab_pin.sym} -420 80 0 0 {name=l18 lab=on}
-C {devices/lab_pin.sym} 420 80 0 1 {name=l19 lab=on}
-C {devices/lab_pin.sym} -380 50 0 1 {name=l20 lab=vdd}
-C {devices/lab_pin.sym} 380 50 0 0 {name=l21 lab=vdd}
-N -380 80 -350 80 {lab=vdd}
-N 380 80 350 80 {lab=vdd}
-C {devices/lab_pin.sym} -350 80 0 1 {name=l22 lab=vdd}
-C {devices/lab_pin.sym} 350 80 0 0 {name=l23 lab=vdd}
-C {devices/lab_pin.sym} -380 110 0 1 {name=l24 lab=drain_n}
-C {devices/lab_pin.sym} 380 110 0 0 {name=l25 lab=drain_p}
+N -180 0 -140 0 {lab=vss}
+N 180 0 140 0 {lab=vss}
+C {devices/lab_pin.sym} -140 0 0 1 {name=l16 lab=vss}
+C {devices/lab_pin.sym} 140 0 0 0 {name=l17 lab=vss}
+C {devices/lab_pin.sym} -480 90 0 0 {name=l18 lab=on}
+C {devices/lab_pin.sym} 480 90 0 1 {name=l19 lab=on}
+N -440 60 -440 40 {lab=vdd}
+N 440 60 440 40 {lab=vdd}
+C {devices/lab_pin.sym} -440 40 0 0 {name=l20 lab=vdd}
+C {devices/lab_pin.sym} 440 40 0 1 {name=l21 lab=vdd}
+N -440 90 -400 90 {lab=vdd}
+N 440 90 400 90 {lab=vdd}
+C {devices/lab_pin.sym} -400 90 0 1 {name=l22 lab=vdd}
+C {devices/lab_pin.sym} 400 90 0 0 {name=l23 lab=vdd}
+N -440 120 -440 140 {lab=drain_n}
+N 440 120 440 140 {lab=drain_p}
+C {devices/lab_pin.sym} -440 140 0 1 {name=l24 lab=drain_n}
+C {devices/lab_pin.sym} 440 140 0 0 {name=l25 lab=drain_p}
 N -180 30 -180 50 {lab=drain_n}
 N -180 50 -180 70 {lab=drain_n}
 N 180 30 180 50 {lab=drain_p}
@@ -125,7 +129,7 @@ N 180 50 180 70 {lab=drain_p}
 C {devices/lab_pin.sym} -180 50 0 0 {name=l26 lab=drain_n}
 C {devices/lab_pin.sym} 180 50 0 1 {name=l27 lab=drain_p}
 
-T {Input pair} 440 100 0 0 0.3 0.3 {}
+T {Input pair} 560 100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -200 100 0 0 {name=M1 L=3.3 W=5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -134,86 +138,91 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 100 0 1 {name=M2 L=3.3 W=5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {5/3.3, gm/ID near 10 at 5 uA} 440 130 0 0 0.2 0.2 {}
-T {16.5 um2: a shorter channel for less excess phase at 1 MHz} 440 150 0 0 0.2 0.2 {}
+T {5/3.3, gm/ID near 10 at 5 uA} 560 130 0 0 0.2 0.2 {}
+T {16.5 um2: a shorter channel for less excess phase at 1 MHz} 560 150 0 0 0.2 0.2 {}
 N -220 100 -260 100 {lab=inp}
 N 220 100 260 100 {lab=inn}
 C {devices/lab_pin.sym} -260 100 0 0 {name=l28 lab=inp}
 C {devices/lab_pin.sym} 260 100 0 1 {name=l29 lab=inn}
-N -180 100 -150 100 {lab=vss}
-N 180 100 150 100 {lab=vss}
-C {devices/lab_pin.sym} -150 100 0 1 {name=l30 lab=vss}
-C {devices/lab_pin.sym} 150 100 0 0 {name=l31 lab=vss}
-N -180 130 -180 150 {lab=source_p}
-N -180 150 -180 170 {lab=source_p}
-N -180 170 -100 170 {lab=source_p}
-N 180 130 180 150 {lab=source_n}
-N 180 150 180 170 {lab=source_n}
-N 100 170 180 170 {lab=source_n}
-C {devices/lab_pin.sym} -180 150 0 1 {name=l32 lab=source_p}
-C {devices/lab_pin.sym} 180 150 0 0 {name=l33 lab=source_n}
+N -180 100 -140 100 {lab=vss}
+N 180 100 140 100 {lab=vss}
+C {devices/lab_pin.sym} -140 100 0 1 {name=l30 lab=vss}
+C {devices/lab_pin.sym} 140 100 0 0 {name=l31 lab=vss}
+N -180 130 -180 170 {lab=source_p}
+N -180 170 -180 210 {lab=source_p}
+N -180 210 -100 210 {lab=source_p}
+N 180 130 180 170 {lab=source_n}
+N 180 170 180 210 {lab=source_n}
+N 100 210 180 210 {lab=source_n}
+N -100 210 -100 230 {lab=source_p}
+N 100 210 100 230 {lab=source_n}
+C {devices/lab_pin.sym} -180 170 0 1 {name=l32 lab=source_p}
+C {devices/lab_pin.sym} 180 170 0 0 {name=l33 lab=source_n}
 
-T {Degeneration} 440 180 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} -100 200 0 0 {name=R1 L=15 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_0p69.sym} 100 200 0 0 {name=R2 L=15 model=res_high_po_0p69 spiceprefix=X mult=1}
-T {about 7.5 kOhm a side, gm R/2 near 0.4, so ib still sets Gm} 440 210 0 0 0.2 0.2 {}
-T {each carries ib/2, so the drop is half that of one tail} 440 230 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} -120 200 0 0 {name=l34 lab=vss}
-C {devices/lab_pin.sym} 80 200 0 0 {name=l35 lab=vss}
-N -100 230 -100 260 {lab=tail}
-N 100 230 100 260 {lab=tail}
-N -100 260 0 260 {lab=tail}
-N 0 260 100 260 {lab=tail}
-N 0 260 0 290 {lab=tail}
-C {devices/lab_pin.sym} 0 260 0 0 {name=l36 lab=tail}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -80 40 0 0 {name=C1 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 80 40 0 0 {name=C2 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} -80 10 0 0 {name=l37 lab=source_p}
-C {devices/lab_pin.sym} -80 70 0 0 {name=l38 lab=source_n}
-C {devices/lab_pin.sym} 80 10 0 1 {name=l39 lab=source_n}
-C {devices/lab_pin.sym} 80 70 0 1 {name=l40 lab=source_p}
-T {Lead} 440 260 0 0 0.3 0.3 {}
-T {C1 and C2, 0.10 pF each, plates crossed} 440 290 0 0 0.2 0.2 {}
-T {a zero near 80 MHz offsets the excess phase of the cell, so} 440 310 0 0 0.2 0.2 {}
-T {the 1 MHz range tracks four times the 250 kHz range} 440 330 0 0 0.2 0.2 {}
+T {Degeneration} 560 200 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} -100 260 0 0 {name=R1 L=15 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 100 260 0 0 {name=R2 L=15 model=res_high_po_0p69 spiceprefix=X mult=1}
+T {about 7.5 kOhm a side, gm R/2 near 0.4, so ib still sets Gm} 560 230 0 0 0.2 0.2 {}
+T {each carries ib/2, so the drop is half that of one tail} 560 250 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -120 260 0 0 {name=l34 lab=vss}
+C {devices/lab_pin.sym} 80 260 0 0 {name=l35 lab=vss}
+N -100 290 -100 320 {lab=tail}
+N 100 290 100 320 {lab=tail}
+N -100 320 0 320 {lab=tail}
+N 0 320 100 320 {lab=tail}
+N 0 320 0 345 {lab=tail}
+N 0 345 0 370 {lab=tail}
+C {devices/lab_pin.sym} 0 345 0 1 {name=l36 lab=tail}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 140 0 0 {name=C2 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+N 0 -30 0 -50 {lab=source_p}
+N 0 30 0 50 {lab=source_n}
+C {devices/lab_pin.sym} 0 -50 0 1 {name=l37 lab=source_p}
+C {devices/lab_pin.sym} 0 50 0 1 {name=l38 lab=source_n}
+N 0 110 0 90 {lab=source_n}
+N 0 170 0 190 {lab=source_p}
+C {devices/lab_pin.sym} 0 90 0 1 {name=l39 lab=source_n}
+C {devices/lab_pin.sym} 0 190 0 1 {name=l40 lab=source_p}
+T {Lead} 560 290 0 0 0.3 0.3 {}
+T {C1 and C2, 0.10 pF each, plates crossed} 560 320 0 0 0.2 0.2 {}
+T {a zero near 80 MHz offsets the excess phase of the cell, so} 560 340 0 0 0.2 0.2 {}
+T {the 1 MHz range tracks four times the 250 kHz range} 560 360 0 0 0.2 0.2 {}
 
-T {Tails} 440 370 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} -20 320 0 0 {name=M19 L=4 W=4 nf=1 mult=8
+T {Tails} 560 400 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} -20 400 0 0 {name=M19 L=4 W=4 nf=1 mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} -300 320 0 0 {name=M3 L=8 W=4 nf=1 mult=8
+C {sky130_fd_pr/nfet_01v8.sym} -300 400 0 0 {name=M3 L=8 W=4 nf=1 mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 300 320 0 1 {name=M4 L=8 W=4 nf=1 mult=8
+C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 1 {name=M4 L=8 W=4 nf=1 mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {M19: 8 units of 4/4 at ib, its noise common mode} 440 400 0 0 0.2 0.2 {}
-T {M3, M4: 8 long units of 4/8 each at ib/2 on the sources, so only} 440 420 0 0 0.2 0.2 {}
-T {half the tail current is noise across R} 440 440 0 0 0.2 0.2 {}
-N -40 320 -80 320 {lab=tail_gate}
-C {devices/lab_pin.sym} -80 320 0 0 {name=l41 lab=tail_gate}
-N 0 320 30 320 {lab=vss}
-C {devices/lab_pin.sym} 30 320 0 1 {name=l42 lab=vss}
-N 0 350 0 380 {lab=vss}
-C {devices/lab_pin.sym} 0 380 0 0 {name=l43 lab=vss}
-N -180 170 -180 250 {lab=source_p}
-N -180 250 -280 250 {lab=source_p}
-N -280 250 -280 290 {lab=source_p}
-N 180 170 180 250 {lab=source_n}
-N 180 250 280 250 {lab=source_n}
-N 280 250 280 290 {lab=source_n}
-N -320 320 -360 320 {lab=tail_gate}
-C {devices/lab_pin.sym} -360 320 0 0 {name=l44 lab=tail_gate}
-N 320 320 360 320 {lab=tail_gate}
-C {devices/lab_pin.sym} 360 320 0 1 {name=l45 lab=tail_gate}
-N -280 320 -250 320 {lab=vss}
-C {devices/lab_pin.sym} -250 320 0 1 {name=l46 lab=vss}
-N 280 320 250 320 {lab=vss}
-C {devices/lab_pin.sym} 250 320 0 0 {name=l47 lab=vss}
-N -280 350 -280 380 {lab=vss}
-C {devices/lab_pin.sym} -280 380 0 0 {name=l48 lab=vss}
-N 280 350 280 380 {lab=vss}
-C {devices/lab_pin.sym} 280 380 0 0 {name=l49 lab=vss}
+T {M19: 8 units of 4/4 at ib, its noise common mode} 560 430 0 0 0.2 0.2 {}
+T {M3, M4: 8 long units of 4/8 each at ib/2 on the sources, so only} 560 450 0 0 0.2 0.2 {}
+T {half the tail current is noise across R} 560 470 0 0 0.2 0.2 {}
+N -40 400 -80 400 {lab=tail_gate}
+C {devices/lab_pin.sym} -80 400 0 0 {name=l41 lab=tail_gate}
+N 0 400 40 400 {lab=vss}
+C {devices/lab_pin.sym} 40 400 0 1 {name=l42 lab=vss}
+N 0 430 0 460 {lab=vss}
+C {devices/lab_pin.sym} 0 460 0 0 {name=l43 lab=vss}
+N -280 210 -180 210 {lab=source_p}
+N -280 210 -280 370 {lab=source_p}
+N 180 210 280 210 {lab=source_n}
+N 280 210 280 370 {lab=source_n}
+N -320 400 -360 400 {lab=tail_gate}
+C {devices/lab_pin.sym} -360 400 0 0 {name=l44 lab=tail_gate}
+N 320 400 360 400 {lab=tail_gate}
+C {devices/lab_pin.sym} 360 400 0 1 {name=l45 lab=tail_gate}
+N -280 400 -240 400 {lab=vss}
+C {devices/lab_pin.sym} -240 400 0 1 {name=l46 lab=vss}
+N 280 400 240 400 {lab=vss}
+C {devices/lab_pin.sym} 240 400 0 0 {name=l47 lab=vss}
+N -280 430 -280 460 {lab=vss}
+C {devices/lab_pin.sym} -280 460 0 0 {name=l48 lab=vss}
+N 280 430 280 460 {lab=vss}
+C {devices/lab_pin.sym} 280 460 0 0 {name=l49 lab=vss}

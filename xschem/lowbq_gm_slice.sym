@@ -12,9 +12,9 @@ V {}
 S {}
 E {}
 L 4 -60 -80 60 -80 {}
-L 4 60 -80 60 80 {}
-L 4 60 80 -60 80 {}
-L 4 -60 80 -60 -80 {}
+L 4 60 -80 60 100 {}
+L 4 60 100 -60 100 {}
+L 4 -60 100 -60 -80 {}
 B 5 -82.5 -62.5 -77.5 -57.5 {name=inp dir=in}
 L 4 -80 -60 -60 -60 {}
 T {inp} -55 -65 0 0 0.2 0.2 {}
@@ -42,8 +42,8 @@ T {on} -55 -5 0 0 0.2 0.2 {}
 B 5 -2.5 -102.5 2.5 -97.5 {name=vdd dir=inout}
 L 4 0 -100 0 -80 {}
 T {vdd} -10 -78 0 0 0.2 0.2 {}
-B 5 -2.5 97.5 2.5 102.5 {name=vss dir=inout}
-L 4 0 80 0 100 {}
-T {vss} -10 62 0 0 0.2 0.2 {}
-T {@symname} 10 85 0 0 0.2 0.2 {}
+B 5 -2.5 117.5 2.5 122.5 {name=vss dir=inout}
+L 4 0 100 0 120 {}
+T {vss} -10 82 0 0 0.2 0.2 {}
+T {@symname} 10 105 0 0 0.2 0.2 {}
 T {@name} 10 -100 0 0 0.2 0.2 {}
