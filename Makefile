@@ -91,7 +91,7 @@ extract: $(EXTRACTED)
 
 $(EXTRACTED): build/layout/lowbq_gm.mag build/netlist/lowbq_gm.spice scripts/merge_units.py
 	signoff extract $(GM_CONFIG) lowbq_gm
-	$(PYTHON) scripts/merge_units.py build/extracted/lowbq_gm.spice $@
+	$(PYTHON) scripts/merge_units.py build/extracted/lowbq_gm.spice build/netlist/lowbq_gm.spice $@
 
 # PYTHON_EXE names the machine's Python with the klayout module
 layout-png: extract

@@ -37,11 +37,11 @@ set mirror_w        1.0    ;# M46/M47 pfet_01v8_lvt
 set mirror_l        1.0
 set cbias_w         0.5    ;# M12 pfet_01v8_lvt
 set cbias_l         4.0
-set cref_w          2.0    ;# M51 pfet_01v8_lvt
+set cref_w          2.0    ;# M51 pfet_01v8_lvt, 4 units
 set cref_l          2.0
 set mcap_w         20.0    ;# M48 pfet_01v8, 10 units
 set mcap_l         10.0
-set comp_l         10.0    ;# R2 res_high_po_0p35
+set comp_l         17.0    ;# R2 res_high_po_0p35, L = 34 as two units in series
 set logic_w         1.0    ;# M17, M20, M22, M26, M27, M30..M33
 set logic_l         0.5
 set inv_w           0.5    ;# M21/M23 nfet_01v8
@@ -180,9 +180,10 @@ make_cap lead     $lead_w $lead_w
 # -----------------------------------------------------------------------------
 # Nets
 # -----------------------------------------------------------------------------
-# The order of the trunks, left to right. Each row's tracks follow it too.
-# outp and outn sit mirrored about cmfb, a static trunk between each of
-# them and cmfb, so that cmfb couples little and equally to both.
+# The order of the trunks, left to right. outp and outn sit mirrored about
+# cmfb, with a grounded shield strip on each side of all three, so that
+# neither output couples more than the other to cmfb or to a net that
+# carries supply ripple.
 
 set ports {inp inn outp outn senp senn vcm cmfb ib en1 en2 vdd vss}
 
@@ -191,7 +192,22 @@ foreach k {0 1 2 3} {
   lappend trunk_order source_p$k source_n$k tail$k load_n$k load_p$k
 }
 lappend trunk_order replica_source replica_tail replica_switch replica_drain load_bias \
-  en1b load1 outp en1 cmfb en2 outn load2 en2b cascode_bias mirror comp_ref compensation dda_a dda_b vdd
+  en1b load1 en1 shield0 outp shield1 cmfb shield2 outn shield3 en2 load2 en2b \
+  mirror dda_a dda_b cascode_bias vdd comp_ref compensation
+set shields {shield0 shield1 shield2 shield3}
+
+# The order of the tracks in a row, bottom to top. In every row that holds
+# them, outn and outp lie side by side between nets of the same kind.
+set track_order {vss ib inp inn vcm senp senn}
+foreach k {0 1 2 3} { lappend track_order source_p$k source_n$k tail$k }
+foreach k {3 2 1 0} { lappend track_order load_n$k drain_n$k }
+lappend track_order outn outp
+foreach k {0 1 2 3} { lappend track_order drain_p$k load_p$k }
+lappend track_order replica_source replica_tail replica_switch replica_drain load_bias \
+  en1b load1 en1 cmfb en2 load2 en2b mirror dda_a dda_b cascode_bias vdd comp_ref compensation
+
+# Nets of one slice, labelled with the schematic's flat names
+set slice_nets {source_p source_n tail drain_n drain_p load_n load_p}
 
 # gates of each slice's loads and switches
 set load_gate {cmfb load1 load2 load2}
@@ -206,20 +222,20 @@ set slice_on  {vdd en1 en2 en2}
 # head is its contact below and its top head its gate.
 
 set tracks {}
+set first_contact [dict create]
 set taps {}
 set rows {}
 set inst_count 0
 
-proc by_trunk {nets} {
-  global trunk_order
+proc by_track {nets} {
   lsort -command {apply {{a b} {
-    global trunk_order
-    expr {[lsearch -exact $trunk_order $a] - [lsearch -exact $trunk_order $b]}
+    global track_order
+    expr {[lsearch -exact $track_order $a] - [lsearch -exact $track_order $b]}
   }}} $nets
 }
 
 proc build_row {x0 y0 units} {
-  global device tracks taps rows tap_h track_pitch track_w row_margin inst_count
+  global device tracks taps rows tap_h track_pitch track_w row_margin inst_count first_contact
 
   set below {}
   set above {}
@@ -228,8 +244,8 @@ proc build_row {x0 y0 units} {
     foreach net $nets { if {[lsearch -exact $below $net] < 0} { lappend below $net } }
     if {$gate ne "-" && [lsearch -exact $above $gate] < 0} { lappend above $gate }
   }
-  set below [by_trunk $below]
-  set above [by_trunk $above]
+  set below [by_track $below]
+  set above [by_track $above]
   lappend rows [lsort -unique [concat $below $above]]
 
   lappend taps $y0
@@ -246,10 +262,16 @@ proc build_row {x0 y0 units} {
   set gate_top 0
   set placed {}
   foreach unit $units {
-    lassign $unit key gate nets
+    lassign $unit key gate nets align
     lassign $device($key) name sd gates gap
     set dy [expr {$contact_y - [lindex $sd 0 1]}]
     set dx [expr {$x - [lindex $sd 0 0] + 12}]
+
+    # an aligned unit puts its first contact over the riser of its net
+    set net [lindex $nets 0]
+    if {$align eq "align" && [dict exists $first_contact $net]} {
+      set dx [expr {max($dx, [dict get $first_contact $net] - ([lindex $sd 0 0] + [lindex $sd 0 2]) / 2)}]
+    }
     box values $dx $dy $dx $dy
     getcell $name child 0 0
     identify unit[incr inst_count]
@@ -279,6 +301,7 @@ proc build_row {x0 y0 units} {
       rect metal1 [expr {$cx - 23}] [expr {$ty - 32}] [expr {$cx + 23}] [expr {$dy + $y2}]
       via1 $cx $ty
       dict lappend reach below,$net $cx
+      if {![dict exists $first_contact $net]} { dict set first_contact $net $cx }
     }
 
     # gate contacts joined, then up to the gate track
@@ -386,11 +409,11 @@ set replica_row [concat [repeat 3 [dummy half vss]] [list [dummy middle vss]] \
   [repeat 2 {half ib {vss replica_source}}] [repeat 2 {middle ib {vss replica_tail}}] \
   [repeat 2 {half ib {vss replica_source}}] [list [dummy middle vss]] [repeat 3 [dummy half vss]]]
 
-set diode_row [concat [list [dummy half vss]] [repeat 2 [dummy middle vss]] \
-  [list {dda ib {vss dda_a}} {dda ib {vss dda_b}} {middle ib {vss cascode_bias}} {middle ib {vss ib}} \
-        {middle ib {vss comp_ref}} {middle ib {vss comp_ref}} {middle ib {vss ib}} {middle ib {vss cascode_bias}} \
-        {dda ib {vss dda_b}} {dda ib {vss dda_a}}] \
-  [repeat 2 [dummy middle vss]] [list [dummy half vss]]]
+set diode_row [concat [list [dummy half vss]] [repeat 2 {middle ib {vss comp_ref}}] \
+  [list {dda ib {vss dda_a}} {dda ib {vss dda_b}} {middle ib {vss cascode_bias}} {middle ib {vss ib}}] \
+  [repeat 4 {middle ib {vss comp_ref}}] \
+  [list {middle ib {vss ib}} {middle ib {vss cascode_bias}} {dda ib {vss dda_b}} {dda ib {vss dda_a}}] \
+  [repeat 2 {middle ib {vss comp_ref}}] [list [dummy half vss]]]
 
 set tail_rows [list $replica_row [tail_row 3] [tail_row 2] [tail_row 1] [tail_row 0] $diode_row \
   [tail_row 0] [tail_row 1] [tail_row 2] [tail_row 3] $replica_row]
@@ -420,14 +443,14 @@ lappend pair_second $replica_pair [dummy pair vss]
 # Degeneration, each slice's two resistors side by side in the quad order
 set res_row [list {degen vss {vss}}]
 foreach k $quad_order { lappend res_row [list degen tail$k [list source_p$k]] [list degen tail$k [list source_n$k]] }
-lappend res_row {degen replica_tail {replica_source}} {degen vss {vss}} {comp compensation {cmfb}}
+lappend res_row {degen replica_tail {replica_source}} {degen vss {vss}} {comp comp_mid {cmfb}} {comp compensation {comp_mid}}
 
 # Current steering in the quad order; replica switch and the enable
 # inverters' pull-downs
 set steer_row [list [dummy steer vss]]
 foreach k $quad_order {
   set on [lindex $slice_on $k]
-  lappend steer_row [list steer $on [list drain_n$k outn]] [list steer $on [list drain_p$k outp]]
+  lappend steer_row [list steer $on [list drain_n$k outn] align] [list steer $on [list drain_p$k outp] align]
 }
 lappend steer_row [dummy steer vss] {steer vdd {replica_switch load_bias}} \
   {inv en1 {vss en1b}} {inv en2 {vss en2b}}
@@ -441,13 +464,13 @@ set sense_row [list [dummy sense vss] {sense senp {dda_a mirror}} {sense vcm {dd
 set dump_row [list [dummy dump vdd]]
 foreach k $quad_order {
   set on [lindex $slice_on $k]
-  lappend dump_row [list dump $on [list vdd drain_n$k]] [list dump $on [list vdd drain_p$k]]
+  lappend dump_row [list dump $on [list drain_n$k vdd] align] [list dump $on [list drain_p$k vdd] align]
 }
 lappend dump_row [dummy dump vdd] {plogic en1 {vdd en1b}} {plogic en2 {vdd en2b}} \
   {plogic en1 {vdd load1}} {plogic en2 {vdd load2}}
 
 set pbias_row [list [dummy mirror vdd] {mirror mirror {vdd mirror}} {mirror mirror {vdd cmfb}} \
-  [dummy mirror vdd] {cbias cascode_bias {vdd cascode_bias}} {cref comp_ref {vdd comp_ref}} \
+  [dummy mirror vdd] {cbias cascode_bias {vdd cascode_bias}} {*}[repeat 4 {cref comp_ref {vdd comp_ref}}] \
   {pswitch en1b {load1 load_bias}} {pswitch en2b {load2 load_bias}}]
 
 # Loads and cascodes: rows alternate, each two mirrored halves of a quad per
@@ -518,11 +541,12 @@ set seen [count_nets $all_rows]
 set trunk_nets {}
 foreach net $trunk_order {
   set rows_of [expr {[dict exists $seen $net] ? [dict get $seen $net] : 0}]
-  if {$rows_of > 1 || [string match source_* $net] || ([lsearch -exact $ports $net] >= 0 && $rows_of > 0)} {
+  if {$rows_of > 1 || [string match source_* $net] || [lsearch -exact $shields $net] >= 0 ||
+      ([lsearch -exact $ports $net] >= 0 && $rows_of > 0)} {
     lappend trunk_nets $net
   }
 }
-set local_nets {}
+set local_nets {comp_mid}
 foreach k {0 1 2 3} { lappend local_nets drain_n$k drain_p$k }
 
 foreach net [dict keys $seen] {
@@ -586,6 +610,8 @@ foreach track $tracks {
     continue
   } elseif {[dict exists $trunk_x $net]} {
     set tx [dict get $trunk_x $net]
+    set xs [lindex $track 4]
+    if {[llength $xs] > 0} { set x2 [expr {[tcl::mathfunc::max {*}$xs] + 32}] }
     rect metal2 [expr {$tx - 45}] [expr {$ty - $track_w / 2}] $x2 [expr {$ty + $track_w / 2}]
     via2 $tx $ty
   } else {
@@ -595,9 +621,13 @@ foreach track $tracks {
 
 # A local net's rows are joined by a metal3 riser at its first contact in
 # its lowest row, and each of its tracks runs only as far as it needs.
+set riser_at [dict create]
+set riser_y [dict create]
 foreach net $local_nets {
   set own [lsort -integer -index 1 [lsearch -all -inline -index 0 $tracks $net]]
   set riser_x [lindex $own 0 4 0]
+  dict set riser_at $net $riser_x
+  dict set riser_y $net [lindex $own 0 1]
   foreach track $own {
     lassign $track net ty x1 x2 xs
     set left  [tcl::mathfunc::min $riser_x {*}$xs]
@@ -678,6 +708,19 @@ foreach tap $taps_of_caps {
   dict set span $net [list [expr {min($low, $y)}] [expr {max($high, $y)}]]
 }
 
+# The shields run along the outputs and cmfb and are tied to every vss
+# track that passes under them.
+set guarded [lmap net {outp outn cmfb} { dict get $span $net }]
+set low  [tcl::mathfunc::min {*}[lmap s $guarded { lindex $s 0 }]]
+set high [tcl::mathfunc::max {*}[lmap s $guarded { lindex $s 1 }]]
+foreach net $shields {
+  dict set span $net [list $low $high]
+  foreach track [lsearch -all -inline -index 0 $tracks vss] {
+    set ty [lindex $track 1]
+    if {$ty > $low && $ty < $high} { via2 [dict get $trunk_x $net] $ty }
+  }
+}
+
 dict for {net x} $trunk_x {
   lassign [dict get $span $net] low high
   set high [expr {max($high, $low + 200)}]
@@ -696,6 +739,24 @@ proc port_label {net index} {
 
 set index 0
 foreach net $ports { port_label $net [incr index] }
+
+# Each slice's own nets carry the schematic's flat names
+foreach k {0 1 2 3} {
+  foreach name $slice_nets {
+    set net $name$k
+    if {[dict exists $trunk_x $net]} {
+      set x [dict get $trunk_x $net]
+      set y [lindex [dict get $span $net] 0]
+      box values [expr {$x - 40}] [expr {$y - 40}] [expr {$x + 40}] [expr {$y + 40}]
+      label xslice${k}_$name c metal3
+    } else {
+      set y [dict get $riser_y $net]
+      set x [dict get $riser_at $net]
+      box values [expr {$x - 20}] [expr {$y - 20}] [expr {$x + 20}] [expr {$y + 20}]
+      label xslice${k}_$name c metal2
+    }
+  }
+}
 
 # -----------------------------------------------------------------------------
 # Save and check

@@ -9,6 +9,10 @@
 # mismatch by 1/sqrt(l * w * mult), so one draw of the merged device has the
 # spread of N independent units. Dummies, whose every terminal is on one net,
 # are dropped. Every parasitic capacitor is kept.
+#
+# Each merged device takes the name of the schematic device on the same nets,
+# with the slice's instance name in front (xslice0.xm1), so that a bench
+# reads the same device by the same name in either netlist.
 
 import re
 import sys
@@ -17,6 +21,11 @@ from pathlib import Path
 
 TERMINALS = {"fet": 4, "res": 3, "cap": 2}
 SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
+
+# Magic may give one unit the whole diffusion of a net that several share,
+# so junction areas and perimeters are summed over the units and written
+# as their mean.
+JUNCTION = ("ad", "as", "pd", "ps")
 
 
 class NetlistError(Exception):
@@ -67,7 +76,53 @@ def device(line):
     return name, model, nodes, params
 
 
-def merge(lines):
+def key(model, nodes):
+    """What a device connects, the same for a unit and its schematic device."""
+    if kind(model) == "fet":
+        return (model, tuple(sorted((nodes[0], nodes[2]))), nodes[1], nodes[3])
+    if kind(model) == "res":
+        return (model, tuple(sorted(nodes[:2])), nodes[2])
+    return (model, tuple(nodes))
+
+
+def schematic_names(lines, top):
+    """Key of every device of cell top, flattened one level, to its name."""
+    cells, name, body = {}, None, []
+    for line in joined(lines):
+        fields = line.split()
+        if not fields or line.startswith("*"):
+            continue
+        if fields[0].lower() == ".subckt":
+            name, ports, body = fields[1], fields[2:], []
+        elif fields[0].lower() == ".ends":
+            cells[name] = (ports, body)
+            name = None
+        elif name is not None:
+            body.append(fields)
+    if top not in cells:
+        raise NetlistError(f"the schematic has no subcircuit {top}")
+
+    names = {}
+
+    def add(dev_key, dev_name):
+        names[dev_key] = None if dev_key in names else dev_name
+
+    for fields in cells[top][1]:
+        if fields[-1] in cells:
+            instance = fields[0].lower()
+            ports, body = cells[fields[-1]]
+            outer = dict(zip(ports, fields[1:-1]))
+            for inner in body:
+                model_at = next(i for i, f in enumerate(inner) if f.startswith("sky130_"))
+                nodes = [outer.get(n, f"{instance}_{n}") for n in inner[1:model_at]]
+                add(key(inner[model_at], nodes), f"{instance}.{inner[0].lower()}")
+        else:
+            model_at = next(i for i, f in enumerate(fields) if f.startswith("sky130_"))
+            add(key(fields[model_at], fields[1:model_at]), fields[0].lower())
+    return names
+
+
+def merge(lines, names):
     out, devices, dropped = [], OrderedDict(), 0
     for line in joined(lines):
         if not line.startswith(("X", "x")):
@@ -80,36 +135,57 @@ def merge(lines):
         if kind(model) == "fet" and nodes[0] > nodes[2]:
             nodes = [nodes[2], nodes[1], nodes[0], nodes[3]]
             params = OrderedDict((SWAPPED.get(k, k), v) for k, v in params.items())
-        key = (model, tuple(nodes), tuple(sorted(params.items())))
-        if key in devices:
-            devices[key][1] += 1
+        shape = tuple(sorted((k, v) for k, v in params.items() if k not in JUNCTION))
+        group = (model, tuple(nodes), shape)
+        if group in devices:
+            devices[group][1] += 1
+            merged = devices[group][4]
+            for k in JUNCTION:
+                if k in params:
+                    merged[k] += float(params[k])
         else:
-            devices[key] = [name, 1, model, nodes, params]
+            params = OrderedDict((k, float(v) if k in JUNCTION else v) for k, v in params.items())
+            devices[group] = [name, 1, model, nodes, params]
 
-    body = []
+    body, used, unnamed = [], set(), 0
     for name, count, model, nodes, params in devices.values():
-        text = " ".join(f"{k}={v}" for k, v in params.items())
+        own = names.get(key(model, nodes))
+        if own is None:
+            unnamed += 1
+        elif own in used:
+            raise NetlistError(f"{own} matches more than one merged device")
+        else:
+            used.add(own)
+            name = own if own.startswith("x") else "x" + own
+        text = " ".join(f"{k}={v / count:.6g}" if k in JUNCTION else f"{k}={v}" for k, v in params.items())
         body.append(f"{name} {' '.join(nodes)} {model} {text} mult={count} m={count}")
 
     ends = next((i for i, line in enumerate(out) if line.lower().startswith(".ends")), None)
     if ends is None:
         raise NetlistError("no .ends line")
     head = out[:ends]
-    note = f"* {sum(d[1] for d in devices.values())} units merged into {len(devices)} devices, {dropped} dummies dropped"
+    note = (f"* {sum(d[1] for d in devices.values())} units merged into {len(devices)} devices, "
+            f"{dropped} dummies dropped, {unnamed} devices with no schematic name")
     return head[:1] + [note] + head[1:] + body + out[ends:]
 
 
 def main(argv):
-    if len(argv) != 3:
-        print("usage: merge_units.py EXTRACTED.spice MERGED.spice", file=sys.stderr)
+    if len(argv) != 4:
+        print("usage: merge_units.py EXTRACTED.spice SCHEMATIC.spice MERGED.spice", file=sys.stderr)
         return 2
     try:
-        lines = merge(Path(argv[1]).read_text().splitlines())
+        extracted = Path(argv[1]).read_text().splitlines()
+        top = next(line.split()[1] for line in extracted if line.lower().startswith(".subckt"))
+        names = schematic_names(Path(argv[2]).read_text().splitlines(), top)
+        lines = merge(extracted, names)
     except (OSError, NetlistError) as error:
         print(f"merge_units.py: {error}", file=sys.stderr)
         return 1
-    Path(argv[2]).write_text("\n".join(lines) + "\n")
-    print(f"merge_units.py: {argv[2]}: {lines[1][2:]}")
+    except StopIteration:
+        print(f"merge_units.py: {argv[1]} has no .subckt line", file=sys.stderr)
+        return 1
+    Path(argv[3]).write_text("\n".join(lines) + "\n")
+    print(f"merge_units.py: {argv[3]}: {lines[1][2:]}")
     return 0
 
 
