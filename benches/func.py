@@ -18,7 +18,11 @@ PEAK_V = 0.025       # per side and tone, so 100 mV differential peak for both t
 # Range at power-up, before the switch into the range under test
 START_RANGE = {0: 1, 1: 0, 2: 1}
 
-# Settling after the switch, and a whole number of periods of the low tone
+# Settling after the switch, and a whole number of periods of the low tone.
+# The 1 MHz range runs at a 2.5 ns step with ngspice's default tolerances. At
+# tt on the schematic of lowbq_gm it gives reject_db = 39.734 dB, and a 1.25 ns
+# step with reltol 1e-6, abstol 1e-14 and vntol 1e-9 gives 39.694 dB in about
+# twice the run time, 0.040 dB apart (the func deck at rng 1, rerun at each).
 TIMING = {0: (40e-6, 80e-6, 10e-9), 1: (30e-6, 40e-6, 2.5e-9), 2: (40e-6, 40e-6, 5e-9)}
 
 
