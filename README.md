@@ -241,15 +241,19 @@ The kit's res_high_po makes its thermal noise in `.noise` under the combined mod
 ## 6. Planted faults
 
 Each fault is a patch in `tests/faults/` that `signoff run` applies to a copy of the project, rebuilds with
-`make netlist` and must see caught. They are listed in the table below.
+`make netlist` where it changes a schematic, and must see caught. They are listed in the table below.
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | `compensation_on_mirror` | the lead network of the common-mode loop wired to the DDA's diode node instead of `cmfb`, in `lowbq_gm.sch` | `cmfb_pm_1m` of `signoff/lowbq.toml` |
 | `half_tail_units` | each half tail of the slice at 4 long units instead of 8, in `lowbq_gm_slice.sch` | `f0_1m` of `signoff/lowbq.toml` |
+| `open_v1_cmfb_tie` | the damping and feedback cells each on a `cmfb` node of their own, not tied to the input cell's, in `lowbq_core.spice` | `load_current` of `signoff/lowbq.toml` |
 
 The tail fault lowers every slice's current to three quarters, so it moves the fitted Gm of the `model` bench and the
-picked codes. The layout fault returns with the redrawn `lowbq_gm` (section 7).
+picked codes. With the V1 tie open, the slice-0 loads of the two cells that sense vcm follow their own DDAs' offsets.
+In the mismatch samples of `load_current` the slice-0 loads of the V1 cells read from −100 to +479 % of their pairs'
+current, and in half of the runs the V1 loop has no crossover, so those runs give no value and fail the row as well
+(faults run of `signoff run`, schematic). The layout fault returns with the redrawn `lowbq_gm` (section 7).
 
 ## 7. Open items
 
