@@ -67,7 +67,7 @@ Cload_cn    outc_n    0         1p
 * Common-mode loop, V1 load
 * ----------------------------------------------------------------------------
 * The three V1 cells share one CMFB node, and only x1a senses V1. Each side
-* of V1 carries four 20 x 20 um MIM units to vss and the wire estimate.
+* of V1 carries four 19.8 x 19.8 um MIM units to vss and the wire estimate.
 Vinj_1p     sen1_p    v1_p      dc 0 ac 1
 Vinj_1n     sen1_n    v1_n      dc 0 ac 1
 Cload_1p    v1_p      0         3.4p

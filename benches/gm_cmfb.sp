@@ -4,7 +4,7 @@
 * ============================================================================
 * Two circuits load the cell as the filter loads it, and each loop is opened
 * at the sense inputs by series sources. At V2 one cell drives the 2 pF ADC
-* load, one 20 x 20 um balance MIM unit, the feedback cell's input and the
+* load, one 19.8 x 19.8 um balance MIM unit, the feedback cell's input and the
 * top-level wire estimate. At V1 three cells share one CMFB node and only one
 * senses, and the node carries four grounded MIM units, the wire estimate and
 * the inputs of the damping and second cells.
@@ -32,8 +32,8 @@ vinjn senn outn dc 0 ac 1
 
 cloadp outp 0 2p
 cloadn outn 0 2p
-xbalp outp vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 m=1
-xbaln outn vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 m=1
+xbalp outp vss sky130_fd_pr__cap_mim_m3_1 W=19.8 L=19.8 m=1
+xbaln outn vss sky130_fd_pr__cap_mim_m3_1 W=19.8 L=19.8 m=1
 cwirep outp vss 180f
 cwiren outn vss 180f
 xfeedback outn outp fbp fbn fbp fbn vcm fbcmfb ibf en1 en2 vdd vss lowbq_gm
@@ -52,8 +52,8 @@ ibias3 vdd ib3 dc 1.38u
 vinj1p sen1p v1p dc 0 ac 1
 vinj1n sen1n v1n dc 0 ac 1
 
-xmim1p v1p vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 m=4
-xmim1n v1n vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 m=4
+xmim1p v1p vss sky130_fd_pr__cap_mim_m3_1 W=19.8 L=19.8 m=4
+xmim1n v1n vss sky130_fd_pr__cap_mim_m3_1 W=19.8 L=19.8 m=4
 cwire1p v1p vss 110f
 cwire1n v1n vss 110f
 xsecond v1p v1n secp secn secp secn vcm seccmfb ib4 en1 en2 vdd vss lowbq_gm

@@ -181,30 +181,33 @@ make_cap lead     $lead_w $lead_w
 # Nets
 # -----------------------------------------------------------------------------
 # The order of the trunks, left to right. outp and outn sit mirrored about
-# cmfb, with a grounded shield strip on each side of all three, so that
-# neither output couples more than the other to cmfb or to a net that
-# carries supply ripple.
+# cmfb, inp and inn about vcm, and grounded shield strips flank them and
+# the sense inputs, so that neither side of a pair couples more than the
+# other to cmfb or to a net that carries supply ripple.
 
 set ports {inp inn outp outn senp senn vcm cmfb ib en1 en2 vdd vss}
 
-set trunk_order {vss ib inp inn vcm senp senn}
+set trunk_order {vss ib shield4 inp vcm inn shield5 senp shield6 senn shield7}
 foreach k {0 1 2 3} {
   lappend trunk_order source_p$k source_n$k tail$k load_n$k load_p$k
 }
 lappend trunk_order replica_source replica_tail replica_switch replica_drain load_bias \
   en1b load1 en1 shield0 outp shield1 cmfb shield2 outn shield3 en2 load2 en2b \
   mirror dda_a dda_b cascode_bias vdd comp_ref compensation
-set shields {shield0 shield1 shield2 shield3}
+set shields [dict create shield0 {outp outn cmfb} shield1 {outp outn cmfb} shield2 {outp outn cmfb} \
+  shield3 {outp outn cmfb} shield4 {inp inn} shield5 {inp inn senp senn} shield6 {senp senn} shield7 {senp senn}]
 
 # The order of the tracks in a row, bottom to top. In every row that holds
-# them, outn and outp lie side by side between nets of the same kind.
-set track_order {vss ib inp inn vcm senp senn}
+# them, outn and outp lie side by side, and each slice's n and p nets lie
+# mirrored about them, between nets that carry the same supply ripple.
+set track_order {vss ib inp senp vcm senn inn}
 foreach k {0 1 2 3} { lappend track_order source_p$k source_n$k tail$k }
+lappend track_order replica_source replica_tail replica_switch replica_drain
 foreach k {3 2 1 0} { lappend track_order load_n$k drain_n$k }
 lappend track_order outn outp
 foreach k {0 1 2 3} { lappend track_order drain_p$k load_p$k }
-lappend track_order replica_source replica_tail replica_switch replica_drain load_bias \
-  en1b load1 en1 cmfb en2 load2 en2b mirror dda_a dda_b cascode_bias vdd comp_ref compensation
+lappend track_order load_bias vdd en1b load1 en1 cmfb en2 load2 en2b mirror dda_a dda_b cascode_bias \
+  comp_ref compensation
 
 # Nets of one slice, labelled with the schematic's flat names
 set slice_nets {source_p source_n tail drain_n drain_p load_n load_p}
@@ -455,10 +458,13 @@ foreach k $quad_order {
 lappend steer_row [dummy steer vss] {steer vdd {replica_switch load_bias}} \
   {inv en1 {vss en1b}} {inv en2 {vss en2b}}
 
-# CMFB sense pairs, and the switches that tie load1/load2 to the replica
+# CMFB sense pairs
 set sense_row [list [dummy sense vss] {sense senp {dda_a mirror}} {sense vcm {dda_a cmfb}} \
-  {sense vcm {dda_b cmfb}} {sense senn {dda_b mirror}} [dummy sense vss] \
-  {nlogic en1 {load_bias load1}} {nlogic en2 {load_bias load2}}]
+  {sense vcm {dda_b cmfb}} {sense senn {dda_b mirror}} [dummy sense vss]]
+
+# The enables' gate tracks stay out of the sense row, where they would lie
+# beside one sense input only
+set switch_row [list [dummy nlogic vss] {nlogic en1 {load_bias load1}} {nlogic en2 {load_bias load2}} [dummy nlogic vss]]
 
 # Dump switches in the quad order, and the enable logic
 set dump_row [list [dummy dump vdd]]
@@ -536,12 +542,13 @@ proc count_nets {row_lists} {
   return $seen
 }
 
-set all_rows [concat $tail_rows [list $sense_row $steer_row $pair_first $pair_second $res_row] $pmos_rows [list $mcap_row]]
+set all_rows [concat $tail_rows [list $switch_row $sense_row $steer_row $pair_first $pair_second $res_row] \
+  $pmos_rows [list $mcap_row]]
 set seen [count_nets $all_rows]
 set trunk_nets {}
 foreach net $trunk_order {
   set rows_of [expr {[dict exists $seen $net] ? [dict get $seen $net] : 0}]
-  if {$rows_of > 1 || [string match source_* $net] || [lsearch -exact $shields $net] >= 0 ||
+  if {$rows_of > 1 || [string match source_* $net] || [dict exists $shields $net] ||
       ([lsearch -exact $ports $net] >= 0 && $rows_of > 0)} {
     lappend trunk_nets $net
   }
@@ -565,7 +572,7 @@ set tail_ring [build_group p $group_x 0 $tail_rows]
 # Pairs, degeneration, switches and CMFB sense
 set pair_bottom [expr {[lindex $tail_ring 3] + $group_gap}]
 set pair_ring [build_group p $group_x $pair_bottom \
-  [list $sense_row $res_row $pair_first $pair_second $steer_row]]
+  [list $switch_row $sense_row $res_row $pair_first $pair_second $steer_row]]
 
 # PMOS group in one n-well
 set pmos_bottom [expr {[lindex $pair_ring 3] + $group_gap + $well_margin + 200}]
@@ -708,16 +715,20 @@ foreach tap $taps_of_caps {
   dict set span $net [list [expr {min($low, $y)}] [expr {max($high, $y)}]]
 }
 
-# The shields run along the outputs and cmfb and are tied to every vss
-# track that passes under them.
-set guarded [lmap net {outp outn cmfb} { dict get $span $net }]
-set low  [tcl::mathfunc::min {*}[lmap s $guarded { lindex $s 0 }]]
-set high [tcl::mathfunc::max {*}[lmap s $guarded { lindex $s 1 }]]
-foreach net $shields {
+# Each shield runs along the trunks it guards, from the vss track next
+# below them, and is tied to every vss track that passes under it.
+dict for {net guards} $shields {
+  set guarded [lmap other $guards { dict get $span $other }]
+  set low  [tcl::mathfunc::min {*}[lmap s $guarded { lindex $s 0 }]]
+  set high [tcl::mathfunc::max {*}[lmap s $guarded { lindex $s 1 }]]
+  set below [lmap track [lsearch -all -inline -index 0 $tracks vss] {
+    expr {[lindex $track 1] < $low ? [lindex $track 1] : [continue]}
+  }]
+  set low [tcl::mathfunc::max {*}$below]
   dict set span $net [list $low $high]
   foreach track [lsearch -all -inline -index 0 $tracks vss] {
     set ty [lindex $track 1]
-    if {$ty > $low && $ty < $high} { via2 [dict get $trunk_x $net] $ty }
+    if {$ty >= $low && $ty < $high} { via2 [dict get $trunk_x $net] $ty }
   }
 }
 
