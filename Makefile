@@ -90,11 +90,23 @@ check-corner:
 	@case " $(RANGES) " in *" $(RANGE) "*) ;; \
 	  *) echo "make: RANGE=$(RANGE) is not a range; use one of: $(RANGES)" >&2; exit 2;; esac
 
+# signoff sim picks rows by bench alone and judges each at the range of --at.
+# tune=0 keeps the unbuilt tuning mode out of the runs, and sim_rows.py prints
+# only the rows of this range and sets the status from them and the runs.
+SIM_BENCHES := ac noise thd
+SIM_RUN     := build/sim/$(CORNER)_$(RANGE)
+SIM_ARGS     = --out $(SIM_RUN) $(CONFIG) $(SIM_BENCHES) --corner $(CORNER) --at rng=$(rng_$(RANGE)) --at tune=0 --samples 0
+
 sim: check-corner netlist model-build
-	signoff sim $(CONFIG) ac noise thd --corner $(CORNER) --at rng=$(rng_$(RANGE)) --samples 0
+	@mkdir -p build/sim; echo "signoff sim $(SIM_ARGS)"; signoff sim $(SIM_ARGS) >$(SIM_RUN).log 2>&1; \
+	$(PYTHON) scripts/sim_rows.py $(CONFIG) $(SIM_RUN).log --rng $(rng_$(RANGE)) --status $$? --benches $(SIM_BENCHES)
+
+# The figures as sign-off reads them, then the table of every code from the run folder
+TRIM_RUN := build/trim/$(CORNER)_$(RANGE)
 
 trim: check-corner netlist model-build
-	signoff sim $(CONFIG) trim_codes --corner $(CORNER) --at rng=$(rng_$(RANGE))
+	signoff sim --out $(TRIM_RUN) $(CONFIG) trim_codes --corner $(CORNER) --at rng=$(rng_$(RANGE))
+	@cat $(TRIM_RUN)/spec/trim_codes/*/trim_codes.txt
 
 # The fit and f0 as sign-off runs them, then the long records on the model
 model: check-corner netlist model-build

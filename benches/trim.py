@@ -3,6 +3,7 @@
 # trim.py  16-code trim search at 27 C, and range tracking at one code
 # =============================================================================
 
+import os
 import sys
 from pathlib import Path
 
@@ -11,6 +12,7 @@ from lowbq import bench, trim  # noqa: E402
 
 RANGE_500K = 2
 RANGE_1M = 1
+TABLE = "trim_codes.txt"
 
 
 def track(setup, found):
@@ -30,6 +32,12 @@ def main():
     setup = bench.Setup()
     found = bench.search(setup)
     tracked = track(setup, found) if setup.rng == bench.TRIM_RANGE else {}
+
+    # Every code, for make trim
+    title = (f"f0 of every trim code at {bench.TRIM_TEMP} C, {bench.RANGES[setup.rng].name} range, "
+             f"corner {os.environ['SIGNOFF_CORNER']}")
+    (setup.folder / TABLE).write_text("\n".join([title, *found.table()]) + "\n")
+
     for name, value in found.figures():
         print(f"{name} = {value}")
     bench.report(tracked)

@@ -87,6 +87,17 @@ class TrimResult:
                 ("f0_code0_khz", khz(CODES[0])),
                 ("f0_code15_khz", khz(CODES[-1]))]
 
+    def table(self):
+        """f0 of every code and its error from nominal, as lines of a
+        table with the picked code marked."""
+        lines = ["code  f0 (kHz)  error (%)"]
+        for code in sorted(self.f0_by_code):
+            f0 = self.f0_by_code[code]
+            mark = "  picked" if code == self.code else ""
+            lines.append(f"{code:4d}  {f0 / 1e3:8.3f}  "
+                         f"{100 * (f0 / self.nominal_hz - 1):+9.2f}{mark}")
+        return lines
+
 
 def differential(raw, pair):
     positive, negative = (raw.vector(name) for name in pair)

@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from lowbq.rawfile import RawError, read_raw
-from lowbq.trim import TrimError, f0_from_response, pick_code, search, tracking
+from lowbq.trim import TrimError, TrimResult, f0_from_response, pick_code, search, tracking
 
 ROOT = Path(__file__).resolve().parents[1]
 OUT = ("v(outp)", "v(outn)")
@@ -165,6 +165,26 @@ def test_cli_figures(tmp_path):
                        ("f0_code0_khz", 0), ("f0_code15_khz", 15)]:
         assert float(figures[name]) == pytest.approx(SEARCH_F0[code] / 1e3,
                                                      rel=1e-3)
+
+
+def test_table_of_every_code(tmp_path):
+    lines = search(write_search(tmp_path / "search"), NOMINAL, OUT, INP).table()
+    assert lines[0].split() == ["code", "f0", "(kHz)", "error", "(%)"]
+    assert len(lines) == 17
+    for code, line in enumerate(lines[1:]):
+        words = line.split()
+        assert int(words[0]) == code
+        assert float(words[1]) == pytest.approx(SEARCH_F0[code] / 1e3, abs=0.2)
+        assert float(words[2]) == pytest.approx(100 * (SEARCH_F0[code] / NOMINAL - 1), abs=0.1)
+        assert words[3:] == (["picked"] if code == 7 else [])
+
+
+def test_table_columns():
+    result = TrimResult(1, 1e6, {0: 811.797e3, 1: 1008.6e3, 2: 1231.787e3})
+    assert result.table() == ["code  f0 (kHz)  error (%)",
+                              "   0   811.797     -18.82",
+                              "   1  1008.600      +0.86  picked",
+                              "   2  1231.787     +23.18"]
 
 
 def test_missing_file(tmp_path):

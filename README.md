@@ -176,9 +176,11 @@ One corner of the filter is simulated by
 
     make sim CORNER=ss RANGE=500k
 
-which prints every row that those benches feed, judged on this range's figures. The rows of the tuning mode run
-the `ac` bench with `tune` = 1, which refuses it until the tuning block is built, so `make sim` ends with an error
-after printing the other rows. The tests, with the whole sign-off on every configuration in `signoff/`, are run by
+which runs the `ac`, `noise` and `thd` benches in that range with the fixed reference (`tune` = 0) and prints the
+rows of that range, without mismatch samples. `signoff sim` judges every row of its benches at the range that it is
+given, so `scripts/sim_rows.py` takes the rows of the other ranges and of the tuning mode out of its output. The
+target fails when a run fails or a binding row of the range is missed, and it names the rows of the range that need
+mismatch samples as not run. The tests, with the whole sign-off on every configuration in `signoff/`, are run by
 
     make check
 
@@ -192,15 +194,15 @@ The targets are listed below. CORNER is one of tt, ss and ff, and RANGE one of 2
 |---|---|
 | `make netlist` | xschem in batch Tcl on the leaf schematics, into `build/netlist/` |
 | `make schematic-png` | the schematic pictures of `lowbq_gm` and its slice, through xschem's SVG and rsvg-convert |
-| `make sim CORNER=tt RANGE=1M` | AC, .noise and the 50 kHz single-tone transient at one corner |
-| `make trim CORNER=ff RANGE=250k` | all 16 codes at 27 C, and the code nearest nominal f0 |
+| `make sim CORNER=tt RANGE=1M` | AC, .noise and the 50 kHz single-tone transient at one corner, and the rows of that range judged on them, into `build/sim/` |
+| `make trim CORNER=ff RANGE=250k` | all 16 codes at 27 C, the code nearest nominal f0, and a table of f0 and its error from nominal at every code, into `build/trim/` |
 | `make layout`, `make extract` | stop with a message until `lowbq_gm` is redrawn for the slices |
 | `make model-build` | OpenVAF on `model/lowbq_gm.va`, into `build/model/lowbq_gm.osdi` |
 | `make model CORNER=ss RANGE=1M` | the `model` bench at one corner, then the long records on the model alone (THD against amplitude and tone, noise spectrum) with the transistors at 200 and 400 mVpp and the integrated noise, into `build/model/CORNER_RANGE/` |
 | `make model-records` | after `make check`: the same long records, in the 250 kHz and 1 MHz ranges at tt, from the fits of the sign-off run, into `build/model/tt_1M/` and `build/model/tt_250k/` |
 | `make datasheet` | `make model-records`, then `doc/datasheet.rst` and its plots |
 | `make crossings` | block benches, trim, ac, thd and cmfb in all three ranges at the five crossings, then thd with 10 mismatch samples in every range at that range's crossing of least THD margin, and cmfb with 10 at ss_hot, into `build/crossings/` |
-| `make test` | pytest on the trim picker, the measurements, the netlist script, the model fit and the datasheet |
+| `make test` | pytest on the trim picker, the measurements, the netlist script, the model fit, the datasheet and the rows of `make sim` |
 | `make signoff` | `signoff run signoff/lowbq.toml` |
 | `make release` | `signoff run --release` on each configuration, which allows no open item |
 | `make check` | `make test`, then `signoff run` on each configuration, then `make datasheet` and the open items |
