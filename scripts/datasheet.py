@@ -27,8 +27,15 @@ CONFIGS = {"lowbq": "signoff/lowbq.toml", "lowbq_gm": "signoff/lowbq_gm.toml"}
 CROSSINGS_CONFIG = ROOT / "crossings" / "lowbq_crossings.toml"
 PENDING = ROOT / "signoff" / "pending"
 TOP = ROOT / "spice" / "lowbq.spice"
+WIRES = ROOT / "spice" / "lowbq_wires.spice"
 GM_SCHEMATIC_PNGS = [f"lowbq_gm_schematic_{part}.png" for part in range(1, 5)]
 SCHEMATIC_PNGS = GM_SCHEMATIC_PNGS + ["lowbq_gm_slice_schematic.png"]
+LAYOUT_PNG = "lowbq_gm_layout.png"
+LAYOUT_SCRIPT = "layout/lowbq_gm.tcl"
+LAYOUT_GDS = "build/extracted/lowbq_gm.gds"
+
+# Layers of Magic's DRC planes, which Magic leaves out of a cell's bounding box
+MAG_CHECK_LAYERS = {"checkpaint", "error_p", "error_s", "error_ps"}
 
 CORNERS = ["tt", "ss", "ff"]
 
@@ -152,7 +159,11 @@ class Config:
     specs: dict
     corners: list
     cells: list
-    drawn: list
+    layouts: dict
+
+    @property
+    def drawn(self):
+        return list(self.layouts)
 
 
 def read_config(name):
@@ -168,10 +179,11 @@ def read_config(name):
     corners = config.get("corner") or included.get("corner", [])
     library = config.get("library", {})
     cells = list(library.get("cells", []))
-    drawn = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
+    layouts = {}
     if library.get("layout"):
-        drawn = list(cells)
-    return Config(name, specs, corners, cells, drawn)
+        layouts = {cell: library["layout"].format(cell=cell) for cell in cells}
+    layouts |= {cell["name"]: cell["layout"] for cell in config.get("cell", []) if cell.get("layout")}
+    return Config(name, specs, corners, cells, layouts)
 
 
 @dataclass
@@ -181,6 +193,8 @@ class Run:
     version: str
     verdict: str
     failed: list
+    path: Path = None
+    figures: dict = field(default_factory=dict)
 
     @property
     def text(self):
@@ -208,7 +222,16 @@ def read_report(folder, name, label):
     checks = report.get("checks", {})
     failed = [item["name"] for item in checks.get("spec", {}).get("items", []) if item["status"] in ("fail", "error")]
     failed += [f"check {check}" for check, result in checks.items() if check != "spec" and result["status"] == "fail"]
-    return Run(label, name, report["version"], report["verdict"], failed)
+    figures = report.get("figures", {})
+    if not isinstance(figures, dict):
+        raise SourceError(f"{path} holds figures that are not a name-to-value table")
+    return Run(label, name, report["version"], report["verdict"], failed, path, figures)
+
+
+def run_figure(run, name):
+    if name not in run.figures:
+        raise SourceError(f"{run.path} has no figure {name}")
+    return number(run.figures[name], f"{run.path} figure {name}")
 
 
 def read_pending():
@@ -256,6 +279,80 @@ def subckt_pins(text, name):
                 pins += following[1:].split()
             return [pin for pin in pins if "=" not in pin]
     raise SourceError(f"{TOP} holds no .subckt {name}")
+
+
+def integers(words, count, where):
+    if len(words) < count:
+        raise SourceError(f"{where}: {count} numbers expected, found {' '.join(words)!r}")
+    try:
+        return [int(word) for word in words[:count]]
+    except ValueError:
+        raise SourceError(f"{where}: {' '.join(words)!r} holds a word that is not an integer") from None
+
+
+def mag_size(path):
+    """Width and height in um of a Magic cell over its own paint and the boxes of its instances."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise SourceError(f"cannot read {shown(path)}: {error.strerror}; run make layout") from None
+
+    # Without magscale a unit is 10 nm, and magscale 1 2 halves it
+    unit = 0.01
+    layer, transform, boxes = None, None, []
+    for line_number, line in enumerate(lines, 1):
+        words = line.split()
+        where = f"{shown(path)}:{line_number}"
+        if not words:
+            continue
+        key = words[0]
+        if key == "magscale":
+            numerator, denominator = integers(words[1:], 2, where)
+            if numerator <= 0 or denominator <= 0:
+                raise SourceError(f"{where}: magscale {numerator} {denominator}")
+            unit = 0.01 * numerator / denominator
+        elif key == "<<":
+            layer = words[1] if len(words) > 1 else None
+        elif key == "rect" and layer not in MAG_CHECK_LAYERS:
+            boxes.append(integers(words[1:], 4, where))
+        elif key == "use":
+            transform = None
+        elif key == "transform":
+            transform = integers(words[1:], 6, where)
+        elif key == "array":
+            # Arrayed instances are not used by the layout scripts, so their spacing is not read
+            raise SourceError(f"{where}: an arrayed instance, which the datasheet does not read")
+        elif key == "box":
+            if transform is None:
+                raise SourceError(f"{where}: an instance box with no transform ahead of it")
+            x1, y1, x2, y2 = integers(words[1:], 4, where)
+            a, b, c, d, e, f = transform
+            corners = [(a * x + b * y + c, d * x + e * y + f) for x in (x1, x2) for y in (y1, y2)]
+            boxes.append([min(x for x, _ in corners), min(y for _, y in corners),
+                          max(x for x, _ in corners), max(y for _, y in corners)])
+    if not boxes:
+        raise SourceError(f"{shown(path)} holds no paint and no instance")
+    width = max(box[2] for box in boxes) - min(box[0] for box in boxes)
+    height = max(box[3] for box in boxes) - min(box[1] for box in boxes)
+    return width * unit, height * unit
+
+
+@dataclass
+class Layout:
+    mag: Path
+    width: float
+    height: float
+    area: float
+    run: str
+
+
+def read_layout(config, run, name="lowbq_gm"):
+    """Size of a drawn cell from its .mag, and its area from the run's lvs check."""
+    if name not in config.layouts:
+        raise SourceError(f"{CONFIGS[config.name]} gives no layout of {name}")
+    mag = ROOT / config.layouts[name]
+    width, height = mag_size(mag)
+    return Layout(mag, width, height, run_figure(run, f"{name}.area_um2"), run.label)
 
 
 # -----------------------------------------------------------------------------
@@ -821,12 +918,31 @@ def description(lines, configs, labels):
         "common-mode loop has the same gain in every range. The loop is compensated by a series resistor and "
         "capacitor returned to the diode of one load unit, so the capacitor starts near its working point at "
         "power-up.")
-    drawn = configs["lowbq"].drawn + configs["lowbq_gm"].drawn
-    if not drawn:
+    filter_config = configs["lowbq"]
+    if not filter_config.drawn and not configs["lowbq_gm"].drawn:
         lines += paragraph(
             "The sliced lowbq_gm is not drawn yet, and lowbq_dac and lowbq_caps have no layout. Every figure in "
             f"this datasheet is therefore simulated on the schematics (sources {labels['lowbq'][0]}, "
             f"{labels['lowbq_gm'][0]} and {labels['model'][0]} in the tables).")
+        return
+
+    # The top level is not drawn, so its wires are always the estimate
+    if not WIRES.is_file():
+        raise SourceError(f"{WIRES} does not exist, and the description names its wire loads")
+    drawn = filter_config.drawn
+    schematic = [cell for cell in filter_config.cells if cell not in drawn]
+    text = ""
+    if drawn and schematic:
+        text = (f"{join(drawn)} {'is' if len(drawn) == 1 else 'are'} drawn, and {join(schematic)} "
+                f"{'has' if len(schematic) == 1 else 'have'} no layout yet. ")
+    parts = [f"the extracted {cell}" + (" in all four instances" if cell == "lowbq_gm" else "") for cell in drawn]
+    if schematic:
+        parts.append(f"the schematic{'s' if len(schematic) > 1 else ''} of {join(schematic)}")
+    text += (f"The filter's figures come from {join(parts)} with the estimated top-level wire loads of "
+             f"{shown(WIRES)} (source {labels['lowbq'][0]} in the tables). The figures of lowbq_gm alone come from "
+             f"{'its extracted netlist' if configs['lowbq_gm'].drawn else 'its schematic'} "
+             f"(source {labels['lowbq_gm'][0]}).")
+    lines += paragraph(text)
 
 
 def pins(lines):
@@ -1238,13 +1354,22 @@ def plots_section(lines, images, labels, run_text, configs, models, records):
                     "the nominal f0.")
 
 
-def schematics_section(lines, images, pending):
+def transconductor_section(lines, images, layout, pending):
     lines += heading("12. Transconductor")
-    text = "The sliced lowbq_gm is not drawn yet, so it is shown by its schematics below. " \
-        if "layout_lowbq_gm" in pending else ""
-    lines += paragraph(text + "The middle tail of each slice carries I and each half tail I/2. A disabled slice keeps "
-                       "its bias, its drain current goes to VDD through its steering switches, and its load gates "
-                       "sit at VDD. The schematic of lowbq_gm is shown in four parts, from left to right.")
+
+    # signoff/pending must agree with the configuration on whether the cell is drawn
+    listed = "layout_lowbq_gm" in pending
+    if layout and listed:
+        raise SourceError(f"signoff/pending lists layout_lowbq_gm, and {CONFIGS['lowbq_gm']} gives its layout")
+    if not layout and not listed:
+        raise SourceError(f"{CONFIGS['lowbq_gm']} gives no layout, and signoff/pending does not list layout_lowbq_gm")
+    text = "" if layout else "The sliced lowbq_gm is not drawn yet, so it is shown by its schematics below. "
+    text += ("The middle tail of each slice carries I and each half tail I/2. A disabled slice keeps its bias, its "
+             "drain current goes to VDD through its steering switches, and its load gates sit at VDD. The schematic "
+             "of lowbq_gm is shown in four parts, from left to right.")
+    if layout:
+        text += " Its layout follows the schematic of one slice."
+    lines += paragraph(text)
     parts = ["its pins, its bias and the replica that biases the loads of slices 1 to 3",
              "the four slices and the nets that enable them",
              "the slice switches, which invert en1 and en2 and switch the load gates of slices 1 to 3",
@@ -1259,6 +1384,27 @@ def schematics_section(lines, images, pending):
                     f"Figure {5 + len(parts)}. Schematic of one slice, xschem/lowbq_gm_slice.sch, with its loads, "
                     "cascodes, steering switches, degenerated input pair, lead capacitors and tails "
                     "(make schematic-png).")
+    if layout:
+        layout_figure(lines, images["layout"], layout, 6 + len(parts))
+
+
+def layout_figure(lines, image, layout, number):
+    lines += paragraph(
+        "From the bottom up, lowbq_gm holds the tail array, the pairs with their switches and sense devices, the "
+        "PMOS group and the compensation capacitor M48, which has an n-well of its own. The input pairs of the four "
+        "slices are cross-coupled quads in one pair of rows, with the quad of slice 0 in the middle, the replica "
+        "pair at the end and dummies at both ends. Each slice's two degeneration resistors stand side by side in "
+        "the row below, under its quad. The tail units of each slice fill two rows, one above and one below the "
+        "bias diode row, and the replica's rows are outermost. The loads and cascodes alternate row by row in one n-well, each row a "
+        "mirrored quad arrangement of the slices with the replica units at its ends. A column of metal3 trunks runs "
+        "along the left edge, each cut to the span of its tracks. The outp and outn trunks are mirrored about cmfb, "
+        "and grounded shield strips run beside the outputs, cmfb, the inputs and the sense inputs. The drain nets "
+        "of each slice stay off the trunks, on short local risers.")
+    lines += figure(image,
+                    f"Figure {number}. Layout of lowbq_gm, drawn by {LAYOUT_SCRIPT} and rendered from "
+                    f"{LAYOUT_GDS} (make layout-png). The bounding box of {shown(layout.mag)} is "
+                    f"{layout.width:.1f} um wide and {layout.height:.1f} um high, and the lvs check of run "
+                    f"{layout.run} gives an area of {layout.area / 1e6:.4f} mm2 (figure lowbq_gm.area_um2).")
 
 
 # -----------------------------------------------------------------------------
@@ -1286,6 +1432,11 @@ def build(options):
     for path in schematics.values():
         if not path.is_file():
             raise SourceError(f"{path} does not exist; run make schematic-png")
+    layout = None
+    if configs["lowbq_gm"].drawn:
+        layout = read_layout(configs["lowbq_gm"], runs["lowbq_gm"])
+        if not (ROOT / "doc" / LAYOUT_PNG).is_file():
+            raise SourceError(f"{ROOT / 'doc' / LAYOUT_PNG} does not exist; run make layout-png")
 
     # Run folders of the plots and of the trim and noise tables
     responses, spectra, searches, shares = {}, {}, {}, {}
@@ -1327,8 +1478,9 @@ def build(options):
     images = {key: f"datasheet_{key}.png" for key in ("magnitude", "noise", "thd", "trim")}
     for name, path in schematics.items():
         images[name] = Path(os.path.relpath(path, doc)).as_posix()
+    images["layout"] = Path(os.path.relpath(ROOT / "doc" / LAYOUT_PNG, doc)).as_posix()
     plots_section(lines, images, labels, "run R1", configs, models, records)
-    schematics_section(lines, images, pending)
+    transconductor_section(lines, images, layout, pending)
 
     # Files
     doc.mkdir(parents=True, exist_ok=True)

@@ -1,8 +1,9 @@
 # =============================================================================
-# test_datasheet.py  readers, noise shares and trim sentences of the datasheet
+# test_datasheet.py  readers, noise shares, trim and layout text of the datasheet
 # =============================================================================
 
 import importlib.util
+import json
 from pathlib import Path
 
 import pytest
@@ -131,3 +132,132 @@ def test_codes_whose_borrowed_code_falls_outside_a_limit():
 @pytest.mark.parametrize("words, text", [(["a"], "a"), (["a", "b"], "a and b"), (["a", "b", "c"], "a, b and c")])
 def test_join(words, text):
     assert datasheet.join(words) == text
+
+
+# -----------------------------------------------------------------------------
+# Layout of lowbq_gm
+# -----------------------------------------------------------------------------
+
+GM = "build/layout/lowbq_gm.mag"
+IMAGES = {name: name for name in datasheet.SCHEMATIC_PNGS} | {"layout": datasheet.LAYOUT_PNG}
+
+
+def mag_file(folder, body, scale="magscale 1 2"):
+    path = folder / "lowbq_gm.mag"
+    path.write_text("\n".join(["magic", "tech sky130A", scale, "timestamp 1", *body, "<< end >>"]) + "\n")
+    return path
+
+
+def report_json(folder, figures):
+    report = {"version": "1.6c", "name": "lowbq_gm", "verdict": "OPEN", "not_run": [],
+              "checks": {"lvs": {"status": "pass", "items": [], "figures": {}}}, "figures": figures}
+    (folder / "report.json").write_text(json.dumps(report))
+    return folder
+
+
+def configs(drawn):
+    filter_layouts = {"lowbq_gm": GM} if drawn else {}
+    return {"lowbq": datasheet.Config("lowbq", {}, [], ["lowbq_gm", "lowbq_dac", "lowbq_caps"], filter_layouts),
+            "lowbq_gm": datasheet.Config("lowbq_gm", {}, [], ["lowbq_gm"], dict(filter_layouts))}
+
+
+# A rect of 0..1000 by 0..2000, and a unit turned by 90 degrees to x 2800..3200, y -100..100
+CELL = ["<< checkpaint >>", "rect -5000 -5000 9000 9000", "<< metal1 >>", "rect 0 0 1000 2000",
+        "use sky130_fd_pr__nfet_01v8_AAAAAA  unit1", "timestamp 1", "transform 0 -1 3000 1 0 0",
+        "box -100 -200 100 200", "<< labels >>", "rlabel metal1 0 0 10 10 0 vss"]
+
+
+def test_size_over_paint_and_turned_instances(tmp_path):
+    width, height = datasheet.mag_size(mag_file(tmp_path, CELL))
+    assert (width, height) == pytest.approx((16.0, 10.5))
+
+
+def test_size_without_magscale_is_in_10_nm_units(tmp_path):
+    width, height = datasheet.mag_size(mag_file(tmp_path, ["<< metal1 >>", "rect 0 0 100 50"], scale=""))
+    assert (width, height) == pytest.approx((1.0, 0.5))
+
+
+@pytest.mark.parametrize("body, message", [
+    (["<< metal1 >>", "rect 0 0 100"], "4 numbers expected"),
+    (["<< metal1 >>", "rect 0 0 100 x"], "not an integer"),
+    (["use cell unit1", "box 0 0 10 10"], "no transform"),
+    (["use cell unit1", "array 0 3 200 0 0 0", "transform 1 0 0 0 1 0", "box 0 0 10 10"], "arrayed instance"),
+    (["<< checkpaint >>", "rect 0 0 100 100"], "holds no paint and no instance"),
+])
+def test_unread_cell_fails(tmp_path, body, message):
+    with pytest.raises(datasheet.SourceError, match=message):
+        datasheet.mag_size(mag_file(tmp_path, body))
+
+
+def test_missing_cell_fails(tmp_path):
+    with pytest.raises(datasheet.SourceError, match="run make layout"):
+        datasheet.mag_size(tmp_path / "lowbq_gm.mag")
+
+
+def test_layout_from_the_cell_and_the_run(tmp_path):
+    mag = mag_file(tmp_path, CELL)
+    config = datasheet.Config("lowbq_gm", {}, [], ["lowbq_gm"], {"lowbq_gm": str(mag)})
+    run = datasheet.read_report(report_json(tmp_path, {"lowbq_gm.area_um2": 58175.0694}), "lowbq_gm", "R2")
+    layout = datasheet.read_layout(config, run)
+    assert (layout.width, layout.height, layout.area) == pytest.approx((16.0, 10.5, 58175.0694))
+    assert layout.run == "R2"
+
+
+def test_missing_area_fails(tmp_path):
+    config = datasheet.Config("lowbq_gm", {}, [], ["lowbq_gm"], {"lowbq_gm": str(mag_file(tmp_path, CELL))})
+    run = datasheet.read_report(report_json(tmp_path, {}), "lowbq_gm", "R2")
+    with pytest.raises(datasheet.SourceError, match="has no figure lowbq_gm.area_um2"):
+        datasheet.read_layout(config, run)
+
+
+def test_layout_follows_the_schematics():
+    layout = datasheet.Layout(Path(GM), 162.94, 356.635, 58175.0694, "R2")
+    lines = []
+    datasheet.transconductor_section(lines, IMAGES, layout, {})
+    text = "\n".join(lines)
+    assert "not drawn" not in text
+    assert text.index("lowbq_gm_slice_schematic.png") < text.index("cross-coupled quads") \
+        < text.index(f".. figure:: {datasheet.LAYOUT_PNG}")
+    caption = lines[lines.index(f".. figure:: {datasheet.LAYOUT_PNG}") + 2]
+    assert caption.startswith("   Figure 10. Layout of lowbq_gm, drawn by layout/lowbq_gm.tcl")
+    assert "(make layout-png)" in caption
+    assert "162.9 um wide and 356.6 um high" in caption
+    assert "run R2 gives an area of 0.0582 mm2" in caption
+
+
+def test_undrawn_cell_has_only_its_schematics():
+    lines = []
+    datasheet.transconductor_section(lines, IMAGES, None, {"layout_lowbq_gm": "not drawn"})
+    text = "\n".join(lines)
+    assert "The sliced lowbq_gm is not drawn yet" in text
+    assert datasheet.LAYOUT_PNG not in text
+
+
+@pytest.mark.parametrize("drawn, pending, message", [
+    (True, {"layout_lowbq_gm": "not drawn"}, "pending lists layout_lowbq_gm"),
+    (False, {}, "does not list layout_lowbq_gm"),
+])
+def test_pending_that_disagrees_with_the_configuration_fails(drawn, pending, message):
+    layout = datasheet.Layout(Path(GM), 1, 1, 1, "R2") if drawn else None
+    with pytest.raises(datasheet.SourceError, match=message):
+        datasheet.transconductor_section([], IMAGES, layout, pending)
+
+
+def test_description_of_the_drawn_cell():
+    cells = configs(drawn=True)
+    lines = []
+    datasheet.description(lines, cells, datasheet.sources(cells))
+    text = lines[-2]
+    assert text.startswith("lowbq_gm is drawn, and lowbq_dac and lowbq_caps have no layout yet.")
+    assert ("The filter's figures come from the extracted lowbq_gm in all four instances and the schematics of "
+            "lowbq_dac and lowbq_caps with the estimated top-level wire loads of spice/lowbq_wires.spice "
+            "(source E in the tables).") in text
+    assert "lowbq_gm alone come from its extracted netlist (source X)" in text
+
+
+def test_description_of_the_undrawn_cell():
+    cells = configs(drawn=False)
+    lines = []
+    datasheet.description(lines, cells, datasheet.sources(cells))
+    assert lines[-2].startswith("The sliced lowbq_gm is not drawn yet")
+    assert "sources S, G and M" in lines[-2]
