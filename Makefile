@@ -13,6 +13,7 @@ GM_CONFIG := signoff/lowbq_gm.toml
 CROSS     := crossings/lowbq_crossings.toml
 CROSSINGS := ss_hot,ff_cold_low,ss_passives_low,ff_passives_high,ff_hot_low
 WORST     := ss_hot
+JOBS      ?= 3
 
 XSCHEM    := xschem -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 MAGIC     := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -161,12 +162,12 @@ crossings:
 # gm_cell probes device operating points, so it runs on the schematic of lowbq_gm
 crossings-each: netlist extract model-build
 	@mkdir -p build/crossings; status=0; \
-	$(call cross_sim,gm_cell,gm_cell --corner $(CROSSINGS) --schematic -j 3); \
-	$(call cross_sim,dac_cell,dac_cell --corner $(CROSSINGS) -j 3); \
-	$(call cross_sim,trim_codes,trim_codes --corner $(CROSSINGS) --at rng=0$(comma)1$(comma)2 --samples 0 -j 3); \
-	$(call cross_sim,ac,ac --corner $(CROSSINGS) --at rng=0$(comma)1$(comma)2 --at tune=0 --samples 0 -j 3); \
-	$(call cross_sim,thd,thd --corner $(CROSSINGS) --at rng=0$(comma)1$(comma)2 --samples 0 -j 3); \
-	$(call cross_sim,cmfb,cmfb --corner $(CROSSINGS) --at rng=0$(comma)1$(comma)2 --samples 0 -j 3); \
+	$(call cross_sim,gm_cell,gm_cell --corner $(CROSSINGS) --schematic -j $(JOBS)); \
+	$(call cross_sim,dac_cell,dac_cell --corner $(CROSSINGS) -j $(JOBS)); \
+	$(call cross_sim,trim_codes,trim_codes --corner $(CROSSINGS) --at rng=0$(comma)1$(comma)2 --samples 0 -j $(JOBS)); \
+	$(call cross_sim,ac,ac --corner $(CROSSINGS) --at rng=0$(comma)1$(comma)2 --at tune=0 --samples 0 -j $(JOBS)); \
+	$(call cross_sim,thd,thd --corner $(CROSSINGS) --at rng=0$(comma)1$(comma)2 --samples 0 -j $(JOBS)); \
+	$(call cross_sim,cmfb,cmfb --corner $(CROSSINGS) --at rng=0$(comma)1$(comma)2 --samples 0 -j $(JOBS)); \
 	exit $$status
 
 # THD takes its samples in each range at that range's crossing of highest
@@ -177,9 +178,9 @@ crossings-worst: netlist extract model-build
 	@mkdir -p build/crossings; status=0; \
 	picks=$$($(PYTHON) scripts/worst_crossing.py build/crossings/thd.log) || exit 1; \
 	for pick in $$picks; do \
-	  $(call cross_sim,thd_rng$${pick%%:*}_mismatch,thd --corner $${pick#*:} --at rng=$${pick%%:*} --samples 10 -j 3); \
+	  $(call cross_sim,thd_rng$${pick%%:*}_mismatch,thd --corner $${pick#*:} --at rng=$${pick%%:*} --samples 10 -j $(JOBS)); \
 	done; \
-	$(call cross_sim,cmfb_mismatch,cmfb --corner $(WORST) --at rng=0$(comma)1$(comma)2 --samples 10 -j 3); \
+	$(call cross_sim,cmfb_mismatch,cmfb --corner $(WORST) --at rng=0$(comma)1$(comma)2 --samples 10 -j $(JOBS)); \
 	exit $$status
 
 crossings-table:

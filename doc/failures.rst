@@ -270,6 +270,46 @@ In the 250 kHz range at ss_passives_low, where the trim picks code 1, the slice 
 
 The case stays listed with its best figure of the design as built, −39.0 dBc in one sample of ten.
 
+1.27 Output capacitance of the first redraw
+-------------------------------------------
+
+The first script for the sliced cell spread each slice's pair across the whole of two rows and ran every net of
+more than one row on a metal3 trunk from the bottom of the cell to its top. A hand AC deck with the outputs held
+read 500 fF on each output of the extracted cell against 94 fF on the schematic, and 322 against 258 fF on each
+input, and the trim search in the 1 MHz range found f0 9 % below the schematic's at every code (``signoff sim``
+of ``trim``, tt, extracted). Most of it was the drain nets of the four slices, about 80 fF each, which reach the
+output through the steering switches while a slice is on, so they also pulled the 1 MHz range below four times the
+250 kHz range. Each slice's pair is now a cross-coupled quad, its drain nets run on short local risers to
+steering and dump switches placed over them, and every trunk and track stops at its last contact. The drain nets
+carry about 13 fF, and the same deck reads 199 fF on each output and 304 fF on each input. The capacitor units of
+``lowbq_caps`` are 19.8 um instead of 20 um, which returns the picked codes to 5, 13 and 1 at tt, ss and ff in
+the 250 kHz range.
+
+1.28 Common-mode margin lost to the well of the compensation capacitor
+----------------------------------------------------------------------
+
+On the first extracted cell the ``cmfb`` deck read 30.9 deg in the V2 loop at tt, against 57.5 deg on the
+schematic. Runs of the deck with groups of parasitic capacitors removed from the extracted netlist showed that the
+largest single loss came from the compensation node: the n-well of M48 puts about 0.38 pF on it, and with
+M48 shorting it to ``comp_ref`` at a few MHz, that capacitance sat behind the 65 kOhm of one load unit's diode, a
+pole near 4 MHz. ``comp_ref`` is now four load units as a diode at ib (1/gm near 16 kOhm), which keeps the diode at
+the load gate's own voltage, and R2 is 34 um instead of 10 um so that the zero stays where it was. A sweep of R2 on
+the extracted netlist at tt, ss and ff (26 to 46 um) put the best worst-case margin between 32 and 38 um. On the
+schematic the change reads 61.0 deg at worst, and on the extracted cell 53.5 deg (ss, 1 MHz range, ``signoff
+sim`` of ``cmfb``). The remaining loss is spread over the ``cmfb``, DDA, slice and bias nets, 3 to 5 deg each.
+
+1.29 Supply rejection lost to tracks that were not mirrored
+-----------------------------------------------------------
+
+The first extracted runs read 49.0 dB of differential VDD rejection in a mismatch sample at ff (row ``psrr_dm``,
+60 dB). Each row's tracks followed the trunk order, so outn lay beside ``vdd`` and outp beside ``load_bias``, and
+``en1`` ran beside one sense input only (12.5 against 5.9 fF, and 4.3 fF against none). The outputs, the inputs
+and the sense inputs now lie mirrored about ``cmfb`` and ``vcm``, each between grounded shield strips, the enables
+have a row of their own, and each slice's n and p tracks are mirrored about the outputs. The nominal figure at
+1 MHz in the 1 MHz range is still 56.7 dB at ff (``signoff sim`` of ``psrr``, extracted): removing the parasitic
+capacitors of the source and tail nets alone raises it to 66.9 dB, because those tracks are not mirrored in the
+tail and pair rows. The row is listed with its best figure.
+
 2. Bench and tool failures
 ==========================
 
@@ -407,3 +447,28 @@ half-tail current, 0.805 and 2.53 uA for codes 0 and 15.
 ``noise v(outp,outn) vinp dec 50 1k F`` writes only the total into the second noise plot. ngspice adds one vector
 per device only when the sweep is given a points-per-summary count after F, so the noise bench passes 1 there and
 writes that plot whole.
+
+2.18 The extracted filter four times slower than the schematic
+--------------------------------------------------------------
+
+Magic writes every drawn unit as a device, dummies included, so each cell carried 339 devices, about four times
+the instances of its schematic, and one ``thd`` run took 8 min 31 s against about 70 s (``signoff sim``, tt,
+1 MHz range). ``scripts/merge_units.py`` now folds the units of one device into one instance with ``m`` and
+``mult``, as the schematic writes it, drops the dummies and keeps every parasitic capacitor. The kit scales each
+device's mismatch by the square root of ``mult``, so one draw of the merged device has the spread of its units.
+The same run takes 2 min 24 s, and the merged netlist is the one that ``signoff/lowbq.toml`` names as the cell's
+extraction.
+
+2.19 The project's netlist written over Magic's
+-----------------------------------------------
+
+With ``extracted`` set in ``signoff/lowbq_gm.toml`` as well, ``signoff extract`` wrote the merged netlist over
+``build/extracted/lowbq_gm.spice``, which the merge reads, so the extraction stopped following the layout. Only
+``signoff/lowbq.toml`` names the merged netlist, and the cell's own configuration simulates Magic's.
+
+2.20 Folded resistor without metal on its heads
+-----------------------------------------------
+
+The kit's generator draws res_high_po_0p35 folded into legs (``snake 1``) with both heads at its foot but with no
+local interconnect or metal1 on them, so LVS found R2 open at both ends. R2 is drawn as two straight units of
+17 um in series, which LVS merges.

@@ -189,7 +189,7 @@ set ports {inp inn outp outn senp senn vcm cmfb ib en1 en2 vdd vss}
 
 set trunk_order {vss ib shield4 inp vcm inn shield5 senp shield6 senn shield7}
 foreach k {0 1 2 3} {
-  lappend trunk_order source_p$k source_n$k tail$k load_n$k load_p$k
+  lappend trunk_order load_n$k source_p$k source_n$k load_p$k tail$k
 }
 lappend trunk_order replica_source replica_tail replica_switch replica_drain load_bias \
   en1b load1 en1 shield0 outp shield1 cmfb shield2 outn shield3 en2 load2 en2b \
@@ -199,10 +199,14 @@ set shields [dict create shield0 {outp outn cmfb} shield1 {outp outn cmfb} shiel
 
 # The order of the tracks in a row, bottom to top. In every row that holds
 # them, outn and outp lie side by side, and each slice's n and p nets lie
-# mirrored about them, between nets that carry the same supply ripple.
-set track_order {vss ib inp senp vcm senn inn}
-foreach k {0 1 2 3} { lappend track_order source_p$k source_n$k tail$k }
-lappend track_order replica_source replica_tail replica_switch replica_drain
+# mirrored about them, between nets that carry the same supply ripple. The
+# sources lie mirrored about vss, so that both sides of a slice see the same
+# capacitance to ground.
+set track_order {ib inp senp vcm senn inn tail0 tail1 tail2 tail3 replica_source}
+foreach k {0 1 2 3} { lappend track_order source_p$k }
+lappend track_order vss
+foreach k {3 2 1 0} { lappend track_order source_n$k }
+lappend track_order replica_tail replica_switch replica_drain
 foreach k {3 2 1 0} { lappend track_order load_n$k drain_n$k }
 lappend track_order outn outp
 foreach k {0 1 2 3} { lappend track_order drain_p$k load_p$k }
