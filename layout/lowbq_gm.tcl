@@ -11,13 +11,14 @@
 # each, so that each slice's pair is a cross-coupled quad.
 
 # slice (four of them)
-set pair_w          2.5    ;# M1/M2 nfet_01v8_lvt, two units each
+set pair_w          2.5    ;# M1/M2 nfet_01v8_lvt, 2 units each
 set pair_l          3.3
 set steer_w         1.0    ;# M9/M10 nfet_01v8
 set steer_l         0.5
 set dump_w          0.42   ;# M11/M12 pfet_01v8
 set dump_l          0.5
-set degen_l        15.0    ;# R1/R2 res_high_po_0p69
+set degen_l         6.75   ;# R1A/R1B/R2A/R2B res_high_po_0p69
+set replica_l      15.0    ;# R3 res_high_po_0p69
 set lead_w          7.0    ;# C1/C2 cap_mim_m3_1
 set middle_w        4.0    ;# M19 nfet_01v8, 8 units
 set middle_l        4.0
@@ -174,6 +175,7 @@ make_fet cbias    pfet_01v8_lvt $cbias_w  $cbias_l
 make_fet cref     pfet_01v8_lvt $cref_w   $cref_l
 make_fet mcap     pfet_01v8     $mcap_w   $mcap_l
 make_res degen    res_high_po_0p69 0.69 $degen_l
+make_res rdegen   res_high_po_0p69 0.69 $replica_l
 make_res comp     res_high_po_0p35 0.35 $comp_l
 make_cap lead     $lead_w $lead_w
 
@@ -213,8 +215,17 @@ foreach k {0 1 2 3} { lappend track_order drain_p$k load_p$k }
 lappend track_order load_bias vdd en1b load1 en1 cmfb en2 load2 en2b mirror dda_a dda_b cascode_bias \
   comp_ref compensation
 
+# The two nets of each differential pair
+set partner [dict create outp outn outn outp inp inn inn inp senp senn senn senp]
+foreach k {0 1 2 3} {
+  dict set partner load_n$k load_p$k
+  dict set partner load_p$k load_n$k
+  dict set partner source_p$k source_n$k
+  dict set partner source_n$k source_p$k
+}
+
 # Nets of one slice, labelled with the schematic's flat names
-set slice_nets {source_p source_n tail drain_n drain_p load_n load_p}
+set slice_nets {source_p source_n tail drain_n drain_p load_n load_p mid_p mid_n}
 
 # gates of each slice's loads and switches
 set load_gate {cmfb load1 load2 load2}
@@ -332,7 +343,7 @@ proc build_row {x0 y0 units} {
 
   dict for {tag ty} $track_y {
     set xs [expr {[dict exists $reach $tag] ? [dict get $reach $tag] : {}}]
-    lappend tracks [list [lindex [split $tag ,] 1] $ty $x0 $right $xs]
+    lappend tracks [list [lindex [split $tag ,] 1] $ty $x0 $right $xs [llength $rows]]
   }
   return [list $right $top]
 }
@@ -447,10 +458,14 @@ foreach k $quad_order {
 lappend pair_first  $replica_pair [dummy pair vss]
 lappend pair_second $replica_pair [dummy pair vss]
 
-# Degeneration, each slice's two resistors side by side in the quad order
+# Degeneration: each side of a slice is two halves in series, placed ABBA
+# under the slice's quad, so that both sides share one centroid
 set res_row [list {degen vss {vss}}]
-foreach k $quad_order { lappend res_row [list degen tail$k [list source_p$k]] [list degen tail$k [list source_n$k]] }
-lappend res_row {degen replica_tail {replica_source}} {degen vss {vss}} {comp comp_mid {cmfb}} {comp compensation {comp_mid}}
+foreach k $quad_order {
+  lappend res_row [list degen mid_p$k [list source_p$k]] [list degen mid_n$k [list source_n$k]] \
+    [list degen tail$k [list mid_n$k]] [list degen tail$k [list mid_p$k]]
+}
+lappend res_row {degen vss {vss}} {rdegen replica_tail {replica_source}} {comp comp_mid {cmfb}} {comp compensation {comp_mid}}
 
 # Current steering in the quad order; replica switch and the enable
 # inverters' pull-downs
@@ -558,7 +573,7 @@ foreach net $trunk_order {
   }
 }
 set local_nets {comp_mid}
-foreach k {0 1 2 3} { lappend local_nets drain_n$k drain_p$k }
+foreach k {0 1 2 3} { lappend local_nets drain_n$k drain_p$k mid_p$k mid_n$k }
 
 foreach net [dict keys $seen] {
   if {[lsearch -exact $trunk_order $net] < 0 && [lsearch -exact $local_nets $net] < 0} {
@@ -588,14 +603,15 @@ set mcap_bottom [expr {[lindex $pmos_ring 3] + $well_gap + 2 * ($well_margin + 8
 set mcap_ring [build_group n $group_x $mcap_bottom [list $mcap_row]]
 nwell_over $mcap_ring
 
-set top [expr {[lindex $mcap_ring 3] + $well_margin + 80}]
 
 # -----------------------------------------------------------------------------
 # Trunks and tracks
 # -----------------------------------------------------------------------------
 
-# Each trunk runs only from its lowest to its highest track, and on to the
-# top edge for a port, which keeps the outputs' wiring capacitance low.
+# Each trunk runs only from its lowest to its highest track, which keeps the
+# outputs' wiring capacitance low. A track runs from its trunk to its last
+# contact, or to its partner's if that lies further, so that the two nets of
+# a differential pair carry tracks of one length.
 set trunk_x [dict create]
 set index 0
 foreach net $trunk_nets {
@@ -622,6 +638,13 @@ foreach track $tracks {
   } elseif {[dict exists $trunk_x $net]} {
     set tx [dict get $trunk_x $net]
     set xs [lindex $track 4]
+    if {[dict exists $partner $net]} {
+      foreach other $tracks {
+        if {[lindex $other 0] eq [dict get $partner $net] && [lindex $other 5] == [lindex $track 5]} {
+          lappend xs {*}[lindex $other 4]
+        }
+      }
+    }
     if {[llength $xs] > 0} { set x2 [expr {[tcl::mathfunc::max {*}$xs] + 32}] }
     rect metal2 [expr {$tx - 45}] [expr {$ty - $track_w / 2}] $x2 [expr {$ty + $track_w / 2}]
     via2 $tx $ty

@@ -1234,10 +1234,7 @@ def noise_section(lines, shares, labels, configs, run):
     lines += table(["Group", "Devices", *(range_name(rng) for rng in ORDER)], body)
 
 
-def crossings_section(lines, pending):
-    if "crossings" not in pending:
-        raise SourceError("signoff/pending no longer lists crossings, and the datasheet does not read "
-                          "crossings/results.csv yet")
+def crossings_section(lines, configs):
     config = read_toml(CROSSINGS_CONFIG)
     if not config.get("corner"):
         raise SourceError(f"{CROSSINGS_CONFIG} lists no [[corner]]")
@@ -1247,16 +1244,16 @@ def crossings_section(lines, pending):
         f"in the table below separate them ({shown(CROSSINGS_CONFIG)}).")
     lines += table(["Crossing", "Process", "VDD", "Temp", "Passives"], corner_rows(config["corner"], None))
     lines += paragraph(
-        "The crossings of this revision are run on the schematics by make crossings, and doc/crossings.rst gives "
-        "their figures with the run that made them. Their run on the extracted cell waits for the redrawn "
-        "lowbq_gm, so none of them is repeated here.")
+        f"The crossings of this revision are run by make crossings on {netlist_text(configs['lowbq'])}, and "
+        "doc/crossings.rst gives their figures with the run that made them, so none of them is repeated here.")
 
 
-def model_section(lines, models, rows, label, run):
+def model_section(lines, models, rows, label, run, configs):
     lines += heading("10. Model")
     compared = sorted({rng for row in rows if row.bench == "model" for rng in row.ranges}, key=ORDER.index)
     missing = [rng for rng in ORDER if rng not in compared]
-    text = ("The Verilog-A model of lowbq_gm is fitted to block runs of the cell's schematic at the corner and "
+    cell = "extracted cell" if configs["lowbq_gm"].drawn else "cell's schematic"
+    text = (f"The Verilog-A model of lowbq_gm is fitted to block runs of the {cell} at the corner and "
             "picked code of each run, and the filter built from four model cells is compared with the transistor "
             f"filter (source {label}).")
     if missing:
@@ -1472,8 +1469,8 @@ def build(options):
     open_items(lines, rows + gm_rows)
     trim_section(lines, rows, searches, labels["lowbq"][0], "R1")
     noise_section(lines, shares, labels, configs, "R1")
-    crossings_section(lines, pending)
-    model_section(lines, models, rows, labels["model"][0], "R1")
+    crossings_section(lines, configs)
+    model_section(lines, models, rows, labels["model"][0], "R1", configs)
 
     images = {key: f"datasheet_{key}.png" for key in ("magnitude", "noise", "thd", "trim")}
     for name, path in schematics.items():

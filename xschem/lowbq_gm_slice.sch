@@ -130,15 +130,15 @@ C {devices/lab_pin.sym} -180 50 0 0 {name=l26 lab=drain_n}
 C {devices/lab_pin.sym} 180 50 0 1 {name=l27 lab=drain_p}
 
 T {Input pair} 560 100 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -200 100 0 0 {name=M1 L=3.3 W=5 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -200 100 0 0 {name=M1 L=3.3 W=2.5 nf=1 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 100 0 1 {name=M2 L=3.3 W=5 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 100 0 1 {name=M2 L=3.3 W=2.5 nf=1 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {5/3.3, gm/ID near 10 at 5 uA} 560 130 0 0 0.2 0.2 {}
+T {2 units of 2.5/3.3, gm/ID near 10 at 5 uA, a quad in the layout} 560 130 0 0 0.2 0.2 {}
 T {16.5 um2: a shorter channel for less excess phase at 1 MHz} 560 150 0 0 0.2 0.2 {}
 N -220 100 -260 100 {lab=inp}
 N 220 100 260 100 {lab=inn}
@@ -150,39 +150,53 @@ C {devices/lab_pin.sym} -140 100 0 1 {name=l30 lab=vss}
 C {devices/lab_pin.sym} 140 100 0 0 {name=l31 lab=vss}
 N -180 130 -180 170 {lab=source_p}
 N -180 170 -180 210 {lab=source_p}
-N -180 210 -100 210 {lab=source_p}
+N -180 210 -130 210 {lab=source_p}
 N 180 130 180 170 {lab=source_n}
 N 180 170 180 210 {lab=source_n}
-N 100 210 180 210 {lab=source_n}
-N -100 210 -100 230 {lab=source_p}
-N 100 210 100 230 {lab=source_n}
+N 130 210 180 210 {lab=source_n}
+N -130 210 -130 230 {lab=source_p}
+N 130 210 130 230 {lab=source_n}
 C {devices/lab_pin.sym} -180 170 0 1 {name=l32 lab=source_p}
 C {devices/lab_pin.sym} 180 170 0 0 {name=l33 lab=source_n}
 
 T {Degeneration} 560 200 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} -100 260 0 0 {name=R1 L=15 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_0p69.sym} 100 260 0 0 {name=R2 L=15 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} -130 260 0 0 {name=R1A L=6.75 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} -70 260 0 1 {name=R1B L=6.75 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 130 260 0 1 {name=R2A L=6.75 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 70 260 0 0 {name=R2B L=6.75 model=res_high_po_0p69 spiceprefix=X mult=1}
 T {about 7.5 kOhm a side, gm R/2 near 0.4, so ib still sets Gm} 560 230 0 0 0.2 0.2 {}
 T {each carries ib/2, so the drop is half that of one tail} 560 250 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} -120 260 0 0 {name=l34 lab=vss}
-C {devices/lab_pin.sym} 80 260 0 0 {name=l35 lab=vss}
-N -100 290 -100 320 {lab=tail}
-N 100 290 100 320 {lab=tail}
-N -100 320 0 320 {lab=tail}
-N 0 320 100 320 {lab=tail}
+T {each side two halves of 6.75 um, common-centroid in the layout;} 560 270 0 0 0.2 0.2 {}
+T {the two extra heads make up the 1.5 um taken off the body} 560 290 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -150 260 0 0 {name=l34 lab=vss}
+C {devices/lab_pin.sym} -50 260 0 1 {name=l35 lab=vss}
+C {devices/lab_pin.sym} 150 260 0 1 {name=l36 lab=vss}
+C {devices/lab_pin.sym} 50 260 0 0 {name=l37 lab=vss}
+N -130 290 -70 290 {lab=mid_p}
+N 70 290 130 290 {lab=mid_n}
+C {devices/lab_pin.sym} -100 290 0 1 {name=l38 lab=mid_p}
+C {devices/lab_pin.sym} 100 290 0 0 {name=l39 lab=mid_n}
+N -70 230 -70 215 {lab=tail}
+N -70 215 -30 215 {lab=tail}
+N -30 215 -30 320 {lab=tail}
+N 70 230 70 215 {lab=tail}
+N 30 215 70 215 {lab=tail}
+N 30 215 30 320 {lab=tail}
+N -30 320 0 320 {lab=tail}
+N 0 320 30 320 {lab=tail}
 N 0 320 0 345 {lab=tail}
 N 0 345 0 370 {lab=tail}
-C {devices/lab_pin.sym} 0 345 0 1 {name=l36 lab=tail}
+C {devices/lab_pin.sym} 0 345 0 1 {name=l40 lab=tail}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 140 0 0 {name=C2 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 N 0 -30 0 -50 {lab=source_p}
 N 0 30 0 50 {lab=source_n}
-C {devices/lab_pin.sym} 0 -50 0 1 {name=l37 lab=source_p}
-C {devices/lab_pin.sym} 0 50 0 1 {name=l38 lab=source_n}
+C {devices/lab_pin.sym} 0 -50 0 1 {name=l41 lab=source_p}
+C {devices/lab_pin.sym} 0 50 0 1 {name=l42 lab=source_n}
 N 0 110 0 90 {lab=source_n}
 N 0 170 0 190 {lab=source_p}
-C {devices/lab_pin.sym} 0 90 0 1 {name=l39 lab=source_n}
-C {devices/lab_pin.sym} 0 190 0 1 {name=l40 lab=source_p}
+C {devices/lab_pin.sym} 0 90 0 1 {name=l43 lab=source_n}
+C {devices/lab_pin.sym} 0 190 0 1 {name=l44 lab=source_p}
 T {Lead} 560 290 0 0 0.3 0.3 {}
 T {C1 and C2, 0.10 pF each, plates crossed} 560 320 0 0 0.2 0.2 {}
 T {a zero near 80 MHz offsets the excess phase of the cell, so} 560 340 0 0 0.2 0.2 {}
@@ -205,24 +219,24 @@ T {M19: 8 units of 4/4 at ib, its noise common mode} 560 430 0 0 0.2 0.2 {}
 T {M3, M4: 8 long units of 4/8 each at ib/2 on the sources, so only} 560 450 0 0 0.2 0.2 {}
 T {half the tail current is noise across R} 560 470 0 0 0.2 0.2 {}
 N -40 400 -80 400 {lab=tail_gate}
-C {devices/lab_pin.sym} -80 400 0 0 {name=l41 lab=tail_gate}
+C {devices/lab_pin.sym} -80 400 0 0 {name=l45 lab=tail_gate}
 N 0 400 40 400 {lab=vss}
-C {devices/lab_pin.sym} 40 400 0 1 {name=l42 lab=vss}
+C {devices/lab_pin.sym} 40 400 0 1 {name=l46 lab=vss}
 N 0 430 0 460 {lab=vss}
-C {devices/lab_pin.sym} 0 460 0 0 {name=l43 lab=vss}
+C {devices/lab_pin.sym} 0 460 0 0 {name=l47 lab=vss}
 N -280 210 -180 210 {lab=source_p}
 N -280 210 -280 370 {lab=source_p}
 N 180 210 280 210 {lab=source_n}
 N 280 210 280 370 {lab=source_n}
 N -320 400 -360 400 {lab=tail_gate}
-C {devices/lab_pin.sym} -360 400 0 0 {name=l44 lab=tail_gate}
+C {devices/lab_pin.sym} -360 400 0 0 {name=l48 lab=tail_gate}
 N 320 400 360 400 {lab=tail_gate}
-C {devices/lab_pin.sym} 360 400 0 1 {name=l45 lab=tail_gate}
+C {devices/lab_pin.sym} 360 400 0 1 {name=l49 lab=tail_gate}
 N -280 400 -240 400 {lab=vss}
-C {devices/lab_pin.sym} -240 400 0 1 {name=l46 lab=vss}
+C {devices/lab_pin.sym} -240 400 0 1 {name=l50 lab=vss}
 N 280 400 240 400 {lab=vss}
-C {devices/lab_pin.sym} 240 400 0 0 {name=l47 lab=vss}
+C {devices/lab_pin.sym} 240 400 0 0 {name=l51 lab=vss}
 N -280 430 -280 460 {lab=vss}
-C {devices/lab_pin.sym} -280 460 0 0 {name=l48 lab=vss}
+C {devices/lab_pin.sym} -280 460 0 0 {name=l52 lab=vss}
 N 280 430 280 460 {lab=vss}
-C {devices/lab_pin.sym} 280 460 0 0 {name=l49 lab=vss}
+C {devices/lab_pin.sym} 280 460 0 0 {name=l53 lab=vss}

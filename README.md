@@ -66,7 +66,7 @@ The blocks are listed in the table below.
 
 | Block | View | Ports |
 |---|---|---|
-| `lowbq_gm` | xschem, `xschem/lowbq_gm.sch` with `xschem/lowbq_gm_slice.sch` | `inp inn outp outn senp senn vcm cmfb ib en1 en2 vdd vss` |
+| `lowbq_gm` | xschem, `xschem/lowbq_gm.sch` with `xschem/lowbq_gm_slice.sch`, and Magic, `layout/lowbq_gm.tcl` | `inp inn outp outn senp senn vcm cmfb ib en1 en2 vdd vss` |
 | `lowbq_dac` | xschem, `xschem/lowbq_dac.sch` | `iref rng rng1 trim0 trim1 trim2 trim3 ib1 ib2 ib3 ib4 en1 en2 vdd vss` |
 | `lowbq_caps` | xschem, `xschem/lowbq_caps.sch` | `c1p c1n c2p c2n vss` |
 | `lowbq_core` | hand-written SPICE, `spice/lowbq_core.spice` | `inp inn outp outn v1p v1n s1p s1n s2p s2n vcm iref rng rng1 trim0 trim1 trim2 trim3 vdd vss` |
@@ -89,8 +89,27 @@ its device. `lowbq_gm_slice.sch` is typed out by `xschem/make_lowbq_gm_slice.py`
 
 ![lowbq_gm schematic, part 4](doc/lowbq_gm_schematic_4.png)
 
-No block of this revision is drawn. `layout/lowbq_gm.tcl` still draws the unsliced cell of the first release, so
-`make layout` and `make extract` stop with a message, and every figure below is from the schematics.
+`lowbq_gm` is drawn by `layout/lowbq_gm.tcl`, a Magic script that places the kit's generated devices as units in
+rows and wires them by coordinates. Each slice's pair is a cross-coupled quad, the four quads stand in one pair of
+rows with slice 0's quad in the middle and the replica pair at the end, and each slice's degeneration resistors
+stand side by side under its quad. The tail units of each slice fill two rows, one on each side of the bias diode
+row. Loads and cascodes alternate in rows of one n-well, each a mirrored quad arrangement with the replica's units
+at the ends, and M48 has an n-well of its own. Each slice's drain nets run on short local risers to its steering and
+dump switches, because they reach the output while the slice is on. The other nets run on a column of metal3 trunks,
+each cut to the span of its tracks, with outp and outn mirrored about `cmfb`, inp and inn about `vcm`, and grounded
+shield strips beside them and beside the sense inputs. The cell is 162.9 x 356.6 um, 0.058 mm² (`signoff run
+signoff/lowbq_gm.toml`, lvs check), with no DRC error in Magic's full rules or the kit's KLayout deck and an LVS
+match.
+
+![lowbq_gm layout](doc/lowbq_gm_layout.png)
+
+The filter simulates all four instances of `lowbq_gm` from its extraction. Magic writes every drawn unit and dummy as
+a device, so `scripts/merge_units.py` folds the units of each device into one instance with `m` and `mult`, as the
+schematic writes it, drops the dummies and keeps every parasitic capacitor, and gives each device its schematic name.
+The kit scales each device's mismatch by the square root of `mult`, so the folded device keeps the spread of its
+units, and one THD run takes 2 min 24 s instead of 8 min 31 s (`signoff sim` of `thd`, tt, 1 MHz range).
+`lowbq_dac` and `lowbq_caps` are still simulated from their schematics, with the estimated top-level wire loads of
+`spice/lowbq_wires.spice`.
 
 The IP holds no clocked logic. TRIM, RNG and RNG1 are static levels into `lowbq_dac`, whose switches are driven by
 inverters, so no logic bench or OpenROAD flow applies.
@@ -203,7 +222,9 @@ The targets are listed below. CORNER is one of tt, ss and ff, and RANGE one of 2
 | `make schematic-png` | the schematic pictures of `lowbq_gm`, in four parts, and of its slice, from xschem's SVG cropped by `scripts/schematic_png.py`, drawn by rsvg-convert and reduced to a palette with Pillow |
 | `make sim CORNER=tt RANGE=1M` | AC, .noise and the 50 kHz single-tone transient at one corner, and the rows of that range judged on them, into `build/sim/` |
 | `make trim CORNER=ff RANGE=250k` | all 16 codes at 27 C, the code nearest nominal f0, and a table of f0 and its error from nominal at every code, into `build/trim/` |
-| `make layout`, `make extract` | stop with a message until `lowbq_gm` is redrawn for the slices |
+| `make layout` | `layout/lowbq_gm.tcl` in Magic, into `build/layout/`, stopping on any error of Magic's full DRC |
+| `make extract` | `signoff extract` of `lowbq_gm` into `build/extracted/lowbq_gm.spice`, then the same with its units folded into `build/extracted/lowbq_gm.merged.spice` |
+| `make layout-png` | `doc/lowbq_gm_layout.png` from the extracted GDS, with KLayout's Python module under `$PYTHON_EXE` |
 | `make model-build` | OpenVAF on `model/lowbq_gm.va`, into `build/model/lowbq_gm.osdi` |
 | `make model CORNER=ss RANGE=1M` | the `model` bench at one corner, then the long records on the model alone (THD against amplitude and tone, noise spectrum) with the transistors at 200 and 400 mVpp and the integrated noise, into `build/model/CORNER_RANGE/` |
 | `make model-records` | after `make check`: the same long records, in the 250 kHz and 1 MHz ranges at tt, from the fits of the sign-off run, into `build/model/tt_1M/` and `build/model/tt_250k/` |
@@ -250,19 +271,22 @@ The kit's res_high_po makes its thermal noise in `.noise` under the combined mod
 ## 6. Planted faults
 
 Each fault is a patch in `tests/faults/` that `signoff run` applies to a copy of the project, rebuilds with
-`make netlist` where it changes a schematic, and must see caught. They are listed in the table below.
+`make extract` or `make layout` where it changes `lowbq_gm`, and must see caught. A slip in `lowbq_gm` is made in
+its schematic and its layout script alike, so that the extracted cell still matches the schematic and the filter
+simulates the slip. They are listed in the table below.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| `compensation_on_mirror` | the lead network of the common-mode loop wired to the DDA's diode node instead of `cmfb`, in `lowbq_gm.sch` | `cmfb_pm_1m` of `signoff/lowbq.toml` |
-| `half_tail_units` | each half tail of the slice at 4 long units instead of 8, in `lowbq_gm_slice.sch` | `f0_1m` of `signoff/lowbq.toml` |
+| `compensation_on_mirror` | the lead network of the common-mode loop wired to the DDA's diode node instead of `cmfb`, in `lowbq_gm.sch` and `layout/lowbq_gm.tcl` | `cmfb_pm_1m` of `signoff/lowbq.toml` |
+| `half_tail_units` | each half tail of the slice at 4 long units instead of 8, in `lowbq_gm_slice.sch` and `layout/lowbq_gm.tcl` | `f0_1m` of `signoff/lowbq.toml` |
+| `steering_on_other_output` | the steering switch of each slice's outn side wired to the outp trunk, in `layout/lowbq_gm.tcl` alone | `lvs` of `signoff/lowbq_gm.toml` |
 | `open_v1_cmfb_tie` | the damping and feedback cells each on a `cmfb` node of their own, not tied to the input cell's, in `lowbq_core.spice` | `load_current` of `signoff/lowbq.toml` |
 
 The tail fault lowers every slice's current to three quarters, so it moves the fitted Gm of the `model` bench and the
 picked codes. With the V1 tie open, the slice-0 loads of the two cells that sense vcm follow their own DDAs' offsets.
 In the mismatch samples of `load_current` the slice-0 loads of the V1 cells read from −100 to +479 % of their pairs'
 current, and in half of the runs the V1 loop has no crossover, so those runs give no value and fail the row as well
-(faults run of `signoff run`, schematic). The layout fault returns with the redrawn `lowbq_gm` (section 7).
+(faults run of `signoff run`, schematic).
 
 ## 7. Open items
 
