@@ -563,3 +563,80 @@ Each case that the repairs were made for is given below with the run that now co
      - Each cell takes a quarter of its bias from the DAC, and the supply reads 231.0 uA although the lower ranges
        now draw the same current as the 1 MHz range.
      - ``idd_1m``
+
+7. Redraw of lowbq_gm
+=====================
+
+The sliced cell was drawn again by ``layout/lowbq_gm.tcl``, and the filter now runs all four instances from its
+extraction. The parasitic cases met on the way are failure notes 1.27 to 1.29. The script was then reviewed against
+the arrangement of the architecture's section 9 and the capacitance of each differential pair of nets in the
+extracted netlist, and ``scripts/merge_units.py`` against the kit's mismatch model. The findings are given in the
+table below, with the extracted figures of the revision as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 8 32 10
+
+   * - No.
+     - Finding
+     - Class
+     - Fix or reason
+     - Covered by
+   * - R42
+     - The degeneration resistors stood p then n under every slice, so an x gradient gave every slice the same sign
+       of R1 against R2, and the resistor row was not centred on the pair rows.
+     - serious
+     - Each side is two halves of 6.75 um in series, in the schematic too, placed ABBA under the slice's quad. The
+       two extra heads make up the 1.5 um taken off the body. The row starts at the pair rows' left edge and is
+       narrower, so it is not centred on them.
+     - ``lvs``
+   * - R43
+     - A track ran from its trunk to its own last contact, so a mirrored pair of nets had tracks of unequal length:
+       load_p3 against load_n3 read 50.0 against 68.6 fF, and each source_p 5 to 10 % above its source_n.
+     - serious
+     - The two nets of every differential pair run to the same end. load_p3 against load_n3 now read 63.5 against
+       68.9 fF, and the sources of slices 1 to 3 match within 5 % to vss.
+     - ``psrr_dm``
+   * - R44
+     - The outer neighbours of mirrored track sets differ, for example load_n3 beside replica_drain (20.7 fF) and
+       load_p3 beside load_bias (6.9 fF), and cmfb beside one source in the resistor row.
+     - minor
+     - Outputs, inputs and sense inputs lie between grounded shields and their tracks are mirrored. Left: load_n3
+       beside replica_drain (20.7 fF) against load_p3 beside load_bias (9.1 fF), and cmfb at 3.3 fF to source_n0
+       against 0.3 fF to source_p0. The differential supply rejection is listed.
+     - ``psrr_dm``
+   * - R45
+     - senp and senn read 12.1 and 14.9 fF, because the senn unit sat further from the trunk.
+     - minor
+     - Fixed by the rule of R43: 15.8 and 15.2 fF.
+     - ``cmfb_pm_*``
+   * - R46
+     - outp and outn read 78.0 and 80.7 fF, and the drain nets reaching them 50.3 and 43.9 fF in all.
+     - minor
+     - 82.1 and 83.1 fF after R43. The drain nets' remaining spread comes from their risers' distance to the dump
+       row.
+     - ``psrr_dm``
+   * - R47
+     - Slice 0's quad sits 2.2 um off the centre of the pair rows, and the diode row 2.3 um off the tail rows.
+     - minor
+     - Four compact quads and the replica pair cannot put one quad at the exact centre. Each quad is common-centroid
+       for its own pair, which sets the offset. Left.
+     - ``offset``
+   * - R48
+     - The layout drew each pair device as two units of 2.5 um while the schematic gave one of 5 um, and the two
+       differ by 1.5 % in gm/ID.
+     - minor
+     - The schematic gives two units of 2.5/3.3, as drawn.
+     - ``lvs``
+   * - R49
+     - A comment said that port trunks run on to the top edge, and a variable for that edge was unused.
+     - minor
+     - Comment corrected and the variable removed.
+     - none
+   * - R50
+     - ``merge_units.py`` writes the mean junction area of a group, which is exact only when every unit of it has
+       the same area and perimeter, and it swaps ad and as but not nrd and nrs. Folding is otherwise exact for
+       nominal runs, and one draw at sigma/sqrt(N) is the distribution of the mean of N units to first order.
+     - minor
+     - Every folded group has equal junction values except M48, whose drain, source and body are one net. Left.
+     - ``lvs``, ``pex``

@@ -27,7 +27,7 @@ SLICE = {
     "xm5": "load",         "xm6": "load",
     "xm7": "cascode",      "xm8": "cascode",
     "xm3": "tail",         "xm4": "tail",         "xm19": "tail",
-    "xr1": "degeneration", "xr2": "degeneration",
+    "xr1a": "degeneration", "xr1b": "degeneration", "xr2a": "degeneration", "xr2b": "degeneration",
     "xm9": "steering",     "xm10": "steering",
     "xm11": "steering",    "xm12": "steering",
 }
@@ -64,7 +64,7 @@ class Device:
 def parse(name):
     """The device and generator of one integrated output noise vector, such as
     onoise_total.m.xdut.xcore.xinput.xslice0.xm1.msky130_fd_pr__nfet_01v8_lvt or
-    onoise_total_r.xdut.xcore.xinput.xslice0.xr1.x0.rbody_thermal."""
+    onoise_total_r.xdut.xcore.xinput.xslice0.xr1a.x0.rbody_thermal."""
     separator, body = name[len(TOTAL):len(TOTAL) + 1], name[len(TOTAL) + 1:]
     if not name.startswith(TOTAL) or separator not in PARTS or not body:
         raise ShareError(f"cannot read noise vector {name!r}")
