@@ -216,10 +216,18 @@ release: netlist extract model-build
 	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "== signoff run $$config --release"; signoff run $$config --release; done
 
-# Every configuration in signoff/, the datasheet from those runs, then the open items
+# Every configuration in signoff/, the datasheet from those runs, then the open items.
+# The configurations run side by side, because the cell's own run is mostly one
+# long deck, and each log is printed when its run ends.
 check: test netlist extract model-build
-	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-	  echo "== signoff run $$config"; signoff run $$config; done
+	@mkdir -p build/check; runs=""; \
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  signoff run $$config >build/check/$$(basename $$config .toml).log 2>&1 & runs="$$runs $$!:$$config"; \
+	done; status=0; \
+	for run in $$runs; do \
+	  wait $${run%%:*} || status=1; config=$${run#*:}; \
+	  echo "== signoff run $$config"; cat build/check/$$(basename $$config .toml).log; \
+	done; exit $$status
 	$(MAKE) datasheet
 	@echo "== signoff/pending"; cat signoff/pending
 

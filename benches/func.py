@@ -19,11 +19,12 @@ PEAK_V = 0.025       # per side and tone, so 100 mV differential peak for both t
 START_RANGE = {0: 1, 1: 0, 2: 1}
 
 # Settling after the switch, and a whole number of periods of the low tone.
-# The 1 MHz range runs at a 2.5 ns step with ngspice's default tolerances. At
-# tt on the schematic of lowbq_gm it gives reject_db = 39.734 dB, and a 1.25 ns
-# step with reltol 1e-6, abstol 1e-14 and vntol 1e-9 gives 39.694 dB in about
-# twice the run time, 0.040 dB apart (the func deck at rng 1, rerun at each).
-TIMING = {0: (40e-6, 80e-6, 10e-9), 1: (30e-6, 40e-6, 2.5e-9), 2: (40e-6, 40e-6, 5e-9)}
+# The 1 MHz range runs at a 5 ns step with ngspice's default tolerances. At tt
+# on the extracted lowbq_gm it gives reject_db = 40.208 dB in 75 s, against
+# 40.051 dB at 2.5 ns in 122 s (0.157 dB apart) and 40.847 dB at 10 ns. On the
+# schematic, 2.5 ns gave 39.734 dB and a 1.25 ns step with reltol 1e-6, abstol
+# 1e-14 and vntol 1e-9 gave 39.694 dB (the func deck at rng 1, rerun at each).
+TIMING = {0: (40e-6, 80e-6, 10e-9), 1: (30e-6, 40e-6, 5e-9), 2: (40e-6, 40e-6, 5e-9)}
 
 
 def step(name, node, before, after):

@@ -236,12 +236,12 @@ def sine(peak, tone):
             f"vinn srcn 0 dc 0.9 sin(0.9 {-peak:g} {tone:g})"]
 
 
-def tone_transient(wave, stop):
+def tone_transient(wave, stop, step=5e-9):
     # Tight tolerances, so truncation error stays far below the harmonics. At tt
     # in the 1 MHz range on the schematic of lowbq_gm, the thd deck reads
-    # -61.9285 dBc at this 5 ns step and reltol 1e-5, and the same to within
+    # -61.9285 dBc at a 5 ns step and reltol 1e-5, and the same to within
     # 0.0001 dB at a 2.5 ns step and reltol 1e-6, in about twice the run time.
-    return ["option reltol=1e-5 abstol=1e-14 vntol=1e-9", f"tran 5n {stop:g} 0 5n",
+    return ["option reltol=1e-5 abstol=1e-14 vntol=1e-9", f"tran {step:g} {stop:g} 0 {step:g}",
             f"write {wave} {' '.join(OUTPUT)}"]
 
 

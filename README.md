@@ -97,7 +97,8 @@ row. Loads and cascodes alternate in rows of one n-well, each a mirrored quad ar
 at the ends, and M48 has an n-well of its own. Each slice's drain nets run on short local risers to its steering and
 dump switches, because they reach the output while the slice is on. The other nets run on a column of metal3 trunks,
 each cut to the span of its tracks, with outp and outn mirrored about `cmfb`, inp and inn about `vcm`, and grounded
-shield strips beside them and beside the sense inputs. The cell is 162.9 x 356.6 um, 0.058 mm² (`signoff run
+shield strips beside them and beside the sense inputs, so `cmfb` couples 0.12 fF to outp and 0.16 fF to outn,
+where the first release's trunks gave 26.8 and 38.8 fF (`signoff extract`, Magic's capacitance). The cell is 162.9 x 367.8 um, 0.060 mm² (`signoff run
 signoff/lowbq_gm.toml`, lvs check), with no DRC error in Magic's full rules or the kit's KLayout deck and an LVS
 match.
 
@@ -295,18 +296,11 @@ configurations end in SIGNOFF OPEN with only these items open:
 
 - the tuning mode: the block `lowbq_tune`, and the rows `f0_tuned_250k`, `f0_tuned_1m`, `function_tuned` and
   `tune_pm`, with the stretch rows of the tuned drift,
-- the layouts: `lowbq_gm` is not redrawn for the slices, so `gm_cmfb_pm` of `signoff/lowbq_gm.toml` is met only on
-  the schematic and the planted layout fault waits for it, and `lowbq_dac`, `lowbq_caps` and `lowbq_tune` are not
-  drawn, so their configurations are not written yet (their locked limits are copied into `signoff/`),
-- the crossings on the extracted cell. `make crossings` has run on the schematics of this revision
-  (`doc/crossings.rst`),
-- one crossing case, listed after three recorded attempts: THD in the 250 kHz range at ss_passives_low, where one
-  of ten mismatch samples reads −39.0 dBc against the −40 dBc row (HD2 from the offset between the input and
-  feedback cells),
-- the replica's cascode, which leaves saturation at the hot crossings as it did before the slice repairs,
-- targets of the plan that are missed, each with its best figure: noise of 50 uVrms at tt, the CMFB margin of
-  60 deg, the tail headroom of 75 mV at ss and code 15, the largest trim step of 5.4 %, and −42 dBc in every
-  mismatch sample at the worst crossing in the 250 and 500 kHz ranges.
-
-The metal3 trunks of the first release's layout coupled `cmfb` to outn by 38.8 fF against 26.8 fF to outp. That
-case is repaired by the redraw of `lowbq_gm`, and `doc/design_review.rst` lists it until then.
+- the layouts of `lowbq_dac`, `lowbq_caps` and `lowbq_tune`, which are not drawn, so their configurations are not
+  written yet (their locked limits are copied into `signoff/`),
+- two rows of the project that the extracted cell misses after three recorded attempts each: `one_code_1m` at ss
+  (+1.62 % against ±1 %, failure note 1.30) and `psrr_dm` in mismatch samples at ff (56.2 dB against 60 dB, note
+  1.29), which the schematic met,
+- the listed crossing cases and the replica's cascode, which leaves saturation at the hot crossings as it did before
+  the slice repairs,
+- targets of the plan that are missed, each with its best figure.
