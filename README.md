@@ -51,9 +51,10 @@ slice's Gm follows its current only as about I^0.35 to I^0.48, because of the de
 into the slice enables `en1` (RNG or RNG1) and `en2` (RNG).
 
 The ranges track one another at one code. With the code picked in the 250 kHz range, f0 of the 500 kHz range lies
-within −0.18 to +0.23 % of twice the 250 kHz f0 and f0 of the 1 MHz range within −0.52 to +0.71 % of four times it
-at tt, ss and ff, so one code serves every range (`signoff run signoff/lowbq.toml`, schematic). The trim search picks
-codes 5, 13 and 1 at tt, ss and ff in the 250 and 500 kHz ranges, and 12 at ss in the 1 MHz range.
+within −0.27 to +0.55 % of twice the 250 kHz f0 at tt, ss and ff, and f0 of the 1 MHz range within −0.81 to
++1.62 % of four times it, which misses the project's ±1 % at ss (section 7; `signoff run signoff/lowbq.toml`,
+extracted `lowbq_gm`). On the schematic the 1 MHz range read −0.52 to +0.71 %. The trim search picks codes 4, 13
+and 0 at tt, ss and ff in the 250 kHz range, 5, 12 and 1 in the 1 MHz range and 4, 12 and 1 in the 500 kHz range.
 
 Each cell has a DDA common-mode loop. The three cells on V1 share one `cmfb` node, and only the input cell senses
 V1, so their three amplifiers act as one loop on three cells' loads. The second cell keeps its own loop on V2. The
@@ -127,70 +128,70 @@ places four instances in the same loop, with the kit's MIM capacitors of `lowbq_
 ## 2. Results
 
 The table gives the worst figure of each row over its corners and samples. Every figure is from one run of
-`signoff run signoff/lowbq.toml` at this revision, on the schematics of `lowbq_gm`, `lowbq_dac` and `lowbq_caps`
-with estimated wire loads. The model rows compare the model filter with that schematic filter at the same code and
-corner. The corners are tt (1.8 V, 27 C), ss (1.7 V, −40 C, passives high) and ff (1.9 V, 125 C, passives low).
-The mismatch rows of the specification use fixed-seed samples at tt, and the project's load-current and supply
-rows use 10 samples at every corner.
+`signoff run signoff/lowbq.toml` at this revision, with all four instances of `lowbq_gm` extracted from its layout,
+`lowbq_dac` and `lowbq_caps` from their schematics, and the estimated top-level wire loads. The model rows compare
+the model filter with that filter at the same code and corner. The corners are tt (1.8 V, 27 C), ss (1.7 V, −40 C,
+passives high) and ff (1.9 V, 125 C, passives low). The mismatch rows of the specification use fixed-seed samples at
+tt, and the project's load-current and supply rows use 10 samples at every corner.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| f0 after trim, 250 kHz range, 27 C | 240 to 260 kHz | 256.0 kHz | ff |
-| f0 after trim, 500 kHz range, 27 C | 480 to 520 kHz | 511.2 kHz | ff |
-| f0 after trim, 1 MHz range, 27 C | 960 to 1040 kHz | 1018.8 kHz | ff |
-| f0 of the 500 kHz range at the 250 kHz code, against twice the 250 kHz f0 | ±1 % | +0.23 % | ss |
-| f0 of the 1 MHz range at the 250 kHz code, against four times the 250 kHz f0 | ±1 % | +0.71 % | ss |
-| Output noise, 1 kHz to 2.5 MHz, 250 kHz range | ≤ 200 uVrms | 67.6 uVrms | ff |
-| Output noise, 1 kHz to 5 MHz, 500 kHz range | ≤ 200 uVrms | 65.8 uVrms | ff |
-| Output noise, 1 kHz to 10 MHz, 1 MHz range | ≤ 200 uVrms | 65.0 uVrms | ff |
-| THD, 200 mVpp, 50 kHz, 250 kHz range | ≤ −40 dBc | −46.1 dBc | ff |
-| THD, 200 mVpp, 50 kHz, 500 kHz range | ≤ −40 dBc | −50.7 dBc | ff |
-| THD, 200 mVpp, 50 kHz, 1 MHz range | ≤ −40 dBc | −56.5 dBc | ff |
-| THD, as above, 1 MHz range, 10 mismatch samples | ≤ −40 dBc | −53.5 dBc | tt |
-| Gain at f0 relative to DC, 250 kHz range | −3.6 to −2.4 dB | −3.37 dB | ff |
-| Gain at f0 relative to DC, 500 kHz range | −3.6 to −2.4 dB | −3.36 dB | ss |
-| Gain at f0 relative to DC, 1 MHz range | −3.6 to −2.4 dB | −3.44 dB | ss |
-| Gain at f0, 250 kHz and 1 MHz ranges, 10 mismatch samples | −3.6 to −2.4 dB | −3.44 dB | tt |
-| CMFB phase margin, 250 kHz range | ≥ 50 deg | 60.1 deg | ss |
-| CMFB phase margin, 500 kHz range | ≥ 50 deg | 59.7 deg | ss |
-| CMFB phase margin, 1 MHz range | ≥ 50 deg | 56.8 deg | ss |
-| Load current of each enabled slice against its own pair device, 10 samples | ±30 % | −19.1 % | ff, 1 MHz |
-| Rejection of VDD at the differential output, 100 kHz and 1 MHz, 10 samples | ≥ 60 dB | 64.8 dB | tt, 250 kHz |
-| Supply current, 1 MHz range, tt, 1.8 V | ≤ 300 uA | 231.0 uA | tt |
+| f0 after trim, 250 kHz range, 27 C | 240 to 260 kHz | 243.1 kHz | ff |
+| f0 after trim, 500 kHz range, 27 C | 480 to 520 kHz | 514.7 kHz | ff |
+| f0 after trim, 1 MHz range, 27 C | 960 to 1040 kHz | 1024.0 kHz | ff |
+| f0 of the 500 kHz range at the 250 kHz code, against twice the 250 kHz f0 | ±1 % | +0.55 % | ss |
+| f0 of the 1 MHz range at the 250 kHz code, against four times the 250 kHz f0 | ±1 % | +1.62 %, missed | ss |
+| Output noise, 1 kHz to 2.5 MHz, 250 kHz range | ≤ 200 uVrms | 67.4 uVrms | ff |
+| Output noise, 1 kHz to 5 MHz, 500 kHz range | ≤ 200 uVrms | 66.5 uVrms | ff |
+| Output noise, 1 kHz to 10 MHz, 1 MHz range | ≤ 200 uVrms | 65.7 uVrms | ff |
+| THD, 200 mVpp, 50 kHz, 250 kHz range | ≤ −40 dBc | −43.8 dBc | ff |
+| THD, 200 mVpp, 50 kHz, 500 kHz range | ≤ −40 dBc | −50.5 dBc | ff |
+| THD, 200 mVpp, 50 kHz, 1 MHz range | ≤ −40 dBc | −56.3 dBc | ff |
+| THD, as above, 1 MHz range, 10 mismatch samples | ≤ −40 dBc | −53.3 dBc | tt |
+| Gain at f0 relative to DC, 250 kHz range | −3.6 to −2.4 dB | −3.30 dB | ff |
+| Gain at f0 relative to DC, 500 kHz range | −3.6 to −2.4 dB | −3.31 dB | ss |
+| Gain at f0 relative to DC, 1 MHz range | −3.6 to −2.4 dB | −3.43 dB | ss |
+| Gain at f0, 250 kHz and 1 MHz ranges, 10 mismatch samples | −3.6 to −2.4 dB | −3.39 dB | tt |
+| CMFB phase margin, 250 kHz range | ≥ 50 deg | 53.8 deg | ff |
+| CMFB phase margin, 500 kHz range | ≥ 50 deg | 54.5 deg | ff |
+| CMFB phase margin, 1 MHz range | ≥ 50 deg | 51.5 deg | ss |
+| Load current of each enabled slice against its own pair device, 10 samples | ±30 % | +16.1 % | ss, 1 MHz |
+| Rejection of VDD at the differential output, 100 kHz and 1 MHz, 10 samples | ≥ 60 dB | 56.2 dB, missed | ff, 1 MHz |
+| Supply current, 1 MHz range, tt, 1.8 V | ≤ 300 uA | 246.6 uA | tt |
 | Output common mode 25 us after input common-mode steps to 0.2 and 1.6 V | ≤ 20 mV | 1.4 mV | ff, 500 kHz |
-| Rejection after power-up and range switch, tt | 34 to 48 dB | 39.7 dB | tt |
-| Rejection after power-up and range switch | 34 to 48 dB | 37.3 dB | ss |
-| Model f0 against the transistors, 250 kHz range | ±3 % | −0.49 % | ss |
-| Model f0 against the transistors, 1 MHz range | ±3 % | −1.13 % | ss |
+| Rejection after power-up and range switch, tt | 34 to 48 dB | 40.2 dB | tt |
+| Rejection after power-up and range switch | 34 to 48 dB | 37.2 dB | ss |
+| Model f0 against the transistors, 250 kHz range | ±3 % | −0.62 % | ss |
+| Model f0 against the transistors, 1 MHz range | ±3 % | −1.46 % | ss |
 
 The project's one-code, load-current, THD, 500 kHz, supply-rejection and overload rows are its own, in
-`signoff/lowbq.toml`. The tuning-mode rows of the specification are not measured, because the tuning block is not
-built (section 7).
+`signoff/lowbq.toml`. Two of them are missed on the extracted cell and listed in `signoff/pending` (section 7). The
+tuning-mode rows of the specification are not measured, because the tuning block is not built.
 
-Noise is the headline figure. At tt it reads 59.1, 56.6 and 55.3 uVrms in the 250 kHz, 500 kHz and 1 MHz ranges,
-against 60.1, 57.9 and 57.6 uVrms for the slice of the previous revision (`signoff sim` of `noise`, schematic, both).
-The `noise` bench prints each device group's share of the output noise power, and the datasheet tabulates them.
-In the 250 kHz range at tt the pairs carry 43 %, the loads 34 %, the tails 11 % and the degeneration resistors
-12 % (before: 36, 30, 23 and 11 %). The kit's res_high_po makes its thermal noise under the combined models that the benches load.
+Noise is the headline figure. At tt it reads 58.9, 56.6 and 56.0 uVrms in the 250 kHz, 500 kHz and 1 MHz ranges,
+against 59.1, 56.6 and 55.3 uVrms on the schematic of the previous revision. The `noise` bench prints each device
+group's share of the output noise power, and the datasheet tabulates them. In the 250 kHz range at tt the pairs carry
+45 %, the loads 33 %, the tails 10 % and the degeneration resistors 12 %. The kit's res_high_po makes its thermal
+noise under the combined models that the benches load.
 
-Stretch rows are printed and gate nothing. The noise target of 120 uVrms and the THD target of −46 dBc in every
-range are met by the figures above, and the output common mode rejects VDD by at least 35.2 dB (ff, 1 MHz range)
-against a target of 20 dB. The CMFB target of 60 deg is missed by 3.2 deg in the 1 MHz range at ss, and the plan's
-noise target of 50 uVrms at tt is missed in every range (section 7). The reported figures of the same run are
-given in the next table.
+Stretch rows are printed and gate nothing. The noise target of 120 uVrms and the THD target of −46 dBc in the 1 MHz
+range are met by the figures above. THD in the 250 kHz range misses −46 dBc at ff (−43.8 dBc), the CMFB target of
+60 deg is missed by 8.5 deg in the 1 MHz range at ss, and the output common mode rejects VDD by 14.5 dB at worst (ff)
+against a target of 20 dB. The reported figures of the same run are given in the next table.
 
 | Figure | Value |
 |---|---|
-| Untrimmed f0 (code 8), 250 kHz range, 27 C | 230.2 to 327.0 kHz |
-| Untrimmed f0 (code 8), 1 MHz range, 27 C | 924.9 to 1303.0 kHz |
-| f0 drift from 27 C with the code held, 250 kHz range | −15.0 % to +15.8 % |
-| f0 drift from 27 C with the code held, 1 MHz range | −15.0 % to +15.9 % |
-| Output offset, mean ± 3 sigma of 20 samples | −18.0 to +16.4 mV |
-| Supply current, 1 MHz range, trimmed code, tt, ss and ff | 231.0, 354.3 and 156.5 uA |
+| Untrimmed f0 (code 8), 250 kHz range, 27 C | 231.8 to 329.6 kHz |
+| Untrimmed f0 (code 8), 1 MHz range, 27 C | 932.2 to 1311 kHz |
+| f0 drift from 27 C with the code held, 250 kHz range | −14.2 % to +14.5 % |
+| f0 drift from 27 C with the code held, 1 MHz range | −14.1 % to +14.5 % |
+| Output offset, mean ± 3 sigma of 20 samples | −20.3 to +22.3 mV |
+| Supply current, 1 MHz range, trimmed code, tt, ss and ff | 246.6, 377.3 and 167.4 uA |
 
-The cell alone runs its own configuration, `signoff run signoff/lowbq_gm.toml`, on its schematic until it is
-redrawn. The `gm_cmfb` deck loads it as at V1 and as at V2 with one and four slices, and its worst margin is
-60.0 deg (ss). The crossings of process, supply, temperature and passives are in `doc/crossings.rst`.
+The cell alone runs its own configuration, `signoff run signoff/lowbq_gm.toml`, on its extraction, with DRC, LVS and
+the planted layout fault. The `gm_cmfb` deck loads it as at V1 and as at V2 with one and four slices, and its worst
+margin is 54.2 deg (ff), against 60.0 deg on the schematic. The crossings of process, supply, temperature and
+passives are in `doc/crossings.rst`.
 
 ## 3. Set-up
 
@@ -230,11 +231,11 @@ The targets are listed below. CORNER is one of tt, ss and ff, and RANGE one of 2
 | `make model CORNER=ss RANGE=1M` | the `model` bench at one corner, then the long records on the model alone (THD against amplitude and tone, noise spectrum) with the transistors at 200 and 400 mVpp and the integrated noise, into `build/model/CORNER_RANGE/` |
 | `make model-records` | after `make check`: the same long records, in the 250 kHz and 1 MHz ranges at tt, from the fits of the sign-off run, into `build/model/tt_1M/` and `build/model/tt_250k/` |
 | `make datasheet` | `make model-records`, then `doc/datasheet.rst` and its plots |
-| `make crossings` | block benches, trim, ac, thd and cmfb in all three ranges at the five crossings, then thd with 10 mismatch samples in every range at that range's crossing of least THD margin, and cmfb with 10 at ss_hot, into `build/crossings/` |
+| `make crossings` | block benches, trim, ac, thd and cmfb in all three ranges at the five crossings, then thd with 10 mismatch samples in every range at that range's crossing of least THD margin, and cmfb with 10 at the crossing of least margin, into `build/crossings/`, with `JOBS` runs at a time (3 unless given) |
 | `make test` | pytest on the trim picker, the measurements, the netlist script, the model fit, the datasheet, the cropping of the schematic pictures, the rows of `make sim` and the folding of extracted units |
 | `make signoff` | `signoff run signoff/lowbq.toml` |
 | `make release` | `signoff run --release` on each configuration, which allows no open item |
-| `make check` | `make test`, then `signoff run` on each configuration, then `make datasheet` and the open items |
+| `make check` | `make test`, then `signoff run` on each configuration side by side, with each log printed as its run ends, then `make datasheet` and the open items |
 
 ## 5. Benches
 
