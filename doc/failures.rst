@@ -282,8 +282,8 @@ output through the steering switches while a slice is on, so they also pulled th
 250 kHz range. Each slice's pair is now a cross-coupled quad, its drain nets run on short local risers to
 steering and dump switches placed over them, and every trunk and track stops at its last contact. The drain nets
 carry about 12 fF, and the same deck reads 206 fF on each output and 306 fF on each input. The capacitor units of
-``lowbq_caps`` are 19.8 um instead of 20 um, which returns the picked codes to 5, 13 and 1 at tt, ss and ff in
-the 250 kHz range.
+``lowbq_caps`` are 19.8 um instead of 20 um, which brought the code picked at ss in the 250 kHz range back from 15
+to 13 (``signoff sim`` of ``trim``, extracted).
 
 1.28 Common-mode margin lost to the well of the compensation capacitor
 ----------------------------------------------------------------------

@@ -1,8 +1,8 @@
 * ============================================================================
 * lowbq_core.spice  gm-C biquad core with open sense nets
 * ============================================================================
-* Hand-written top level. lowbq_gm, lowbq_dac and lowbq_caps come from their
-* xschem netlists, and the wire loads are estimates of the undrawn top level.
+* Hand-written top level. The sign-off configuration supplies lowbq_gm (its
+* extraction), lowbq_dac and lowbq_caps; the wire loads estimate the top level.
 
 .subckt lowbq_core inp inn outp outn v1p v1n s1p s1n s2p s2n vcm iref rng rng1
 + trim0 trim1 trim2 trim3 vdd vss
