@@ -502,3 +502,19 @@ With ``extracted`` set in ``signoff/lowbq_gm.toml`` as well, ``signoff extract``
 The kit's generator draws res_high_po_0p35 folded into legs (``snake 1``) with both heads at its foot but with no
 local interconnect or metal1 on them, so LVS found R2 open at both ends. R2 is drawn as two straight units of
 17 um in series, which LVS merges.
+
+2.21 Noise shares after the split of the degeneration
+-----------------------------------------------------
+
+Once each degeneration resistor was drawn as two halves, in the schematic too, the ``noise`` bench stopped on the
+first of them (``xr1a``), because its table of slice devices still named ``xr1`` and ``xr2``, and the three noise
+rows gave no value (``signoff run``, extracted). The table names the four halves, and the rows read again.
+
+2.22 Fault patches left on the old lines
+----------------------------------------
+
+After the layout script gained the aligned steering units and the resistor halves, the layout hunks of
+``steering_on_other_output`` and ``compensation_on_mirror`` no longer applied, and ``signoff run
+signoff/lowbq_gm.toml`` reported the fault as an error rather than caught. Both hunks were cut again from the
+script as it stands, the same slip on the same line, and every patch is checked with ``patch --dry-run`` before a
+run.
