@@ -4,7 +4,7 @@
 
 PYTHON    ?= python3
 CONFIG    := signoff/lowbq.toml
-CELLS     := lowbq_gm lowbq_dac lowbq_caps
+CELLS     := lowbq_gm lowbq_dac lowbq_caps lowbq_tune
 CORNERS   := tt ss ff
 RANGES    := 250k 500k 1M
 CORNER    ?= tt
@@ -118,23 +118,28 @@ check-corner:
 	  *) echo "make: CORNER=$(CORNER) is not a corner; use one of: $(CORNERS)" >&2; exit 2;; esac
 	@case " $(RANGES) " in *" $(RANGE) "*) ;; \
 	  *) echo "make: RANGE=$(RANGE) is not a range; use one of: $(RANGES)" >&2; exit 2;; esac
+	@case "$(TUNE)" in 0|1) ;; \
+	  *) echo "make: TUNE=$(TUNE) is not a mode; use 0 (iref) or 1 (tuning loop)" >&2; exit 2;; esac
 
-# signoff sim picks rows by bench alone and judges each at the range of --at.
-# tune=0 keeps the unbuilt tuning mode out of the runs, and sim_rows.py prints
-# only the rows of this range and sets the status from them and the runs.
+# signoff sim picks rows by bench alone and judges each at the range and mode
+# of --at; sim_rows.py prints only the rows of this range and mode (TUNE=0 the
+# fixed reference, TUNE=1 the tuning loop) and sets the status from them and
+# the runs.
+TUNE        ?= 0
 SIM_BENCHES := ac noise thd
-SIM_RUN     := build/sim/$(CORNER)_$(RANGE)
-SIM_ARGS     = --out $(SIM_RUN) $(CONFIG) $(SIM_BENCHES) --corner $(CORNER) --at rng=$(rng_$(RANGE)) --at tune=0 --samples 0
+SIM_RUN     := build/sim/$(CORNER)_$(RANGE)_tune$(TUNE)
+SIM_ARGS     = --out $(SIM_RUN) $(CONFIG) $(SIM_BENCHES) --corner $(CORNER) --at rng=$(rng_$(RANGE)) --at tune=$(TUNE) --samples 0
 
 sim: check-corner netlist extract model-build
 	@mkdir -p build/sim; echo "signoff sim $(SIM_ARGS)"; signoff sim $(SIM_ARGS) >$(SIM_RUN).log 2>&1; \
-	$(PYTHON) scripts/sim_rows.py $(CONFIG) $(SIM_RUN).log --rng $(rng_$(RANGE)) --status $$? --benches $(SIM_BENCHES)
+	$(PYTHON) scripts/sim_rows.py $(CONFIG) $(SIM_RUN).log --rng $(rng_$(RANGE)) --tune $(TUNE) --status $$? \
+	  --benches $(SIM_BENCHES)
 
 # The figures as sign-off reads them, then the table of every code from the run folder
-TRIM_RUN := build/trim/$(CORNER)_$(RANGE)
+TRIM_RUN := build/trim/$(CORNER)_$(RANGE)_tune$(TUNE)
 
 trim: check-corner netlist extract model-build
-	signoff sim --out $(TRIM_RUN) $(CONFIG) trim_codes --corner $(CORNER) --at rng=$(rng_$(RANGE))
+	signoff sim --out $(TRIM_RUN) $(CONFIG) trim_codes --corner $(CORNER) --at rng=$(rng_$(RANGE)) --at tune=$(TUNE)
 	@cat $(TRIM_RUN)/spec/trim_codes/*/trim_codes.txt
 
 # The fit and f0 as sign-off runs them, then the long records on the model

@@ -11,17 +11,18 @@
 .include ../build/netlist/lowbq_gm.spice
 .include ../build/netlist/lowbq_dac.spice
 .include ../build/netlist/lowbq_caps.spice
+.include ../build/netlist/lowbq_tune.spice
 
 .param vdd=1.8 rng=1 tune=0
 
 * ---------------------------------------------------------------- range
 * rng 0 is 250 kHz (one slice), 1 is 1 MHz (four), 2 is 500 kHz (two)
 .csparam rng_known = {rng == 0 || rng == 1 || rng == 2}
-.csparam tune_built = {tune == 0}
+.csparam tune_known = {tune == 0 || tune == 1}
 .csparam slices = {rng == 1 ? 4 : rng == 2 ? 2 : 1}
 
-xdut inp inn outp outn v1p v1n s1p s1n s2p s2n vcm iref rng rng1 trim0 trim1
-+ trim2 trim3 vdd vss lowbq_core
+xdut inp inn outp outn v1p v1n s1p s1n s2p s2n vcm iref rng rng1 tune trim0
++ trim1 trim2 trim3 vdd vss lowbq_core
 vvdd vdd 0 {vdd}
 vvss vss 0 0
 
@@ -46,6 +47,9 @@ vrng rngsrc 0 dc {vdd * (rng == 1)}
 vrng1 rng1src 0 dc {vdd * (rng == 2)}
 rrng rngsrc rng 1k
 rrng1 rng1src rng1 1k
+* tune 0 takes iref, 1 the tuning loop
+vtune tunesrc 0 dc {vdd * tune}
+rtune tunesrc tune 1k
 vtrim trimsrc 0 dc 0
 rtrim0 trimsrc trim0 1k
 rtrim1 trimsrc trim1 1k
@@ -56,14 +60,14 @@ rtrim3 trimsrc trim3 1k
 set num_threads=1
 
 * refusals
-* An unknown range or a tune other than 0 stops the run before any analysis
+* An unknown range or mode stops the run before any analysis
 * and any figure. signoff voids a run on its Error line.
 if rng_known = 0
   echo "Error: rng is not 0, 1 or 2; cmfb.sp knows no other range"
   quit 1
 end
-if tune_built = 0
-  echo "Error: tune is not 0; the tuning loop is not built yet"
+if tune_known = 0
+  echo "Error: tune is not 0 (iref) or 1 (tuning loop); cmfb.sp knows no other mode"
   quit 1
 end
 

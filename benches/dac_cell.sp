@@ -3,7 +3,9 @@ lowbq_dac block testbench
 * dac_cell.sp  bias DAC code sweep, decoder, matching and supply
 *-----------------------------------------------------------------------
 
-.param vdd=1.8
+.param vdd=1.8 tune=0
+* tune high holds the legs at code 8, so the code steps are measured with tune low only
+.csparam tune_low = {tune == 0}
 .include ../build/netlist/lowbq_dac.spice
 
 *-----------------------------------------------------------------------
@@ -32,11 +34,13 @@ Rt0     t0s     trim0   1k
 Rt1     t1s     trim1   1k
 Rt2     t2s     trim2   1k
 Rt3     t3s     trim3   1k
+Vtune   tunes   0       0
+Rtune   tunes   tune    1k
 
 *-----------------------------------------------------------------------
 * Device under test
 *-----------------------------------------------------------------------
-xdut iref rng rng1 trim0 trim1 trim2 trim3 ib1 ib2 ib3 ib4 en1 en2 vdd 0 lowbq_dac
+xdut iref rng rng1 tune trim0 trim1 trim2 trim3 ib1 ib2 ib3 ib4 en1 en2 vdd 0 lowbq_dac
 
 *-----------------------------------------------------------------------
 * Cell bias diodes, as in lowbq_gm
@@ -52,6 +56,12 @@ XL4 load4 load4 0 0 sky130_fd_pr__nfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58
 
 .control
 set num_threads=1
+
+* refusal: the code steps exist only with tune low
+if tune_low = 0
+  echo "Error: tune is not 0; dac_cell.sp measures the code steps, which tune high holds at code 8"
+  quit 1
+end
 
 save all
 + @m.xdut.xms0.msky130_fd_pr__nfet_01v8[id] @m.xdut.xms1.msky130_fd_pr__nfet_01v8[id]

@@ -14,6 +14,7 @@ RAMP_S = 2e-6
 SWITCH_S = 20e-6
 EDGE_S = 10e-9
 PEAK_V = 0.025       # per side and tone, so 100 mV differential peak for both tones together
+HOLD_S = 10e-6       # tune held low between the two start-ups of the tuning mode
 
 # Range at power-up, before the switch into the range under test
 START_RANGE = {0: 1, 1: 0, 2: 1}
@@ -27,9 +28,15 @@ START_RANGE = {0: 1, 1: 0, 2: 1}
 TIMING = {0: (40e-6, 80e-6, 10e-9), 1: (30e-6, 40e-6, 5e-9), 2: (40e-6, 40e-6, 5e-9)}
 
 
-def step(name, node, before, after):
-    return (f"{name} {node} 0 pwl(0 {before:g} {SWITCH_S:g} {before:g} "
-            f"{SWITCH_S + EDGE_S:g} {after:g})")
+def step(name, node, before, after, at=SWITCH_S):
+    return f"{name} {node} 0 pwl(0 {before:g} {at:g} {before:g} {at + EDGE_S:g} {after:g})"
+
+
+def tune_steps(setup, low_from, high_from):
+    """The tune source: high from power-up, low from low_from, high again from high_from."""
+    vdd = setup.vdd
+    return (f"vtune tunesrc 0 pwl(0 0 {RAMP_S:g} {vdd:g} {low_from:g} {vdd:g} {low_from + EDGE_S:g} 0 "
+            f"{high_from:g} 0 {high_from + EDGE_S:g} {vdd:g})")
 
 
 def main():
@@ -40,6 +47,7 @@ def main():
     settle, record, most = TIMING[setup.rng]
     start = SWITCH_S + settle
     stop = start + record
+    windows = {"reject_db": (start, stop)}
     wave = setup.folder / "func.raw"
 
     # Power up in the other range at the 250 kHz code, then switch the range pins alone
@@ -48,6 +56,16 @@ def main():
     controls = [step(f"v{pin}", f"{pin}src", level[before], level[after])
                 for pin, before, after in zip(bench.PINS, bench.RANGES[other].levels, bench.RANGES[setup.rng].levels)]
     controls += bench.trim_sources(setup, found.code)
+    if setup.tune:
+        # The loop's start-up from both states: power-up with tune high (the tune pin rises with vdd), and,
+        # after the first window, tune held low for HOLD_S and raised again, the loop capacitor starting
+        # from the voltage that iref set
+        again = stop + HOLD_S
+        controls += [tune_steps(setup, stop, again)]
+        windows = {"reject_powerup_db": (start, stop), "reject_tune_db": (again + settle, again + settle + record)}
+        stop = again + settle + record
+    else:
+        controls += bench.tune_source(setup)
 
     # Both tones in series on each side
     inputs = [f"vlowp lowp 0 dc 0 sin(0 {PEAK_V} {low:g})",
@@ -60,9 +78,15 @@ def main():
 
     time, (plus, minus) = bench.waveform(wave, ["v(outp)", "v(outn)"])
     out = plus - minus
-    passed = measure.tone(time, out, low, start, stop)
-    stopped = measure.tone(time, out, high, start, stop)
-    bench.report({"reject_db": 20 * math.log10(passed / stopped), "code": found.code})
+    figures = {}
+    for name, (begin, end) in windows.items():
+        passed = measure.tone(time, out, low, begin, end)
+        stopped = measure.tone(time, out, high, begin, end)
+        figures[name] = 20 * math.log10(passed / stopped)
+    # the row judges every start-up: each window is also printed as reject_db
+    for value in figures.values():
+        print(f"reject_db = {value:.6g}")
+    bench.report({**{name: value for name, value in figures.items() if name != "reject_db"}, "code": found.code})
 
 
 if __name__ == "__main__":

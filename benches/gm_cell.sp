@@ -112,7 +112,7 @@ if rng_known = 0
   quit 1
 end
 if tune_built = 0
-  echo "Error: tune is not 0; the tuning loop is not built yet"
+  echo "Error: tune is not 0; gm_cell.sp runs lowbq_gm alone, from its own ib, and has no tuning mode"
   quit 1
 end
 

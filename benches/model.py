@@ -13,6 +13,9 @@ from lowbq import bench, model, trim  # noqa: E402
 
 def main():
     setup = bench.Setup()
+    # The block runs bias lowbq_gm from the DAC in the iref mode, so the model is fitted in that mode only
+    if setup.tune != 0:
+        raise bench.BenchError(f"tune is {setup.tune}; the model is fitted to block runs in the iref mode, so only tune = 0 runs")
     found = bench.search(setup)
 
     # transistor filter at the held code and the corner's temperature

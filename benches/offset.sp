@@ -9,12 +9,13 @@
 .include ../build/netlist/lowbq_gm.spice
 .include ../build/netlist/lowbq_dac.spice
 .include ../build/netlist/lowbq_caps.spice
+.include ../build/netlist/lowbq_tune.spice
 
 .param vdd=1.8 rng=1 tune=0
 .csparam rng_known = {rng == 0 || rng == 1 || rng == 2}
-.csparam tune_built = {tune == 0}
+.csparam tune_known = {tune == 0 || tune == 1}
 
-xdut inp inn outp outn vcm iref rng rng1 trim0 trim1 trim2 trim3 vdd vss lowbq
+xdut inp inn outp outn vcm iref rng rng1 tune trim0 trim1 trim2 trim3 vdd vss lowbq
 vvdd vdd 0 {vdd}
 vvss vss 0 0
 
@@ -32,6 +33,9 @@ vrng rngsrc 0 dc {vdd * (rng == 1)}
 vrng1 rng1src 0 dc {vdd * (rng == 2)}
 rrng rngsrc rng 1k
 rrng1 rng1src rng1 1k
+* tune 0 takes iref, 1 the tuning loop
+vtune tunesrc 0 dc {vdd * tune}
+rtune tunesrc tune 1k
 
 * code 8
 vlow lowsrc 0 dc 0
@@ -45,14 +49,14 @@ rtrim3 highsrc trim3 1k
 set num_threads=1
 
 * refusals
-* An unknown range or a tune other than 0 stops the run before any analysis
+* An unknown range or mode stops the run before any analysis
 * and any figure. signoff voids a run on its Error line.
 if rng_known = 0
   echo "Error: rng is not 0, 1 or 2; offset.sp knows no other range"
   quit 1
 end
-if tune_built = 0
-  echo "Error: tune is not 0; the tuning loop is not built yet"
+if tune_known = 0
+  echo "Error: tune is not 0 (iref) or 1 (tuning loop); offset.sp knows no other mode"
   quit 1
 end
 

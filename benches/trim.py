@@ -30,8 +30,11 @@ def track(setup, found):
 
 def main():
     setup = bench.Setup()
-    found = bench.search(setup)
+    found = bench.search(setup, every=True)
     tracked = track(setup, found) if setup.rng == bench.TRIM_RANGE else {}
+    # The other benches bisect; their pick must be this search's
+    bisected = bench.search(setup, tag="_bisect")
+    tracked["bisect_code_diff"] = bisected.code - found.code
 
     # Every code, for make trim
     title = (f"f0 of every trim code at {bench.TRIM_TEMP} C, {bench.RANGES[setup.rng].name} range, "

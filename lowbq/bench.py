@@ -54,7 +54,8 @@ RANGES = {
     1: Range("1 MHz",   1e6,   (1, 0)),
     2: Range("500 kHz", 500e3, (0, 1)),
 }
-BUILT_TUNE = 0
+# The bias modes: 0 takes the fixed 10 uA reference, 1 the master-slave tuning loop
+MODES = {0: "iref", 1: "tuning loop"}
 
 # The range in which a code shared by every range is picked
 TRIM_RANGE = 0
@@ -81,8 +82,9 @@ def range_of(text):
 
 def tune_of(text):
     tune = whole("tune", text)
-    if tune != BUILT_TUNE:
-        raise BenchError(f"tune is {tune}; the tuning loop is not built yet, so only tune = {BUILT_TUNE} runs")
+    if tune not in MODES:
+        known = ", ".join(f"{key} ({name})" for key, name in MODES.items())
+        raise BenchError(f"tune is {tune}; it takes {known}")
     return tune
 
 
@@ -100,10 +102,11 @@ class Setup:
             self.folder = Path(environment["SIGNOFF_DIR"])
             self.vdd = float(environment["SIGNOFF_VDD"])
             self.temp = float(environment["SIGNOFF_TEMP"])
-            self.rng = range_of(environment["SIGNOFF_RNG"])
         except KeyError as missing:
             raise BenchError(f"{missing.args[0]} is not set; run the bench through signoff") from None
-        self.tune = tune_of(environment.get("SIGNOFF_TUNE", str(BUILT_TUNE)))
+        # A row that names no range or mode runs the default of each, 0
+        self.rng = range_of(environment.get("SIGNOFF_RNG", "0"))
+        self.tune = tune_of(environment.get("SIGNOFF_TUNE", "0"))
         for path in (self.header, self.netlist, *TOPS):
             if not path.is_file():
                 raise BenchError(f"{path} does not exist")
@@ -146,6 +149,12 @@ def range_sources(setup, rng):
     return [f"v{pin} {pin}src 0 dc {level[value]}" for pin, value in zip(PINS, RANGES[rng].levels)]
 
 
+def tune_source(setup, tune=None):
+    """Source of the tune pin, ahead of its 1 kOhm resistor."""
+    tune = setup.tune if tune is None else tune
+    return [f"vtune tunesrc 0 dc {[0, setup.vdd][tune]}"]
+
+
 def trim_sources(setup, code):
     """Sources of the trim pins, ahead of their 1 kOhm resistors."""
     level = [0, setup.vdd]
@@ -155,13 +164,13 @@ def trim_sources(setup, code):
 def circuit(setup, code, rng, supply=None, inputs=None, controls=None):
     """The filter with its bench loads. Each source may be replaced by its own lines."""
     supply = supply or ["vvdd vdd 0 {vdd}"]
-    controls = controls or (range_sources(setup, rng) + trim_sources(setup, code))
+    controls = controls or (range_sources(setup, rng) + tune_source(setup) + trim_sources(setup, code))
     lines = [
         f".include {setup.header}",
         f".include {setup.netlist}",
         *(f".include {path}" for path in TOPS),
         "",
-        "xdut inp inn outp outn vcm iref rng rng1 trim0 trim1 trim2 trim3 vdd vss lowbq",
+        "xdut inp inn outp outn vcm iref rng rng1 tune trim0 trim1 trim2 trim3 vdd vss lowbq",
         *supply,
         "vvss vss 0 0",
         "",
@@ -173,7 +182,7 @@ def circuit(setup, code, rng, supply=None, inputs=None, controls=None):
         "",
         "* logic levels through 1 kOhm",
         *controls,
-        *(f"r{pin} {pin}src {pin} 1k" for pin in PINS),
+        *(f"r{pin} {pin}src {pin} 1k" for pin in (*PINS, "tune")),
         *(f"rtrim{bit} trimsrc{bit} trim{bit} 1k" for bit in range(4)),
     ]
     return "\n".join(lines)
@@ -250,19 +259,55 @@ def thd_dbc(wave, tone, start, stop):
     return measure.thd_dbc(time, plus - minus, tone, start, stop)
 
 
-def search(setup, rng=None):
-    """Simulate all 16 codes at 27 C in one ngspice run, then pick the code nearest nominal f0."""
+def search(setup, rng=None, every=False, tag=""):
+    """Pick the code whose f0 at 27 C lies nearest nominal, in one ngspice run.
+
+    every=True simulates all 16 codes (the trim bench, which prints each). Otherwise the run bisects:
+    f0 rises with the code, so 4 runs find the lowest code whose f0 is at or above nominal (the phase
+    at nominal is then at or above -90 deg), and that code and the one below it are simulated if the
+    bisection did not already. Those two bracket nominal, so the nearest of the simulated codes is the
+    code the 16-code search picks, from 5 or 6 runs in place of 16."""
     rng = setup.rng if rng is None else rng
     nominal = RANGES[rng].nominal
-    folder = setup.folder / f"search{rng}"
+    name = f"search{rng}{tag}"
+    folder = setup.folder / name
     folder.mkdir(exist_ok=True)
-    files = [folder / trim.FILE_NAME.format(code) for code in trim.CODES]
+    for old in folder.glob(trim.FILE_NAME.replace("{:02d}", "*")):
+        old.unlink()
+    files = {code: folder / trim.FILE_NAME.format(code) for code in trim.CODES}
     control = [f"option temp={TRIM_TEMP}"]
-    for code, path in enumerate(files):
-        control += trim_alters(setup, code)
-        control += [ac_sweep(nominal), f"write {path} {VECTORS}"]
-    simulate(setup, f"search{rng}", circuit(setup, trim.UNTRIMMED_CODE, rng), control, files)
-    return trim.search(folder, nominal, OUTPUT, SOURCE)
+    if every:
+        for code, path in files.items():
+            control += trim_alters(setup, code)
+            control += [ac_sweep(nominal), f"write {path} {VECTORS}"]
+        simulate(setup, name, circuit(setup, trim.UNTRIMMED_CODE, rng), control, files.values())
+        return trim.search(folder, nominal, OUTPUT, SOURCE)
+
+    def evaluate(variable):
+        """Simulate the code held in the variable, once, and leave the phase at nominal in phn."""
+        lines = []
+        for code, path in files.items():
+            lines += [f"if ${variable} = {code}", f"if $done{code} = 0",
+                      *trim_alters(setup, code), ac_sweep(nominal),
+                      f"let phase = 180 / pi * cph(({OUTPUT[0]} - {OUTPUT[1]}) / ({SOURCE[0]} - {SOURCE[1]}))",
+                      f"meas ac phn find phase at={nominal:g}",
+                      f"write {path} {VECTORS}", f"set done{code} = 1", "end", "end"]
+        return lines
+
+    control += [*(f"set done{code} = 0" for code in trim.CODES), "set lo = 0", f"set hi = {trim.CODES[-1]}",
+                "while $lo < $hi",
+                "let middle = floor(($lo + $hi) / 2)", "set mid = $&middle",
+                *evaluate("mid"),
+                "if phn >= -90", "set hi = $mid", "else", "let above = $mid + 1", "set lo = $&above", "end",
+                "end",
+                # the lowest code at or above nominal, and the code below it
+                "set mid = $lo", *evaluate("mid"),
+                "let below = $lo - 1", "set mid = $&below", *evaluate("mid")]
+    simulate(setup, name, circuit(setup, trim.UNTRIMMED_CODE, rng), control)
+    simulated = [code for code, path in files.items() if path.is_file()]
+    if len(simulated) < 2 and simulated != [trim.CODES[0]]:
+        raise BenchError(f"the bisection of {name} simulated only codes {simulated}; see its log")
+    return trim.search(folder, nominal, OUTPUT, SOURCE, codes=simulated)
 
 
 def response(path):

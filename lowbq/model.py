@@ -171,7 +171,7 @@ def block(setup, code, outputs):
         "xdut inp inn outp outn outp outn vcm cmfb ib1 en1 en2 vdd vss lowbq_gm",
         "",
         "* bias and slice enables, each DAC output into a cell as in the filter",
-        "xdac iref rng rng1 trim0 trim1 trim2 trim3 ib1 ib2 ib3 ib4 en1 en2 vdd vss lowbq_dac",
+        "xdac iref rng rng1 vss trim0 trim1 trim2 trim3 ib1 ib2 ib3 ib4 en1 en2 vdd vss lowbq_dac",
         *(f"xbias{n} vcm vcm idle idle idle idle vcm idle{n}cmfb ib{n} en1 en2 vdd vss lowbq_gm"
           for n in (2, 3, 4)),
         # Free outputs of an idle cell leave its differential mode to the solver,

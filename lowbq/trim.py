@@ -125,11 +125,12 @@ def raw_f0(path, out, inp):
         raise TrimError(f"{path}: {err}") from None
 
 
-def search(folder, nominal_hz, out, inp):
-    """Find f0 in trim_code00.raw to trim_code15.raw and pick the code."""
+def search(folder, nominal_hz, out, inp, codes=CODES):
+    """Find f0 in trim_code00.raw to trim_code15.raw, or in the files of
+    the codes given, and pick the code."""
     f0_by_code = {code: raw_f0(Path(folder) / FILE_NAME.format(code),
                                out, inp)
-                  for code in CODES}
+                  for code in codes}
     code = pick_code(f0_by_code, nominal_hz)
     return TrimResult(code, nominal_hz, f0_by_code)
 

@@ -41,9 +41,9 @@ def read_rows(path, seen=()):
     return rows + config.get("spec", [])
 
 
-def range_rows(rows, benches, rng):
-    """The rows of these benches that belong to range rng with the fixed reference (tune = 0), as the rows
-    that run without samples and those that need mismatch samples.
+def range_rows(rows, benches, rng, tune=0):
+    """The rows of these benches that belong to range rng in bias mode tune (0 the fixed reference, 1 the
+    tuning loop), as the rows that run without samples and those that need mismatch samples.
 
     A row that names no range belongs to every range, and one that names no tune runs with tune = 0.
     """
@@ -52,7 +52,7 @@ def range_rows(rows, benches, rng):
         at = row.get("at", {})
         if row.get("figure", "").rpartition(".")[0] not in benches:
             continue
-        if rng in listed(at.get("rng", rng)) and 0 in listed(at.get("tune", 0)):
+        if rng in listed(at.get("rng", rng)) and tune in listed(at.get("tune", 0)):
             (sampled if row.get("samples") else plain).append(row)
     return plain, sampled
 
@@ -94,14 +94,16 @@ def main(argv=None):
     parser.add_argument("config", type=Path, help="configuration that signoff sim ran, signoff/lowbq.toml")
     parser.add_argument("log", type=Path, help="its output, both streams")
     parser.add_argument("--rng", type=int, required=True, help="the range that it ran")
+    parser.add_argument("--tune", type=int, default=0, choices=(0, 1), help="the bias mode that it ran")
     parser.add_argument("--status", type=int, required=True, help="its exit code")
     parser.add_argument("--benches", nargs="+", required=True, help="the benches that it ran")
     options = parser.parse_args(argv)
 
     try:
-        plain, sampled = range_rows(read_rows(options.config), options.benches, options.rng)
+        plain, sampled = range_rows(read_rows(options.config), options.benches, options.rng, options.tune)
         if not plain:
-            raise RowsError(f"{options.config} has no row of {', '.join(options.benches)} at rng = {options.rng}")
+            raise RowsError(f"{options.config} has no row of {', '.join(options.benches)} at rng = {options.rng}"
+                            f" and tune = {options.tune}")
         lines = options.log.read_text(errors="replace").splitlines()
     except (RowsError, OSError) as error:
         print(f"sim_rows.py: {error}", file=sys.stderr)

@@ -55,14 +55,25 @@ def test_tune_zero_runs(tmp_path, text):
     assert bench.Setup(environment(tmp_path, SIGNOFF_TUNE=text)).tune == 0
 
 
-@pytest.mark.parametrize("text", ["1", "1.0", "2"])
-def test_tune_other_than_zero_is_refused(tmp_path, text):
-    with pytest.raises(bench.BenchError, match="tuning loop is not built yet"):
+@pytest.mark.parametrize("text", ["1", "1.0"])
+def test_tune_one_runs(tmp_path, text):
+    assert bench.Setup(environment(tmp_path, SIGNOFF_TUNE=text)).tune == 1
+
+
+@pytest.mark.parametrize("text", ["2", "-1", "0.5", "loop"])
+def test_unknown_tune_is_refused(tmp_path, text):
+    with pytest.raises(bench.BenchError, match="tune is"):
         bench.Setup(environment(tmp_path, SIGNOFF_TUNE=text))
 
 
+def test_tune_source_follows_the_mode(tmp_path):
+    setup = bench.Setup(environment(tmp_path, SIGNOFF_TUNE="1"))
+    assert bench.tune_source(setup) == ["vtune tunesrc 0 dc 1.8"]
+    assert bench.tune_source(setup, 0) == ["vtune tunesrc 0 dc 0"]
+
+
 def test_refusal_exits_non_zero_and_prints_no_figure(tmp_path, monkeypatch, capsys):
-    for name, value in environment(tmp_path, SIGNOFF_TUNE="1.0").items():
+    for name, value in environment(tmp_path, SIGNOFF_TUNE="2.0").items():
         monkeypatch.setenv(name, value)
 
     def main():
@@ -73,4 +84,4 @@ def test_refusal_exits_non_zero_and_prints_no_figure(tmp_path, monkeypatch, caps
     assert stop.value.code == 1
     out, err = capsys.readouterr()
     assert " = " not in out
-    assert "tuning loop is not built yet" in err
+    assert "tune is 2; it takes 0 (iref), 1 (tuning loop)" in err

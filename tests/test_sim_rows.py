@@ -81,6 +81,13 @@ def test_rows_of_the_project():
     assert not any(name.endswith("_mismatch") for part in names.values() for name in part)
 
 
+def test_rows_of_the_tuning_mode():
+    rows = read_rows(CONFIG)
+    names = {rng: [row["name"] for row in range_rows(rows, BENCHES, rng, tune=1)[0]] for rng in (0, 1, 2)}
+    assert "f0_drift_tuned_1m" in names[1] and "f0_drift_1m" not in names[1]
+    assert "f0_drift_tuned" in names[2] and "thd_500k" not in names[2]
+
+
 def test_include_chain(tmp_path):
     base = tmp_path / "base.toml"
     base.write_text('[[spec]]\nname = "one"\nfigure = "ac.gain_f0_db"\n')

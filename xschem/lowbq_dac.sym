@@ -11,27 +11,30 @@ L 4 -80 -80 80 -80 {}
 L 4 80 -80 80 80 {}
 L 4 80 80 -80 80 {}
 L 4 -80 80 -80 -80 {}
-B 5 -102.5 -62.5 -97.5 -57.5 {name=iref dir=in}
-L 4 -100 -60 -80 -60 {}
-T {iref} -75 -65 0 0 0.2 0.2 {}
-B 5 -102.5 -42.5 -97.5 -37.5 {name=rng dir=in}
-L 4 -100 -40 -80 -40 {}
-T {rng} -75 -45 0 0 0.2 0.2 {}
-B 5 -102.5 -22.5 -97.5 -17.5 {name=rng1 dir=in}
-L 4 -100 -20 -80 -20 {}
-T {rng1} -75 -25 0 0 0.2 0.2 {}
-B 5 -102.5 -2.5 -97.5 2.5 {name=trim0 dir=in}
-L 4 -100 0 -80 0 {}
-T {trim0} -75 -5 0 0 0.2 0.2 {}
-B 5 -102.5 17.5 -97.5 22.5 {name=trim1 dir=in}
-L 4 -100 20 -80 20 {}
-T {trim1} -75 15 0 0 0.2 0.2 {}
-B 5 -102.5 37.5 -97.5 42.5 {name=trim2 dir=in}
-L 4 -100 40 -80 40 {}
-T {trim2} -75 35 0 0 0.2 0.2 {}
-B 5 -102.5 57.5 -97.5 62.5 {name=trim3 dir=in}
-L 4 -100 60 -80 60 {}
-T {trim3} -75 55 0 0 0.2 0.2 {}
+B 5 -102.5 -72.5 -97.5 -67.5 {name=iref dir=in}
+L 4 -100 -70 -80 -70 {}
+T {iref} -75 -75 0 0 0.2 0.2 {}
+B 5 -102.5 -52.5 -97.5 -47.5 {name=rng dir=in}
+L 4 -100 -50 -80 -50 {}
+T {rng} -75 -55 0 0 0.2 0.2 {}
+B 5 -102.5 -32.5 -97.5 -27.5 {name=rng1 dir=in}
+L 4 -100 -30 -80 -30 {}
+T {rng1} -75 -35 0 0 0.2 0.2 {}
+B 5 -102.5 -12.5 -97.5 -7.5 {name=tune dir=in}
+L 4 -100 -10 -80 -10 {}
+T {tune} -75 -15 0 0 0.2 0.2 {}
+B 5 -102.5 7.5 -97.5 12.5 {name=trim0 dir=in}
+L 4 -100 10 -80 10 {}
+T {trim0} -75 5 0 0 0.2 0.2 {}
+B 5 -102.5 27.5 -97.5 32.5 {name=trim1 dir=in}
+L 4 -100 30 -80 30 {}
+T {trim1} -75 25 0 0 0.2 0.2 {}
+B 5 -102.5 47.5 -97.5 52.5 {name=trim2 dir=in}
+L 4 -100 50 -80 50 {}
+T {trim2} -75 45 0 0 0.2 0.2 {}
+B 5 -102.5 67.5 -97.5 72.5 {name=trim3 dir=in}
+L 4 -100 70 -80 70 {}
+T {trim3} -75 65 0 0 0.2 0.2 {}
 B 5 97.5 -52.5 102.5 -47.5 {name=ib1 dir=out}
 L 4 80 -50 100 -50 {}
 T {ib1} 50 -55 0 0 0.2 0.2 {}
