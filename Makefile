@@ -50,12 +50,14 @@ build/netlist/lowbq_gm.spice: xschem/lowbq_gm_slice.sch xschem/lowbq_gm_slice.sy
 
 # Each part is drawn at SCHEMATIC_SCALE pixels per schematic unit, which sets
 # text of size 0.2 (device names, W/L, notes) at 12 px. The cuts of lowbq_gm
-# are schematic x between its sections.
+# and lowbq_tune are schematic x between their sections.
 SCHEMATIC_SCALE := 1.15
 GM_CUTS         := -200 1280 2150
 GM_PNGS         := $(foreach part,1 2 3 4,doc/lowbq_gm_schematic_$(part).png)
 SLICE_PNGS      := doc/lowbq_gm_slice_schematic.png
-SCHEMATIC_PNGS  := $(GM_PNGS) $(SLICE_PNGS)
+TUNE_CUTS       := 1300 2740 4140 5540
+TUNE_PNGS       := $(foreach part,1 2 3 4 5,doc/lowbq_tune_schematic_$(part).png)
+SCHEMATIC_PNGS  := $(GM_PNGS) $(SLICE_PNGS) $(TUNE_PNGS)
 
 schematic-png: $(SCHEMATIC_PNGS)
 
@@ -73,6 +75,9 @@ $(GM_PNGS) &: xschem/lowbq_gm.sch xschem/lowbq_gm_slice.sym scripts/schematic_pn
 
 $(SLICE_PNGS) &: xschem/lowbq_gm_slice.sch scripts/schematic_png.py
 	$(call schematic_png,lowbq_gm_slice,$(SLICE_PNGS))
+
+$(TUNE_PNGS) &: xschem/lowbq_tune.sch scripts/schematic_png.py
+	$(call schematic_png,lowbq_tune,$(TUNE_PNGS),$(TUNE_CUTS))
 
 # ----------------------------------------------------------------------------
 # Layout of lowbq_gm

@@ -36,6 +36,13 @@ GEOM = ('ad="\'int((nf+1)/2) * W/nf * 0.29\'" pd="\'2*int((nf+1)/2) * (W/nf + 0.
         'as="\'int((nf+2)/2) * W/nf * 0.29\'" ps="\'2*int((nf+2)/2) * (W/nf + 0.29)\'"\n'
         'nrd="\'0.29 / W\'" nrs="\'0.29 / W\'" sa=0 sb=0 sd=0')
 
+STUB = 30           # pin to label, so a label clears its device's own texts
+
+# xschem ends a left-facing label by its own estimate of the text's width, and
+# these names render wider, so their text would run onto the wire. At a gate
+# they hang below the pin and face right.
+WIDE_NAMES = {"outpm", "outnm", "cascm"}
+
 out = []
 count = [0]
 
@@ -49,8 +56,24 @@ def wire(x1, y1, x2, y2, net):
     out.append(f"N {x1} {y1} {x2} {y2} {{lab={net}}}")
 
 
+def path(net, *points):
+    # a wire from each point to the next, so a tap on any point is a wire end
+    for (x1, y1), (x2, y2) in zip(points, points[1:]):
+        wire(x1, y1, x2, y2, net)
+
+
+def stub(x, y, dx, dy, net, right=True):
+    wire(x, y, x + dx, y + dy, net)
+    lab(x + dx, y + dy, net, right)
+
+
 def text(s, x, y, size=0.2):
     out.append(f"T {{{s}}} {x} {y} 0 0 {size} {size} {{}}")
+
+
+def notes(x, y, *lines):
+    for i, line in enumerate(lines):
+        text(line, x, y + 20 * i)
 
 
 class Fet:
@@ -60,46 +83,74 @@ class Fet:
         self.b = b or ("vdd" if model.startswith("pfet") else "vss")
 
     @property
+    def pmos(self):
+        return self.model.startswith("pfet")
+
+    @property
+    def diode(self):
+        return self.g == self.d
+
+    @property
     def top(self):
-        return self.s if self.model.startswith("pfet") else self.d
+        return self.s if self.pmos else self.d
 
     @property
     def bottom(self):
-        return self.d if self.model.startswith("pfet") else self.s
+        return self.d if self.pmos else self.s
 
 
-def place(fet, x, y, top_wired=False, bottom_wired=False):
+def place(fet, x, y, top=True, bottom=True):
+    """One device with its gate, body, and unless wired by the caller, its top and bottom on labels."""
     out.append(f"C {{sky130_fd_pr/{fet.model}.sym}} {x} {y} 0 0 {{name={fet.name} L={fet.l} W={fet.w} nf=1 "
                f"mult={fet.mult}\n{GEOM} model={fet.model} spiceprefix=X}}")
-    if fet.g == fet.d:
-        # diode: gate to drain by a wire
-        dy = -30 if not fet.model.startswith("pfet") else 30
-        wire(x - 20, y, x - 40, y, fet.g)
-        wire(x - 40, y, x - 40, y + dy, fet.g)
-        wire(x - 40, y + dy, x + 20, y + dy, fet.g)
-    lab(x - 20, y, fet.g)
-    lab(x + 20, y, fet.b, True)
-    # a wired pin keeps its label, so the net has its name at every end
-    lab(x + 20, y - 30, fet.top, True)
-    lab(x + 20, y + 30, fet.bottom, True)
+    if fet.diode:
+        # the gate loops round to the drain, whose label names both
+        loop = y + 45 if fet.pmos else y - 45
+        path(fet.g, (x - 20, y), (x - 40, y), (x - 40, loop), (x + 20, loop))
+    elif fet.g in WIDE_NAMES:
+        path(fet.g, (x - 20, y), (x - 60, y), (x - 60, y + 35))
+        lab(x - 60, y + 35, fet.g, True)
+    else:
+        stub(x - 20, y, -STUB, 0, fet.g, right=False)
+    stub(x + 20, y, 40, 0, fet.b)
+    if top:
+        taps = [y - 45] if fet.diode and not fet.pmos else []
+        path(fet.top, *[(x + 20, level) for level in [y - 30] + taps + [y - 30 - STUB]])
+        lab(x + 20, y - 30 - STUB, fet.top, True)
+    if bottom:
+        taps = [y + 45] if fet.diode and fet.pmos else []
+        path(fet.bottom, *[(x + 20, level) for level in [y + 30] + taps + [y + 30 + STUB]])
+        lab(x + 20, y + 30 + STUB, fet.bottom, True)
 
 
-def stack(x, y, fets):
-    """Devices one above the other; a net shared by neighbours is a wire."""
+def stack(x, y, fets, pitch=100, top=True, bottom=True):
+    """Devices one above the other, each shared net a wire with its label halfway."""
     for i, fet in enumerate(fets):
-        above = i > 0 and fets[i - 1].bottom == fet.top
-        below = i + 1 < len(fets) and fet.bottom == fets[i + 1].top
-        place(fet, x, y + 100 * i, top_wired=above, bottom_wired=below)
-        if below:
-            wire(x + 20, y + 100 * i + 30, x + 20, y + 100 * i + 70, fet.bottom)
+        place(fet, x, y + pitch * i, top=top if i == 0 else False, bottom=bottom if i == len(fets) - 1 else False)
+    for i, (upper, lower) in enumerate(zip(fets, fets[1:])):
+        assert upper.bottom == lower.top, f"{upper.name} and {lower.name} share no net"
+        y_upper, y_lower = y + pitch * i, y + pitch * (i + 1)
+        middle = (y_upper + y_lower) // 2
+        levels = {y_upper + 30, middle, y_lower - 30}
+        if upper.diode and upper.pmos:
+            levels.add(y_upper + 45)
+        if lower.diode and not lower.pmos:
+            levels.add(y_lower - 45)
+        path(upper.bottom, *[(x + 20, level) for level in sorted(levels)])
+        lab(x + 20, middle, upper.bottom, True)
 
 
-def two_terminal(symbol, x, y, name, props, plus, minus, body=None):
-    out.append(f"C {{sky130_fd_pr/{symbol}.sym}} {x} {y} 0 0 {{name={name} {props} spiceprefix=X}}")
-    lab(x, y - 30, plus, True)
-    lab(x, y + 30, minus, True)
+def two_terminal(symbol, x, y, name, props, plus, minus, body=None, top=True, bottom=True, mirrored=False):
+    # mirrored: upside down, minus on top, texts still upright
+    turn = "2 1" if mirrored else "0 0"
+    out.append(f"C {{sky130_fd_pr/{symbol}.sym}} {x} {y} {turn} {{name={name} {props} spiceprefix=X}}")
+    upper, lower = (minus, plus) if mirrored else (plus, minus)
+    if top:
+        stub(x, y - 30, 0, -STUB, upper)
+    if bottom:
+        stub(x, y + 30, 0, STUB, lower)
     if body:
-        lab(x - 20, y, body)
+        stub(x - 20, y, -STUB, 0, body, right=False)
 
 
 def res(x, y, name, kind, length, plus, minus):
@@ -118,158 +169,174 @@ NL, PL = "nfet_01v8_lvt", "pfet_01v8_lvt"
 # Schematic
 # -----------------------------------------------------------------------------
 
+# Sections side by side, each cut into its own picture at the x between them
+X0, X1, X2, X3, X4 = 0, 1400, 2800, 4200, 5600
+X_END = X4 + 1500
+
 out += ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
-text("lowbq_tune.sch  master-slave tuning loop and mode switch", 0, -900, 0.4)
-text("Generated by make_lowbq_tune.py", 0, -870, 0.2)
-text(f"Gm_master Ra = (B_T + code) / N0, B_T = {B_T}, N0 = {N0}: f0 follows 1 / (Ra C), linear in the code", 0, -845, 0.25)
-text("tune low: iref passes to ibias, the loop capacitor is held at ibias, master and servo carry no current", 0, -820, 0.25)
+out.append(f"L 4 -380 -1000 {X_END} -1000 {{}}")
+text("lowbq_tune.sch  master-slave tuning loop and mode switch", -380, -990, 0.4)
+out.append(f"L 4 -380 -950 {X_END} -950 {{}}")
+text("Generated by make_lowbq_tune.py", -380, -930, 0.2)
+text(f"Gm_master Ra = (B_T + code) / N0, B_T = {B_T}, N0 = {N0}: f0 follows 1 / (Ra C), linear in the code", -380, -905, 0.25)
+text("tune low: iref passes to ibias, the loop capacitor is held at ibias, master and servo carry no current", -380, -880, 0.25)
 for i, (kind, net) in enumerate(PORTS):
-    out.append(f"C {{devices/{kind}.sym}} {-300 if kind != 'opin' else -260} {-760 + 30 * i} 0 0 "
+    out.append(f"C {{devices/{kind}.sym}} {-300 if kind != 'opin' else -260} {-820 + 30 * i} 0 0 "
                f"{{name=p{i + 1} lab={net}}}")
 
 # ---------------------------------------------------------------- mode
-X0 = 0
-text("Mode", X0, -560, 0.3)
-text("transmission gates, 2/0.5 and 4/0.5: 10 uA at under 30 mV", X0, -530)
-stack(X0 + 40, -440, [Fet(P, "MT1", 1, 0.5, 1, "tuneb", "tune", "vdd"), Fet(N, "MT2", 0.5, 0.5, 1, "tuneb", "tune", "vss")])
-text("tuneb", X0 + 80, -310)
-place(Fet(N, "MS1N", 2, 0.5, 1, "ibias", "tuneb", "iref"), X0 + 40, -200)
-place(Fet(P, "MS1P", 4, 0.5, 1, "ibias", "tune", "iref"), X0 + 180, -200)
-text("iref to ibias while tune is low", X0, -130)
-place(Fet(N, "MS2N", 2, 0.5, 1, "nref", "tune", "iref"), X0 + 40, -40)
-place(Fet(P, "MS2P", 4, 0.5, 1, "nref", "tuneb", "iref"), X0 + 180, -40)
-text("iref to the reference MR while tune is high", X0, 30)
-place(Fet(N, "MS3N", 1, 0.5, 1, "ctl", "tuneb", "ibias"), X0 + 40, 120)
-place(Fet(P, "MS3P", 2, 0.5, 1, "ctl", "tune", "ibias"), X0 + 180, 120)
-text("ctl held at the DAC's 10 uA gate voltage while tune is low (start near the operating point)", X0, 190)
-place(Fet(N, "MS4", 0.5, 0.5, 1, "nref", "tuneb", "vss"), X0 + 40, 280)
-place(Fet(P, "MS5", 1, 0.5, 1, "pb", "tune", "vdd"), X0 + 180, 280)
-text("tune low: nref to vss and pb to vdd, so every leg, the servo and the master are off", X0, 350)
+text("Mode", X0, -830, 0.3)
+text("transmission gates, 2/0.5 and 4/0.5: 10 uA at under 30 mV", X0, -800)
+stack(X0 + 120, -700, [Fet(P, "MT1", 1, 0.5, 1, "tuneb", "tune", "vdd"), Fet(N, "MT2", 0.5, 0.5, 1, "tuneb", "tune", "vss")])
+text("tuneb", X0 + 80, -515)
+place(Fet(N, "MS1N", 2, 0.5, 1, "ibias", "tuneb", "iref"), X0 + 120, -400)
+place(Fet(P, "MS1P", 4, 0.5, 1, "ibias", "tune", "iref"), X0 + 380, -400)
+text("iref to ibias while tune is low", X0, -315)
+place(Fet(N, "MS2N", 2, 0.5, 1, "nref", "tune", "iref"), X0 + 120, -210)
+place(Fet(P, "MS2P", 4, 0.5, 1, "nref", "tuneb", "iref"), X0 + 380, -210)
+text("iref to the reference MR while tune is high", X0, -125)
+place(Fet(N, "MS3N", 1, 0.5, 1, "ctl", "tuneb", "ibias"), X0 + 120, -20)
+place(Fet(P, "MS3P", 2, 0.5, 1, "ctl", "tune", "ibias"), X0 + 380, -20)
+notes(X0, 65, "ctl held at the DAC's 10 uA gate voltage while tune is low", "(start near the operating point)")
+place(Fet(N, "MS4", 0.5, 0.5, 1, "nref", "tuneb", "vss"), X0 + 120, 190)
+place(Fet(P, "MS5", 1, 0.5, 1, "pb", "tune", "vdd"), X0 + 380, 190)
+notes(X0, 275, "tune low: nref to vss and pb to vdd, so every leg,", "the servo and the master are off")
 
 # start-up: until the master's diode carries current, ctl is held at nref
-text("Start-up", X0, 430, 0.3)
-text("su is high while the master's diode (ibm) is off: MSU3 then holds ctl at nref, 3.75 uA in MC,", X0, 460)
-text("so a power-up with tune high starts near the operating point; MSU1 at ibm takes over the", X0, 480)
-text("0.16 uA of MSU2 once the master runs, and MSU4 keeps su low while tune is low", X0, 500)
-place(Fet(PL, "MSU2", 0.5, 4, 1, "su", "pb", "vdd"), X0 + 40, 580)
-place(Fet(N, "MSU1", 4, 4, 1, "su", "ibm", "vss"), X0 + 180, 580)
-place(Fet(N, "MSU4", 0.5, 0.5, 1, "su", "tuneb", "vss"), X0 + 320, 580)
-place(Fet(N, "MSU3", 1, 0.5, 1, "ctl", "su", "nref"), X0 + 460, 580)
+XS = X0 + 640
+text("Start-up", XS, -830, 0.3)
+notes(XS, -800, "su is high while the master's diode (ibm) is off: MSU3 then holds ctl at nref, 3.75 uA in MC,",
+      "so a power-up with tune high starts near the operating point; MSU1 at ibm takes over the",
+      "0.16 uA of MSU2 once the master runs, and MSU4 keeps su low while tune is low")
+stack(XS + 120, -640, [Fet(PL, "MSU2", 0.5, 4, 1, "su", "pb", "vdd"), Fet(N, "MSU1", 4, 4, 1, "su", "ibm", "vss")])
+place(Fet(N, "MSU4", 0.5, 0.5, 1, "su", "tuneb", "vss"), XS + 380, -640)
+place(Fet(N, "MSU3", 1, 0.5, 1, "ctl", "su", "nref"), XS + 380, -440)
 
 # ---------------------------------------------------------------- reference
-X1 = 700
-text("Reference", X1, -560, 0.3)
-text("MR: 16 of the DAC's 2/8 units take iref, 0.625 uA each", X1, -530)
-place(Fet(N, "MR", 2, 8, 16, "nref", "nref", "vss"), X1 + 40, -440)
-stack(X1 + 240, -540, [Fet(PL, "MLD", 2, 4, 1, "pb", "pb", "vdd"), Fet(N, "MLN", 2, 8, 1, "pb", "nref", "vss")])
-text("pb: one limiter unit's gate at 0.625 uA,", X1 + 300, -470)
-text("twice the 0.3125 uA of a mirror unit", X1 + 300, -450)
-text("I0 and the comparison legs: units at nleg, about 0.25 uA", X1, -330)
-place(Fet(N, "MI0N", W_LEG, L_LEG, N0, "inb", "nleg", "vss"), X1 + 40, -240)
-text(f"{N0} legs draw I0 out of inb", X1 + 80, -180)
-stack(X1 + 240, -340, [Fet(PL, "MP0D", 2, 4, 2, "p0", "p0", "vdd"), Fet(N, "MI0D", W_LEG, L_LEG, 6, "p0", "nleg", "vss")])
-place(Fet(PL, "MP0O", 2, 4, 8, "ina", "p0", "vdd"), X1 + 440, -340)
-text("6 legs into a 2-unit diode, 8 units out: I0 into ina", X1 + 240, -180)
-place(Fet(PL, "MXP", IX_W, 4, 1, "ina", "pb", "vdd"), X1 + 640, -340)
-place(Fet(N, "MXN", IX_W, 8, 1, "inb", "nref", "vss"), X1 + 640, -240)
-text("Ix: about 0.3 uA from iref on both sides of Ra, a fixed share of I0 near 6 %", X1 + 700, -300)
-text("that lowers Gm at -40 C and raises it at 125 C by about 1 %", X1 + 700, -280)
-text("Comparison current, drawn from outpm", X1, -100, 0.3)
-text(f"B_T = {B_T} legs always on, 1, 2, 4, 8 legs switched by trim", X1, -70)
-place(Fet(N, "MCB", W_LEG, L_LEG, B_T, "outpm", "nleg", "vss"), X1 + 40, 20)
-for k, x in enumerate((X1 + 180, X1 + 320, X1 + 460, X1 + 600)):
-    stack(x, -20, [Fet(N, f"MCS{k}", 1, 0.5, 1, "outpm", f"trim{k}", f"leg{k}"),
-                   Fet(N, f"MCU{k}", W_LEG, L_LEG, 1 << k, f"leg{k}", "nleg", "vss")])
-text("L = 0.5 switches; one leg geometry for I0 and comparison, so their ratio is a count", X1, 150)
+text("Reference", X1, -830, 0.3)
+text("MR: 16 of the DAC's 2/8 units take iref, 0.625 uA each", X1, -800)
+place(Fet(N, "MR", 2, 8, 16, "nref", "nref", "vss"), X1 + 120, -650)
+stack(X1 + 380, -700, [Fet(PL, "MLD", 2, 4, 1, "pb", "pb", "vdd"), Fet(N, "MLN", 2, 8, 1, "pb", "nref", "vss")])
+notes(X1 + 520, -720, "pb: one limiter unit's gate at 0.625 uA,", "twice the 0.3125 uA of a mirror unit")
+text("I0 and the comparison legs: units at nleg, about 0.25 uA", X1, -490)
+place(Fet(N, "MI0N", W_LEG, L_LEG, N0, "inb", "nleg", "vss"), X1 + 120, -340)
+text(f"{N0} legs draw I0 out of inb", X1, -255)
+stack(X1 + 380, -390, [Fet(PL, "MP0D", 2, 4, 2, "p0", "p0", "vdd"), Fet(N, "MI0D", W_LEG, L_LEG, 6, "p0", "nleg", "vss")])
+place(Fet(PL, "MP0O", 2, 4, 8, "ina", "p0", "vdd"), X1 + 640, -390)
+text("6 legs into a 2-unit diode, 8 units out: I0 into ina", X1 + 280, -205)
+place(Fet(PL, "MXP", IX_W, 4, 1, "ina", "pb", "vdd"), X1 + 900, -390)
+place(Fet(N, "MXN", IX_W, 8, 1, "inb", "nref", "vss"), X1 + 1160, -390)
+notes(X1 + 800, -305, "Ix: about 0.3 uA from iref on both sides of Ra, a fixed share of I0 near 6 %",
+      "that lowers Gm at -40 C and raises it at 125 C by about 1 %")
+text("Comparison current, drawn from outpm", X1, -130, 0.3)
+text(f"B_T = {B_T} legs always on, 1, 2, 4, 8 legs switched by trim", X1, -100)
+place(Fet(N, "MCB", W_LEG, L_LEG, B_T, "outpm", "nleg", "vss"), X1 + 120, 40)
+for k in range(4):
+    stack(X1 + 380 + 260 * k, -10, [Fet(N, f"MCS{k}", 1, 0.5, 1, "outpm", f"trim{k}", f"leg{k}"),
+                                    Fet(N, f"MCU{k}", W_LEG, L_LEG, 1 << k, f"leg{k}", "nleg", "vss")])
+text("L = 0.5 switches; one leg geometry for I0 and comparison, so their ratio is a count", X1, 200)
 
 # ---------------------------------------------------------------- Ra
-X2 = 700
-text("Ra", X2, 240, 0.3)
-# each half a serpentine chain from its end to vcm: neighbours share a top or a bottom pin
-for half, (end, y) in enumerate((("ina", 350), ("inb", 450))):
+text("Ra", X2, -830, 0.3)
+text(f"two halves of {RA_SEGMENTS} res_high_po 0.69 x {RA_L} segments about vcm: dV = I0 Ra near 100 mV", X2, -800)
+text("vcm carries only the difference of the two I0 mirrors", X2, -780)
+# each half a chain from its end to vcm in columns of RA_ROWS, every other segment upside down so that
+# neighbours share a pin; a column's bodies share a rail to vss
+RA_ROWS = 6
+for half, end in enumerate(("ina", "inb")):
     nets = [end] + [f"ra{half + 1}_{k}" for k in range(1, RA_SEGMENTS)] + ["vcm"]
     for k in range(RA_SEGMENTS):
-        x = X2 + 40 + 40 * k
-        top, bottom = (nets[k], nets[k + 1]) if k % 2 == 0 else (nets[k + 1], nets[k])
+        column, row = divmod(k, RA_ROWS)
+        x = X2 + 120 + 200 * (3 * half + column)
+        y = -640 + 100 * row
+        upright = k % 2 == 0
+        plus, minus = (nets[k], nets[k + 1]) if upright else (nets[k + 1], nets[k])
         two_terminal("res_high_po_0p69", x, y, f"RA{half + 1}_{k}", f"L={RA_L} model=res_high_po_0p69 mult=1",
-                     top, bottom, "vss")
-        if k:
-            edge = y - 30 if k % 2 == 0 else y + 30
-            wire(x - 40, edge, x, edge, nets[k])
-text(f"two halves of {RA_SEGMENTS} res_high_po 0.69 x {RA_L} segments about vcm: dV = I0 Ra near 100 mV", X2, 270)
-text("vcm carries only the difference of the two I0 mirrors", X2, 290)
+                     plus, minus, top=row == 0, bottom=False, mirrored=not upright)
+        last = row == RA_ROWS - 1 or k == RA_SEGMENTS - 1
+        if last:
+            stub(x, y + 30, 0, STUB, nets[k + 1])
+        else:
+            path(nets[k + 1], (x, y + 30), (x, y + 50), (x, y + 70))
+            lab(x, y + 50, nets[k + 1], True)
+        wire(x - 20, y, x - 40, y, "vss")
+        if row == 0:
+            stub(x - 40, y, 0, -STUB - 20, "vss", right=False)
+        else:
+            wire(x - 40, y - 100, x - 40, y, "vss")
 
 # ---------------------------------------------------------------- control
-X3 = 1600
-text("Control", X3, -560, 0.3)
-text(f"ctl sets the current of {CTL_UNITS} DAC units (2/8), 2.5 uA at the DAC's 10 uA voltage", X3, -530)
-text("each PMOS branch is a 2/4 mirror under a 2/4 limiter at pb, in triode at half its", X3, -510)
-text("saturated current: every branch, so the master tail too, stops near twice nominal", X3, -490)
+text("Control", X3, -830, 0.3)
+notes(X3, -800, f"ctl sets the current of {CTL_UNITS} DAC units (2/8), 2.5 uA at the DAC's 10 uA voltage",
+      "each PMOS branch is a 2/4 mirror under a 2/4 limiter at pb, in triode at half its",
+      "saturated current: every branch, so the master tail too, stops near twice nominal")
 branches = [("C", "pcd", "pcs", MIRROR_UNITS["control"]), ("B", "ibias", "pbs", MIRROR_UNITS["ibias"]),
             ("M", "ibm", "pms", MIRROR_UNITS["master"]), ("G", "nleg", "pgs", MIRROR_UNITS["legs"])]
 for i, (tag, drain, mid, units) in enumerate(branches):
-    x = X3 + 40 + 200 * i
-    stack(x, -420, [Fet(PL, f"ML{tag}", 2, 4, units, mid, "pb", "vdd"), Fet(PL, f"MP{tag}", 2, 4, units, drain, "pcd", mid)])
-text("control 8 : ibias 32 : master 5 units", X3 + 40, -280)
-place(Fet(N, "MC", 2, 8, CTL_UNITS, "pcd", "ctl", "vss"), X3 + 40, -180)
+    stack(X3 + 120 + 260 * i, -620, [Fet(PL, f"ML{tag}", 2, 4, units, mid, "pb", "vdd"),
+                                     Fet(PL, f"MP{tag}", 2, 4, units, drain, "pcd", mid)])
+text("control 8 : ibias 32 : master 5 units", X3, -410)
+place(Fet(N, "MC", 2, 8, CTL_UNITS, "pcd", "ctl", "vss"), X3 + 120, -280)
 # the legs' reference: a fixed part from iref and a part that follows the master's current
-place(Fet(PL, "MLF", 2, 4, 1, "nleg", "pb", "vdd"), X3 + 840, -420)
-place(Fet(N, "MNL", 2, 8, 1, "nleg", "nleg", "vss"), X3 + 840, -180)
-text("nleg: one pb unit (0.625 uA, fixed) and 2 mirror units (0.625 uA at nominal)", X3 + 640, -100)
-text("so dV grows with the master's current about as the slice's linear range VL does,", X3 + 640, -80)
-text("and the master's compression at dV holds its value over temperature", X3 + 640, -60)
-cap(X3 + 240, -180, "CL", CL_SIDE, "ctl", "vss")
-text("CL 5 pF MIM to vss: the loop's integrator, crossover 60 to 190 kHz", X3 + 300, -190)
+place(Fet(PL, "MLF", 2, 4, 1, "nleg", "pb", "vdd"), X3 + 1160, -620)
+place(Fet(N, "MNL", 2, 8, 1, "nleg", "nleg", "vss"), X3 + 1160, -420)
+notes(X3 + 700, -300, "nleg: one pb unit (0.625 uA, fixed) and 2 mirror units (0.625 uA at nominal)",
+      "so dV grows with the master's current about as the slice's linear range VL does,",
+      "and the master's compression at dV holds its value over temperature")
+cap(X3 + 380, -280, "CL", CL_SIDE, "ctl", "vss")
+notes(X3 + 260, -190, "CL 5 pF MIM to vss: the loop's integrator,", "crossover 60 to 190 kHz")
 
 # ---------------------------------------------------------------- servo
-text("Servo amplifier", X3, -60, 0.3)
-text("pfet lvt pair 2/4 on one limiter unit at pb, 0.625 uA; nfet mirror of DAC units 2/8,", X3, -30)
-text("whose diode sits near ctl's voltage, so the systematic offset is small; outpm high pulls ctl down", X3, -10)
-stack(X3 + 140, 40, [Fet(PL, "MV5", 2, 4, 1, "svt", "pb", "vdd")])
-stack(X3 + 40, 140, [Fet(PL, "MV1", 2, 4, 1, "sva", "outnm", "svt"), Fet(N, "MV3", 2, 8, 1, "sva", "sva", "vss")])
-stack(X3 + 240, 140, [Fet(PL, "MV2", 2, 4, 1, "ctl", "outpm", "svt"), Fet(N, "MV4", 2, 8, 1, "ctl", "sva", "vss")])
-res(X3 + 440, 140, "RO", "0p35", 60, "outpm", "outnm")
-text("RO 55 kOhm across the master's outputs:", X3 + 500, 120)
-text("puts their pole near 10 MHz, above the crossover", X3 + 500, 140)
+text("Servo amplifier", X3, -100, 0.3)
+notes(X3, -70, "pfet lvt pair 2/4 on one limiter unit at pb, 0.625 uA; nfet mirror of DAC units 2/8,",
+      "whose diode sits near ctl's voltage, so the systematic offset is small; outpm high pulls ctl down")
+place(Fet(PL, "MV5", 2, 4, 1, "svt", "pb", "vdd"), X3 + 250, 60, bottom=False)
+path("svt", (X3 + 270, 90), (X3 + 270, 110), (X3 + 270, 130), (X3 + 140, 130), (X3 + 140, 210))
+path("svt", (X3 + 270, 130), (X3 + 400, 130), (X3 + 400, 210))
+lab(X3 + 270, 110, "svt", True)
+# one step longer, so the gate label below MV1 clears the loop of MV3
+stack(X3 + 120, 240, [Fet(PL, "MV1", 2, 4, 1, "sva", "outnm", "svt"), Fet(N, "MV3", 2, 8, 1, "sva", "sva", "vss")],
+      pitch=120, top=False)
+stack(X3 + 380, 240, [Fet(PL, "MV2", 2, 4, 1, "ctl", "outpm", "svt"), Fet(N, "MV4", 2, 8, 1, "ctl", "sva", "vss")],
+      pitch=120, top=False)
+res(X3 + 680, 240, "RO", "0p35", 60, "outpm", "outnm")
+notes(X3 + 800, 200, "RO 55 kOhm across the master's outputs:", "puts their pole near 10 MHz, above the crossover")
 
 # ---------------------------------------------------------------- master
-X4 = 2500
-text("Master slice", X4, -560, 0.3)
-text("the devices of a lowbq_gm slice, degenerated as it is; its steering switches held on", X4, -530)
-place(Fet(N, "MDM", 4, 4, 2, "ibm", "ibm", "vss"), X4 + 40, -440)
-text("MDM: the 2-unit bias diode of lowbq_gm", X4 + 80, -380)
-stack(X4 + 240, -540, [Fet(PL, "MCB1", 0.5, 4, 1, "cascm", "cascm", "vdd"), Fet(N, "MCB2", 2, 8, 2, "cascm", "nref", "vss")])
-for side, (pol, dn, load, out_, inp, src, tail_h) in enumerate(
-        (("n", "drain_n", "load_n", "outnm", "ina", "source_p", "MM3"),
-         ("p", "drain_p", "load_p", "outpm", "inb", "source_n", "MM4"))):
-    x = X4 + 500 + 300 * side
-    stack(x, -500, [Fet(PL, f"MM{5 + side}", 2, 2, 4, load, "cmfbm", "vdd"),
-                    Fet(PL, f"MM{7 + side}", 4, 1, 4, out_, "cascm", load),
-                    Fet(N, f"MM{9 + side}", 1, 0.5, 1, out_, "vdd", dn),
-                    Fet(NL, f"MM{1 + side}", 2.5, 3.3, 2, dn, inp, src),
-                    Fet(N, tail_h, 4, 8, 8, src, "ibm", "vss")])
-text("loads 4 x 2/2, cascodes 4 x 4/1, pair 2 x 2.5/3.3, half tails 8 x 4/8", X4 + 500, 30)
-res(X4 + 540, 130, "RM1A", "0p69", 6.75, "mid_p", "source_p")
-res(X4 + 640, 130, "RM1B", "0p69", 6.75, "mid_p", "tail")
-res(X4 + 740, 130, "RM2A", "0p69", 6.75, "mid_n", "source_n")
-res(X4 + 840, 130, "RM2B", "0p69", 6.75, "mid_n", "tail")
-place(Fet(N, "MM19", 4, 4, 8, "tail", "ibm", "vss"), X4 + 940, 130)
-cap(X4 + 1040, 130, "CM1", 7, "source_p", "source_n")
-cap(X4 + 1140, 130, "CM2", 7, "source_n", "source_p")
-text("degeneration 4 x 6.75 um, middle tail 8 x 4/4, lead capacitors crossed", X4 + 500, 210)
+text("Master slice", X4, -830, 0.3)
+text("the devices of a lowbq_gm slice, degenerated as it is; its steering switches held on", X4, -800)
+place(Fet(N, "MDM", 4, 4, 2, "ibm", "ibm", "vss"), X4 + 120, -640)
+text("MDM: the 2-unit bias diode of lowbq_gm", X4, -550)
+stack(X4 + 380, -680, [Fet(PL, "MCB1", 0.5, 4, 1, "cascm", "cascm", "vdd"), Fet(N, "MCB2", 2, 8, 2, "cascm", "nref", "vss")])
+for side, (dn, load, out_, inp, src, tail_h) in enumerate(
+        (("drain_n", "load_n", "outnm", "ina", "source_p", "MM3"),
+         ("drain_p", "load_p", "outpm", "inb", "source_n", "MM4"))):
+    stack(X4 + 720 + 300 * side, -680, [Fet(PL, f"MM{5 + side}", 2, 2, 4, load, "cmfbm", "vdd"),
+                                        Fet(PL, f"MM{7 + side}", 4, 1, 4, out_, "cascm", load),
+                                        Fet(N, f"MM{9 + side}", 1, 0.5, 1, out_, "vdd", dn),
+                                        Fet(NL, f"MM{1 + side}", 2.5, 3.3, 2, dn, inp, src),
+                                        Fet(N, tail_h, 4, 8, 8, src, "ibm", "vss")])
+text("loads 4 x 2/2, cascodes 4 x 4/1, pair 2 x 2.5/3.3, half tails 8 x 4/8", X4 + 600, -170)
+res(X4 + 120, -40, "RM1A", "0p69", 6.75, "mid_p", "source_p")
+res(X4 + 340, -40, "RM1B", "0p69", 6.75, "mid_p", "tail")
+res(X4 + 560, -40, "RM2A", "0p69", 6.75, "mid_n", "source_n")
+res(X4 + 780, -40, "RM2B", "0p69", 6.75, "mid_n", "tail")
+place(Fet(N, "MM19", 4, 4, 8, "tail", "ibm", "vss"), X4 + 1040, -40)
+cap(X4 + 1300, -40, "CM1", 7, "source_p", "source_n")
+cap(X4 + 1300, 140, "CM2", 7, "source_n", "source_p")
+text("degeneration 4 x 6.75 um, middle tail 8 x 4/4, lead capacitors crossed", X4, 60)
 
 # ---------------------------------------------------------------- master CMFB
-text("Master CMFB", X4, 280, 0.3)
-text("the DDA of lowbq_gm; Miller capacitors 15 x 15 to the outputs, which carry no filter capacitor", X4, 310)
-stack(X4 + 40, 390, [Fet(PL, "MD6", 1, 1, 1, "mirm", "mirm", "vdd"), Fet(NL, "MD0", 1.5, 8, 1, "mirm", "outpm", "ddaa"),
-                     Fet(N, "MD4", 2, 8, 2, "ddaa", "nref", "vss")])
-place(Fet(NL, "MD2", 1.5, 8, 1, "mirm", "outnm", "ddab"), X4 + 240, 490)
-place(Fet(N, "MD5", 2, 8, 2, "ddab", "nref", "vss"), X4 + 240, 590)
-stack(X4 + 440, 390, [Fet(PL, "MD7", 1, 1, 1, "cmfbm", "mirm", "vdd"), Fet(NL, "MD1", 1.5, 8, 1, "cmfbm", "vcm", "ddaa")])
-place(Fet(NL, "MD3", 1.5, 8, 1, "cmfbm", "vcm", "ddab"), X4 + 640, 490)
-cap(X4 + 840, 450, "CCP", 15, "cmfbm", "outpm")
-cap(X4 + 960, 450, "CCN", 15, "cmfbm", "outnm")
-text("about 75 deg at 3 MHz", X4 + 1000, 520)
+text("Master CMFB", X4, 250, 0.3)
+text("the DDA of lowbq_gm; Miller capacitors 15 x 15 to the outputs, which carry no filter capacitor", X4, 280)
+stack(X4 + 120, 400, [Fet(PL, "MD6", 1, 1, 1, "mirm", "mirm", "vdd"), Fet(NL, "MD0", 1.5, 8, 1, "mirm", "outpm", "ddaa"),
+                      Fet(N, "MD4", 2, 8, 2, "ddaa", "nref", "vss")])
+stack(X4 + 380, 500, [Fet(NL, "MD2", 1.5, 8, 1, "mirm", "outnm", "ddab"), Fet(N, "MD5", 2, 8, 2, "ddab", "nref", "vss")])
+stack(X4 + 640, 400, [Fet(PL, "MD7", 1, 1, 1, "cmfbm", "mirm", "vdd"), Fet(NL, "MD1", 1.5, 8, 1, "cmfbm", "vcm", "ddaa")])
+place(Fet(NL, "MD3", 1.5, 8, 1, "cmfbm", "vcm", "ddab"), X4 + 900, 500)
+cap(X4 + 1160, 440, "CCP", 15, "cmfbm", "outpm")
+cap(X4 + 1380, 440, "CCN", 15, "cmfbm", "outnm")
+text("about 75 deg at 3 MHz", X4 + 1160, 540)
 
 SCH.write_text("\n".join(out) + "\n")
 
