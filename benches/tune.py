@@ -186,7 +186,9 @@ def settling(setup, text):
         raise bench.BenchError(f"ibias carries {final:g} A at the end of the power-up, not a current into the DAC")
     outside = np.nonzero(np.abs(current - final) > SETTLE_BAND * final)[0]
     if len(outside) and time[outside[-1]] >= STOP_S - FINAL_S:
-        raise bench.BenchError(f"ibias is still moving {STOP_S * 1e6:g} us after power-up")
+        # Not settled within the run: the run's length is printed, which fails any settling row
+        print(f"tune.py: ibias is still moving {STOP_S * 1e6:g} us after power-up", file=sys.stderr)
+        return STOP_S, final
     settled = time[outside[-1] + 1] if len(outside) else 0.0
     return settled, final
 

@@ -640,3 +640,51 @@ table below, with the extracted figures of the revision as built.
      - minor
      - Every folded group has equal junction values except M48, whose drain, source and body are one net. Left.
      - ``lvs``, ``pex``
+
+8. Tuning loop
+==============
+
+``lowbq_tune`` was built to the architecture's section 5, with the changes below, each made where a simulation of
+the plan's form missed a row. The figures are from ``signoff sim`` runs at tt, ss and ff on the schematic of
+``lowbq_tune`` and the extracted ``lowbq_gm``, and the failure notes give the runs in full.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 40 10
+
+   * - No.
+     - Change from the plan
+     - Reason
+     - Note
+   * - T1
+     - The code sets the master's comparison current, (16 + code)/23 · I0, and with tune high the DAC holds its legs
+       at code 8. ``lowbq_tune`` gains the pins ``trim0`` to ``trim3`` and ``lowbq_dac`` gains ``tune``, so the port
+       lists of the architecture's section 2 grow by those pins.
+     - Through the DAC the code reaches −20 to +22 % of f0, and the tuned spread at code 8 is −17 to +35 %. The
+       architecture's section 5 allows the code on the comparison current, which needs the code in the block.
+     - 1.31
+   * - T2
+     - Ra is two chains of 17 res_high_po segments of 0.5 um about ``vcm``, not one body.
+     - The heads drift a quarter as much as the body, which takes Ra's part of the tuned drift from +2.8/−5.6 % to
+       about +1.3/−2.8 %. ``vcm`` carries the difference of the two I0 mirrors, a few tens of nA.
+     - 1.34
+   * - T3
+     - I0 and the comparison legs follow a reference made of a fixed share from iref and a share of the master's
+       current, and I0 has a further fixed share of about 6 %.
+     - They hold the master's compression at ΔV over temperature and cancel what is left of it, which took the
+       tuned drift within +3/−6 % at every corner.
+     - 1.34
+   * - T4
+     - A start-up detector holds ``ctl`` at the reference's gate voltage while the master's diode carries no current.
+     - From an empty loop capacitor the servo needed 28 to 34 us after power-up against 20 us. The hold of DR21
+       covers only the change of ``tune``.
+     - 1.35
+   * - T5
+     - The master's CMFB is compensated by Miller capacitors, and the DDA and cascode bias run from the reference.
+     - The master's outputs carry no filter capacitor, and the DDA must hold them while the master is off.
+     - 1.32
+   * - T6
+     - ``tune`` is a command bench that copies the netlist of ``lowbq_tune`` and opens each loop in the copy.
+     - A deck cannot move one device's pin off an internal net, and neither side of either break is high in
+       impedance against the other, so each loop gain is read by Middlebrook's two injections.
+     - none

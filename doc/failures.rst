@@ -340,6 +340,68 @@ tt, ss and ff in the 250 kHz range, extracted).
 The cause is not found, and the row is listed with its best figure, +1.58 % in the second attempt and +1.62 % as
 built.
 
+1.31 The DAC law could not reach the tuned spread
+-------------------------------------------------
+
+In the tuning mode f0 follows 1/(Ra·C), and the passives of the ss and ff corners move it to about −17 and +35 % at
+code 8 (``trim`` with tune high, schematic). Through the DAC the code acts on f0 with an exponent near 0.37 of the
+slice current: from code 5 at tt the law reaches −20 and +22 % (``trim`` at tt in the 1 MHz range, extracted), so
+ss would end at code 15 about 4 % low and ff at code 0 well above its window. Cause: the law of the slices flattens
+as the slices leave strong inversion. Fix: the code sets the master's comparison current,
+(16 + code)/23 · I0, so Gm·Ra and f0 follow it linearly with a reach of 31 : 16, and with tune high the DAC holds its
+legs at code 8, so the slaves always run at the master's current. ``lowbq_tune`` takes the four trim pins and
+``lowbq_dac`` takes ``tune``. Picked codes: 7 at tt, 12 at ss, 2 at ff, largest step 4.9 %.
+
+1.32 The master's CMFB with the compensation of lowbq_gm
+--------------------------------------------------------
+
+The master's outputs carry no filter capacitor, only about 0.2 pF, so the DDA of ``lowbq_gm`` with its
+compensation to VDD crossed over at 34 MHz with −3 deg of margin (a plain deck on the tuning block, tt). Fix: Miller
+capacitors of 15 by 15 um from the load gate to each output, 75 to 97 deg at 2.3 to 3.3 MHz. Supply rejection does
+not matter there, because the loop capacitor filters what the master passes on.
+
+1.33 Systematic offset of the first servo amplifier
+---------------------------------------------------
+
+The first servo was an nfet pair with a pfet mirror. Its mirror's diode sat 0.45 V above ``ctl``, and the
+difference in drain voltage gave 3.5 to 8.5 mV of offset between the master's outputs, which RO turned into 1.7 to
+5 % of the comparison current, changing with temperature (plain deck, tt and ff). Fix: a pfet pair with a mirror of
+DAC units whose diode sits within about 50 mV of ``ctl``: under 0.3 mV.
+
+1.34 Tuned drift above +3 % at −40 C
+-------------------------------------
+
+With one long Ra of 26.5 um a half, the tuned drift read +4.2 and −5.9 % at tt and +4.9 and −5.2 % at ff in the
+1 MHz range (``ac`` at −40 and 125 C with tune high, schematic), against the project's +3 to −6 %. Ra's body alone
+gives +2.8 and −5.6 %. The rest is the master's compression at ΔV: the loop holds the master's large-signal
+Gm·Ra, the slaves run at its small-signal Gm, and the ratio of the two, 1.033 at 27 C, is 1.050 at −40 C and 1.022
+at 125 C, because the slice's linear range narrows in the cold. Attempts, each with the same runs:
+
+1. Ra as a chain of 17 short segments (0.5 um) a half, in which the heads carry about two thirds of the resistance
+   and drift a quarter as much as the body: +2.7 and −3.1 % at tt, +3.5 and −2.5 % at ff. Kept.
+2. The servo of note 1.33, whose offset had partly cancelled the compression: +3.4 and −4.3 % at tt, +4.7 and
+   −5.1 % at ff. Kept, because that cancellation held by chance.
+3. The legs of I0 and of the comparison referred to a current that follows the master's (a fixed share from iref
+   and 12 mirror units), so ΔV grows with the master's current about as the linear range does: +2.7 and −3.6 % at
+   tt, +3.2 and −4.0 % at ff. Kept.
+4. A fixed share of I0 from iref, about 6 %, on both sides of Ra (MXP, MXN), which lowers Gm·Ra in the cold and
+   raises it in the heat by about 1 %: +1.8 and −2.6 % at tt, +0.9 and −3.5 % at ss, +2.3 and −3.1 % at ff.
+
+The row is met at every corner with the fourth attempt, and the start-up repair of note 1.35 left +1.7 and −2.6 % at
+tt, +0.9 and −1.5 % at ss and +2.3 and −3.0 % at ff in the 1 MHz range. The ratio above was read in a plain deck at
+tt on the third attempt's circuit.
+
+1.35 Start-up of the tuning loop from an empty loop capacitor
+-------------------------------------------------------------
+
+At power-up with tune high, ``ctl`` starts at 0 V and the servo charges CL with the small error that the
+comparison current makes across RO (about 39 mV), so ibias stayed under 0.1 uA for 18 us and settled after 28 to
+34 us (``tune`` bench at tt, ss and ff, schematic), against 20 us. A smaller CL alone (2.5 pF) brought it to 16 to
+21 us. Fix: while the master's diode carries no current, a detector (MSU1 against the 0.16 uA of MSU2) holds ``ctl``
+at ``nref``, the reference's own gate voltage, which is within the loop's range. The loop then settles in 5.9 to
+7.2 us. The DDA and the master's cascode bias take their current from the reference, so the master's outputs are
+held from the start.
+
 2. Bench and tool failures
 ==========================
 
@@ -518,3 +580,16 @@ After the layout script gained the aligned steering units and the resistor halve
 signoff/lowbq_gm.toml`` reported the fault as an error rather than caught. Both hunks were cut again from the
 script as it stands, the same slip on the same line, and every patch is checked with ``patch --dry-run`` before a
 run.
+
+2.23 A row without a range voided the bench
+-------------------------------------------
+
+The ``tune`` row names no range, and the command benches required ``SIGNOFF_RNG``, so the first runs of the
+``tune`` bench stopped before any analysis. Fix: a parameter that a row does not name is read as its default, 0,
+as for ``tune``.
+
+2.24 Two devices of one name in lowbq_tune
+------------------------------------------
+
+The limiter's bias diode and the ibias mirror were both named MPB, and ngspice stopped on "device already
+exists". Fix: the bias pair is MLD and MLN.

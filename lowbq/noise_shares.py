@@ -19,7 +19,7 @@ PARTS = {
     "_": {"thermal", "1overf"},
 }
 
-GROUPS = ("pair", "load", "cascode", "tail", "degeneration", "steering", "bias", "dac", "source")
+GROUPS = ("pair", "load", "cascode", "tail", "degeneration", "steering", "bias", "dac", "tune", "source")
 
 # Devices of lowbq_gm_slice, by their names in the slice
 SLICE = {
@@ -41,6 +41,7 @@ CORE = {
     "xfeedbk":  "lowbq_gm",
     "xsecond":  "lowbq_gm",
     "xdac":     "lowbq_dac",
+    "xtune":    "lowbq_tune",
 }
 
 TOKEN = re.compile(r"[a-z0-9_\[\]]+")
@@ -105,6 +106,8 @@ def group_of(device):
         raise ShareError(f"no device group for {where}: lowbq_core has no known cell {instances[len(FILTER)]}")
     if cell == "lowbq_dac":
         return "dac"
+    if cell == "lowbq_tune":
+        return "tune"
     inside = instances[len(FILTER) + 1:] + (device.element,)
     if SLICE_INSTANCE.fullmatch(inside[0]):
         if len(inside) < 3 or inside[1] not in SLICE:

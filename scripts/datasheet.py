@@ -82,6 +82,7 @@ NOISE_GROUPS = {
     "steering":     ("Steering switches", "slice"),
     "bias":         ("Bias, replica, common-mode loop and switches", "the rest of lowbq_gm"),
     "dac":          ("Bias DAC", "lowbq_dac"),
+    "tune":         ("Tuning block", "lowbq_tune"),
     "source":       ("Testbench", "2 kOhm sources, VCM and logic-pin resistors"),
 }
 

@@ -31,14 +31,15 @@ DEVICES = [
     (f"onoise_total_r.{CELL}.xinput.xslice0.xr1a.x0.rhead",      2.0, "degeneration"),
     (f"onoise_total.m.{CELL}.xsecond.xm10.{NFET}",              2.0, "bias"),
     (f"onoise_total_r.{CELL}.xsecond.xr2.x0.rbody",             1.0, "bias"),
-    (f"onoise_total.m.{CELL}.xdac.xmr[3].{NFET}",               1.0, "dac"),
+    (f"onoise_total.m.{CELL}.xdac.xmr[3].{NFET}",               0.5, "dac"),
+    (f"onoise_total.m.{CELL}.xtune.xmc.{NFET}",                 0.5, "tune"),
     ("onoise_total_rsrcp",                                      3.0, "source"),
     ("onoise_total_rsrcn",                                      2.0, "source"),
     ("onoise_total_rvcm",                                       0.5, "source"),
     ("onoise_total_rtrim0",                                     0.5, "source"),
 ]
 SHARES = {"pair": 40.0, "load": 20.0, "cascode": 2.0, "tail": 15.0, "degeneration": 8.0, "steering": 5.0,
-          "bias": 3.0, "dac": 1.0,
+          "bias": 3.0, "dac": 0.5, "tune": 0.5,
           "source": 6.0}
 
 # Generators inside the devices and input-referred vectors, which must not be counted
@@ -126,7 +127,7 @@ def test_sweep_keeps_device_integrals_only_when_asked():
 
 @pytest.mark.parametrize("name, message", [
     (f"onoise_total.m.{CELL}.xinput.xslice0.xm29.{NFET}", "lowbq_gm_slice has no known device xm29"),
-    (f"onoise_total.m.{CELL}.xtune.xm1.{NFET}", "no known cell xtune"),
+    (f"onoise_total.m.{CELL}.xtuner.xm1.{NFET}", "no known cell xtuner"),
     (f"onoise_total_r.{CELL}.rstray", "outside the cells of lowbq_core"),
     (f"onoise_total.m.{CELL}.xinput..xm1.{NFET}", "cannot read noise vector"),
     (f"onoise_total.m.{CELL}.xinput.xslice0.xm1", "no element after its instances"),

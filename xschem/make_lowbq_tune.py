@@ -20,13 +20,16 @@ SCH = HERE / "lowbq_tune.sch"
 SYM = HERE / "lowbq_tune.sym"
 
 B_T = 16            # always-on comparison legs: a reach of (B_T + 15) / (B_T + 1) = 1.82 for the tuned spread
-N0 = 23             # legs of I0, so code 7 compares I0 itself, near the middle of the tuned spread
-IX_W = 1            # the fixed share of I0: half a pb unit and half an MR unit
-W_LEG, L_LEG = 0.45, 20   # leg unit: dV = I0 Ra of 100 mV at least at ff, -40 C
-RA_SEGMENTS = 17    # each half of Ra a chain of 17 segments, about 13 kOhm: tt near code 7
-RA_L = 0.5          # short segments: the heads carry 40 % of Ra and have no temperature coefficient
-CL_SIDE = 35         # loop capacitor, MIM side in um
-CTL_UNITS = 6       # DAC reference units at ctl: 2.5 uA when ctl sits at the DAC's 10 uA voltage
+N0          = 22     # legs of I0: with the fixed share IX, tt picks code 7, near the middle of the tuned spread
+IX_W        = 1      # fixed share of I0 from iref, half a pb unit and half an MR unit, near 6 % of I0
+W_LEG       = 0.51   # leg unit 0.51/20: dV = I0 Ra of 100 mV at least at ff, -40 C
+L_LEG       = 20
+RA_SEGMENTS = 17     # each half of Ra a chain of 17 segments, about 13 kOhm
+RA_L        = 0.5    # short segments: the heads carry two thirds of Ra and drift a quarter as much as the body
+LIMITER_W   = 3      # limiter units 3/4 saturate at 0.94 uA, three times a mirror unit: ss at 125 C needs 2.6 times
+LEG_LIMITER_W = 1.5  # the legs' share stops at 1.5 times nominal, so dV cannot run away with the master's current
+CL_SIDE     = 35     # loop capacitor 35 x 35 um, about 2.5 pF
+CTL_UNITS   = 6      # DAC reference units at ctl: 2.5 uA when ctl sits at the DAC's 10 uA voltage
 MIRROR_UNITS = {"control": 8, "ibias": 32, "master": 5, "legs": 12}   # 2.5 : 10 : 1.5625 : 3.75 uA
 
 PORTS = [("ipin", "iref"), ("ipin", "tune"), ("ipin", "trim0"), ("ipin", "trim1"), ("ipin", "trim2"),
@@ -217,8 +220,8 @@ text("Reference", X1, -830, 0.3)
 text("MR: 16 of the DAC's 2/8 units take iref, 0.625 uA each", X1, -800)
 place(Fet(N, "MR", 2, 8, 16, "nref", "nref", "vss"), X1 + 120, -650)
 stack(X1 + 380, -700, [Fet(PL, "MLD", 2, 4, 1, "pb", "pb", "vdd"), Fet(N, "MLN", 2, 8, 1, "pb", "nref", "vss")])
-notes(X1 + 520, -720, "pb: one limiter unit's gate at 0.625 uA,", "twice the 0.3125 uA of a mirror unit")
-text("I0 and the comparison legs: units at nleg, about 0.25 uA", X1, -490)
+notes(X1 + 520, -720, "pb: the gate of a 2/4 unit at 0.625 uA; a 3/4 limiter", "unit saturates at three times a mirror unit")
+text("I0 and the comparison legs: units at nleg, about 0.2 uA", X1, -490)
 place(Fet(N, "MI0N", W_LEG, L_LEG, N0, "inb", "nleg", "vss"), X1 + 120, -340)
 text(f"{N0} legs draw I0 out of inb", X1, -255)
 stack(X1 + 380, -390, [Fet(PL, "MP0D", 2, 4, 2, "p0", "p0", "vdd"), Fet(N, "MI0D", W_LEG, L_LEG, 6, "p0", "nleg", "vss")])
@@ -238,7 +241,7 @@ text("L = 0.5 switches; one leg geometry for I0 and comparison, so their ratio i
 
 # ---------------------------------------------------------------- Ra
 text("Ra", X2, -830, 0.3)
-text(f"two halves of {RA_SEGMENTS} res_high_po 0.69 x {RA_L} segments about vcm: dV = I0 Ra near 100 mV", X2, -800)
+text(f"two halves of {RA_SEGMENTS} res_high_po 0.69 x {RA_L} segments about vcm: dV = I0 Ra, 130 mV at tt, 100 mV at ff and -40 C", X2, -800)
 text("vcm carries only the difference of the two I0 mirrors", X2, -780)
 # each half a chain from its end to vcm in columns of RA_ROWS, every other segment upside down so that
 # neighbours share a pin; a column's bodies share a rail to vss
@@ -268,23 +271,25 @@ for half, end in enumerate(("ina", "inb")):
 # ---------------------------------------------------------------- control
 text("Control", X3, -830, 0.3)
 notes(X3, -800, f"ctl sets the current of {CTL_UNITS} DAC units (2/8), 2.5 uA at the DAC's 10 uA voltage",
-      "each PMOS branch is a 2/4 mirror under a 2/4 limiter at pb, in triode at half its",
-      "saturated current: every branch, so the master tail too, stops near twice nominal")
+      "each PMOS branch is a 2/4 mirror under a 3/4 limiter at pb, in triode at a third of its",
+      "saturated current: every branch, so the master tail too, stops at three times nominal;",
+      "the legs' branch has 1.5/4 limiters and stops at 1.5 times")
 branches = [("C", "pcd", "pcs", MIRROR_UNITS["control"]), ("B", "ibias", "pbs", MIRROR_UNITS["ibias"]),
             ("M", "ibm", "pms", MIRROR_UNITS["master"]), ("G", "nleg", "pgs", MIRROR_UNITS["legs"])]
 for i, (tag, drain, mid, units) in enumerate(branches):
-    stack(X3 + 120 + 260 * i, -620, [Fet(PL, f"ML{tag}", 2, 4, units, mid, "pb", "vdd"),
+    limiter = LEG_LIMITER_W if tag == "G" else LIMITER_W
+    stack(X3 + 120 + 260 * i, -620, [Fet(PL, f"ML{tag}", limiter, 4, units, mid, "pb", "vdd"),
                                      Fet(PL, f"MP{tag}", 2, 4, units, drain, "pcd", mid)])
-text("control 8 : ibias 32 : master 5 units", X3, -410)
+text("control 8 : ibias 32 : master 5 : legs 12 units", X3, -410)
 place(Fet(N, "MC", 2, 8, CTL_UNITS, "pcd", "ctl", "vss"), X3 + 120, -280)
 # the legs' reference: a fixed part from iref and a part that follows the master's current
 place(Fet(PL, "MLF", 2, 4, 1, "nleg", "pb", "vdd"), X3 + 1160, -620)
 place(Fet(N, "MNL", 2, 8, 1, "nleg", "nleg", "vss"), X3 + 1160, -420)
-notes(X3 + 700, -300, "nleg: one pb unit (0.625 uA, fixed) and 2 mirror units (0.625 uA at nominal)",
+notes(X3 + 700, -300, "nleg: one pb unit (0.625 uA, fixed) and 12 mirror units (3.75 uA at nominal)",
       "so dV grows with the master's current about as the slice's linear range VL does,",
       "and the master's compression at dV holds its value over temperature")
 cap(X3 + 380, -280, "CL", CL_SIDE, "ctl", "vss")
-notes(X3 + 260, -190, "CL 5 pF MIM to vss: the loop's integrator,", "crossover 60 to 190 kHz")
+notes(X3 + 260, -190, "CL 2.5 pF MIM to vss: the loop's integrator,", "crossover 110 to 160 kHz, 72 deg or more")
 
 # ---------------------------------------------------------------- servo
 text("Servo amplifier", X3, -100, 0.3)
@@ -336,7 +341,7 @@ stack(X4 + 640, 400, [Fet(PL, "MD7", 1, 1, 1, "cmfbm", "mirm", "vdd"), Fet(NL, "
 place(Fet(NL, "MD3", 1.5, 8, 1, "cmfbm", "vcm", "ddab"), X4 + 900, 500)
 cap(X4 + 1160, 440, "CCP", 15, "cmfbm", "outpm")
 cap(X4 + 1380, 440, "CCN", 15, "cmfbm", "outnm")
-text("about 75 deg at 3 MHz", X4 + 1160, 540)
+text("81 to 94 deg at 2.3 to 2.4 MHz", X4 + 1160, 540)
 
 SCH.write_text("\n".join(out) + "\n")
 

@@ -63,22 +63,41 @@ so the load gates follow the supply above the loop's bandwidth and the output co
 diode holds the capacitor near its working point at power-up, and the common mode of every range settles within
 5 us (hand runs, schematic).
 
+With TUNE high the bias comes from the master-slave loop of `lowbq_tune` instead of the fixed reference, so f0
+follows Ra·C and not the devices' temperature. A master slice, made of the devices of a `lowbq_gm` slice and
+degenerated as they are, sees ΔV = I0·Ra of about 110 mV across two chains of short res_high_po segments about
+`vcm`, while a comparison current of (16 + code)/23 · I0 is drawn from one of its outputs. A servo amplifier
+integrates the difference of the master's outputs on a 2.5 pF loop capacitor at `ctl`, which sets the control
+current, and pfet mirrors of it bias the master's tail and feed the DAC's reference as `ibias`, 10 uA at nominal.
+The loop holds Gm·Ra = (16 + code)/23, so the code acts on f0 linearly in this mode, and the DAC holds its own legs
+at code 8, where the slices run at the master's current. Every mirror branch is limited near twice its nominal
+current, which bounds the loop's second stable state. While TUNE is low `lowbq_tune` passes iref to `ibias`,
+holds `ctl` at the DAC's 10 uA gate voltage and draws no current, and at power-up with TUNE high a detector holds
+`ctl` at the reference's gate voltage until the master conducts.
+
+| TUNE | Mode | Bias of the slices | f0 follows |
+|---|---|---|---|
+| 0 | fixed reference | `iref` through the DAC at the trimmed code | the devices at the 27 C current |
+| 1 | tuning loop | the master's current through the DAC at code 8 | 1/(Ra·C), with the code on the comparison current |
+
 The blocks are listed in the table below.
 
 | Block | View | Ports |
 |---|---|---|
 | `lowbq_gm` | xschem, `xschem/lowbq_gm.sch` with `xschem/lowbq_gm_slice.sch`, and Magic, `layout/lowbq_gm.tcl` | `inp inn outp outn senp senn vcm cmfb ib en1 en2 vdd vss` |
-| `lowbq_dac` | xschem, `xschem/lowbq_dac.sch` | `iref rng rng1 trim0 trim1 trim2 trim3 ib1 ib2 ib3 ib4 en1 en2 vdd vss` |
+| `lowbq_dac` | xschem, `xschem/lowbq_dac.sch` | `iref rng rng1 tune trim0 trim1 trim2 trim3 ib1 ib2 ib3 ib4 en1 en2 vdd vss` |
 | `lowbq_caps` | xschem, `xschem/lowbq_caps.sch` | `c1p c1n c2p c2n vss` |
-| `lowbq_core` | hand-written SPICE, `spice/lowbq_core.spice` | `inp inn outp outn v1p v1n s1p s1n s2p s2n vcm iref rng rng1 trim0 trim1 trim2 trim3 vdd vss` |
-| `lowbq` | hand-written SPICE, `spice/lowbq.spice` | `inp inn outp outn vcm iref rng rng1 trim0 trim1 trim2 trim3 vdd vss` |
+| `lowbq_tune` | xschem, `xschem/lowbq_tune.sch` | `iref tune trim0 trim1 trim2 trim3 ibias vcm vdd vss` |
+| `lowbq_core` | hand-written SPICE, `spice/lowbq_core.spice` | `inp inn outp outn v1p v1n s1p s1n s2p s2n vcm iref rng rng1 tune trim0 trim1 trim2 trim3 vdd vss` |
+| `lowbq` | hand-written SPICE, `spice/lowbq.spice` | `inp inn outp outn vcm iref rng rng1 tune trim0 trim1 trim2 trim3 vdd vss` |
 | `lowbq_wires` | hand-written SPICE, `spice/lowbq_wires.spice` | `v1p v1n outp outn ib1 ib2 ib3 ib4 vcm inp inn vss` |
 | `lowbq_gm` model | Verilog-A, `model/lowbq_gm.va` | `inp inn outp outn vcm vss` |
 | `lowbq_model` | hand-written SPICE, `model/lowbq_model.spice` | `inp inn outp outn vcm vss` |
 
 The schematics of `lowbq_gm` and `lowbq_caps` are drawn in xschem with wires, with the reason for each size beside
-its device. `lowbq_gm_slice.sch` is typed out by `xschem/make_lowbq_gm_slice.py` and `lowbq_dac.sch` by
-`xschem/make_lowbq_dac.py`, each of which holds its sizes and places its devices and wires by coordinates.
+its device. `lowbq_gm_slice.sch` is typed out by `xschem/make_lowbq_gm_slice.py`, `lowbq_dac.sch` by
+`xschem/make_lowbq_dac.py` and `lowbq_tune.sch` by `xschem/make_lowbq_tune.py`, each of which holds its sizes and
+places its devices and wires by coordinates.
 `make schematic-png` draws the schematic of `lowbq_gm` in four parts, from left to right, as
 `doc/lowbq_gm_schematic_1.png` to `doc/lowbq_gm_schematic_4.png`, and its slice as `doc/lowbq_gm_slice_schematic.png`.
 
