@@ -58,7 +58,7 @@ def test_open_item_by_row_key_and_by_bare_prefix():
 # -----------------------------------------------------------------------------
 
 SHARES = {"pair": 36.4, "load": 27.8, "cascode": 0.004, "tail": 20.9, "degeneration": 12.5, "steering": 0.1,
-          "bias": 0.007, "dac": 2e-22, "source": 2.2}
+          "bias": 0.007, "dac": 2e-22, "tune": 1e-6, "source": 2.2}
 
 
 def command_log(folder, shares=SHARES, vn_uv=57.5601, extra=()):
