@@ -27,6 +27,9 @@ START_RANGE = {0: 1, 1: 0, 2: 1}
 # 1e-14 and vntol 1e-9 gave 39.694 dB (the func deck at rng 1, rerun at each).
 TIMING = {0: (40e-6, 80e-6, 10e-9), 1: (30e-6, 40e-6, 5e-9), 2: (40e-6, 40e-6, 5e-9)}
 
+# The tuning mode records each of its two windows over one period of the low tone, because it runs two
+RECORD_TUNED = {0: 40e-6, 1: 10e-6, 2: 20e-6}
+
 
 def step(name, node, before, after, at=SWITCH_S):
     return f"{name} {node} 0 pwl(0 {before:g} {at:g} {before:g} {at + EDGE_S:g} {after:g})"
@@ -60,6 +63,8 @@ def main():
         # The loop's start-up from both states: power-up with tune high (the tune pin rises with vdd), and,
         # after the first window, tune held low for HOLD_S and raised again, the loop capacitor starting
         # from the voltage that iref set
+        record = RECORD_TUNED[setup.rng]
+        stop = start + record
         again = stop + HOLD_S
         controls += [tune_steps(setup, stop, again)]
         windows = {"reject_powerup_db": (start, stop), "reject_tune_db": (again + settle, again + settle + record)}

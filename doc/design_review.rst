@@ -675,15 +675,20 @@ the plan's form missed a row. The figures are from ``signoff sim`` runs at tt, s
        tuned drift within +3/−6 % at every corner.
      - 1.34
    * - T4
+     - Every mirror branch stops at three times its nominal current, not twice, and the legs' share at 1.5 times.
+     - ss at 125 C needs about 2.5 times the nominal master current. The runaway of DR21 is still bounded, at
+       about 30 uA of ibias.
+     - 1.36
+   * - T5
      - A start-up detector holds ``ctl`` at the reference's gate voltage while the master's diode carries no current.
      - From an empty loop capacitor the servo needed 28 to 34 us after power-up against 20 us. The hold of DR21
        covers only the change of ``tune``.
      - 1.35
-   * - T5
+   * - T6
      - The master's CMFB is compensated by Miller capacitors, and the DDA and cascode bias run from the reference.
      - The master's outputs carry no filter capacitor, and the DDA must hold them while the master is off.
      - 1.32
-   * - T6
+   * - T7
      - ``tune`` is a command bench that copies the netlist of ``lowbq_tune`` and opens each loop in the copy.
      - A deck cannot move one device's pin off an internal net, and neither side of either break is high in
        impedance against the other, so each loop gain is read by Middlebrook's two injections.

@@ -387,9 +387,10 @@ at 125 C, because the slice's linear range narrows in the cold. Attempts, each w
 4. A fixed share of I0 from iref, about 6 %, on both sides of Ra (MXP, MXN), which lowers Gm·Ra in the cold and
    raises it in the heat by about 1 %: +1.8 and −2.6 % at tt, +0.9 and −3.5 % at ss, +2.3 and −3.1 % at ff.
 
-The row is met at every corner with the fourth attempt, and the start-up repair of note 1.35 left +1.7 and −2.6 % at
-tt, +0.9 and −1.5 % at ss and +2.3 and −3.0 % at ff in the 1 MHz range. The ratio above was read in a plain deck at
-tt on the third attempt's circuit.
+The row is met at every corner with the fourth attempt. The ratio above was read in a plain deck at tt on the third
+attempt's circuit. The master then ran into its limit at ss and 125 C (note 1.36), and with that repaired the
+drift reads +1.9 and −3.9 % at tt, +2.4 and −2.7 % at ss and +2.3 and −3.2 % at ff over the 250 kHz and 1 MHz
+ranges (``signoff sim`` of ``ac``, schematic of ``lowbq_tune``).
 
 1.35 Start-up of the tuning loop from an empty loop capacitor
 -------------------------------------------------------------
@@ -401,6 +402,21 @@ comparison current makes across RO (about 39 mV), so ibias stayed under 0.1 uA f
 at ``nref``, the reference's own gate voltage, which is within the loop's range. The loop then settles in 5.9 to
 7.2 us. The DDA and the master's cascode bias take their current from the reference, so the master's outputs are
 held from the start.
+
+1.36 The master at its limit at ss and 125 C
+-------------------------------------------
+
+In the first sign-off run of the tuning mode, the ss corner at 125 C read −5.5 % of drift in the 250 kHz range and
+−1.5 % in the 1 MHz range, one code apart. The master's tail stood at its limit of twice nominal (3.2 uA) in
+both, with ΔV at 440 mV (a plain deck of the tuning block at ss, 125 C, codes 12 and 13). Cause: ss at 125 C needs
+about 2.5 times the nominal master current to reach its Gm, and the legs that follow the master's current (note
+1.34, attempt 3) raised ΔV with it, so the master's compression grew and asked for still more current. The loop
+held no operating point below the limit. Fix: the limiter units are 3/4 instead of 2/4, so every branch stops at
+three times nominal, the legs' branch has limiters of half that width and stops at 1.5 times, so ΔV cannot grow
+with the master's current beyond it, and N0 = 22 with legs of 0.51/20 recentres the codes (7, 13 and 2 at tt, ss
+and ff) with ΔV of at least 100 mV at ff and −40 C. At ss and 125 C the master then runs at 3.5 uA at code 13 and
+4.1 uA at code 14, under the limit of 4.7 uA. Variants with fewer such legs and a larger fixed share of I0 kept
+the master off its limit but put ff at −40 C above +3 % once ΔV was raised to 100 mV.
 
 2. Bench and tool failures
 ==========================
