@@ -657,8 +657,8 @@ the plan's form missed a row. The figures are from ``signoff sim`` runs at tt, s
      - Reason
      - Note
    * - T1
-     - The code sets the master's comparison current, (16 + code)/23 · I0, and with tune high the DAC holds its legs
-       at code 8. ``lowbq_tune`` gains the pins ``trim0`` to ``trim3`` and ``lowbq_dac`` gains ``tune``, so the port
+     - The code sets the master's comparison current, 16 + code legs against the 22 that make up most of I0,
+       and with tune high the DAC holds its legs at code 8. ``lowbq_tune`` gains the pins ``trim0`` to ``trim3`` and ``lowbq_dac`` gains ``tune``, so the port
        lists of the architecture's section 2 grow by those pins.
      - Through the DAC the code reaches −20 to +22 % of f0, and the tuned spread at code 8 is −17 to +35 %. The
        architecture's section 5 allows the code on the comparison current, which needs the code in the block.

@@ -350,7 +350,8 @@ ss would end at code 15 about 4 % low and ff at code 0 well above its window. Ca
 as the slices leave strong inversion. Fix: the code sets the master's comparison current,
 (16 + code)/23 · I0, so Gm·Ra and f0 follow it linearly with a reach of 31 : 16, and with tune high the DAC holds its
 legs at code 8, so the slaves always run at the master's current. ``lowbq_tune`` takes the four trim pins and
-``lowbq_dac`` takes ``tune``. Picked codes: 7 at tt, 12 at ss, 2 at ff, largest step 4.9 %.
+``lowbq_dac`` takes ``tune``. Picked codes: 7 at tt, 12 at ss, 2 at ff, largest step 4.9 % (I0 of 23 legs then; the
+repair of note 1.36 made it 22 legs and a fixed share).
 
 1.32 The master's CMFB with the compensation of lowbq_gm
 --------------------------------------------------------

@@ -65,15 +65,19 @@ diode holds the capacitor near its working point at power-up, and the common mod
 
 With TUNE high the bias comes from the master-slave loop of `lowbq_tune` instead of the fixed reference, so f0
 follows Ra·C and not the devices' temperature. A master slice, made of the devices of a `lowbq_gm` slice and
-degenerated as they are, sees ΔV = I0·Ra of about 110 mV across two chains of short res_high_po segments about
-`vcm`, while a comparison current of (16 + code)/23 · I0 is drawn from one of its outputs. A servo amplifier
-integrates the difference of the master's outputs on a 2.5 pF loop capacitor at `ctl`, which sets the control
-current, and pfet mirrors of it bias the master's tail and feed the DAC's reference as `ibias`, 10 uA at nominal.
-The loop holds Gm·Ra = (16 + code)/23, so the code acts on f0 linearly in this mode, and the DAC holds its own legs
-at code 8, where the slices run at the master's current. Every mirror branch is limited near twice its nominal
-current, which bounds the loop's second stable state. While TUNE is low `lowbq_tune` passes iref to `ibias`,
-holds `ctl` at the DAC's 10 uA gate voltage and draws no current, and at power-up with TUNE high a detector holds
-`ctl` at the reference's gate voltage until the master conducts.
+degenerated as they are, sees ΔV = I0·Ra across two chains of short res_high_po segments about `vcm`, 130 mV at tt
+and at least 100 mV at every corner, while a comparison current of 16 + code legs is drawn from one of its outputs.
+I0 is 22 of the same legs and a fixed share of about 6 % from iref. A servo amplifier integrates the difference of
+the master's outputs on a 2.5 pF loop capacitor at `ctl`, which sets the control current, and pfet mirrors of it
+bias the master's tail and feed the DAC's reference as `ibias`, 10 uA at nominal. The loop holds Gm·Ra at the ratio
+of the comparison current to I0, so the code acts on f0 linearly in this mode, and the DAC holds its own legs at
+code 8, where the slices run at the master's current. The legs take part of their current from the master's, so
+ΔV grows with temperature about as the slice's linear range does, and together with the fixed share of I0 this
+cancels most of the master's compression at ΔV over temperature (failure notes 1.34 and 1.36). Every mirror branch
+stops at three times its nominal current, which bounds the loop's second stable state, and the legs' share at 1.5
+times. While TUNE is low `lowbq_tune` passes iref to `ibias`, holds `ctl` at the DAC's 10 uA gate voltage and draws
+no current, and at power-up with TUNE high a detector holds `ctl` at the reference's gate voltage until the master
+conducts.
 
 | TUNE | Mode | Bias of the slices | f0 follows |
 |---|---|---|---|
@@ -99,7 +103,8 @@ its device. `lowbq_gm_slice.sch` is typed out by `xschem/make_lowbq_gm_slice.py`
 `xschem/make_lowbq_dac.py` and `lowbq_tune.sch` by `xschem/make_lowbq_tune.py`, each of which holds its sizes and
 places its devices and wires by coordinates.
 `make schematic-png` draws the schematic of `lowbq_gm` in four parts, from left to right, as
-`doc/lowbq_gm_schematic_1.png` to `doc/lowbq_gm_schematic_4.png`, and its slice as `doc/lowbq_gm_slice_schematic.png`.
+`doc/lowbq_gm_schematic_1.png` to `doc/lowbq_gm_schematic_4.png`, its slice as `doc/lowbq_gm_slice_schematic.png`,
+and `lowbq_tune` as `doc/lowbq_tune_schematic_1.png` to `doc/lowbq_tune_schematic_5.png`.
 
 ![lowbq_gm schematic, part 1](doc/lowbq_gm_schematic_1.png)
 
@@ -108,6 +113,20 @@ places its devices and wires by coordinates.
 ![lowbq_gm schematic, part 3](doc/lowbq_gm_schematic_3.png)
 
 ![lowbq_gm schematic, part 4](doc/lowbq_gm_schematic_4.png)
+
+The schematic of `lowbq_tune` is drawn in five parts, from left to right: the mode switches and the start-up hold,
+the reference with I0 and the comparison legs, Ra, the control mirrors with the servo amplifier, and the master
+slice with its CMFB.
+
+![lowbq_tune schematic, part 1](doc/lowbq_tune_schematic_1.png)
+
+![lowbq_tune schematic, part 2](doc/lowbq_tune_schematic_2.png)
+
+![lowbq_tune schematic, part 3](doc/lowbq_tune_schematic_3.png)
+
+![lowbq_tune schematic, part 4](doc/lowbq_tune_schematic_4.png)
+
+![lowbq_tune schematic, part 5](doc/lowbq_tune_schematic_5.png)
 
 `lowbq_gm` is drawn by `layout/lowbq_gm.tcl`, a Magic script that places the kit's generated devices as units in
 rows and wires them by coordinates. Each slice's pair is a cross-coupled quad, the four quads stand in one pair of
@@ -148,64 +167,85 @@ places four instances in the same loop, with the kit's MIM capacitors of `lowbq_
 
 The table gives the worst figure of each row over its corners and samples. Every figure is from one run of
 `signoff run signoff/lowbq.toml` at this revision, with all four instances of `lowbq_gm` extracted from its layout,
-`lowbq_dac` and `lowbq_caps` from their schematics, and the estimated top-level wire loads. The model rows compare
+`lowbq_dac`, `lowbq_caps` and `lowbq_tune` from their schematics, and the estimated top-level wire loads. The model rows compare
 the model filter with that filter at the same code and corner. The corners are tt (1.8 V, 27 C), ss (1.7 V, −40 C,
 passives high) and ff (1.9 V, 125 C, passives low). The mismatch rows of the specification use fixed-seed samples at
 tt, and the project's load-current and supply rows use 10 samples at every corner.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| f0 after trim, 250 kHz range, 27 C | 240 to 260 kHz | 243.1 kHz | ff |
-| f0 after trim, 500 kHz range, 27 C | 480 to 520 kHz | 514.7 kHz | ff |
-| f0 after trim, 1 MHz range, 27 C | 960 to 1040 kHz | 1024.0 kHz | ff |
+| f0 after trim, 250 kHz range, 27 C | 240 to 260 kHz | 242.6 kHz | ff |
+| f0 after trim, 500 kHz range, 27 C | 480 to 520 kHz | 513.7 kHz | ff |
+| f0 after trim, 1 MHz range, 27 C | 960 to 1040 kHz | 1022.0 kHz | ff |
 | f0 of the 500 kHz range at the 250 kHz code, against twice the 250 kHz f0 | ±1 % | +0.55 % | ss |
 | f0 of the 1 MHz range at the 250 kHz code, against four times the 250 kHz f0 | ±1 % | +1.62 %, missed | ss |
 | Output noise, 1 kHz to 2.5 MHz, 250 kHz range | ≤ 200 uVrms | 67.4 uVrms | ff |
 | Output noise, 1 kHz to 5 MHz, 500 kHz range | ≤ 200 uVrms | 66.5 uVrms | ff |
 | Output noise, 1 kHz to 10 MHz, 1 MHz range | ≤ 200 uVrms | 65.7 uVrms | ff |
 | THD, 200 mVpp, 50 kHz, 250 kHz range | ≤ −40 dBc | −43.8 dBc | ff |
-| THD, 200 mVpp, 50 kHz, 500 kHz range | ≤ −40 dBc | −50.5 dBc | ff |
-| THD, 200 mVpp, 50 kHz, 1 MHz range | ≤ −40 dBc | −56.3 dBc | ff |
-| THD, as above, 1 MHz range, 10 mismatch samples | ≤ −40 dBc | −53.3 dBc | tt |
+| THD, 200 mVpp, 50 kHz, 500 kHz range | ≤ −40 dBc | −50.4 dBc | ff |
+| THD, 200 mVpp, 50 kHz, 1 MHz range | ≤ −40 dBc | −56.2 dBc | ff |
+| THD, as above, 1 MHz range, 10 mismatch samples | ≤ −40 dBc | −54.0 dBc | tt |
 | Gain at f0 relative to DC, 250 kHz range | −3.6 to −2.4 dB | −3.30 dB | ff |
 | Gain at f0 relative to DC, 500 kHz range | −3.6 to −2.4 dB | −3.31 dB | ss |
 | Gain at f0 relative to DC, 1 MHz range | −3.6 to −2.4 dB | −3.43 dB | ss |
 | Gain at f0, 250 kHz and 1 MHz ranges, 10 mismatch samples | −3.6 to −2.4 dB | −3.39 dB | tt |
-| CMFB phase margin, 250 kHz range | ≥ 50 deg | 53.8 deg | ff |
-| CMFB phase margin, 500 kHz range | ≥ 50 deg | 54.5 deg | ff |
+| CMFB phase margin, 250 kHz range | ≥ 50 deg | 53.7 deg | ff |
+| CMFB phase margin, 500 kHz range | ≥ 50 deg | 54.4 deg | ff |
 | CMFB phase margin, 1 MHz range | ≥ 50 deg | 51.5 deg | ss |
-| Load current of each enabled slice against its own pair device, 10 samples | ±30 % | +16.1 % | ss, 1 MHz |
-| Rejection of VDD at the differential output, 100 kHz and 1 MHz, 10 samples | ≥ 60 dB | 56.2 dB, missed | ff, 1 MHz |
+| Load current of each enabled slice against its own pair device, 10 samples | ±30 % | +19.4 % | ss, 1 MHz |
+| Rejection of VDD at the differential output, 100 kHz and 1 MHz, 10 samples | ≥ 60 dB | 57.5 dB, missed | ff, 1 MHz |
 | Supply current, 1 MHz range, tt, 1.8 V | ≤ 300 uA | 246.6 uA | tt |
 | Output common mode 25 us after input common-mode steps to 0.2 and 1.6 V | ≤ 20 mV | 1.4 mV | ff, 500 kHz |
 | Rejection after power-up and range switch, tt | 34 to 48 dB | 40.2 dB | tt |
 | Rejection after power-up and range switch | 34 to 48 dB | 37.2 dB | ss |
 | Model f0 against the transistors, 250 kHz range | ±3 % | −0.62 % | ss |
 | Model f0 against the transistors, 1 MHz range | ±3 % | −1.46 % | ss |
+| Code of the bisection against the code of the 16-code search, every range and mode | 0 | 0 | every corner |
+| f0 after trim, tuning loop, 250 kHz range, 27 C | 240 to 260 kHz | 250.8 kHz | ff |
+| f0 after trim, tuning loop, 500 kHz range, 27 C | 480 to 520 kHz | 503.5 kHz | ss |
+| f0 after trim, tuning loop, 1 MHz range, 27 C | 960 to 1040 kHz | 1017.7 kHz | ss |
+| f0 after trim, tuning loop, 1 MHz range, 27 C, 10 mismatch samples | 960 to 1040 kHz | 978.2 kHz | tt |
+| f0 drift from 27 C with the code held, tuning loop, every range | +3 to −6 % | +2.44 % | ss, 250 kHz, −40 C |
+| Rejection after power-up with TUNE high and after TUNE from 0 to 1 | 34 to 48 dB | 39.2 dB | ss |
+| Tuning loop and master CMFB phase margin | ≥ 50 deg | 72.2 deg | tt |
+| Settling of ibias to 0.5 % after power-up with TUNE high | ≤ 20 us | 8.1 us | ss |
+| Supply current, tuning loop, 1 MHz range, tt, 1.8 V | ≤ 300 uA | 277.1 uA | tt |
 
-The project's one-code, load-current, THD, 500 kHz, supply-rejection and overload rows are its own, in
-`signoff/lowbq.toml`. Two of them are missed on the extracted cell and listed in `signoff/pending` (section 7). The
-tuning-mode rows of the specification are not measured, because the tuning block is not built.
+The project's one-code, load-current, THD, 500 kHz, supply-rejection, overload, bisection and tuning-mode rows
+other than the specification's are its own, in `signoff/lowbq.toml`. Two of them are missed on the extracted cell and
+listed in `signoff/pending` (section 7).
 
-Noise is the headline figure. At tt it reads 58.9, 56.6 and 56.0 uVrms in the 250 kHz, 500 kHz and 1 MHz ranges,
-against 59.1, 56.6 and 55.3 uVrms on the schematic of the previous revision. The `noise` bench prints each device
+In the tuning mode the picked codes are 7, 13 and 2 at tt, ss and ff in every range. The tuned drift
+over −40 to 125 C reads +1.9 to −3.9 % at tt, +2.4 to −2.7 % at ss and +2.3 to −3.2 % at ff, against −14.3 to +14.7 %
+with the fixed reference. The tuning loop crosses over at 112 to 159 kHz with 72.2 to 76.2 deg of margin, the
+master's CMFB at 2.3 to 2.4 MHz with 81.3 to 94.1 deg, and ibias settles within 5.5 to 8.1 us of power-up (`tune`
+bench, schematic of `lowbq_tune`). The mode adds 30.5 uA at tt in the 1 MHz range, 277.1 against 246.6 uA.
+
+Noise is the headline figure. At tt it reads 58.9, 56.6 and 55.9 uVrms in the 250 kHz, 500 kHz and 1 MHz ranges
+with the fixed reference, against 58.9, 56.6 and 56.0 uVrms before the tuning block was added. The `noise` bench
+prints each device
 group's share of the output noise power, and the datasheet tabulates them. In the 250 kHz range at tt the pairs carry
 45 %, the loads 33 %, the tails 10 % and the degeneration resistors 12 %. The kit's res_high_po makes its thermal
 noise under the combined models that the benches load.
 
 Stretch rows are printed and gate nothing. The noise target of 120 uVrms and the THD target of −46 dBc in the 1 MHz
 range are met by the figures above. THD in the 250 kHz range misses −46 dBc at ff (−43.8 dBc), the CMFB target of
-60 deg is missed by 8.5 deg in the 1 MHz range at ss, and the output common mode rejects VDD by 14.5 dB at worst (ff)
-against a target of 20 dB. The reported figures of the same run are given in the next table.
+60 deg is missed by 8.5 deg in the 1 MHz range at ss, the output common mode rejects VDD by 14.5 dB at worst (ff)
+against a target of 20 dB, and the tuned drift reaches −3.85 % at tt and 125 C in the 250 kHz range against the
+stretch of ±2 %. The tuning mode's supply target of 280 uA and margin target of 60 deg are met. The reported figures
+of the same run are given in the next table.
 
 | Figure | Value |
 |---|---|
-| Untrimmed f0 (code 8), 250 kHz range, 27 C | 231.8 to 329.6 kHz |
-| Untrimmed f0 (code 8), 1 MHz range, 27 C | 932.2 to 1311 kHz |
-| f0 drift from 27 C with the code held, 250 kHz range | −14.2 % to +14.5 % |
-| f0 drift from 27 C with the code held, 1 MHz range | −14.1 % to +14.5 % |
-| Output offset, mean ± 3 sigma of 20 samples | −20.3 to +22.3 mV |
-| Supply current, 1 MHz range, trimmed code, tt, ss and ff | 246.6, 377.3 and 167.4 uA |
+| Untrimmed f0 (code 8), 250 kHz range, 27 C | 231.8 to 329.1 kHz |
+| Untrimmed f0 (code 8), 1 MHz range, 27 C | 932.2 to 1308.9 kHz |
+| f0 drift from 27 C with the code held, 250 kHz range | −14.3 % to +14.7 % |
+| f0 drift from 27 C with the code held, 1 MHz range | −14.2 % to +14.7 % |
+| f0 drift from 27 C with the code held, tuning loop, 250 kHz range | −3.85 % to +2.44 % |
+| f0 drift from 27 C with the code held, tuning loop, 1 MHz range | −3.24 % to +2.25 % |
+| Output offset, mean ± 3 sigma of 20 samples | −26.6 to +24.7 mV |
+| Supply current, 1 MHz range, trimmed code, tt, ss and ff | 246.6, 377.3 and 169.6 uA |
 
 The cell alone runs its own configuration, `signoff run signoff/lowbq_gm.toml`, on its extraction, with DRC, LVS and
 the planted layout fault. The `gm_cmfb` deck loads it as at V1 and as at V2 with one and four slices, and its worst
@@ -223,9 +263,9 @@ One corner of the filter is simulated by
 
     make sim CORNER=ss RANGE=500k
 
-which runs the `ac`, `noise` and `thd` benches in that range with the fixed reference (`tune` = 0) and prints the
-rows of that range, without mismatch samples. `signoff sim` judges every row of its benches at the range that it is
-given, so `scripts/sim_rows.py` takes the rows of the other ranges and of the tuning mode out of its output. The
+which runs the `ac`, `noise` and `thd` benches in that range with the fixed reference and prints the rows of that
+range, without mismatch samples. `TUNE=1` runs the same benches in the tuning mode and prints its rows. `signoff sim` judges every row of its benches at the range that it is
+given, so `scripts/sim_rows.py` takes the rows of the other ranges and of the other mode out of its output. The
 target fails when a run fails or a binding row of the range is missed, and it names the rows of the range that need
 mismatch samples as not run. The tests, with the whole sign-off on every configuration in `signoff/`, are run by
 
@@ -235,14 +275,15 @@ mismatch samples as not run. The tests, with the whole sign-off on every configu
 
 ## 4. Make targets
 
-The targets are listed below. CORNER is one of tt, ss and ff, and RANGE one of 250k, 500k and 1M.
+The targets are listed below. CORNER is one of tt, ss and ff, RANGE one of 250k, 500k and 1M, and TUNE 0 (fixed
+reference, the default) or 1 (tuning loop).
 
 | Target | Action |
 |---|---|
 | `make netlist` | xschem in batch Tcl on the leaf schematics, into `build/netlist/` |
-| `make schematic-png` | the schematic pictures of `lowbq_gm`, in four parts, and of its slice, from xschem's SVG cropped by `scripts/schematic_png.py`, drawn by rsvg-convert and reduced to a palette with Pillow |
-| `make sim CORNER=tt RANGE=1M` | AC, .noise and the 50 kHz single-tone transient at one corner, and the rows of that range judged on them, into `build/sim/` |
-| `make trim CORNER=ff RANGE=250k` | all 16 codes at 27 C, the code nearest nominal f0, and a table of f0 and its error from nominal at every code, into `build/trim/` |
+| `make schematic-png` | the schematic pictures of `lowbq_gm`, in four parts, of its slice, and of `lowbq_tune`, in five parts, from xschem's SVG cropped by `scripts/schematic_png.py`, drawn by rsvg-convert and reduced to a palette with Pillow |
+| `make sim CORNER=tt RANGE=1M TUNE=0` | AC, .noise and the 50 kHz single-tone transient at one corner, and the rows of that range and mode judged on them, into `build/sim/` |
+| `make trim CORNER=ff RANGE=250k TUNE=0` | all 16 codes at 27 C, the code nearest nominal f0, and a table of f0 and its error from nominal at every code, into `build/trim/` |
 | `make layout` | `layout/lowbq_gm.tcl` in Magic, into `build/layout/`, stopping on any error of Magic's full DRC |
 | `make extract` | `signoff extract` of `lowbq_gm` into `build/extracted/lowbq_gm.spice`, then the same with its units folded into `build/extracted/lowbq_gm.merged.spice` |
 | `make layout-png` | `doc/lowbq_gm_layout.png` from the extracted GDS, with KLayout's Python module under `$PYTHON_EXE` |
@@ -259,22 +300,29 @@ The targets are listed below. CORNER is one of tt, ss and ff, and RANGE one of 2
 ## 5. Benches
 
 Every figure comes from a bench in `benches/`. Every bench takes `rng` = 0, 1 or 2 for the 250 kHz, 1 MHz and
-500 kHz ranges and `tune` = 0, and refuses any other value with an error, because the tuning mode is not built.
-The command benches run the 16-code trim search at 27 C first and then simulate at the corner's own temperature
-with the picked code, with the same mismatch draw. The `ac` bench shows this with `draw_check_pct`, the f0 of the
-picked code simulated again at 27 C against the search's.
+500 kHz ranges and `tune` = 0 or 1 for the fixed reference and the tuning loop, each 0 where a row names none, and
+refuses any other value with an error. The benches of `lowbq_gm` or `lowbq_dac` alone take `tune` = 0 only, the
+`model` bench too, because its block runs bias the cell from the DAC with the fixed reference, and the `tune` bench
+takes 1 only. The command benches first pick the trimmed code at 27 C and then simulate at the corner's own
+temperature with the picked code, with the same mismatch draw. The `ac` bench shows this with `draw_check_pct`, the
+f0 of the picked code simulated again at 27 C against the search's. The `trim` bench simulates all 16 codes. The
+other command benches bisect, because f0 rises with the code: four runs find the lowest code at or above nominal,
+and that code and the one below it are simulated if the bisection did not already, so 4 to 6 codes are simulated
+instead of 16. The `trim` bench runs the bisection too and prints its code less its own pick as
+`bisect_code_diff`, which the project holds at 0.
 
 | Bench | Kind | Figures |
 |---|---|---|
-| `trim` | command | `f0_khz`, `f0_untrimmed_khz`, `code`, `f0_code0_khz`, `f0_code15_khz`, and in the 250 kHz range `f0_500k_khz`, `f0_1m_khz`, `track_500k_pct` and `track_1m_pct`, the other ranges at the picked code against two and four times its f0 |
+| `trim` | command | `f0_khz`, `f0_untrimmed_khz`, `code`, `f0_code0_khz`, `f0_code15_khz`, `bisect_code_diff`, and in the 250 kHz range `f0_500k_khz`, `f0_1m_khz`, `track_500k_pct` and `track_1m_pct`, the other ranges at the picked code against two and four times its f0 |
 | `ac` | command | `gain_f0_db`, `f0_drift_pct`, `draw_check_pct` |
-| `noise` | command | `vn_uv`, and `share_pair_pct`, `share_load_pct`, `share_cascode_pct`, `share_tail_pct`, `share_degeneration_pct`, `share_steering_pct`, `share_bias_pct`, `share_dac_pct` and `share_source_pct`, each group's share of the output noise power |
+| `noise` | command | `vn_uv`, and `share_pair_pct`, `share_load_pct`, `share_cascode_pct`, `share_tail_pct`, `share_degeneration_pct`, `share_steering_pct`, `share_bias_pct`, `share_dac_pct`, `share_tune_pct` and `share_source_pct`, each group's share of the output noise power |
 | `thd` | command | `thd_dbc` |
 | `idd` | command | `idd_ua`, averaged 25 to 30 us after power-up |
-| `func` | command | `reject_db`, after power-up in another range and a switch of RNG and RNG1 into the range under test, with TRIM held at the code picked in the 250 kHz range |
+| `func` | command | `reject_db`, after power-up in another range and a switch of RNG and RNG1 into the range under test, with TRIM held at the code picked in the 250 kHz range. With `tune` = 1, TUNE rises with VDD, and after a first window it is held low for 10 us and raised again; `reject_db` is printed for both windows, which are also `reject_powerup_db` and `reject_tune_db` |
 | `overload` | command | `cm_error_mv`, the output common mode's largest error from 0.9 V, 25 to 30 us after each of two 5 us input common-mode steps, to 0.2 V and to 1.6 V |
 | `psrr` | command | `psrr_dm_db` and `psrr_cm_db`, the rejection of VDD at the differential and common-mode output at 100 kHz and 1 MHz |
 | `model` | command | `f0_err_pct` of the model filter against the transistor filter at the corner's temperature, and the fit (`gm_us`, `k3_per_v2`, `vl_mv`, `gout_us`, `cin_ff`, `cout_ff`, `noise_white_pa_rthz`, `noise_corner_hz`) |
+| `tune` | command | `pm_deg` of the tuning loop and of the master's CMFB, also as `pm_loop_deg` and `pm_cmfb_deg` with their crossovers `fc_loop_khz` and `fc_cmfb_khz`, from `lowbq_tune` alone with `ibias` into `lowbq_dac`, each loop opened in a copy of the netlist and read by Middlebrook's voltage and current injections; `settle_us`, the time after power-up with TUNE high until the current of `ibias` stays within 0.5 % of its final value, and `ibias_ua` |
 | `cmfb` | deck | `pm_deg` of the V1 and V2 loops at codes 0 and 15, and `load_err_pct` of every enabled slice's load on each side of each cell against that side's pair device |
 | `offset` | deck | `vos_mv`, and `vos_settle_uv`, the drift of a 60 us transient from the operating point |
 | `gm_cmfb` | deck | `pm_deg` of `lowbq_gm` alone, loaded as at V1 and as at V2, with one and four slices, at 0.805 and 2.53 uA into ib, the currents of codes 0 and 15 (`signoff/lowbq_gm.toml`) |
@@ -302,6 +350,7 @@ simulates the slip. They are listed in the table below.
 | `half_tail_units` | each half tail of the slice at 4 long units instead of 8, in `lowbq_gm_slice.sch` and `layout/lowbq_gm.tcl` | `f0_1m` of `signoff/lowbq.toml` |
 | `steering_on_other_output` | the steering switch of each slice's outn side wired to the outp trunk, in `layout/lowbq_gm.tcl` alone | `lvs` of `signoff/lowbq_gm.toml` |
 | `open_v1_cmfb_tie` | the damping and feedback cells each on a `cmfb` node of their own, not tied to the input cell's, in `lowbq_core.spice` | `load_current` of `signoff/lowbq.toml` |
+| `servo_inputs_swapped` | the servo amplifier's inputs crossed at the gates of its pair, in `xschem/make_lowbq_tune.py` and `lowbq_tune.sch`, rebuilt with `make netlist` | `tune_pm` of `signoff/lowbq.toml` |
 
 The tail fault lowers every slice's current to three quarters, so it moves the fitted Gm of the `model` bench and the
 picked codes. With the V1 tie open, the slice-0 loads of the two cells that sense vcm follow their own DDAs' offsets.
@@ -314,8 +363,6 @@ current, and in half of the runs the V1 loop has no crossover, so those runs giv
 `signoff/pending` lists every row that is not met and every part that is not built yet, and CI prints it. Both
 configurations end in SIGNOFF OPEN with only these items open:
 
-- the tuning mode: the block `lowbq_tune`, and the rows `f0_tuned_250k`, `f0_tuned_1m`, `function_tuned` and
-  `tune_pm`, with the stretch rows of the tuned drift,
 - the layouts of `lowbq_dac`, `lowbq_caps` and `lowbq_tune`, which are not drawn, so their configurations are not
   written yet (their locked limits are copied into `signoff/`),
 - two rows of the project that the extracted cell misses after three recorded attempts each: `one_code_1m` at ss
