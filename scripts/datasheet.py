@@ -29,7 +29,8 @@ PENDING = ROOT / "signoff" / "pending"
 TOP = ROOT / "spice" / "lowbq.spice"
 WIRES = ROOT / "spice" / "lowbq_wires.spice"
 GM_SCHEMATIC_PNGS = [f"lowbq_gm_schematic_{part}.png" for part in range(1, 5)]
-SCHEMATIC_PNGS = GM_SCHEMATIC_PNGS + ["lowbq_gm_slice_schematic.png"]
+TUNE_SCHEMATIC_PNGS = [f"lowbq_tune_schematic_{part}.png" for part in range(1, 6)]
+SCHEMATIC_PNGS = GM_SCHEMATIC_PNGS + ["lowbq_gm_slice_schematic.png"] + TUNE_SCHEMATIC_PNGS
 LAYOUT_PNG = "lowbq_gm_layout.png"
 LAYOUT_SCRIPT = "layout/lowbq_gm.tcl"
 LAYOUT_GDS = "build/extracted/lowbq_gm.gds"
@@ -43,6 +44,11 @@ CORNERS = ["tt", "ss", "ff"]
 ORDER = sorted(bench.RANGES, key=lambda rng: bench.RANGES[rng].nominal)
 SHORT = {0: "250k", 2: "500k", 1: "1M"}
 SLICES = {0: 1, 2: 2, 1: 4}
+
+# Bias modes by the level of TUNE
+MODES = {0: "fixed reference", 1: "tuning loop"}
+TUNING_RANGE = 1
+DRIFT_TEMPS = (-40, 125)
 
 # The records that make model-records writes from the fits of the sign-off run
 MODEL_RECORDS = ["tt_250k", "tt_1M"]
@@ -95,6 +101,7 @@ PINS = [
     ("iref", "input", "Bias reference, 10 uA sourced into the pin"),
     ("rng", "input", "Range select, high for 1 MHz"),
     ("rng1", "input", "Range select while RNG is low, high for 500 kHz and low for 250 kHz"),
+    ("tune", "input", "Bias mode, high for the tuning loop and low for the fixed reference"),
     ("trim0", "input", "Trim code bit 0 (LSB)"),
     ("trim1", "input", "Trim code bit 1"),
     ("trim2", "input", "Trim code bit 2"),
@@ -161,6 +168,7 @@ class Config:
     corners: list
     cells: list
     layouts: dict
+    benches: dict = field(default_factory=dict)
 
     @property
     def drawn(self):
@@ -184,7 +192,9 @@ def read_config(name):
     if library.get("layout"):
         layouts = {cell: library["layout"].format(cell=cell) for cell in cells}
     layouts |= {cell["name"]: cell["layout"] for cell in config.get("cell", []) if cell.get("layout")}
-    return Config(name, specs, corners, cells, layouts)
+    benches = {entry["name"]: list(entry.get("cell", []))
+               for entry in included.get("bench", []) + config.get("bench", [])}
+    return Config(name, specs, corners, cells, layouts, benches)
 
 
 @dataclass
@@ -196,6 +206,7 @@ class Run:
     failed: list
     path: Path = None
     figures: dict = field(default_factory=dict)
+    stale: list = field(default_factory=list)
 
     @property
     def text(self):
@@ -221,12 +232,17 @@ def read_report(folder, name, label):
         if key not in report:
             raise SourceError(f"{path} has no {key!r}")
     checks = report.get("checks", {})
-    failed = [item["name"] for item in checks.get("spec", {}).get("items", []) if item["status"] in ("fail", "error")]
+    items = [item for item in checks.get("spec", {}).get("items", []) if item["status"] in ("fail", "error")]
+
+    # signoff fails an open item under which every row passes, and names it pending/ROW
+    stale = [item["name"].partition("/")[2] for item in items
+             if item["name"].startswith("pending/") and item.get("text", "").startswith("nothing fails under")]
+    failed = [item["name"] for item in items if item["name"].partition("/")[2] not in stale]
     failed += [f"check {check}" for check, result in checks.items() if check != "spec" and result["status"] == "fail"]
     figures = report.get("figures", {})
     if not isinstance(figures, dict):
         raise SourceError(f"{path} holds figures that are not a name-to-value table")
-    return Run(label, name, report["version"], report["verdict"], failed, path, figures)
+    return Run(label, name, report["version"], report["verdict"], failed, path, figures, stale)
 
 
 def run_figure(run, name):
@@ -377,6 +393,10 @@ class Where:
     def temp(self):
         return self.params.get("temp")
 
+    @property
+    def tune(self):
+        return int(self.params.get("tune", 0))
+
     def folder(self):
         """The run folder that signoff names after the row's conditions."""
         return self.text.replace(" ", "_").replace("=", "_")
@@ -441,6 +461,11 @@ class Row:
         rng = self.spec.get("at", {}).get("rng")
         return rng if isinstance(rng, list) else [] if rng is None else [rng]
 
+    @property
+    def modes(self):
+        tune = self.spec.get("at", {}).get("tune", 0)
+        return tune if isinstance(tune, list) else [tune]
+
 
 def read_values(folder, config, run, pending):
     path = Path(folder) / "spec" / "values.csv"
@@ -466,7 +491,7 @@ def row_order(specs):
     def key(row):
         ranges = row.ranges
         position = ORDER.index(ranges[0]) if len(ranges) == 1 and ranges[0] in ORDER else len(ORDER)
-        return (figures.index(row.spec["figure"]), row.spec.get("at", {}).get("tune", 0),
+        return (figures.index(row.spec["figure"]), max(row.modes),
                 bool(row.spec.get("stretch")), row.mismatch, position)
     return key
 
@@ -480,12 +505,14 @@ def join(words):
     return words[0] if len(words) == 1 else f"{', '.join(words[:-1])} and {words[-1]}"
 
 
-def netlist_text(config):
-    """How the cells of a configuration are simulated, from its [library] and [[cell]] entries."""
-    schematic = [cell for cell in config.cells if cell not in config.drawn]
+def netlist_text(config, cells=None):
+    """How the cells of a configuration, or the named ones, are simulated, from its [library] and [[cell]] entries."""
+    cells = config.cells if cells is None else cells
+    drawn = [cell for cell in cells if cell in config.drawn]
+    schematic = [cell for cell in cells if cell not in drawn]
     parts = []
-    if config.drawn:
-        parts.append(f"extracted {join(config.drawn)}" + ("," if schematic else ""))
+    if drawn:
+        parts.append(f"extracted {join(drawn)}" + ("," if schematic else ""))
     if schematic:
         parts.append(f"{join(schematic)} from {'its' if len(schematic) == 1 else 'their'} "
                      f"schematic{'' if len(schematic) == 1 else 's'}")
@@ -496,11 +523,20 @@ def sources(configs):
     """Source labels of the tables, each with its words."""
     filter_label = "E" if configs["lowbq"].drawn else "S"
     cell_label, cell_words = ("X", "extracted") if configs["lowbq_gm"].drawn else ("G", "from its schematic")
-    return {
+    labels = {
         "lowbq": (filter_label, f"the filter with {netlist_text(configs['lowbq'])}"),
         "lowbq_gm": (cell_label, f"lowbq_gm alone, {cell_words}"),
         "model": ("M", f"the Verilog-A model filter against source {filter_label} at the same corner and code"),
     }
+
+    # The tune bench runs the tuning block and the DAC without the filter
+    if cells := configs["lowbq"].benches.get("tune"):
+        if any(cell in configs["lowbq"].drawn for cell in cells):
+            words = f"with {netlist_text(configs['lowbq'], cells)}"
+        else:
+            words = f"from {'its' if len(cells) == 1 else 'their'} schematic{'' if len(cells) == 1 else 's'}"
+        labels["tune"] = ("T", f"{join(cells)} alone, {words}")
+    return labels
 
 
 def source_label(row, labels, configs):
@@ -513,6 +549,8 @@ def source_label(row, labels, configs):
         return labels["lowbq_gm"][0]
     if row.bench == "model":
         return labels["model"][0]
+    if row.bench == "tune" and "tune" in labels:
+        return labels["tune"][0]
 
     # signoff reads schematic for lowbq as a whole, and the [library] says which cells are extracted
     if netlists - {"schematic", "layout"}:
@@ -620,15 +658,18 @@ def status(row, low, high):
     return "met" if within(low, row.spec) and within(high, row.spec) else "missed"
 
 
-def f0_limits(rows):
-    """The limits of f0 after trim with the fixed reference, for each range."""
+def f0_limits(rows, tune=0):
+    """The limits of f0 after trim in one bias mode, for each range, from the rows without mismatch."""
     limits = {}
     for row in rows:
-        at = row.spec.get("at", {})
-        if row.spec["figure"] == "trim.f0_khz" and row.limited and not at.get("tune") and len(row.ranges) == 1:
+        if (row.spec["figure"] == "trim.f0_khz" and row.limited and not row.mismatch and row.modes == [tune]
+                and len(row.ranges) == 1):
+            if row.ranges[0] in limits and limits[row.ranges[0]] != row.spec:
+                raise SourceError(f"two trim.f0_khz rows limit f0 in the {range_name(row.ranges[0])} range with "
+                                  f"the {MODES[tune]}")
             limits[row.ranges[0]] = row.spec
     if missing := [range_name(rng) for rng in ORDER if rng not in limits]:
-        raise SourceError(f"no trim.f0_khz row limits f0 in the {join(missing)} range")
+        raise SourceError(f"no trim.f0_khz row limits f0 in the {join(missing)} range with the {MODES[tune]}")
     return limits
 
 
@@ -636,29 +677,35 @@ def f0_limits(rows):
 # Run folders and raw files
 # -----------------------------------------------------------------------------
 
-def run_folders(folder, rows, bench_name, corner, rng, temp="corner"):
-    """Run folders of a bench at a corner and range without mismatch.
+def run_folders(folder, rows, bench_name, corner, rng, temp="corner", tune=0):
+    """Run folders of a bench at a corner, range and bias mode without mismatch.
 
-    temp="corner" takes the run at the corner's own temperature, and temp=None
-    any temperature (the trim search is at 27 C in every run).
+    temp="corner" takes the run at the corner's own temperature, temp=None
+    any temperature (the trim search is at 27 C in every run), and a number
+    the run at that temperature. rng=None takes a bench that names no range.
     """
     found = []
     for row in rows:
-        if row.bench != bench_name or row.spec.get("at", {}).get("tune"):
+        if row.bench != bench_name:
             continue
         for value in row.values:
             where = value.where
-            if where.corner != corner or where.rng != rng or where.sample is not None:
+            if where.corner != corner or where.rng != rng or where.tune != tune or where.sample is not None:
                 continue
             if temp == "corner" and where.temp is not None:
+                continue
+            if temp not in ("corner", None) and where.temp != temp:
                 continue
             path = Path(folder) / "spec" / bench_name / where.folder()
             if path not in found:
                 found.append(path)
     if not found:
-        condition = "its own temperature" if temp == "corner" else "any temperature"
+        if temp in ("corner", None):
+            condition = "its own temperature" if temp == "corner" else "any temperature"
+        else:
+            condition = f"{fmt(temp, 0)} C"
         values = Path(folder) / "spec" / "values.csv"
-        raise SourceError(f"no {bench_name} run at {corner} rng={rng} and {condition} in {values}")
+        raise SourceError(f"no {bench_name} run at {corner} rng={rng}, tune={tune} and {condition} in {values}")
     for path in found:
         if not path.is_dir():
             raise SourceError(f"run folder {path} does not exist")
@@ -680,22 +727,69 @@ def noise_spectrum(path):
     return np.real(raw.vector("frequency")), np.abs(raw.vector("onoise_spectrum"))
 
 
-def printed_figures(folder):
-    """The name = value lines that a command bench printed into command.log."""
+def printed_figures(folder, repeated=()):
+    """The name = value lines that a command bench printed into command.log.
+
+    A name in repeated is the figure of a row that the bench prints once for
+    each of its measurements, and is returned as the list of them.
+    """
     path = Path(folder) / "command.log"
     try:
         lines = path.read_text().splitlines()
     except OSError as error:
         raise SourceError(f"cannot read {path}: {error.strerror}") from None
-    figures = {}
+    figures = {name: [] for name in repeated}
     for line_number, line in enumerate(lines, 1):
         name, equals, value = line.partition(" = ")
         if not equals or not re.fullmatch(r"[A-Za-z_]\w*", name):
             continue
-        if name in figures:
+        value = number(value, f"{path}:{line_number}")
+        if name in repeated:
+            figures[name].append(value)
+        elif name in figures:
             raise SourceError(f"{path}:{line_number}: {name} is printed twice")
-        figures[name] = number(value, f"{path}:{line_number}")
+        else:
+            figures[name] = value
     return figures
+
+
+def agreed_values(rows, figure, corner, rng, tune, temp="any"):
+    """The values of a figure at one condition without mismatch, which every row of that figure must give alike."""
+    found = {}
+    for row in rows:
+        if row.spec["figure"] != figure:
+            continue
+        values = sorted(value.value for value in row.values
+                        if value.where.corner == corner and value.where.rng == rng and value.where.tune == tune
+                        and value.where.sample is None and (temp == "any" or value.where.temp == temp))
+        if values:
+            found[row.name] = values
+    condition = f"{corner} rng={rng}, tune={tune}" + ("" if temp == "any" else f" and {fmt(temp, 0)} C")
+    if not found:
+        raise SourceError(f"no {figure} value at {condition} in the table")
+    (first, values), *others = found.items()
+    for name, other in others:
+        if len(other) != len(values) or not all(same(a, b) for a, b in zip(values, other)):
+            raise SourceError(f"rows {first} and {name} give {figure} differently at {condition}")
+    return values
+
+
+def printed(figures, names, path):
+    """The named figures of a command log, each of which must be there."""
+    if missing := [name for name in names if name not in figures]:
+        raise SourceError(f"{path} has no {join(missing)}")
+    return [figures[name] for name in names]
+
+
+def same(first, second):
+    """Two figures agree to the six significant digits that a bench prints."""
+    return abs(first - second) <= 1e-5 * max(abs(first), abs(second)) + 1e-4
+
+
+def same_set(found, expected):
+    """Every figure of each list is also in the other. The table holds a figure printed twice alike only once."""
+    return bool(found) and all(any(same(a, b) for b in expected) for a in found) \
+        and all(any(same(a, b) for b in found) for a in expected)
 
 
 def printed_shares(folder, values):
@@ -713,6 +807,156 @@ def printed_shares(folder, values):
             raise SourceError(f"{path} has no {name}; the noise bench of this run printed no shares")
         shares[group] = figures[name]
     return shares
+
+
+# -----------------------------------------------------------------------------
+# Tuning mode
+# -----------------------------------------------------------------------------
+
+TUNE_FIGURES = ["pm_loop_deg", "fc_loop_khz", "pm_cmfb_deg", "fc_cmfb_khz", "settle_us", "ibias_ua"]
+
+
+def drift_f0(runs, printed_drift, where):
+    """f0 at 27 C and at each temperature of the drift runs of one corner, range and mode.
+
+    runs maps each temperature to the responses of its run folder, the 27 C
+    reference and the run at that temperature, and printed_drift maps it to
+    the drift that the table gives.
+    """
+    references = {temp: trim.f0_from_response(*reference) for temp, (reference, _) in runs.items()}
+    first = min(references)
+    f0 = {bench.TRIM_TEMP: references[first]}
+    for temp, (_, response) in runs.items():
+        # Every run holds the same code and seed, so its 27 C rerun must give the same f0
+        if abs(references[temp] / references[first] - 1) > 1e-4:
+            raise SourceError(f"{where}: the 27 C reference of the {fmt(temp, 0)} C run gives "
+                              f"{references[temp] / 1e3:.3f} kHz, and that of the {fmt(first, 0)} C run "
+                              f"{references[first] / 1e3:.3f} kHz")
+        f0[temp] = trim.f0_from_response(*response)
+        drift = 100 * (f0[temp] / references[temp] - 1)
+        if temp not in printed_drift:
+            raise SourceError(f"{where}: the table gives no drift at {fmt(temp, 0)} C")
+        if not same(drift, printed_drift[temp]):
+            raise SourceError(f"{where}: the raw files give a drift of {drift:.4f} % at {fmt(temp, 0)} C, and the "
+                              f"table {printed_drift[temp]:g} %")
+    return dict(sorted(f0.items()))
+
+
+def tune_loop(folder, margins, settling):
+    """Margins, crossovers, settling and ibias that the tune bench printed at one corner.
+
+    margins are the tune.pm_deg values of the table at that corner (the
+    tuning loop's and the master CMFB's), and settling is its tune.settle_us
+    value.
+    """
+    path = Path(folder) / "command.log"
+    figures = printed_figures(folder, repeated=("pm_deg",))
+    loop = dict(zip(TUNE_FIGURES, printed(figures, TUNE_FIGURES, path)))
+    pair = [loop["pm_loop_deg"], loop["pm_cmfb_deg"]]
+    for name, found in (("pm_deg", figures["pm_deg"]), ("the table's margins", margins)):
+        if not same_set(found, pair):
+            raise SourceError(f"{path} gives pm_loop_deg and pm_cmfb_deg of {join(fmt(value) for value in pair)} "
+                              f"deg, and {name} {', '.join(fmt(value) for value in found) or 'nothing'}")
+    if not same(loop["settle_us"], settling):
+        raise SourceError(f"{path} gives settle_us = {loop['settle_us']:g}, and the table {settling:g}")
+    return loop
+
+
+def deck_code(path, vdd):
+    """The trim code that a deck sets on its vtrim sources, each at 0 or at vdd."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise SourceError(f"cannot read {path}: {error.strerror}") from None
+    bits = {}
+    for match in re.finditer(r"^vtrim(\d)\s+\S+\s+0\s+dc\s+(\S+)\s*$", text, re.MULTILINE | re.IGNORECASE):
+        level = number(match[2], f"{path} vtrim{match[1]}")
+        if not (level == 0 or abs(level - vdd) < 1e-9):
+            raise SourceError(f"{path}: vtrim{match[1]} is at {level:g} V, neither 0 nor {vdd:g} V")
+        bits[int(match[1])] = int(level > 0)
+    if sorted(bits) != [0, 1, 2, 3]:
+        raise SourceError(f"{path} sets trim bits {', '.join(map(str, sorted(bits))) or 'none'}, not 0 to 3")
+    return sum(bit << index for index, bit in bits.items())
+
+
+def startups(folder, values):
+    """Rejection after each start-up of the tuning loop as the func bench printed it, and its code.
+
+    values are the func.reject_db values of the table for the same run,
+    which holds each printed value once.
+    """
+    path = Path(folder) / "command.log"
+    figures = printed_figures(folder, repeated=("reject_db",))
+    powerup, toggled, code = printed(figures, ["reject_powerup_db", "reject_tune_db", "code"], path)
+    pair = [powerup, toggled]
+    for name, found in (("reject_db", figures["reject_db"]), ("the table", values)):
+        if not same_set(found, pair):
+            raise SourceError(f"{path} gives reject_powerup_db = {powerup:g} and reject_tune_db = {toggled:g}, and "
+                              f"{name} {', '.join(f'{value:g}' for value in found) or 'nothing'}")
+    return powerup, toggled, int(code)
+
+
+def printed_code(folder, name, values):
+    """The code of a command bench's run, whose printed figure must be the table's value."""
+    path = Path(folder) / "command.log"
+    figure, code = printed(printed_figures(folder), [name, "code"], path)
+    if not values or any(not same(value, figure) for value in values):
+        raise SourceError(f"{path} gives {name} = {figure:g}, and the table "
+                          f"{', '.join(f'{value:g}' for value in values) or 'nothing'}")
+    return int(code)
+
+
+@dataclass
+class Tuning:
+    drift: dict       # (tune, corner): {temperature: f0 in Hz}
+    loop: dict        # corner: figures of the tune bench
+    loop_code: dict   # corner: code of the tune bench's decks
+    startups: dict    # (rng, corner): rejection after power-up and after TUNE is raised again, and the code
+    supply: dict      # tune: row, supply current and code
+
+
+def read_tuning(folder, rows, config):
+    """The figures of the tuning-mode section from the run folders, each checked against the table."""
+    drift = {}
+    for tune in MODES:
+        for corner in CORNERS:
+            runs, printed_drift = {}, {}
+            for temp in DRIFT_TEMPS:
+                run = run_folders(folder, rows, "ac", corner, TUNING_RANGE, temp=temp, tune=tune)[0]
+                runs[temp] = (bench.response(run / "ac_27c.raw"), bench.response(run / "ac_corner.raw"))
+                printed_drift[temp], = agreed_values(rows, "ac.f0_drift_pct", corner, TUNING_RANGE, tune, temp)
+            drift[(tune, corner)] = drift_f0(runs, printed_drift, f"ac at {corner} rng={TUNING_RANGE}, tune={tune}")
+
+    vdd = {corner["name"]: corner["vdd"] for corner in config.corners}
+    loop, loop_code = {}, {}
+    for corner in CORNERS:
+        run = run_folders(folder, rows, "tune", corner, None, tune=1)[0]
+        settling, = agreed_values(rows, "tune.settle_us", corner, None, 1)
+        loop[corner] = tune_loop(run, agreed_values(rows, "tune.pm_deg", corner, None, 1), settling)
+        codes = {deck_code(run / f"{name}.sp", vdd[corner]) for name in ("servo", "cmfb", "powerup")}
+        if len(codes) != 1:
+            raise SourceError(f"the decks of {run} set codes {join(str(code) for code in sorted(codes))}")
+        loop_code[corner] = codes.pop()
+
+    startups_found = {}
+    ranges = {value.where.rng for row in rows if row.spec["figure"] == "func.reject_db" for value in row.values
+              if value.where.tune == 1}
+    for rng in [rng for rng in ORDER if rng in ranges]:
+        for corner in CORNERS:
+            run = run_folders(folder, rows, "func", corner, rng, tune=1)[0]
+            startups_found[(rng, corner)] = startups(run, agreed_values(rows, "func.reject_db", corner, rng, 1))
+
+    supply = {}
+    for tune in MODES:
+        limited = [row for row in rows if row.spec["figure"] == "idd.idd_ua" and row.limited
+                   and not row.spec.get("stretch") and row.modes == [tune] and row.ranges == [TUNING_RANGE]]
+        if len(limited) != 1:
+            raise SourceError(f"{len(limited)} idd.idd_ua rows limit the supply current in the "
+                              f"{range_name(TUNING_RANGE)} range with the {MODES[tune]}, where one is read")
+        value, = agreed_values(rows, "idd.idd_ua", "tt", TUNING_RANGE, tune)
+        run = run_folders(folder, rows, "idd", "tt", TUNING_RANGE, tune=tune)[0]
+        supply[tune] = (limited[0], value, printed_code(run, "idd_ua", [value]))
+    return Tuning(drift, loop, loop_code, startups_found, supply)
 
 
 # -----------------------------------------------------------------------------
@@ -815,6 +1059,7 @@ def percent(value):
 COLOURS = {"tt": "tab:blue", "ss": "tab:orange", "ff": "tab:green"}
 RANGE_COLOURS = {0: "tab:red", 2: "tab:purple", 1: "tab:blue"}
 RANGE_STYLES = {0: ":", 2: "--", 1: "-"}
+MODE_STYLES = {0: "-", 1: "--"}
 
 
 def save(fig, path):
@@ -875,17 +1120,33 @@ def plot_thd(models, path):
 def plot_trim(searches, path):
     fig, panes = plt.subplots(1, len(ORDER), figsize=(7.5, 3.2))
     for pane, rng in zip(panes, ORDER):
-        for corner in CORNERS:
-            f0 = searches[(corner, rng)]
-            pane.plot(list(f0), [f0[code] / 1e3 for code in f0], "o-", markersize=3, color=COLOURS[corner],
-                      label=corner)
+        for tune in MODES:
+            for corner in CORNERS:
+                f0 = searches[tune][(corner, rng)]
+                pane.plot(list(f0), [f0[code] / 1e3 for code in f0], marker="o", markersize=2.5,
+                          linestyle=MODE_STYLES[tune], color=COLOURS[corner], label=f"{corner}, {MODES[tune]}")
         pane.axhline(bench.RANGES[rng].nominal / 1e3, color="grey", linewidth=0.8)
         pane.set_title(f"{range_name(rng)} range", fontsize=9)
         pane.set_xlabel("Trim code")
         pane.tick_params(labelsize=8)
         pane.grid(True, alpha=0.3)
     panes[0].set_ylabel("f0 (kHz)")
-    panes[0].legend(fontsize=7)
+    panes[0].legend(fontsize=5.5)
+    save(fig, path)
+
+
+def plot_drift(drift, path):
+    fig, axes = plt.subplots(figsize=(6, 3.5))
+    for tune in MODES:
+        for corner in CORNERS:
+            f0 = drift[(tune, corner)]
+            axes.plot(list(f0), [value / 1e3 for value in f0.values()], marker="o", markersize=3,
+                      linestyle=MODE_STYLES[tune], color=COLOURS[corner], label=f"{corner}, {MODES[tune]}")
+    axes.axhline(bench.RANGES[TUNING_RANGE].nominal / 1e3, color="grey", linewidth=0.8)
+    axes.set_xlabel("Temperature (C)")
+    axes.set_ylabel("f0 (kHz)")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7, ncol=2)
     save(fig, path)
 
 
@@ -898,8 +1159,9 @@ def description(lines, configs, labels):
     lines += paragraph(
         "lowbq is a fully differential second-order Butterworth low-pass filter on SKY130, the anti-alias stage "
         "ahead of the telemetry ADC of a power-management chip. Pins RNG and RNG1 select a corner frequency of "
-        "250 kHz, 500 kHz or 1 MHz, and the 4-bit static code TRIM[3:0] trims it. The headline figure is low "
-        "integrated output noise in every range.")
+        "250 kHz, 500 kHz or 1 MHz, and the 4-bit static code TRIM[3:0] trims it. Pin TUNE selects the bias, "
+        "either a fixed 10 uA reference or a master-slave tuning loop that makes f0 follow an on-chip resistor and "
+        "capacitor. The headline figure is low integrated output noise in every range.")
     lines += paragraph(
         "The filter is a gm-C loop of two integrators built from four identical transconductors (lowbq_gm) around "
         "floating MIM capacitors C1 and C2, with an effective C2 = 2·C1. The capacitor ratio sets Q to 0.707, the "
@@ -914,6 +1176,19 @@ def description(lines, configs, labels):
         "feeds each transconductor a quarter of it, and decodes RNG and RNG1 into the slice enables en1 and en2. "
         "The range therefore acts through the slice count alone, and the trim through the bias current alone.")
     lines += paragraph(
+        "With TUNE high the bias comes from the master-slave loop of lowbq_tune instead of the fixed reference, so "
+        "f0 follows 1/(Ra·C) rather than the temperature of the devices. A master slice, built from the devices of "
+        "a lowbq_gm slice and degenerated as they are, sees ΔV = I0·Ra across two chains of short res_high_po "
+        "segments about VCM. A comparison current of 16 + code leg units is drawn from one of its outputs, where I0 "
+        "is 22 leg units and a fixed share from IREF. A servo amplifier integrates the difference of the master's "
+        "outputs on a 2.5 pF loop capacitor, whose voltage sets the control current, and PMOS mirrors of it bias "
+        "the master's tail and feed the DAC's reference. The loop thus holds the master's Gm·Ra in proportion to "
+        "16 + code, so the code acts on f0 linearly in this mode, while the DAC holds its own legs at code 8. Every "
+        "mirror branch is limited at three times its nominal current and the legs' branch at 1.5 times, which "
+        "bounds the loop's second stable state. At power-up with TUNE high a detector holds the control voltage at "
+        "the reference's until the master conducts. While TUNE is low lowbq_tune passes IREF to the DAC, holds the "
+        "loop capacitor at the DAC's 10 uA gate voltage and draws no current.")
+    lines += paragraph(
         "A differential-difference amplifier compares the output common mode with VCM and drives the loads of "
         "slice 0. The loads of slices 1 to 3 take a replica bias built as one whole side of a slice, so the "
         "common-mode loop has the same gain in every range. The loop is compensated by a series resistor and "
@@ -921,10 +1196,11 @@ def description(lines, configs, labels):
         "power-up.")
     filter_config = configs["lowbq"]
     if not filter_config.drawn and not configs["lowbq_gm"].drawn:
+        others = [cell for cell in filter_config.cells if cell != "lowbq_gm"]
         lines += paragraph(
-            "The sliced lowbq_gm is not drawn yet, and lowbq_dac and lowbq_caps have no layout. Every figure in "
-            f"this datasheet is therefore simulated on the schematics (sources {labels['lowbq'][0]}, "
-            f"{labels['lowbq_gm'][0]} and {labels['model'][0]} in the tables).")
+            f"The sliced lowbq_gm is not drawn yet, and {join(others)} have no layout. Every figure in this datasheet "
+            f"is therefore simulated on the schematics (sources {join(label for label, _ in labels.values())} in the "
+            "tables).")
         return
 
     # The top level is not drawn, so its wires are always the estimate
@@ -951,8 +1227,8 @@ def pins(lines):
     if top_pins() != names:
         raise SourceError(f"the pins of lowbq in {TOP} ({' '.join(top_pins())}) differ from the pin table")
     lines += heading("2. Pins")
-    lines += paragraph("The pins of the top level lowbq are listed in the table below. RNG, RNG1 and TRIM[3:0] "
-                       "are static CMOS levels between VSS and VDD.")
+    lines += paragraph("The pins of the top level lowbq are listed in the table below. RNG, RNG1, TUNE and "
+                       "TRIM[3:0] are static CMOS levels between VSS and VDD.")
     lines += table(["Pin", "Direction", "Function"], PINS)
 
     level = ["low", "high"]
@@ -962,6 +1238,12 @@ def pins(lines):
         body.append((level[select], "either" if select else level[select1], range_name(rng), SLICES[rng]))
     lines += paragraph("The range is selected as the next table gives. RNG1 is ignored while RNG is high.")
     lines += table(["RNG", "RNG1", "Range", "Slices enabled"], body)
+    lines += paragraph("TUNE selects the bias mode as the next table gives.")
+    lines += table(["TUNE", "Mode", "Bias of the slices", "f0 follows"], [
+        ("low", MODES[0], "IREF through the DAC at the trimmed code", "the devices at the 27 C current"),
+        ("high", MODES[1], "the master's current through the DAC at code 8",
+         "1/(Ra·C), with the code on the comparison current"),
+    ])
 
 
 def conditions(lines, config):
@@ -1001,8 +1283,9 @@ def characteristics(lines, rows, labels, configs):
         "The table below gives every row of the specification that has a limit. Min and max are taken over the "
         "corners, and for the mismatch rows over the fixed-seed samples, as the column Over says. Typ is the figure "
         "at tt, or the mean of the samples for a mismatch row. Where a bench gives several figures at tt (the CMFB "
-        "margin of each loop and code), typ is the worst of them. Rows marked target are stretch goals, which gate "
-        "nothing, and rows marked open are not signed off, for the reasons given in section 6.")
+        "margin of each loop and code, or the margins of the tuning loop and of its master's CMFB), typ is the "
+        "worst of them. Rows marked target are stretch goals, which gate nothing, and rows marked open are not "
+        "signed off, for the reasons given in section 6.")
     body = []
     for row in rows:
         if not row.limited:
@@ -1029,11 +1312,25 @@ def legend(lines, runs, labels, pending):
     # The verdict of each run, against the rows that the open items account for
     notes = []
     for run in runs.values():
-        if not run.failed:
+        if not run.failed and not run.stale:
             continue
         covered = [name for name in run.failed if pending_reason(pending, run.config, name) is not None]
         others = [name for name in run.failed if name not in covered]
-        if covered and not others:
+        if run.stale:
+            listed = [name for name in run.stale if pending_reason(pending, run.config, name) is not None]
+            text = (f"Run {run.label} gives {run.verdict} because signoff/pending still listed the "
+                    f"row{'s' if len(run.stale) > 1 else ''} {join(run.stale)} as open when it ran, and "
+                    f"{'they' if len(run.stale) > 1 else 'it'} passed.")
+            if listed:
+                text += f" signoff/pending still lists {join(listed)}."
+            else:
+                text += f" signoff/pending no longer lists {'them' if len(run.stale) > 1 else 'it'}."
+            if covered:
+                text += f" The other failing rows of the run, {join(covered)}, are open (section 6)."
+            notes.append(text)
+            if others:
+                notes.append(f"Run {run.label} also fails {join(others)}, which signoff/pending does not list.")
+        elif covered and not others:
             notes.append(f"The verdict {run.verdict} of run {run.label} comes only from the open "
                          f"row{'s' if len(covered) > 1 else ''} {join(covered)}.")
         elif others:
@@ -1048,8 +1345,10 @@ def reported(lines, rows, labels, configs):
     open_rows = [row for row in rows if not row.limited and not row.values]
     text = ("The figures in the table below are reported with no limit, from the same runs. The untrimmed f0 is at "
             "code 8 and 27 C, and the drift is the change of f0 from 27 C at \u221240 and 125 C with the code "
-            "picked at 27 C held. The untrimmed f0 of every range is also given in section 7. For the offset, min "
-            "and max are mean \u2212 3 sigma and mean + 3 sigma of the samples in each range, and typ is the mean.")
+            "picked at 27 C held, in either bias mode (section 11 plots it for the "
+            f"{range_name(TUNING_RANGE)} range). The untrimmed f0 of every range is also given in section 7. For the "
+            "offset, min and max are mean \u2212 3 sigma and mean + 3 sigma of the samples in each range, and typ is "
+            "the mean.")
     if open_rows:
         text += f" The rows {join(row.name for row in open_rows)} are open (section 6)."
     lines += paragraph(text)
@@ -1095,7 +1394,7 @@ def open_items(lines, rows):
     lines += table(["Row", "Run", "Figures", "Reason"], body)
 
 
-def trim_codes(rows, searches):
+def trim_codes(rows, searches, tune=0):
     """The code that the search picks at each corner and range, checked against the table of the run."""
     codes = {corner: {} for corner in CORNERS}
     for corner in CORNERS:
@@ -1104,11 +1403,12 @@ def trim_codes(rows, searches):
             code = trim.pick_code(f0, bench.RANGES[rng].nominal)
 
             # The f0 of the search must be the figure that the bench printed into the table
-            printed = [value.value for row in rows if row.spec["figure"] == "trim.f0_khz"
-                       and not row.spec.get("at", {}).get("tune") for value in row.values
-                       if value.where.corner == corner and value.where.rng == rng and value.where.sample is None]
+            printed = [value.value for row in rows if row.spec["figure"] == "trim.f0_khz" for value in row.values
+                       if value.where.corner == corner and value.where.rng == rng and value.where.tune == tune
+                       and value.where.sample is None]
             if not printed:
-                raise SourceError(f"no trim.f0_khz value at {corner} rng={rng} to check the search against")
+                raise SourceError(f"no trim.f0_khz value at {corner} rng={rng}, tune={tune} to check the search "
+                                  "against")
             if any(abs(value - f0[code] / 1e3) > 0.01 * max(1, abs(value)) / 100 for value in printed):
                 raise SourceError(f"the search at {corner} rng={rng} gives {f0[code] / 1e3:.3f} kHz at code {code}, "
                                   f"and the table {printed[0]:g} kHz")
@@ -1186,37 +1486,44 @@ def code_agreement(codes, searches, limits):
 
 
 def trim_section(lines, rows, searches, label, run):
+    """searches holds the f0 of every code for each bias mode, corner and range."""
     lines += heading("7. Trim")
     lines += paragraph(
-        "The trim bench simulates all 16 codes at 27 C and picks the code whose f0 lies nearest the nominal. The "
-        "codes that it picks at each corner are given in the table below, found in the raw files of the search "
-        f"(source {label}, run {run}).")
-    codes = trim_codes(rows, searches)
-    lines += table(["Corner", *(range_name(rng) for rng in ORDER)],
-                   [(corner, *(codes[corner][rng] for rng in ORDER)) for corner in CORNERS])
-    sentences = code_agreement(codes, searches, f0_limits(rows))
-    lines += paragraph(" ".join(sentences))
+        "The trim bench simulates all 16 codes at 27 C in each bias mode and picks the code whose f0 lies nearest "
+        "the nominal. The codes that it picks at each corner are given in the table below, found in the raw files "
+        f"of the search (source {label}, run {run}).")
+    codes = {tune: trim_codes(rows, searches[tune], tune) for tune in MODES}
+    lines += table(["Mode", "Corner", *(range_name(rng) for rng in ORDER)],
+                   [(MODES[tune], corner, *(codes[tune][corner][rng] for rng in ORDER))
+                    for tune in MODES for corner in CORNERS])
+    for tune in MODES:
+        sentences = code_agreement(codes[tune], searches[tune], f0_limits(rows, tune))
+        sentences[0] = f"With the {MODES[tune]}, {sentences[0][:1].lower()}{sentences[0][1:]}"
+        lines += paragraph(" ".join(sentences))
 
-    lines += paragraph("The next table gives f0 at the picked code of each range, with f0 at codes 0, 8 and 15 for "
-                       "the reach of the trim.")
+    lines += paragraph("The next table gives f0 at the picked code of each range in each mode, with f0 at codes 0, 8 "
+                       "and 15 for the reach of the trim.")
     body = []
-    for rng in ORDER:
-        for corner in CORNERS:
-            f0 = searches[(corner, rng)]
-            code = codes[corner][rng]
-            body.append((range_name(rng), corner, code, *(f"{f0[key] / 1e3:.1f}" for key in (code, 0, 8, 15))))
-    lines += table(["Range", "Corner", "Code", "f0 (kHz)", "Code 0 (kHz)", "Code 8 (kHz)", "Code 15 (kHz)"], body)
+    for tune in MODES:
+        for rng in ORDER:
+            for corner in CORNERS:
+                f0 = searches[tune][(corner, rng)]
+                code = codes[tune][corner][rng]
+                body.append((MODES[tune], range_name(rng), corner, code,
+                             *(f"{f0[key] / 1e3:.1f}" for key in (code, 0, 8, 15))))
+    lines += table(["Mode", "Range", "Corner", "Code", "f0 (kHz)", "Code 0 (kHz)", "Code 8 (kHz)", "Code 15 (kHz)"],
+                   body)
     return codes
 
 
-def noise_values(rows, corner, rng):
-    """vn_uv of the table at a corner and range, without mismatch."""
-    values = [value.value for row in rows
-              if row.spec["figure"] == "noise.vn_uv" and not row.spec.get("at", {}).get("tune")
-              for value in row.values
-              if value.where.corner == corner and value.where.rng == rng and value.where.sample is None]
+def noise_values(rows, corner, rng, tune=0):
+    """vn_uv of the table at a corner, range and bias mode, without mismatch."""
+    values = [value.value for row in rows if row.spec["figure"] == "noise.vn_uv" for value in row.values
+              if value.where.corner == corner and value.where.rng == rng and value.where.tune == tune
+              and value.where.sample is None]
     if not values:
-        raise SourceError(f"no noise.vn_uv value at {corner} rng={rng} to check the noise bench's output against")
+        raise SourceError(f"no noise.vn_uv value at {corner} rng={rng}, tune={tune} to check the noise bench's "
+                          "output against")
     return values
 
 
@@ -1224,8 +1531,8 @@ def noise_section(lines, shares, labels, configs, run):
     lines += heading("8. Noise")
     lines += paragraph(
         "The table below gives each device group's share of the output noise power, integrated from 1 kHz to ten "
-        f"times nominal f0, at tt with the picked code, in percent, as the noise bench printed it in run {run} "
-        f"(source {labels['lowbq'][0]}, {netlist_text(configs['lowbq'])}).")
+        f"times nominal f0, at tt with the fixed reference and the picked code, in percent, as the noise bench "
+        f"printed it in run {run} (source {labels['lowbq'][0]}, {netlist_text(configs['lowbq'])}).")
     body = []
     for group in noise_shares.GROUPS:
         title, devices = NOISE_GROUPS[group]
@@ -1325,35 +1632,142 @@ def thd_text(models):
     return text
 
 
-def plots_section(lines, images, labels, run_text, configs, models, records):
-    lines += heading("11. Typical characteristics")
+def spread_text(drift, tune):
+    """The lowest and highest change of f0 from 27 C over the corners and drift temperatures of one mode."""
+    changes = [100 * (f0[temp] / f0[bench.TRIM_TEMP] - 1) for (mode, _), f0 in drift.items() if mode == tune
+               for temp in DRIFT_TEMPS]
+    return f"{percent(min(changes) / 100)} to {percent(max(changes) / 100)}"
+
+
+def tuning_section(lines, image, tuning, labels, configs, run, number):
+    lines += heading("11. Tuning mode")
+    lines += paragraph(
+        "With TUNE high the master-slave loop of lowbq_tune sets the bias of every slice, as section 1 describes. "
+        "The loop capacitor integrates the output of the servo amplifier, so the loop settles where the comparison "
+        "current equals the master's output current at ΔV = I0·Ra. A resistor across the master's outputs puts "
+        "their pole near 10 MHz, above the loop's crossover. The master keeps a common-mode loop of its own, "
+        "the DDA of lowbq_gm with Miller capacitors to the master's outputs, which carry no filter capacitor.")
+
+    filter_label = labels["lowbq"][0]
+    netlists = netlist_text(configs["lowbq"])
+    rng = range_name(TUNING_RANGE)
+    lines += paragraph(
+        f"Figure {number} gives f0 of the {rng} range against temperature in both modes, with the code picked at "
+        f"27 C held. Over {fmt(DRIFT_TEMPS[0], 0)} to {fmt(DRIFT_TEMPS[-1], 0)} C, f0 moves by "
+        f"{spread_text(tuning.drift, 0)} from its 27 C value with the fixed reference and by "
+        f"{spread_text(tuning.drift, 1)} with the tuning loop.")
+    temps = join(fmt(temp, 0) for temp in sorted((bench.TRIM_TEMP, *DRIFT_TEMPS)))
+    lines += figure(image,
+                    f"Figure {number}. f0 of the {rng} range at {temps} C at {join(CORNERS)}, solid with the fixed "
+                    "reference and dashed with the tuning loop, each with the code picked at 27 C held, from "
+                    "ac_27c.raw and ac_corner.raw of the ac bench runs of the ac.f0_drift_pct rows, run "
+                    f"{run}, source {filter_label} ({netlists}). The grey line is the nominal f0.")
+
+    codes = set(tuning.loop_code.values())
+    code_text = f"code {codes.pop()}" if len(codes) == 1 else \
+        "codes " + join(f"{tuning.loop_code[corner]} at {corner}" for corner in CORNERS)
+    lines += paragraph(
+        "The tune bench runs lowbq_tune and the DAC alone with TUNE high. It opens the tuning loop at the servo "
+        "output and the master's CMFB at the sense gates of its DDA, takes each loop gain by Middlebrook's two "
+        "injections, and times a power-up until the current into the DAC's reference stays within 0.5 % of its "
+        "final value. The next table gives its margins, crossover frequencies, settling time and final reference "
+        f"current at each corner, at {code_text} (source {labels['tune'][0]}, run {run}).")
+    body = []
+    for corner in CORNERS:
+        loop = tuning.loop[corner]
+        body.append((corner, fmt(loop["pm_loop_deg"], 1), fmt(loop["fc_loop_khz"], 0), fmt(loop["pm_cmfb_deg"], 1),
+                     fmt(loop["fc_cmfb_khz"], 0), fmt(loop["settle_us"], 2), fmt(loop["ibias_ua"], 2)))
+    lines += table(["Corner", "Loop margin (deg)", "Loop crossover (kHz)", "CMFB margin (deg)",
+                    "CMFB crossover (kHz)", "Settling (us)", "Reference (uA)"], body)
+
+    if tuning.startups:
+        lines += paragraph(
+            "The main function is checked after two start-ups of the loop, at power-up with TUNE high and after TUNE "
+            "is taken low and raised again. The next table gives the rejection of a 10 f0 tone against an f0/10 tone "
+            f"after each, as the func bench printed it, with the code picked in the {range_name(bench.TRIM_RANGE)} "
+            f"range (source {filter_label}, run {run}).")
+        body = [(range_name(rng), corner, code, fmt(powerup, 2), fmt(toggled, 2))
+                for (rng, corner), (powerup, toggled, code) in tuning.startups.items()]
+        lines += table(["Range", "Corner", "Code", "After power-up (dB)", "After TUNE is raised again (dB)"], body)
+        difference = max(abs(powerup - toggled) for powerup, toggled, _ in tuning.startups.values())
+        if difference < 0.005:
+            lines += paragraph("Both start-ups give the same rejection within 0.01 dB in every range and corner, so "
+                               "the loop returns to the same operating point from either state.")
+        else:
+            lines += paragraph(f"The two start-ups differ by at most {fmt(difference, 2)} dB.")
+
+    lines += paragraph(
+        f"The supply current at tt in the {rng} range is given for each mode in the next table, with the code that "
+        f"each mode picks (source {filter_label}, run {run}).")
+    body = []
+    for tune in MODES:
+        row, value, code = tuning.supply[tune]
+        body.append((MODES[tune], ["low", "high"][tune], code, fmt(value, 1), limit_text(row.spec), row.name))
+    lines += table(["Mode", "TUNE", "Code", "Supply current (uA)", "Limit (uA)", "Row"], body)
+    extra = tuning.supply[1][1] - tuning.supply[0][1]
+    lines += paragraph(f"The tuning mode draws {fmt(abs(extra), 1)} uA {'more' if extra > 0 else 'less'} than the "
+                       "fixed reference.")
+    return number + 1
+
+
+def tuning_block_section(lines, images, configs, pending, number):
+    lines += heading("14. Tuning block")
+
+    # signoff/pending must agree with the configuration on whether the block is drawn
+    drawn = "lowbq_tune" in configs["lowbq"].drawn
+    listed = "layout_lowbq_tune" in pending
+    if drawn == listed:
+        raise SourceError(f"{CONFIGS['lowbq']} {'gives' if drawn else 'gives no'} layout of lowbq_tune, and "
+                          f"signoff/pending {'lists' if listed else 'does not list'} layout_lowbq_tune")
+    text = "" if drawn else "lowbq_tune is not drawn yet, so it is simulated and shown by its schematic. "
+    text += ("Its schematic, xschem/lowbq_tune.sch, is typed out by xschem/make_lowbq_tune.py, which holds the "
+             "sizes and the reason for each. It is shown below in five parts, from left to right.")
+    lines += paragraph(text)
+    parts = ["its pins, the mode switches that pass IREF to the DAC while TUNE is low, and the start-up detector",
+             "the reference from IREF, the legs that draw I0 and the comparison legs that TRIM[3:0] switches",
+             "the resistor Ra, two chains of res_high_po segments about VCM",
+             "the control mirrors with their limiters, the loop capacitor CL and the servo amplifier",
+             "the master slice and its common-mode loop"]
+    if len(parts) != len(TUNE_SCHEMATIC_PNGS):
+        raise SourceError(f"{len(TUNE_SCHEMATIC_PNGS)} pictures of lowbq_tune, and {len(parts)} captions")
+    for part, (name, words) in enumerate(zip(TUNE_SCHEMATIC_PNGS, parts), start=1):
+        lines += figure(images[name],
+                        f"Figure {number}. Schematic of lowbq_tune, xschem/lowbq_tune.sch, part {part} of "
+                        f"{len(parts)}, with {words} (make schematic-png).")
+        number += 1
+    return number
+
+
+def plots_section(lines, images, labels, run_text, configs, models, records, number):
+    lines += heading("12. Typical characteristics")
     lines += paragraph("The plots below are drawn from the raw files and model records of the runs named in each "
                        "caption.")
     filter_label = labels["lowbq"][0]
     netlists = netlist_text(configs["lowbq"])
     records = join(records)
     lines += figure(images["magnitude"],
-                    "Figure 1. Magnitude response of the three ranges at tt, ss and ff, each at the corner's own "
-                    "temperature with the code picked at 27 C, from ac_corner.raw of the ac bench, "
-                    f"{run_text}, source {filter_label} ({netlists}).")
+                    f"Figure {number}. Magnitude response of the three ranges at tt, ss and ff with the fixed "
+                    "reference, each at the corner's own temperature with the code picked at 27 C, from "
+                    f"ac_corner.raw of the ac bench, {run_text}, source {filter_label} ({netlists}).")
     lines += figure(images["noise"],
-                    "Figure 2. Differential output noise density of the three ranges at tt with the picked code, from "
-                    f"noise_spectrum.raw of the noise bench, {run_text}, source {filter_label} ({netlists}). Dashed "
-                    f"lines are the model, from the model records ({records}).")
+                    f"Figure {number + 1}. Differential output noise density of the three ranges at tt with the fixed "
+                    f"reference and the picked code, from noise_spectrum.raw of the noise bench, {run_text}, source "
+                    f"{filter_label} ({netlists}). Dashed lines are the model, from the model records ({records}).")
     places = join(f"f0/{round(bench.RANGES[rng].nominal / (THD_TONE_KHZ * 1e3))} in the {range_name(rng)} range"
                   for rng in ORDER if rng in {model_range(name) for name in models})
     lines += figure(images["thd"],
-                    f"Figure 3. THD of a {THD_TONE_KHZ} kHz tone against differential amplitude at tt, at {places}. "
-                    f"Lines are the model and points the transistors, from the model records ({records}), source "
-                    f"{labels['model'][0]}.")
+                    f"Figure {number + 2}. THD of a {THD_TONE_KHZ} kHz tone against differential amplitude at tt, at "
+                    f"{places}. Lines are the model and points the transistors, from the model records ({records}), "
+                    f"source {labels['model'][0]}.")
     lines += figure(images["trim"],
-                    "Figure 4. f0 of every trim code at 27 C, at tt, ss and ff in the three ranges, from the search "
-                    f"raw files of the trim bench, {run_text}, source {filter_label} ({netlists}). The grey line is "
-                    "the nominal f0.")
+                    f"Figure {number + 3}. f0 of every trim code at 27 C, at tt, ss and ff in the three ranges, solid "
+                    "with the fixed reference and dashed with the tuning loop, from the search raw files of the trim "
+                    f"bench, {run_text}, source {filter_label} ({netlists}). The grey line is the nominal f0.")
+    return number + 4
 
 
-def transconductor_section(lines, images, layout, pending):
-    lines += heading("12. Transconductor")
+def transconductor_section(lines, images, layout, pending, number):
+    lines += heading("13. Transconductor")
 
     # signoff/pending must agree with the configuration on whether the cell is drawn
     listed = "layout_lowbq_gm" in pending
@@ -1374,16 +1788,20 @@ def transconductor_section(lines, images, layout, pending):
              "the common-mode loop and its compensation reference"]
     if len(parts) != len(GM_SCHEMATIC_PNGS):
         raise SourceError(f"{len(GM_SCHEMATIC_PNGS)} pictures of lowbq_gm, and {len(parts)} captions")
-    for number, (name, part) in enumerate(zip(GM_SCHEMATIC_PNGS, parts), start=5):
+    for part, (name, words) in enumerate(zip(GM_SCHEMATIC_PNGS, parts), start=1):
         lines += figure(images[name],
-                        f"Figure {number}. Schematic of lowbq_gm, xschem/lowbq_gm.sch, part {number - 4} of "
-                        f"{len(parts)}, with {part} (make schematic-png).")
+                        f"Figure {number}. Schematic of lowbq_gm, xschem/lowbq_gm.sch, part {part} of "
+                        f"{len(parts)}, with {words} (make schematic-png).")
+        number += 1
     lines += figure(images["lowbq_gm_slice_schematic.png"],
-                    f"Figure {5 + len(parts)}. Schematic of one slice, xschem/lowbq_gm_slice.sch, with its loads, "
+                    f"Figure {number}. Schematic of one slice, xschem/lowbq_gm_slice.sch, with its loads, "
                     "cascodes, steering switches, degenerated input pair, lead capacitors and tails "
                     "(make schematic-png).")
+    number += 1
     if layout:
-        layout_figure(lines, images["layout"], layout, 6 + len(parts))
+        layout_figure(lines, images["layout"], layout, number)
+        number += 1
+    return number
 
 
 def layout_figure(lines, image, layout, number):
@@ -1438,16 +1856,19 @@ def build(options):
             raise SourceError(f"{ROOT / 'doc' / LAYOUT_PNG} does not exist; run make layout-png")
 
     # Run folders of the plots and of the trim and noise tables
-    responses, spectra, searches, shares = {}, {}, {}, {}
+    responses, spectra, shares = {}, {}, {}
+    searches = {tune: {} for tune in MODES}
     for rng in ORDER:
         for corner in CORNERS:
             folder = run_folders(options.signoff, rows, "ac", corner, rng)[0]
             responses[(corner, rng)] = bench.response(folder / "ac_corner.raw")
-            folder = run_folders(options.signoff, rows, "trim", corner, rng, temp=None)[0]
-            searches[(corner, rng)] = trim_search(folder, rng)
+            for tune in MODES:
+                folder = run_folders(options.signoff, rows, "trim", corner, rng, temp=None, tune=tune)[0]
+                searches[tune][(corner, rng)] = trim_search(folder, rng)
         folder = run_folders(options.signoff, rows, "noise", "tt", rng)[0]
         spectra[rng] = noise_spectrum(folder / "noise_spectrum.raw")
         shares[rng] = printed_shares(folder, noise_values(rows, "tt", rng))
+    tuning = read_tuning(options.signoff, rows, configs["lowbq"])
 
     # Text
     records = [shown(Path(options.model) / name) for name in models]
@@ -1474,21 +1895,24 @@ def build(options):
     crossings_section(lines, configs)
     model_section(lines, models, rows, labels["model"][0], "R1", configs)
 
-    images = {key: f"datasheet_{key}.png" for key in ("magnitude", "noise", "thd", "trim")}
+    images = {key: f"datasheet_{key}.png" for key in ("drift", "magnitude", "noise", "thd", "trim")}
     for name, path in schematics.items():
         images[name] = Path(os.path.relpath(path, doc)).as_posix()
     images["layout"] = Path(os.path.relpath(ROOT / "doc" / LAYOUT_PNG, doc)).as_posix()
-    plots_section(lines, images, labels, "run R1", configs, models, records)
-    transconductor_section(lines, images, layout, pending)
+    number = tuning_section(lines, images["drift"], tuning, labels, configs, "R1", 1)
+    number = plots_section(lines, images, labels, "run R1", configs, models, records, number)
+    number = transconductor_section(lines, images, layout, pending, number)
+    tuning_block_section(lines, images, configs, pending, number)
 
     # Files
     doc.mkdir(parents=True, exist_ok=True)
+    plot_drift(tuning.drift, doc / images["drift"])
     plot_magnitude(responses, doc / images["magnitude"])
     plot_noise(spectra, models, doc / images["noise"])
     plot_thd(models, doc / images["thd"])
     plot_trim(searches, doc / images["trim"])
     out.write_text("\n".join(lines).rstrip() + "\n")
-    print(f"datasheet.py: {out} and 4 plots from {values_path}, {gm_values_path} and {options.model}")
+    print(f"datasheet.py: {out} and 5 plots from {values_path}, {gm_values_path} and {options.model}")
 
 
 def main():
