@@ -693,3 +693,8 @@ the plan's form missed a row. The figures are from ``signoff sim`` runs at tt, s
      - A deck cannot move one device's pin off an internal net, and neither side of either break is high in
        impedance against the other, so each loop gain is read by Middlebrook's two injections.
      - none
+   * - T8
+     - ``ibias`` is 6.4 times the master's diode current, 7.6 uA at tt and code 7, not 10 uA.
+     - With the DAC held at code 8 the slaves run at the master's current only at that ratio, and the tt corner
+       reaches its f0 at a master current below the one that code 8 gives in the fixed-reference mode.
+     - none
