@@ -176,6 +176,8 @@ crossings-each: netlist extract model-build
 	$(call cross_sim,dac_cell,dac_cell --corner $(CROSSINGS) -j $(JOBS)); \
 	$(call cross_sim,trim_codes,trim_codes --corner $(CROSSINGS) --at rng=0$(comma)1$(comma)2 --samples 0 -j $(JOBS)); \
 	$(call cross_sim,ac,ac --corner $(CROSSINGS) --at rng=0$(comma)1$(comma)2 --at tune=0 --samples 0 -j $(JOBS)); \
+	$(call cross_sim,ac_tuned,ac --corner $(CROSSINGS) --at rng=0$(comma)1$(comma)2 --at tune=1 --samples 0 -j $(JOBS)); \
+	$(call cross_sim,tune,tune --corner $(CROSSINGS) --at tune=1 --samples 0 -j $(JOBS)); \
 	$(call cross_sim,thd,thd --corner $(CROSSINGS) --at rng=0$(comma)1$(comma)2 --samples 0 -j $(JOBS)); \
 	$(call cross_sim,cmfb,cmfb --corner $(CROSSINGS) --at rng=0$(comma)1$(comma)2 --samples 0 -j $(JOBS)); \
 	exit $$status
@@ -184,6 +186,9 @@ crossings-each: netlist extract model-build
 # thd_dbc in the thd run of crossings-each, as RNG:CROSSING from
 # scripts/worst_crossing.py. cmfb takes them at WORST, the crossing of
 # lowest pm_deg in crossings-each at this revision (doc/crossings.rst).
+# The tuned drift takes them in the 1 MHz range at that range's crossing and
+# temperature nearest a limit of row f0_drift_tuned in the ac_tuned run, as
+# CROSSING:TEMP.
 crossings-worst: netlist extract model-build
 	@mkdir -p build/crossings; status=0; \
 	picks=$$($(PYTHON) scripts/worst_crossing.py build/crossings/thd.log) || exit 1; \
@@ -191,6 +196,9 @@ crossings-worst: netlist extract model-build
 	  $(call cross_sim,thd_rng$${pick%%:*}_mismatch,thd --corner $${pick#*:} --at rng=$${pick%%:*} --samples 10 -j $(JOBS)); \
 	done; \
 	$(call cross_sim,cmfb_mismatch,cmfb --corner $(WORST) --at rng=0$(comma)1$(comma)2 --samples 10 -j $(JOBS)); \
+	if pick=$$($(PYTHON) scripts/worst_crossing.py build/crossings/ac_tuned.log --row f0_drift_tuned --rng 1); then \
+	  $(call cross_sim,ac_tuned_mismatch,ac --corner $${pick%%:*} --at rng=1 --at tune=1 --at temp=$${pick#*:} --samples 10 -j $(JOBS)); \
+	else status=1; fi; \
 	exit $$status
 
 crossings-table:
