@@ -292,7 +292,7 @@ reference, the default) or 1 (tuning loop).
 | `make model CORNER=ss RANGE=1M` | the `model` bench at one corner, then the long records on the model alone (THD against amplitude and tone, noise spectrum) with the transistors at 200 and 400 mVpp and the integrated noise, into `build/model/CORNER_RANGE/` |
 | `make model-records` | after `make check`: the same long records, in the 250 kHz and 1 MHz ranges at tt, from the fits of the sign-off run, into `build/model/tt_1M/` and `build/model/tt_250k/` |
 | `make datasheet` | `make model-records`, then `doc/datasheet.rst` and its plots |
-| `make crossings` | block benches, trim, ac, thd and cmfb in all three ranges at the five crossings, then thd with 10 mismatch samples in every range at that range's crossing of least THD margin, and cmfb with 10 at the crossing of least margin, into `build/crossings/`, with `JOBS` runs at a time (3 unless given) |
+| `make crossings` | block benches, trim, ac, thd and cmfb in all three ranges at the five crossings, ac in the tuning mode and the tune bench at each, then thd with 10 mismatch samples in every range at that range's crossing of least THD margin, cmfb with 10 at the crossing of least margin, and the tuned ac with 10 in the 1 MHz range at the crossing and temperature whose tuned drift comes nearest a limit, into `build/crossings/`, with `JOBS` runs at a time (3 unless given) |
 | `make test` | pytest on the trim picker, the measurements, the netlist script, the model fit, the datasheet, the cropping of the schematic pictures, the rows of `make sim` and the folding of extracted units |
 | `make signoff` | `signoff run signoff/lowbq.toml` |
 | `make release` | `signoff run --release` on each configuration, which allows no open item |
