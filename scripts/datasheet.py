@@ -1728,11 +1728,16 @@ def tuning_block_section(lines, images, configs, pending, number):
              "the resistor Ra, two chains of res_high_po segments about VCM",
              "the control mirrors with their limiters, the loop capacitor CL and the servo amplifier",
              "the master slice and its common-mode loop"]
-    if len(parts) != len(TUNE_SCHEMATIC_PNGS):
-        raise SourceError(f"{len(TUNE_SCHEMATIC_PNGS)} pictures of lowbq_tune, and {len(parts)} captions")
-    for part, (name, words) in enumerate(zip(TUNE_SCHEMATIC_PNGS, parts), start=1):
+    return schematic_figures(lines, images, "lowbq_tune", TUNE_SCHEMATIC_PNGS, parts, number)
+
+
+def schematic_figures(lines, images, cell, pictures, parts, number):
+    """One figure for each part of a cell's schematic, with its caption."""
+    if len(parts) != len(pictures):
+        raise SourceError(f"{len(pictures)} pictures of {cell}, and {len(parts)} captions")
+    for part, (name, words) in enumerate(zip(pictures, parts), start=1):
         lines += figure(images[name],
-                        f"Figure {number}. Schematic of lowbq_tune, xschem/lowbq_tune.sch, part {part} of "
+                        f"Figure {number}. Schematic of {cell}, xschem/{cell}.sch, part {part} of "
                         f"{len(parts)}, with {words} (make schematic-png).")
         number += 1
     return number
@@ -1786,13 +1791,7 @@ def transconductor_section(lines, images, layout, pending, number):
              "the four slices and the nets that enable them",
              "the slice switches, which invert en1 and en2 and switch the load gates of slices 1 to 3",
              "the common-mode loop and its compensation reference"]
-    if len(parts) != len(GM_SCHEMATIC_PNGS):
-        raise SourceError(f"{len(GM_SCHEMATIC_PNGS)} pictures of lowbq_gm, and {len(parts)} captions")
-    for part, (name, words) in enumerate(zip(GM_SCHEMATIC_PNGS, parts), start=1):
-        lines += figure(images[name],
-                        f"Figure {number}. Schematic of lowbq_gm, xschem/lowbq_gm.sch, part {part} of "
-                        f"{len(parts)}, with {words} (make schematic-png).")
-        number += 1
+    number = schematic_figures(lines, images, "lowbq_gm", GM_SCHEMATIC_PNGS, parts, number)
     lines += figure(images["lowbq_gm_slice_schematic.png"],
                     f"Figure {number}. Schematic of one slice, xschem/lowbq_gm_slice.sch, with its loads, "
                     "cascodes, steering switches, degenerated input pair, lead capacitors and tails "
