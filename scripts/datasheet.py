@@ -1645,7 +1645,8 @@ def tuning_section(lines, image, tuning, labels, configs, run, number):
         "With TUNE high the master-slave loop of lowbq_tune sets the bias of every slice, as section 1 describes. "
         "The loop capacitor integrates the output of the servo amplifier, so the loop settles where the comparison "
         "current equals the master's output current at ΔV = I0·Ra. A resistor across the master's outputs puts "
-        "their pole near 10 MHz, above the loop's crossover. The master keeps a common-mode loop of its own, "
+        "their pole near 8 MHz (an estimate from its 67 kOhm and about 0.6 pF on each output), far above the "
+        "loop's crossover. The master keeps a common-mode loop of its own, "
         "the DDA of lowbq_gm with Miller capacitors to the master's outputs, which carry no filter capacitor.")
 
     filter_label = labels["lowbq"][0]

@@ -305,7 +305,7 @@ stack(X3 + 120, 240, [Fet(PL, "MV1", 2, 4, 1, "sva", "outnm", "svt"), Fet(N, "MV
 stack(X3 + 380, 240, [Fet(PL, "MV2", 2, 4, 1, "ctl", "outpm", "svt"), Fet(N, "MV4", 2, 8, 1, "ctl", "sva", "vss")],
       pitch=120, top=False)
 res(X3 + 680, 240, "RO", "0p35", 60, "outpm", "outnm")
-notes(X3 + 800, 200, "RO, about 67 kOhm across the master's outputs,", "puts their pole near 10 MHz, above the crossover")
+notes(X3 + 800, 200, "RO, about 67 kOhm across the master's outputs, puts their pole near 8 MHz", "with about 0.6 pF on each, far above the crossover")
 
 # ---------------------------------------------------------------- master
 text("Master slice", X4, -830, 0.3)
