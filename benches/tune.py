@@ -29,12 +29,14 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from lowbq import bench, rawfile  # noqa: E402
+from lowbq.netlist import joined  # noqa: E402
 
 CELL = "lowbq_tune"
 # The loop breaks: the device, the pin it is opened at, and the net it is taken off
 SERVO_BREAK = [("xmc", 1, "ctl")]
 CMFB_BREAK = [("xmd0", 1, "outpm"), ("xmd2", 1, "outnm")]
 
+CODE = 7            # the middle of the tuned spread at tt
 RAMP_S = 2e-6
 STOP_S = 60e-6
 SETTLE_BAND = 0.005
@@ -53,7 +55,7 @@ class Break:
         end = next((n for n in range(start, len(lines)) if re.match(r"\.ends\b", lines[n], re.I)), None)
         if end is None:
             raise bench.BenchError(f"the subcircuit {CELL} has no .ends")
-        body = self.joined(lines[start + 1:end])
+        body = [line.strip() for line in joined(lines[start + 1:end]) if line.strip() and not line.startswith("*")]
         moved = set()
         for number, line in enumerate(body):
             words = line.split()
@@ -69,16 +71,6 @@ class Break:
         self.nets = nets if nets is not None else sorted({net for _, _, net in pins})
         self.lines = [lines[start], *body]
         self.tail = lines[end]
-
-    @staticmethod
-    def joined(lines):
-        out = []
-        for line in lines:
-            if line.startswith("+") and out:
-                out[-1] += " " + line[1:].strip()
-            elif line.strip() and not line.startswith("*"):
-                out.append(line.strip())
-        return out
 
     def subcircuit(self, extra):
         return "\n".join([*self.lines, *extra, self.tail])
@@ -104,14 +96,9 @@ def block(setup, subckt, stimulus, supply=None):
         "rvcm vcmsrc vcm 1k",
         "vrefsupply refsupply 0 dc 3.3",
         "iiref refsupply iref dc 10u",
-        "rtune tunesrc tune 1k",
-        "vrng rngsrc 0 dc 0",
-        "vrng1 rng1src 0 dc 0",
-        "rrng rngsrc rng 1k",
-        "rrng1 rng1src rng1 1k",
-        # code 7, the middle of the tuned spread at tt
-        *(f"vtrim{bit} trimsrc{bit} 0 dc {[0, setup.vdd][(7 >> bit) & 1]}" for bit in range(4)),
-        *(f"rtrim{bit} trimsrc{bit} trim{bit} 1k" for bit in range(4)),
+        *bench.range_sources(setup, 0),
+        *bench.trim_sources(setup, CODE),
+        *bench.pin_resistors(),
         *stimulus,
     ])
 

@@ -182,10 +182,15 @@ def circuit(setup, code, rng, supply=None, inputs=None, controls=None):
         "",
         "* logic levels through 1 kOhm",
         *controls,
-        *(f"r{pin} {pin}src {pin} 1k" for pin in (*PINS, "tune")),
-        *(f"rtrim{bit} trimsrc{bit} trim{bit} 1k" for bit in range(4)),
+        *pin_resistors(),
     ]
     return "\n".join(lines)
+
+
+def pin_resistors():
+    """The 1 kOhm resistors between the logic sources and the range, mode and trim pins."""
+    return [*(f"r{pin} {pin}src {pin} 1k" for pin in (*PINS, "tune")),
+            *(f"rtrim{bit} trimsrc{bit} trim{bit} 1k" for bit in range(4))]
 
 
 def trim_alters(setup, code):

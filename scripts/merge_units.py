@@ -19,6 +19,9 @@ import sys
 from collections import OrderedDict
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from lowbq.netlist import NetlistError, joined  # noqa: E402
+
 TERMINALS = {"fet": 4, "res": 3, "cap": 2}
 SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 
@@ -26,10 +29,6 @@ SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 # so junction areas and perimeters are summed over the units and written
 # as their mean.
 JUNCTION = ("ad", "as", "pd", "ps")
-
-
-class NetlistError(Exception):
-    pass
 
 
 def kind(model):
@@ -40,19 +39,6 @@ def kind(model):
     if "__cap_" in model:
         return "cap"
     raise NetlistError(f"unknown device model {model}")
-
-
-def joined(lines):
-    """Lines with their '+' continuations appended."""
-    out = []
-    for line in lines:
-        if line.startswith("+"):
-            if not out:
-                raise NetlistError("continuation line before any line")
-            out[-1] += " " + line[1:].strip()
-        else:
-            out.append(line.rstrip("\n"))
-    return out
 
 
 def device(line):
