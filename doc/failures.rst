@@ -610,3 +610,35 @@ as for ``tune``.
 
 The limiter's bias diode and the ibias mirror were both named MPB, and ngspice stopped on "device already
 exists". Fix: the bias pair is MLD and MLN.
+
+2.25 Noise bench stopped on the tuning block
+--------------------------------------------
+
+The first sign-off run with ``lowbq_tune`` in the core gave no noise figure in any range: the noise bench sorts
+every device into a group, and the devices of ``xtune`` belonged to none, so it stopped (``signoff run``, all three
+corners). Fix: the tuning block is a group of its own in ``lowbq/noise_shares.py`` and in the datasheet's noise table.
+
+2.26 Planted servo fault voided at ff
+-------------------------------------
+
+In the same run the ``servo_inputs_swapped`` fault printed margins far below zero at tt and ss, but at ff the
+``tune`` bench stopped with an error because ibias never settled, so ``signoff run`` found no row that went from pass
+to fail. Cause: the settling measurement raised an error where it should have printed a failing figure. Fix: a
+power-up that does not settle within the run prints the run's length, 60 us, which fails the settling row, and the
+margins are printed in every case. The fault is then caught at all three corners.
+
+2.27 Fault patch left on the redrawn schematic
+----------------------------------------------
+
+The patch of ``servo_inputs_swapped`` changes label lines of ``lowbq_tune.sch``, and every redraw of the schematic
+(the picture work, the final sizes, each note change) moved them. Fix: the patch is made again from the generator
+after each change and applied to a copy of the tree with ``patch --dry-run`` before a run.
+
+2.28 Master CMFB read with the tuning loop closed
+-------------------------------------------------
+
+Opened alone, the master's CMFB loop read a negative gain below the tuning loop's bandwidth, because the servo's
+integrator answers a common-mode step through its finite rejection and moves the master's tail, so the margin
+counted from DC read −180 deg (plain deck of the tuning block, tt). Fix: while the CMFB is measured, the ``tune``
+bench holds the gate of MC at its operating point through 1 GH into 1 F, so the two loops are read apart.
+

@@ -66,11 +66,11 @@ diode holds the capacitor near its working point at power-up, and the common mod
 With TUNE high the bias comes from the master-slave loop of `lowbq_tune` instead of the fixed reference, so f0
 follows Ra·C and not the devices' temperature. A master slice, made of the devices of a `lowbq_gm` slice and
 degenerated as they are, sees ΔV = I0·Ra across two chains of short res_high_po segments about `vcm`, 130 mV at tt
-and at least 100 mV at every corner, while a comparison current of 16 + code legs is drawn from one of its outputs.
+and at least 100 mV at every corner (operating points of `lowbq_tune` alone, schematic), while a comparison current of 16 + code legs is drawn from one of its outputs.
 I0 is 22 of the same legs and a fixed share of about 6 % from iref. A servo amplifier integrates the difference of
 the master's outputs on a 2.5 pF loop capacitor at `ctl`, which sets the control current, and pfet mirrors of it
 bias the master's tail and feed the DAC's reference as `ibias`, 6.4 times the master's diode current (7.6 uA at tt,
-code 7). The loop holds Gm·Ra at the ratio
+code 7, `tune` bench of `signoff run signoff/lowbq.toml`, schematic). The loop holds Gm·Ra at the ratio
 of the comparison current to I0, so the code acts on f0 linearly in this mode, and the DAC holds its own legs at
 code 8, where the slices run at the master's current. The legs take part of their current from the master's, so
 ΔV grows with temperature about as the slice's linear range does, and together with the fixed share of I0 this
