@@ -5,6 +5,8 @@
 * lowbq_core brings out the sense nets, so each loop is opened at its sense
 * port by a series injection source. The sense inputs are gates, far above the
 * node impedance, so T = -v(node)/v(sense) holds to well within a degree.
+* held = -1 runs codes 0 and 15. A held code of 0 to 15 runs that code alone:
+* benches/cmfb_held.py sets it to the code of the 27 C trim search.
 
 .include ../spice/lowbq_wires.spice
 .include ../spice/lowbq_core.spice
@@ -13,12 +15,14 @@
 .include ../build/netlist/lowbq_caps.spice
 .include ../build/netlist/lowbq_tune.spice
 
-.param vdd=1.8 rng=1 tune=0
+.param vdd=1.8 rng=1 tune=0 held=-1
 
 * ---------------------------------------------------------------- range
 * rng 0 is 250 kHz (one slice), 1 is 1 MHz (four), 2 is 500 kHz (two)
 .csparam rng_known = {rng == 0 || rng == 1 || rng == 2}
 .csparam tune_known = {tune == 0 || tune == 1}
+.csparam held_known = {held == -1 || (held >= 0 && held <= 15 && held == floor(held))}
+.csparam held = {held}
 .csparam slices = {rng == 1 ? 4 : rng == 2 ? 2 : 1}
 
 xdut inp inn outp outn v1p v1n s1p s1n s2p s2n vcm iref rng rng1 tune trim0
@@ -50,11 +54,15 @@ rrng1 rng1src rng1 1k
 * tune 0 takes iref, 1 the tuning loop
 vtune tunesrc 0 dc {vdd * tune}
 rtune tunesrc tune 1k
-vtrim trimsrc 0 dc 0
-rtrim0 trimsrc trim0 1k
-rtrim1 trimsrc trim1 1k
-rtrim2 trimsrc trim2 1k
-rtrim3 trimsrc trim3 1k
+* each trim bit from its own source, set per code below
+vtrim0 trimsrc0 0 dc 0
+vtrim1 trimsrc1 0 dc 0
+vtrim2 trimsrc2 0 dc 0
+vtrim3 trimsrc3 0 dc 0
+rtrim0 trimsrc0 trim0 1k
+rtrim1 trimsrc1 trim1 1k
+rtrim2 trimsrc2 trim2 1k
+rtrim3 trimsrc3 trim3 1k
 
 .control
 set num_threads=1
@@ -70,6 +78,10 @@ if tune_known = 0
   echo "Error: tune is not 0 (iref) or 1 (tuning loop); cmfb.sp knows no other mode"
   quit 1
 end
+if held_known = 0
+  echo "Error: held is not -1 (codes 0 and 15) or a code of 0 to 15"
+  quit 1
+end
 
 * Phase lag from DC, where the loop gain is real and positive. A lag that reads
 * as a lead is a right-half-plane pole (the loop is unstable), so it is
@@ -79,10 +91,21 @@ define lag(phase, phase_dc, gain_dc) (gain_dc > 0) * ((phase - phase_dc) - 360 *
 op
 let level = v(vdd)
 
-foreach code 0 15
-  if $code = 15
-    setplot op1
-    alter vtrim dc = $&level
+if held < 0
+  set codes = ( 0 15 )
+else
+  set codes = $&held
+end
+
+foreach code $codes
+  * the code's bits, low bit first, as levels of the trim sources
+  setplot op1
+  let rest = $code
+  foreach bit 0 1 2 3
+    let half = floor(rest / 2)
+    let on = (rest - 2 * half) * level
+    alter vtrim$bit dc = $&on
+    let rest = half
   end
 
   * load currents

@@ -211,10 +211,15 @@ def simulate(setup, name, body, control, expected=()):
     log = setup.folder / f"{name}.log"
     deck.write_text("\n".join([f"* lowbq {name} bench", body, "", ".control", "set num_threads=1",
                                *control, "quit", ".endc", ".end", ""]))
+    return run_deck(deck, log, expected)
+
+
+def run_deck(deck, log, expected=()):
+    """Run a written deck in its own folder. Any error, or a missing result file, stops the bench."""
     for path in expected:
         Path(path).unlink(missing_ok=True)
     with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=setup.folder, stdout=stream,
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=deck.parent, stdout=stream,
                               stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, timeout=1500)
     text = log.read_text(errors="replace")
     if done.returncode != 0:
