@@ -169,7 +169,10 @@ crossings:
 	@status=0; $(MAKE) crossings-each || status=1; $(MAKE) crossings-worst || status=1; \
 	$(MAKE) crossings-table || status=1; exit $$status
 
-# gm_cell probes device operating points, so it runs on the schematic of lowbq_gm
+# gm_cell probes device operating points, so it runs on the schematic of lowbq_gm.
+# cmfb_held runs the common-mode loops in the tuning mode at the held 27 C code
+# (at -40 and 125 C, the temperatures of its row), and powerup the supply ramp
+# in both modes.
 crossings-each: netlist extract model-build
 	@mkdir -p build/crossings; status=0; \
 	$(call cross_sim,gm_cell,gm_cell --corner $(CROSSINGS) --schematic -j $(JOBS)); \
@@ -180,6 +183,8 @@ crossings-each: netlist extract model-build
 	$(call cross_sim,tune,tune --corner $(CROSSINGS) --at tune=1 --samples 0 -j $(JOBS)); \
 	$(call cross_sim,thd,thd --corner $(CROSSINGS) --at rng=0$(comma)1$(comma)2 --samples 0 -j $(JOBS)); \
 	$(call cross_sim,cmfb,cmfb --corner $(CROSSINGS) --at rng=0$(comma)1$(comma)2 --samples 0 -j $(JOBS)); \
+	$(call cross_sim,cmfb_held,cmfb_held --corner $(CROSSINGS) --at rng=0$(comma)1$(comma)2 --at tune=1 --samples 0 -j $(JOBS)); \
+	$(call cross_sim,powerup,powerup --corner $(CROSSINGS) --at rng=0$(comma)1$(comma)2 --at tune=0$(comma)1 --samples 0 -j $(JOBS)); \
 	exit $$status
 
 # THD takes its samples in each range at that range's crossing of highest

@@ -698,3 +698,8 @@ the plan's form missed a row. The figures are from ``signoff sim`` runs at tt, s
      - With the DAC held at code 8 the slaves run at the master's current only at that ratio, and the tt corner
        reaches its f0 at a master current below the one that code 8 gives in the fixed-reference mode.
      - none
+   * - T9
+     - M12 of ``lowbq_gm`` is 0.5/2, not 0.5/4; the replica pair's halves take ``inp`` and ``inn``, not ``vcm``.
+     - At ss, 125 C the loop doubles the slices' current: cascodes left saturation, triode tails coupled the V1 and
+       V2 loops.
+     - 1.37

@@ -337,8 +337,8 @@ tt, ss and ff in the 250 kHz range, extracted).
    limit and the lead was set on the schematic at every corner (note 1.19).
 3. The sources mirrored about vss and the tracks of each differential pair of one length: +1.62 %.
 
-The cause is not found, and the row is listed with its best figure, +1.58 % in the second attempt and +1.62 % as
-built.
+The cause was not found, and the row was listed with its best figure, +1.62 %. Since the change of note 1.37, which
+moved the code picked at ss in the 250 kHz range from 13 to 12, it reads +0.43 % at ss and is met.
 
 1.31 The DAC law could not reach the tuned spread
 -------------------------------------------------
@@ -418,6 +418,42 @@ with the master's current beyond it, and N0 = 22 with legs of 0.51/20 recentres 
 and ff) with ΔV of at least 100 mV at ff and −40 C. At ss and 125 C the master then runs at 3.5 uA at code 13 and
 4.1 uA at code 14, under the limit of 4.7 uA. Variants with fewer such legs and a larger fixed share of I0 kept
 the master off its limit but put ff at −40 C above +3 % once ΔV was raised to 100 mV.
+
+1.37 Common-mode loops in the tuning mode at ss and 125 C
+--------------------------------------------------------
+
+With tune high at ss, 1.7 V and 125 C, at code 13 (the 27 C pick at ss) in the 1 MHz range, the V1 loop read
+32.2 deg, the V2 loop's gain was negative at DC, and after a 100 us supply ramp the output common mode swung in a
+limit cycle of 1.4 us, up to 620 mV from 0.9 V (``signoff sim`` of ``cmfb_held`` and ``powerup``, extracted
+``lowbq_gm``). Cause: to hold gm while the mobility falls, the loop runs the slices at 12.7 uA a pair device, twice
+their current at tt. The weak cascode bias diode M12 (0.5/4) then stood at 0.19 V, so the cascodes and the
+replica's cascode were 190 to 210 mV into triode, and the pairs' VGS of 0.75 V left the middle tails 49 mV into
+triode. With the tails in triode each cell's current follows its input common mode, the loads of slices 1 to 3
+(set by a replica at ``vcm``) did not follow it, and the feedback and second cells closed a positive loop from V2
+through V1 that outweighed the V2 loop of slice 0 alone. The 250 kHz range, in which slice 0 is the only slice,
+held 80 and 65 deg. Attempts, each in a plain deck of the filter at ss, 125 C, code 13, schematic of ``lowbq_gm``:
+
+1. M12 of 0.5/2: the cascodes and the replica's cascode 64 and 39 mV above saturation, V1 33.4 deg, V2 still
+   negative at DC.
+2. Tail units of twice the width in the slices, the replica and the master: the middle tail still 20 mV into
+   triode, V2 still negative at DC. The tail node sits at 0.10 V, under the saturation voltage of any tail unit at
+   that current.
+3. Pair units of 4/3.3 in the slices, the replica and the master: the loop needs 8.4 uA, the tails keep 103 mV, and
+   the loops hold 71 and 67 deg. Not kept: with the fixed reference the same code gives 12 % more f0, and holding f0
+   with less current lowers the pairs' overdrive and with it the 250 kHz range's THD, which has no margin at its
+   crossing.
+4. M12 of 0.5/2, and the replica's pair device as two halves on ``inp`` and ``inn`` instead of one on ``vcm``, so
+   the replica runs at the cell's own input common mode and the loads of slices 1 to 3 follow their pairs with the
+   tails out of saturation: 81.4 and 61.5 deg in the 1 MHz range, 76.4 and 63.4 deg in the 500 kHz range, and the
+   output common mode within 1 mV of 0.9 V after the ramp at 1.7 and 1.9 V in every range. Kept.
+
+On the extracted cell the fourth attempt gives 50.2 to 82.6 deg in the tuning mode at −40 and 125 C, the least at
+ss, 125 C in the 1 MHz range, and the output common mode within 0.97 mV of 0.9 V after the ramp at 125 C in every
+range and corner (``signoff run``). With the fixed reference the least CMFB margin rose from 51.5 deg (ss) to
+53.2 deg (ff), and the picked codes moved to 5, 12 and 1 in every range, with ``one_code_1m`` now within −0.81 to
++0.43 % (note 1.30). The middle tails stay 49 mV into triode at ss, 125 C, code 13. The loads keep 32 mV above
+saturation at ff, 1.7 V, −40 C, where they kept 148 mV with the old diode. At codes 14 and 15 at ss and 125 C the
+V2 loop of the 250 kHz range has no margin by the deck's rule, though a power-up there settles (listed).
 
 2. Bench and tool failures
 ==========================

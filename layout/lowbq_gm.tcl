@@ -37,7 +37,7 @@ set dda_l           8.0
 set mirror_w        1.0    ;# M46/M47 pfet_01v8_lvt
 set mirror_l        1.0
 set cbias_w         0.5    ;# M12 pfet_01v8_lvt
-set cbias_l         4.0
+set cbias_l         2.0
 set cref_w          2.0    ;# M51 pfet_01v8_lvt, 4 units
 set cref_l          2.0
 set mcap_w         20.0    ;# M48 pfet_01v8, 10 units
@@ -437,7 +437,8 @@ set tail_rows [list $replica_row [tail_row 3] [tail_row 2] [tail_row 1] [tail_ro
   [tail_row 0] [tail_row 1] [tail_row 2] [tail_row 3] $replica_row]
 
 # Input pairs: a cross-coupled quad for each slice, slice 0's quad in the
-# middle and the replica pair at the end. A quad keeps its slice's drain
+# middle and the replica pair's two halves at the ends, one on inp and one
+# on inn, as the pair units beside them. A quad keeps its slice's drain
 # wiring short, because the drain nets reach the output while the slice is on.
 set quad_order {3 1 0 2}
 
@@ -448,15 +449,16 @@ proc pair_unit {side k} {
     list pair inn [list source_n$k drain_p$k]
   }
 }
-set replica_pair {pair vcm {replica_source replica_switch}}
+set replica_half_a {pair inp {replica_source replica_switch}}
+set replica_half_b {pair inn {replica_source replica_switch}}
 set pair_first  [list [dummy pair vss]]
 set pair_second [list [dummy pair vss]]
 foreach k $quad_order {
   lappend pair_first  [pair_unit A $k] [pair_unit B $k]
   lappend pair_second [pair_unit B $k] [pair_unit A $k]
 }
-lappend pair_first  $replica_pair [dummy pair vss]
-lappend pair_second $replica_pair [dummy pair vss]
+lappend pair_first  $replica_half_a [dummy pair vss]
+lappend pair_second $replica_half_b [dummy pair vss]
 
 # Degeneration: each side of a slice is two halves in series, placed ABBA
 # under the slice's quad, so that both sides share one centroid

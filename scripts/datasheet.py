@@ -1191,7 +1191,10 @@ def description(lines, configs, labels):
     lines += paragraph(
         "A differential-difference amplifier compares the output common mode with VCM and drives the loads of "
         "slice 0. The loads of slices 1 to 3 take a replica bias built as one whole side of a slice, so the "
-        "common-mode loop has the same gain in every range. The loop is compensated by a series resistor and "
+        "common-mode loop has the same gain in every range. The replica's pair device is two halves, one on each "
+        "input, so it runs at the cell's own input common mode and the loads follow their pairs even where the "
+        "tuning loop's current at ss and 125 C takes the tails out of saturation. The loop is compensated by a "
+        "series resistor and "
         "capacitor returned to the diode of one load unit, so the capacitor starts near its working point at "
         "power-up.")
     filter_config = configs["lowbq"]
@@ -1809,7 +1812,7 @@ def layout_figure(lines, image, layout, number):
         "From the bottom up, lowbq_gm holds the tail array, the pairs with their switches and sense devices, the "
         "PMOS group and the compensation capacitor M48, which has an n-well of its own. The input pairs of the four "
         "slices are cross-coupled quads in one pair of rows, with the quad of slice 0 in the middle, the replica "
-        "pair at the end and dummies at both ends. Each side of a slice's degeneration is two resistor halves in "
+        "pair's two halves at the ends, one in each row, and dummies at both ends. Each side of a slice's degeneration is two resistor halves in "
         "series, and the four halves stand ABBA in the row below, under its quad. The tail units of each slice fill "
         "two rows, one above and one below the "
         "bias diode row, and the replica's rows are outermost. The loads and cascodes alternate row by row in one n-well, each row a "

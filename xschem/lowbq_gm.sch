@@ -38,7 +38,7 @@ C {devices/lab_pin.sym} -1280 210 0 0 {name=l2 lab=vss}
 N -1280 150 -1240 150 {lab=vss}
 C {devices/lab_pin.sym} -1240 150 0 1 {name=l3 lab=vss}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -1100 0 0 0 {name=M12 L=4 W=0.5 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -1100 0 0 0 {name=M12 L=2 W=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -46,8 +46,10 @@ C {sky130_fd_pr/nfet_01v8.sym} -1100 150 0 0 {name=M11 L=4 W=4 nf=1 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {ib/4 into a weak diode} -1050 230 0 0 0.2 0.2 {}
-T {sets the cascode gates near vdd - 1.05 V} -1050 250 0 0 0.2 0.2 {}
+T {ib/4 into a weak diode, 0.5/2} -1050 230 0 0 0.2 0.2 {}
+T {sets the cascode gates near vdd - 0.9 V at tt;} -1050 250 0 0 0.2 0.2 {}
+T {cascodes stay saturated at twice tt's current} -1050 270 0 0 0.2 0.2 {}
+T {(tuning loop, ss, 125 C), loads at ff, -40 C} -1050 290 0 0 0.2 0.2 {}
 N -1080 -30 -1080 -60 {lab=vdd}
 C {devices/lab_pin.sym} -1080 -60 0 0 {name=l4 lab=vdd}
 N -1080 0 -1040 0 {lab=vdd}
@@ -77,17 +79,31 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} -620 140 0 0 {name=M15 L=1 W=4 nf=1 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -620 340 0 0 {name=M14 L=3.3 W=5 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -620 340 0 0 {name=M14 L=3.3 W=2.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -800 340 0 0 {name=M24 L=3.3 W=2.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+N -820 340 -850 340 {lab=inn}
+C {devices/lab_pin.sym} -850 340 0 0 {name=l135 lab=inn}
+N -780 310 -780 270 {lab=replica_switch}
+C {devices/lab_pin.sym} -780 270 0 1 {name=l136 lab=replica_switch}
+N -780 370 -780 410 {lab=replica_source}
+C {devices/lab_pin.sym} -780 410 0 1 {name=l137 lab=replica_source}
+N -780 340 -760 340 {lab=vss}
+C {devices/lab_pin.sym} -760 340 0 1 {name=l138 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} -620 460 0 0 {name=M13 L=8 W=4 nf=1 mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {4 load units, one side's load} -300 30 0 0 0.2 0.2 {}
 T {4 cascode units} -300 130 0 0 0.2 0.2 {}
-T {one pair device, gate at vcm} -300 330 0 0 0.2 0.2 {}
+T {one pair device as two halves, M14 on inp and M24 on inn:} -300 330 0 0 0.2 0.2 {}
+T {it runs at the cell's own input common mode, so the loads} -300 350 0 0 0.2 0.2 {}
+T {follow their pairs even where the tail leaves saturation} -300 370 0 0 0.2 0.2 {}
 T {a half tail and half the middle tail behind R3,} -300 430 0 0 0.2 0.2 {}
 T {ib: a whole side, so the replica matches the} -300 450 0 0 0.2 0.2 {}
 T {loads it biases to within +-5 % (1 sigma)} -300 470 0 0 0.2 0.2 {}
@@ -110,7 +126,7 @@ C {devices/lab_pin.sym} -790 115 0 0 {name=l15 lab=load_bias}
 N -600 270 -600 310 {lab=replica_switch}
 C {devices/lab_pin.sym} -600 290 0 1 {name=l16 lab=replica_switch}
 N -640 340 -655 340 {lab=vcm}
-C {devices/lab_pin.sym} -655 340 0 0 {name=l17 lab=vcm}
+C {devices/lab_pin.sym} -655 340 0 0 {name=l17 lab=inp}
 N -600 340 -560 340 {lab=vss}
 C {devices/lab_pin.sym} -560 340 0 1 {name=l18 lab=vss}
 N -600 370 -600 380 {lab=replica_source}

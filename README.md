@@ -39,7 +39,9 @@ a lead that offsets the cell's excess phase. Each pair drain reaches its output 
 slice is disabled a pfet switch takes its current to vdd instead, so a disabled slice keeps its bias and its gate
 capacitance. The loads are cascoded pfet_01v8_lvt units, switched off at their gates with their slice. Slice 0 takes
 its load gates from the common-mode loop, and slices 1 to 3 from a replica of one whole side of a slice, so the loop
-gain is the same in every range. The 250 and 500 kHz ranges therefore draw the supply current of the 1 MHz range.
+gain is the same in every range. The replica's pair device is two halves, one on each input, so the replica runs at
+the cell's own input common mode and the loads follow their pairs even where the tuning loop's current at ss and
+125 C takes the tails out of saturation. The 250 and 500 kHz ranges therefore draw the supply current of the 1 MHz range.
 
 The trim acts on the bias current alone. The DAC `lowbq_dac` sets each slice's half-tail current to
 
@@ -51,10 +53,9 @@ slice's Gm follows its current only as about I^0.35 to I^0.48, because of the de
 into the slice enables `en1` (RNG or RNG1) and `en2` (RNG).
 
 The ranges track one another at one code. With the code picked in the 250 kHz range, f0 of the 500 kHz range lies
-within −0.27 to +0.55 % of twice the 250 kHz f0 at tt, ss and ff, and f0 of the 1 MHz range within −0.81 to
-+1.62 % of four times it, which misses the project's ±1 % at ss (section 7; `signoff run signoff/lowbq.toml`,
-extracted `lowbq_gm`). On the schematic the 1 MHz range read −0.52 to +0.71 %. The trim search picks codes 4, 13
-and 0 at tt, ss and ff in the 250 kHz range, 5, 12 and 1 in the 1 MHz range and 4, 12 and 1 in the 500 kHz range.
+within −0.27 to +0.14 % of twice the 250 kHz f0 at tt, ss and ff, and f0 of the 1 MHz range within −0.81 to
++0.43 % of four times it (`signoff run signoff/lowbq.toml`, extracted `lowbq_gm`). The trim search picks codes 5, 12
+and 1 at tt, ss and ff in every range.
 
 Each cell has a DDA common-mode loop. The three cells on V1 share one `cmfb` node, and only the input cell senses
 V1, so their three amplifiers act as one loop on three cells' loads. The second cell keeps its own loop on V2. The
@@ -131,7 +132,7 @@ slice with its CMFB.
 
 `lowbq_gm` is drawn by `layout/lowbq_gm.tcl`, a Magic script that places the kit's generated devices as units in
 rows and wires them by coordinates. Each slice's pair is a cross-coupled quad, the four quads stand in one pair of
-rows with slice 0's quad in the middle and the replica pair at the end, and each slice's degeneration resistors
+rows with slice 0's quad in the middle and the replica pair's two halves at the ends, and each slice's degeneration resistors
 stand side by side under its quad. The tail units of each slice fill two rows, one on each side of the bias diode
 row. Loads and cascodes alternate in rows of one n-well, each a mirrored quad arrangement with the replica's units
 at the ends, and M48 has an n-well of its own. Each slice's drain nets run on short local risers to its steering and
@@ -175,82 +176,86 @@ tt, and the project's load-current and supply rows use 10 samples at every corne
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| f0 after trim, 250 kHz range, 27 C | 240 to 260 kHz | 242.6 kHz | ff |
-| f0 after trim, 500 kHz range, 27 C | 480 to 520 kHz | 513.7 kHz | ff |
-| f0 after trim, 1 MHz range, 27 C | 960 to 1040 kHz | 1022.0 kHz | ff |
-| f0 of the 500 kHz range at the 250 kHz code, against twice the 250 kHz f0 | ±1 % | +0.55 % | ss |
-| f0 of the 1 MHz range at the 250 kHz code, against four times the 250 kHz f0 | ±1 % | +1.62 %, missed | ss |
-| Output noise, 1 kHz to 2.5 MHz, 250 kHz range | ≤ 200 uVrms | 67.4 uVrms | ff |
-| Output noise, 1 kHz to 5 MHz, 500 kHz range | ≤ 200 uVrms | 66.5 uVrms | ff |
-| Output noise, 1 kHz to 10 MHz, 1 MHz range | ≤ 200 uVrms | 65.7 uVrms | ff |
-| THD, 200 mVpp, 50 kHz, 250 kHz range | ≤ −40 dBc | −43.8 dBc | ff |
+| f0 after trim, 250 kHz range, 27 C | 240 to 260 kHz | 256.4 kHz | ff |
+| f0 after trim, 500 kHz range, 27 C | 480 to 520 kHz | 511.4 kHz | ff |
+| f0 after trim, 1 MHz range, 27 C | 960 to 1040 kHz | 1017.2 kHz | ff |
+| f0 of the 500 kHz range at the 250 kHz code, against twice the 250 kHz f0 | ±1 % | −0.27 % | ff |
+| f0 of the 1 MHz range at the 250 kHz code, against four times the 250 kHz f0 | ±1 % | −0.81 % | ff |
+| Output noise, 1 kHz to 2.5 MHz, 250 kHz range | ≤ 200 uVrms | 66.7 uVrms | ff |
+| Output noise, 1 kHz to 5 MHz, 500 kHz range | ≤ 200 uVrms | 65.1 uVrms | ff |
+| Output noise, 1 kHz to 10 MHz, 1 MHz range | ≤ 200 uVrms | 64.4 uVrms | ff |
+| THD, 200 mVpp, 50 kHz, 250 kHz range | ≤ −40 dBc | −45.7 dBc | ff |
 | THD, 200 mVpp, 50 kHz, 500 kHz range | ≤ −40 dBc | −50.4 dBc | ff |
 | THD, 200 mVpp, 50 kHz, 1 MHz range | ≤ −40 dBc | −56.2 dBc | ff |
-| THD, as above, 1 MHz range, 10 mismatch samples | ≤ −40 dBc | −54.0 dBc | tt |
-| Gain at f0 relative to DC, 250 kHz range | −3.6 to −2.4 dB | −3.30 dB | ff |
+| THD, as above, 1 MHz range, 10 mismatch samples | ≤ −40 dBc | −53.8 dBc | tt |
+| Gain at f0 relative to DC, 250 kHz range | −3.6 to −2.4 dB | −3.29 dB | ff |
 | Gain at f0 relative to DC, 500 kHz range | −3.6 to −2.4 dB | −3.31 dB | ss |
 | Gain at f0 relative to DC, 1 MHz range | −3.6 to −2.4 dB | −3.43 dB | ss |
-| Gain at f0, 250 kHz and 1 MHz ranges, 10 mismatch samples | −3.6 to −2.4 dB | −3.39 dB | tt |
-| CMFB phase margin, 250 kHz range | ≥ 50 deg | 53.7 deg | ff |
-| CMFB phase margin, 500 kHz range | ≥ 50 deg | 54.4 deg | ff |
-| CMFB phase margin, 1 MHz range | ≥ 50 deg | 51.5 deg | ss |
-| Load current of each enabled slice against its own pair device, 10 samples | ±30 % | +19.4 % | ss, 1 MHz |
-| Rejection of VDD at the differential output, 100 kHz and 1 MHz, 10 samples | ≥ 60 dB | 57.5 dB, missed | ff, 1 MHz |
+| Gain at f0, 250 kHz and 1 MHz ranges, 10 mismatch samples | −3.6 to −2.4 dB | −3.35 dB | tt |
+| CMFB phase margin, 250 kHz range | ≥ 50 deg | 53.3 deg | ff |
+| CMFB phase margin, 500 kHz range | ≥ 50 deg | 53.5 deg | ff |
+| CMFB phase margin, 1 MHz range | ≥ 50 deg | 53.2 deg | ff |
+| Load current of each enabled slice against its own pair device, 10 samples | ±30 % | −14.4 % | ff, 1 MHz |
+| Rejection of VDD at the differential output, 100 kHz and 1 MHz, 10 samples | ≥ 60 dB | 57.6 dB, missed | ss, 1 MHz |
 | Supply current, 1 MHz range, tt, 1.8 V | ≤ 300 uA | 246.6 uA | tt |
-| Output common mode 25 us after input common-mode steps to 0.2 and 1.6 V | ≤ 20 mV | 1.4 mV | ff, 500 kHz |
-| Rejection after power-up and range switch, tt | 34 to 48 dB | 40.2 dB | tt |
-| Rejection after power-up and range switch | 34 to 48 dB | 37.2 dB | ss |
-| Model f0 against the transistors, 250 kHz range | ±3 % | −0.62 % | ss |
+| Output common mode 25 us after input common-mode steps to 0.2 and 1.6 V | ≤ 20 mV | 1.7 mV | ff, 500 kHz |
+| Rejection after power-up and range switch, tt | 34 to 48 dB | 39.7 dB | tt |
+| Rejection after power-up and range switch | 34 to 48 dB | 37.5 dB | ss |
+| Model f0 against the transistors, 250 kHz range | ±3 % | −0.59 % | ss |
 | Model f0 against the transistors, 1 MHz range | ±3 % | −1.46 % | ss |
 | Code of the bisection against the code of the 16-code search, every range and mode | 0 | 0 | every corner |
-| f0 after trim, tuning loop, 250 kHz range, 27 C | 240 to 260 kHz | 250.8 kHz | ff |
-| f0 after trim, tuning loop, 500 kHz range, 27 C | 480 to 520 kHz | 503.5 kHz | ss |
-| f0 after trim, tuning loop, 1 MHz range, 27 C | 960 to 1040 kHz | 1017.7 kHz | ss |
+| f0 after trim, tuning loop, 250 kHz range, 27 C | 240 to 260 kHz | 252.4 kHz | ss |
+| f0 after trim, tuning loop, 500 kHz range, 27 C | 480 to 520 kHz | 505.5 kHz | ss |
+| f0 after trim, tuning loop, 1 MHz range, 27 C | 960 to 1040 kHz | 1014.2 kHz | ss |
 | f0 after trim, tuning loop, 1 MHz range, 27 C, 10 mismatch samples | 960 to 1040 kHz | 978.2 kHz | tt |
-| f0 drift from 27 C with the code held, tuning loop, every range | +3 to −6 % | +2.44 % | ss, 250 kHz, −40 C |
-| Rejection after power-up with TUNE high and after TUNE from 0 to 1 | 34 to 48 dB | 39.2 dB | ss |
+| f0 drift from 27 C with the code held, tuning loop, every range | +3 to −6 % | +2.26 % | ff, 250 kHz, −40 C |
+| Rejection after power-up with TUNE high and after TUNE from 0 to 1 | 34 to 48 dB | 39.3 dB | ss |
 | Tuning loop and master CMFB phase margin | ≥ 50 deg | 72.2 deg | tt |
 | Settling of ibias to 0.5 % after power-up with TUNE high | ≤ 20 us | 8.1 us | ss |
-| Supply current, tuning loop, 1 MHz range, tt, 1.8 V | ≤ 300 uA | 277.1 uA | tt |
+| Supply current, tuning loop, 1 MHz range, tt, 1.8 V | ≤ 300 uA | 277.2 uA | tt |
+| CMFB phase margin, tuning loop, 27 C code held at −40 and 125 C, every range | ≥ 50 deg | 50.2 deg | ss, 1 MHz, 125 C |
+| Output common mode 20 to 50 us after a 100 us VDD ramp, tuning loop, 125 C, every range | ≤ 20 mV | 0.97 mV | ff, 500 kHz |
 
 The project's one-code, load-current, THD, 500 kHz, supply-rejection, overload, bisection and tuning-mode rows
-other than the specification's are its own, in `signoff/lowbq.toml`. Two of them are missed on the extracted cell and
-listed in `signoff/pending` (section 7).
+other than the specification's are its own, in `signoff/lowbq.toml`. One of them, `psrr_dm`, is missed on the
+extracted cell and listed in `signoff/pending` (section 7).
 
-In the tuning mode the picked codes are 7, 13 and 2 at tt, ss and ff in every range. The tuned drift
-over −40 to 125 C reads +1.9 to −3.9 % at tt, +2.4 to −2.7 % at ss and +2.3 to −3.2 % at ff, against −14.3 to +14.7 %
-with the fixed reference. The tuning loop crosses over at 112 to 159 kHz with 72.2 to 76.2 deg of margin, the
+With the fixed reference the picked codes are 5, 12 and 1 at tt, ss and ff in every range, and in the tuning mode
+7, 13 and 2. The tuned drift over −40 to 125 C reads +1.9 to −2.9 % at tt, +1.3 to −1.6 % at ss and +2.3 to −3.2 % at
+ff, against −14.2 to +14.7 % with the fixed reference. The tuning loop crosses over at 112 to 159 kHz with 72.2 to 76.2 deg of margin, the
 master's CMFB at 2.3 to 2.4 MHz with 81.3 to 94.1 deg, and ibias settles within 5.5 to 8.1 us of power-up (`tune`
-bench, schematic of `lowbq_tune`). The mode adds 30.5 uA at tt in the 1 MHz range, 277.1 against 246.6 uA.
+bench, schematic of `lowbq_tune`). The mode adds 30.5 uA at tt in the 1 MHz range, 277.2 against 246.7 uA. At
+125 C the loop raises the slices' current to hold gm, to about twice its tt value at ss, so the common-mode loops are
+also run in the tuning mode at the held 27 C code (`cmfb_held`, 50.2 to 82.6 deg, the least at ss, 125 C in the
+1 MHz range) and after a 100 us supply ramp (`powerup`, within 0.97 mV of 0.9 V at 125 C).
 
-Noise is the headline figure. At tt it reads 58.9, 56.6 and 55.9 uVrms in the 250 kHz, 500 kHz and 1 MHz ranges
-with the fixed reference, against 58.9, 56.6 and 56.0 uVrms before the tuning block was added. The `noise` bench
-prints each device
-group's share of the output noise power, and the datasheet tabulates them. In the 250 kHz range at tt the pairs carry
-45 %, the loads 33 %, the tails 10 % and the degeneration resistors 12 %. The kit's res_high_po makes its thermal
+Noise is the headline figure. At tt it reads 58.2, 55.9 and 54.8 uVrms in the 250 kHz, 500 kHz and 1 MHz ranges
+with the fixed reference. The `noise` bench prints each device group's share of the output noise power, and the
+datasheet tabulates them. In the 250 kHz range at tt the pairs carry 47 %, the loads 30 %, the tails 11 % and the
+degeneration resistors 12 %. The kit's res_high_po makes its thermal
 noise under the combined models that the benches load.
 
 Stretch rows are printed and gate nothing. The noise target of 120 uVrms and the THD target of −46 dBc in the 1 MHz
-range are met by the figures above. THD in the 250 kHz range misses −46 dBc at ff (−43.8 dBc), the CMFB target of
-60 deg is missed by 8.5 deg in the 1 MHz range at ss, the output common mode rejects VDD by 14.5 dB at worst (ff)
-against a target of 20 dB, and the tuned drift reaches −3.85 % at tt and 125 C in the 250 kHz range against the
+range are met by the figures above. THD in the 250 kHz range misses −46 dBc at ff (−45.7 dBc), the CMFB target of
+60 deg is missed by 6.8 deg in the 1 MHz range at ff, the output common mode rejects VDD by 11.6 dB at worst (ff)
+against a target of 20 dB, and the tuned drift reaches −3.23 % at ff and 125 C in the 1 MHz range against the
 stretch of ±2 %. The tuning mode's supply target of 280 uA and margin target of 60 deg are met. The reported figures
 of the same run are given in the next table.
 
 | Figure | Value |
 |---|---|
-| Untrimmed f0 (code 8), 250 kHz range, 27 C | 231.8 to 329.1 kHz |
-| Untrimmed f0 (code 8), 1 MHz range, 27 C | 932.2 to 1308.9 kHz |
-| f0 drift from 27 C with the code held, 250 kHz range | −14.3 % to +14.7 % |
-| f0 drift from 27 C with the code held, 1 MHz range | −14.2 % to +14.7 % |
-| f0 drift from 27 C with the code held, tuning loop, 250 kHz range | −3.85 % to +2.44 % |
-| f0 drift from 27 C with the code held, tuning loop, 1 MHz range | −3.24 % to +2.25 % |
-| Output offset, mean ± 3 sigma of 20 samples | −26.6 to +24.7 mV |
-| Supply current, 1 MHz range, trimmed code, tt, ss and ff | 246.6, 377.3 and 169.6 uA |
+| Untrimmed f0 (code 8), 250 kHz range, 27 C | 231.7 to 327.5 kHz |
+| Untrimmed f0 (code 8), 1 MHz range, 27 C | 928.8 to 1302.4 kHz |
+| f0 drift from 27 C with the code held, 250 kHz range | −14.2 % to +14.6 % |
+| f0 drift from 27 C with the code held, 1 MHz range | −14.0 % to +14.7 % |
+| f0 drift from 27 C with the code held, tuning loop, 250 kHz range | −3.19 % to +2.26 % |
+| f0 drift from 27 C with the code held, tuning loop, 1 MHz range | −3.23 % to +2.25 % |
+| Output offset, mean ± 3 sigma of 20 samples | −19.8 to +20.6 mV |
+| Supply current, 1 MHz range, trimmed code, tt, ss and ff | 246.7, 377.4 and 169.6 uA |
 
 The cell alone runs its own configuration, `signoff run signoff/lowbq_gm.toml`, on its extraction, with DRC, LVS and
 the planted layout fault. The `gm_cmfb` deck loads it as at V1 and as at V2 with one and four slices, and its worst
-margin is 54.2 deg (ff), against 60.0 deg on the schematic. The crossings of process, supply, temperature and
+margin is 53.3 deg (ff). The crossings of process, supply, temperature and
 passives are in `doc/crossings.rst`.
 
 ## 3. Set-up
@@ -292,7 +297,7 @@ reference, the default) or 1 (tuning loop).
 | `make model CORNER=ss RANGE=1M` | the `model` bench at one corner, then the long records on the model alone (THD against amplitude and tone, noise spectrum) with the transistors at 200 and 400 mVpp and the integrated noise, into `build/model/CORNER_RANGE/` |
 | `make model-records` | after `make check`: the same long records, in the 250 kHz and 1 MHz ranges at tt, from the fits of the sign-off run, into `build/model/tt_1M/` and `build/model/tt_250k/` |
 | `make datasheet` | `make model-records`, then `doc/datasheet.rst` and its plots |
-| `make crossings` | block benches, trim, ac, thd and cmfb in all three ranges at the five crossings, ac in the tuning mode and the tune bench at each, then thd with 10 mismatch samples in every range at that range's crossing of least THD margin, cmfb with 10 at the crossing of least margin, and the tuned ac with 10 in the 1 MHz range at the crossing and temperature whose tuned drift comes nearest a limit, into `build/crossings/`, with `JOBS` runs at a time (3 unless given) |
+| `make crossings` | block benches, trim, ac, thd and cmfb in all three ranges at the five crossings, ac, cmfb_held and the tune bench in the tuning mode at each, powerup in both modes at each, then thd with 10 mismatch samples in every range at that range's crossing of least THD margin, cmfb with 10 at the crossing of least margin, and the tuned ac with 10 in the 1 MHz range at the crossing and temperature whose tuned drift comes nearest a limit, into `build/crossings/`, with `JOBS` runs at a time (3 unless given) |
 | `make test` | pytest on the trim picker, the measurements, the netlist script, the model fit, the datasheet, the cropping of the schematic pictures, the rows of `make sim` and the folding of extracted units |
 | `make signoff` | `signoff run signoff/lowbq.toml` |
 | `make release` | `signoff run --release` on each configuration, which allows no open item |
@@ -324,7 +329,9 @@ instead of 16. The `trim` bench runs the bisection too and prints its code less 
 | `psrr` | command | `psrr_dm_db` and `psrr_cm_db`, the rejection of VDD at the differential and common-mode output at 100 kHz and 1 MHz |
 | `model` | command | `f0_err_pct` of the model filter against the transistor filter at the corner's temperature, and the fit (`gm_us`, `k3_per_v2`, `vl_mv`, `gout_us`, `cin_ff`, `cout_ff`, `noise_white_pa_rthz`, `noise_corner_hz`) |
 | `tune` | command | `pm_deg` of the tuning loop and of the master's CMFB, also as `pm_loop_deg` and `pm_cmfb_deg` with their crossovers `fc_loop_khz` and `fc_cmfb_khz`, from `lowbq_tune` alone with `ibias` into `lowbq_dac`, each loop opened in a copy of the netlist and read by Middlebrook's voltage and current injections; `settle_us`, the time after power-up with TUNE high until the current of `ibias` stays within 0.5 % of its final value, and `ibias_ua` |
-| `cmfb` | deck | `pm_deg` of the V1 and V2 loops at codes 0 and 15, and `load_err_pct` of every enabled slice's load on each side of each cell against that side's pair device |
+| `cmfb` | deck | `pm_deg` of the V1 and V2 loops at codes 0 and 15 (or at the code given as `held`), and `load_err_pct` of every enabled slice's load on each side of each cell against that side's pair device |
+| `cmfb_held` | command | `pm_deg` of the V1 and V2 loops, also as `pm_v1_deg` and `pm_v2_deg`, from the `cmfb` deck at the code of the 27 C trim search held at the row's temperature, and `code` |
+| `powerup` | command | `cm_error_mv`, the largest distance of the output common mode from 0.9 V 20 to 50 us after a 100 us VDD ramp with the pins rising with it, at the code of the 27 C trim search, `cm_mean_v` and `code` |
 | `offset` | deck | `vos_mv`, and `vos_settle_uv`, the drift of a 60 us transient from the operating point |
 | `gm_cmfb` | deck | `pm_deg` of `lowbq_gm` alone, loaded as at V1 and as at V2, with one and four slices, at 0.805 and 2.53 uA into ib, the currents of codes 0 and 15 (`signoff/lowbq_gm.toml`) |
 | `gm_cell`, `dac_cell` | deck | block figures, run by hand with `signoff sim` (`gm_cell` with `--schematic`). `dac_cell` prints `step_lsb`, each code step of each output over the mean step |
@@ -361,14 +368,15 @@ current, and in half of the runs the V1 loop has no crossover, so those runs giv
 
 ## 7. Open items
 
-`signoff/pending` lists every row that is not met and every part that is not built yet, and CI prints it. Both
-configurations end in SIGNOFF OPEN with only these items open:
+`signoff/pending` lists every row that is not met and every part that is not built yet, and CI prints it.
+`signoff/lowbq_gm.toml` ends in SIGNOFF PASS, and `signoff/lowbq.toml` in SIGNOFF OPEN with only these items open:
 
 - the layouts of `lowbq_dac`, `lowbq_caps` and `lowbq_tune`, which are not drawn, so their configurations are not
   written yet (their locked limits are copied into `signoff/`),
-- two rows of the project that the extracted cell misses after three recorded attempts each: `one_code_1m` at ss
-  (+1.62 % against ±1 %, failure note 1.30) and `psrr_dm` in mismatch samples at ff (56.2 dB against 60 dB, note
-  1.29), which the schematic met,
+- one row of the project that the extracted cell misses after three recorded attempts: `psrr_dm` in mismatch
+  samples (57.6 dB against 60 dB at ss, note 1.29), which the schematic met,
+- the common-mode loops of the 250 kHz range in the tuning mode at ss and 125 C at codes 14 and 15, above the code
+  that the trim search picks there (failure note 1.37),
 - the listed crossing cases and the replica's cascode, which leaves saturation at the hot crossings as it did before
   the slice repairs,
 - targets of the plan that are missed, each with its best figure.
