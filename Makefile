@@ -12,7 +12,7 @@ RANGE     ?= 1M
 GM_CONFIG := signoff/lowbq_gm.toml
 CROSS     := crossings/lowbq_crossings.toml
 CROSSINGS := ss_hot,ff_cold_low,ss_passives_low,ff_passives_high,ff_hot_low
-WORST     := ss_hot
+WORST     := ff_hot_low
 JOBS      ?= 3
 
 XSCHEM    := xschem -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
@@ -172,7 +172,8 @@ crossings:
 # gm_cell probes device operating points, so it runs on the schematic of lowbq_gm.
 # cmfb_held runs the common-mode loops in the tuning mode at the held 27 C code
 # (at -40 and 125 C, the temperatures of its row), and powerup the supply ramp
-# in both modes.
+# in both modes at -40 and 125 C, so that every crossing also runs at its own
+# temperature.
 crossings-each: netlist extract model-build
 	@mkdir -p build/crossings; status=0; \
 	$(call cross_sim,gm_cell,gm_cell --corner $(CROSSINGS) --schematic -j $(JOBS)); \
@@ -184,7 +185,7 @@ crossings-each: netlist extract model-build
 	$(call cross_sim,thd,thd --corner $(CROSSINGS) --at rng=0$(comma)1$(comma)2 --samples 0 -j $(JOBS)); \
 	$(call cross_sim,cmfb,cmfb --corner $(CROSSINGS) --at rng=0$(comma)1$(comma)2 --samples 0 -j $(JOBS)); \
 	$(call cross_sim,cmfb_held,cmfb_held --corner $(CROSSINGS) --at rng=0$(comma)1$(comma)2 --at tune=1 --samples 0 -j $(JOBS)); \
-	$(call cross_sim,powerup,powerup --corner $(CROSSINGS) --at rng=0$(comma)1$(comma)2 --at tune=0$(comma)1 --samples 0 -j $(JOBS)); \
+	$(call cross_sim,powerup,powerup --corner $(CROSSINGS) --at rng=0$(comma)1$(comma)2 --at tune=0$(comma)1 --at temp=-40$(comma)125 --samples 0 -j $(JOBS)); \
 	exit $$status
 
 # THD takes its samples in each range at that range's crossing of highest

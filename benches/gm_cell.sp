@@ -140,7 +140,7 @@ foreach slice 0 1 2 3
     end
   end
 end
-foreach device xm10.msky130_fd_pr__nfet_01v8 xm11.msky130_fd_pr__nfet_01v8 xm12.msky130_fd_pr__pfet_01v8_lvt xm13.msky130_fd_pr__nfet_01v8 xm18.msky130_fd_pr__nfet_01v8 xm14.msky130_fd_pr__nfet_01v8_lvt xm15.msky130_fd_pr__pfet_01v8_lvt xm16.msky130_fd_pr__pfet_01v8_lvt xm40.msky130_fd_pr__nfet_01v8_lvt xm41.msky130_fd_pr__nfet_01v8_lvt xm42.msky130_fd_pr__nfet_01v8_lvt xm43.msky130_fd_pr__nfet_01v8_lvt xm44.msky130_fd_pr__nfet_01v8 xm45.msky130_fd_pr__nfet_01v8 xm46.msky130_fd_pr__pfet_01v8_lvt xm47.msky130_fd_pr__pfet_01v8_lvt
+foreach device xm10.msky130_fd_pr__nfet_01v8 xm11.msky130_fd_pr__nfet_01v8 xm12.msky130_fd_pr__pfet_01v8_lvt xm13.msky130_fd_pr__nfet_01v8 xm18.msky130_fd_pr__nfet_01v8 xm14.msky130_fd_pr__nfet_01v8_lvt xm24.msky130_fd_pr__nfet_01v8_lvt xm15.msky130_fd_pr__pfet_01v8_lvt xm16.msky130_fd_pr__pfet_01v8_lvt xm40.msky130_fd_pr__nfet_01v8_lvt xm41.msky130_fd_pr__nfet_01v8_lvt xm42.msky130_fd_pr__nfet_01v8_lvt xm43.msky130_fd_pr__nfet_01v8_lvt xm44.msky130_fd_pr__nfet_01v8 xm45.msky130_fd_pr__nfet_01v8 xm46.msky130_fd_pr__pfet_01v8_lvt xm47.msky130_fd_pr__pfet_01v8_lvt
   let margin = 1e3*(abs(@m.xdut.{$device}[vds])-abs(@m.xdut.{$device}[vdsat]))
   if margin < sat_min_mv
     let sat_min_mv = margin

@@ -268,7 +268,8 @@ In the 250 kHz range at ss_passives_low, where the trim picks code 1, the slice 
    supply reads 249.5 uA against the budget of 240 uA, and the 1 MHz range tracks −0.87 % at ff (``signoff sim``
    of ``thd``, ``idd`` and ``trim``, schematic). Not taken, because the supply budget stands.
 
-The case stays listed with its best figure of the design as built, −39.0 dBc in one sample of ten.
+The case was listed with its best figure, −39.0 dBc in one sample of ten. With the replica of note 1.37 every
+sample meets the row, −40.1 dBc at worst (``make crossings``, extracted).
 
 1.27 Output capacitance of the first redraw
 -------------------------------------------

@@ -197,7 +197,7 @@ tt, and the project's load-current and supply rows use 10 samples at every corne
 | CMFB phase margin, 1 MHz range | ≥ 50 deg | 53.2 deg | ff |
 | Load current of each enabled slice against its own pair device, 10 samples | ±30 % | −14.4 % | ff, 1 MHz |
 | Rejection of VDD at the differential output, 100 kHz and 1 MHz, 10 samples | ≥ 60 dB | 57.6 dB, missed | ss, 1 MHz |
-| Supply current, 1 MHz range, tt, 1.8 V | ≤ 300 uA | 246.6 uA | tt |
+| Supply current, 1 MHz range, tt, 1.8 V | ≤ 300 uA | 246.7 uA | tt |
 | Output common mode 25 us after input common-mode steps to 0.2 and 1.6 V | ≤ 20 mV | 1.7 mV | ff, 500 kHz |
 | Rejection after power-up and range switch, tt | 34 to 48 dB | 39.7 dB | tt |
 | Rejection after power-up and range switch | 34 to 48 dB | 37.5 dB | ss |
