@@ -39,9 +39,10 @@ a lead that offsets the cell's excess phase. Each pair drain reaches its output 
 slice is disabled a pfet switch takes its current to vdd instead, so a disabled slice keeps its bias and its gate
 capacitance. The loads are cascoded pfet_01v8_lvt units, switched off at their gates with their slice. Slice 0 takes
 its load gates from the common-mode loop, and slices 1 to 3 from a replica of one whole side of a slice, so the loop
-gain is the same in every range. The replica's pair device is two halves, one on each input, so the replica runs at
-the cell's own input common mode and the loads follow their pairs even where the tuning loop's current at ss and
-125 C takes the tails out of saturation. The 250 and 500 kHz ranges therefore draw the supply current of the 1 MHz range.
+gain is the same in every range. The 250 and 500 kHz ranges therefore draw the supply current of the 1 MHz range.
+The replica's pair device is two halves, one on each input, so the replica runs at the cell's own input common mode
+and the loads follow their pairs even where the tuning loop's current at ss and 125 C takes the tails out of
+saturation.
 
 The trim acts on the bias current alone. The DAC `lowbq_dac` sets each slice's half-tail current to
 
