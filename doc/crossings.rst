@@ -25,7 +25,9 @@ points, so it runs on the schematic of lowbq_gm, and the ``tune`` bench holds on
 from their schematics. The trim code is picked at 27 C, so the search at a crossing depends only on its process,
 supply and passives. ss_hot picks as ss does, and ff_hot_low as ff_cold_low. The figures below are from one run of
 ``make crossings JOBS=7`` at this revision, which ``scripts/crossings_table.py`` also writes into
-``crossings/results.csv``. The runs named below are its logs of the same names in ``build/crossings``.
+``crossings/results.csv``. Three of its runs were repeated by hand afterwards with the Makefile's own commands, into
+the same logs: ``cmfb_mismatch`` once WORST had moved to ff_hot_low, ``powerup`` once it had gained −40 C, and
+``gm_cell`` once its deck had gained the replica's second half M24. The runs named below are its logs of the same names in ``build/crossings``.
 
 2. Trim
 =======

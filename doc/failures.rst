@@ -679,3 +679,17 @@ integrator answers a common-mode step through its finite rejection and moves the
 counted from DC read −180 deg (plain deck of the tuning block, tt). Fix: while the CMFB is measured, the ``tune``
 bench holds the gate of MC at its operating point through 1 GH into 1 F, so the two loops are read apart.
 
+2.29 Power-up at the crossings run at 125 C only
+------------------------------------------------
+
+The first ``make crossings`` with ``powerup`` ran the cold crossings at 125 C, because the row's ``temp = 125``
+overrides a crossing's own temperature, so ff_cold_low and ss_passives_low were never run cold. Fix: the crossing run
+passes ``--at temp=-40,125``, so every crossing also runs at its own temperature (1.79 mV at worst in both modes).
+
+2.30 Compensation fault patch against the new replica
+-----------------------------------------------------
+
+The patch of ``compensation_on_mirror`` still carried R2's old length of 10 um in its context, which ``patch``
+took with fuzz and ``git apply`` refused, and its new label l135 now names the replica's inn label in
+``lowbq_gm.sch``. Fix: the patch is made again from copies of the schematic and layout script, with the label l139.
+The ``gm_cell`` deck's list of shared devices also missed M24, the replica's new half, and now holds it.
