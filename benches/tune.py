@@ -41,6 +41,9 @@ RAMP_S = 2e-6
 STOP_S = 60e-6
 SETTLE_BAND = 0.005
 FINAL_S = 5e-6      # the final current is the mean of the last 5 us
+# The sweeps start three decades and more below the master CMFB's dominant pole,
+# so that their first point, where the phase is read from, is the loop at DC
+START_HZ = 0.01
 
 
 class Break:
@@ -121,10 +124,10 @@ def loop_gain(setup, name, opened, hold=()):
     y = [f"v(xtune.{net})" for net in opened.nets]
     branch = [f"i(v.xtune.{source})" for source in sources]
     control = [*(f"alter @v.xtune.{source}[acmag] = 1" for source in sources),
-               "ac dec 40 10 1g", f"write {volt} {' '.join(x + y)}",
+               f"ac dec 40 {START_HZ:g} 1g", f"write {volt} {' '.join(x + y)}",
                *(f"alter @v.xtune.{source}[acmag] = 0" for source in sources),
                *(f"alter @i.xtune.{source}[acmag] = 1" for source in inject),
-               "ac dec 40 10 1g", f"write {curr} {' '.join(branch)}"]
+               f"ac dec 40 {START_HZ:g} 1g", f"write {curr} {' '.join(branch)}"]
     subckt = opened.subcircuit(injections(opened, hold))
     bench.simulate(setup, name, block(setup, subckt, []), control, [volt, curr])
 

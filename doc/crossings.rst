@@ -25,9 +25,9 @@ points, so it runs on the schematic of lowbq_gm, and the ``tune`` bench holds on
 from their schematics. The trim code is picked at 27 C, so the search at a crossing depends only on its process,
 supply and passives. ss_hot picks as ss does, and ff_hot_low as ff_cold_low. The figures below are from one run of
 ``make crossings JOBS=7`` at this revision, which ``scripts/crossings_table.py`` also writes into
-``crossings/results.csv``. Three of its runs were repeated by hand afterwards with the Makefile's own commands, into
-the same logs: ``cmfb_mismatch`` once WORST had moved to ff_hot_low, ``powerup`` once it had gained −40 C, and
-``gm_cell`` once its deck had gained the replica's second half M24. The runs named below are its logs of the same names in ``build/crossings``.
+``crossings/results.csv``. Four of its runs were repeated by hand afterwards with the Makefile's own commands, into
+the same logs: ``cmfb_mismatch`` once WORST had moved to ff_hot_low, ``powerup`` once it had gained −40 C,
+``gm_cell`` once its deck had gained the replica's second half M24, and ``tune`` once its sweeps started at 0.01 Hz. The runs named below are its logs of the same names in ``build/crossings``.
 
 2. Trim
 =======
@@ -139,14 +139,14 @@ schematics).
 ================  ========  =========  ========  =========  ========  =======
 Crossing          Loop PM   Loop fc    CMFB PM   CMFB fc    Settling  ibias
 ================  ========  =========  ========  =========  ========  =======
-ss_hot            77.2 deg  103 kHz    87.3 deg  1.72 MHz   8.5 us    8.8 uA
-ff_cold_low       69.6 deg  198 kHz    82.0 deg  3.25 MHz   5.3 us    7.0 uA
-ss_passives_low   79.6 deg  109 kHz    87.3 deg  3.12 MHz   8.8 us    7.3 uA
-ff_passives_high  71.1 deg  145 kHz    85.8 deg  1.79 MHz   5.3 us    8.2 uA
-ff_hot_low        76.8 deg  129 kHz    79.1 deg  2.30 MHz   6.6 us    13.9 uA
+ss_hot            76.6 deg  103 kHz    78.1 deg  1.72 MHz   8.5 us    8.8 uA
+ff_cold_low       69.2 deg  198 kHz    73.8 deg  3.25 MHz   5.3 us    7.0 uA
+ss_passives_low   79.0 deg  109 kHz    75.2 deg  3.12 MHz   8.8 us    7.3 uA
+ff_passives_high  70.5 deg  145 kHz    77.1 deg  1.79 MHz   5.3 us    8.2 uA
+ff_hot_low        76.3 deg  129 kHz    77.1 deg  2.30 MHz   6.6 us    13.9 uA
 ================  ========  =========  ========  =========  ========  =======
 
-Every crossing meets ``tune_pm`` (50 deg) and its stretch target of 60 deg, with 69.6 deg at worst in the tuning
+Every crossing meets ``tune_pm`` (50 deg) and its stretch target of 60 deg, with 69.2 deg at worst in the tuning
 loop at ff_cold_low, and ``tune_settle`` (20 us), with 8.8 us at worst at ss_passives_low.
 
 ``make crossings`` picks the crossing and temperature of the 1 MHz range nearest either limit of

@@ -159,11 +159,13 @@ into a relaxation cycle of about 7 us, V1 between 0.57 and 1.47 V and V2 between
 is a positive common-mode loop in large signal. Once V1 falls below about 0.65 V the second cell's tails leave
 saturation and V2 rises, the feedback cell then pulls V1 lower, and the integrating loops that should stop it are
 slewing. The lead capacitor now returns to ``comp_ref``, a load unit's diode at ib/4, so it starts near its
-working point, and the DDA runs at twice its current (ib/4 a side) with 1.5/8 inputs and a 1/1 mirror. The common
-mode of every range settles within 5 us of power-up at tt, ss and ff, and recovers from input common-mode steps to
-0.2, 0.6 and 1.6 V for 5 us (hand runs, schematic). The ``overload`` bench now steps the input common mode to
-0.2 and 1.6 V in every range at every corner, and its row holds the output common mode within 20 mV of 0.9 V
-25 us later. On the lead capacitor returned to vdd it reads 841 mV at tt and 873 mV at ss in the 1 MHz range,
+working point, and the DDA runs at twice its current (ib/4 a side) with 1.5/8 inputs and a 1/1 mirror. After a 1 us
+ramp of the supply and the logic pins the output common mode of every range stays within 20 mV of its final value
+from 4.9 to 8.6 us after the ramp at tt, ss and ff in both modes, the latest at ff with the fixed reference (hand
+runs at 27 C, extracted lowbq_gm). It recovers from input common-mode steps to 0.2, 0.6 and 1.6 V for 5 us (hand
+runs, schematic). The ``overload`` bench now steps the input common mode to 0.2 and 1.6 V in every range at every
+corner, and its row holds the output common mode within 20 mV of 0.9 V 25 us later.
+On the lead capacitor returned to vdd it reads 841 mV at tt and 873 mV at ss in the 1 MHz range,
 and on the present cell under 1 mV (``signoff sim`` of ``overload``, schematic). A first fix ran the DDA at four times its current with 1/8
 inputs, which left its tails 43 mV into triode at ss, 1.7 V, −40 C with the current of code 15 (``signoff sim`` of
 ``gm_cell``, schematic). The present sizes keep them 54 mV above saturation there. Two other cuts were dropped on the way. The
@@ -359,8 +361,9 @@ repair of note 1.36 made it 22 legs and a fixed share).
 
 The master's outputs carry no filter capacitor, only about 0.2 pF, so the DDA of ``lowbq_gm`` with its
 compensation to VDD crossed over at 34 MHz with −3 deg of margin (a plain deck on the tuning block, tt). Fix: Miller
-capacitors of 15 by 15 um from the load gate to each output, 75 to 97 deg at 2.3 to 3.3 MHz. Supply rejection does
-not matter there, because the loop capacitor filters what the master passes on.
+capacitors of 15 by 15 um from the load gate to each output, 73.8 to 78.1 deg at 1.7 to 3.2 MHz over tt, ss, ff and
+the crossings (``tune`` bench, schematic). Supply rejection does not matter there, because the loop capacitor
+filters what the master passes on.
 
 1.33 Systematic offset of the first servo amplifier
 ---------------------------------------------------
@@ -558,7 +561,8 @@ points converge without gmin steps (hand run of the model fit at tt, schematic).
 
 The ``idd`` bench averages the supply current from 25 to 30 us after power-up. Before the fix of section 1.16 it
 read 172 uA at tt against 215 uA at the settled operating point of the same code (hand runs, schematic). The bench
-stands, and the power-up settling that it relies on is now held within 5 us.
+stands: the hand runs of section 1.16, whose logic pins ramp with the supply where the bench's are held at their
+levels, find the common mode settled at latest 9.6 us after the start of a 1 us ramp, 15 us before the window opens.
 
 2.14 V1 load of gm_cmfb one MIM unit short
 ------------------------------------------
@@ -693,3 +697,12 @@ The patch of ``compensation_on_mirror`` still carried R2's old length of 10 um i
 took with fuzz and ``git apply`` refused, and its new label l135 now names the replica's inn label in
 ``lowbq_gm.sch``. Fix: the patch is made again from copies of the schematic and layout script, with the label l139.
 The ``gm_cell`` deck's list of shared devices also missed M24, the replica's new half, and now holds it.
+
+2.31 Master CMFB margin read from 10 Hz
+---------------------------------------
+
+The ``tune`` bench swept from 10 Hz and took the phase from its first point, but the master CMFB's dominant pole
+lies at 30 to 300 Hz over the corners and crossings, so the loop gain at 10 Hz already lagged by 11.8, 19.3 and
+4.2 deg at tt, ss and ff and the margins read 87.9, 94.1 and 81.3 deg. Fix: both sweeps start at 0.01 Hz, where
+the loop is at DC, which takes those lags off the master CMFB's margins at the same crossovers; the tuning loop's
+margins move by less than 1 deg (``signoff sim`` of ``tune``, schematic).

@@ -97,7 +97,8 @@ PINS = [
     ("inn", "input", "Negative signal input"),
     ("outp", "output", "Positive signal output"),
     ("outn", "output", "Negative signal output"),
-    ("vcm", "input", "Common-mode reference of 0.9 V, which draws no current"),
+    ("vcm", "input", "Common-mode reference of 0.9 V. With TUNE high it carries the current of the tuning block's "
+                     "resistor chains, so drive it from a low impedance."),
     ("iref", "input", "Bias reference, 10 uA sourced into the pin"),
     ("rng", "input", "Range select, high for 1 MHz"),
     ("rng1", "input", "Range select while RNG is low, high for 500 kHz and low for 250 kHz"),

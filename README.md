@@ -62,8 +62,10 @@ Each cell has a DDA common-mode loop. The three cells on V1 share one `cmfb` nod
 V1, so their three amplifiers act as one loop on three cells' loads. The second cell keeps its own loop on V2. The
 lead capacitor of each loop (a pfet_01v8 of 2000 um² in accumulation, about 15 pF by its area) returns through a load unit's diode to vdd,
 so the load gates follow the supply above the loop's bandwidth and the output common mode rejects it. The same
-diode holds the capacitor near its working point at power-up, and the common mode of every range settles within
-5 us (hand runs, schematic).
+diode holds the capacitor near its working point at power-up. After a 1 us ramp of the supply and the logic pins,
+the output common mode of every range stays within 20 mV of its final value from 4.9 to 8.6 us after the ramp, the
+latest at ff with the fixed reference, and it overshoots to 1.09 V at ff (hand runs of the whole filter at 27 C, tt,
+ss and ff, both modes, 10 ns steps, extracted `lowbq_gm`).
 
 With TUNE high the bias comes from the master-slave loop of `lowbq_tune` instead of the fixed reference, so f0
 follows Ra·C and not the devices' temperature. A master slice, made of the devices of a `lowbq_gm` slice and
@@ -211,7 +213,7 @@ tt, and the project's load-current and supply rows use 10 samples at every corne
 | f0 after trim, tuning loop, 1 MHz range, 27 C, 10 mismatch samples | 960 to 1040 kHz | 978.2 kHz | tt |
 | f0 drift from 27 C with the code held, tuning loop, every range | +3 to −6 % | +2.26 % | ff, 250 kHz, −40 C |
 | Rejection after power-up with TUNE high and after TUNE from 0 to 1 | 34 to 48 dB | 39.3 dB | ss |
-| Tuning loop and master CMFB phase margin | ≥ 50 deg | 72.2 deg | tt |
+| Tuning loop and master CMFB phase margin | ≥ 50 deg | 71.8 deg | tt |
 | Settling of ibias to 0.5 % after power-up with TUNE high | ≤ 20 us | 8.1 us | ss |
 | Supply current, tuning loop, 1 MHz range, tt, 1.8 V | ≤ 300 uA | 277.2 uA | tt |
 | CMFB phase margin, tuning loop, 27 C code held at −40 and 125 C, every range | ≥ 50 deg | 50.2 deg | ss, 1 MHz, 125 C |
@@ -223,8 +225,8 @@ extracted cell and listed in `signoff/pending` (section 7).
 
 With the fixed reference the picked codes are 5, 12 and 1 at tt, ss and ff in every range, and in the tuning mode
 7, 13 and 2. The tuned drift over −40 to 125 C reads +1.9 to −2.9 % at tt, +1.3 to −1.6 % at ss and +2.3 to −3.2 % at
-ff, against −14.2 to +14.7 % with the fixed reference. The tuning loop crosses over at 112 to 159 kHz with 72.2 to 76.2 deg of margin, the
-master's CMFB at 2.3 to 2.4 MHz with 81.3 to 94.1 deg, and ibias settles within 5.5 to 8.1 us of power-up (`tune`
+ff, against −14.2 to +14.7 % with the fixed reference. The tuning loop crosses over at 112 to 159 kHz with 71.8 to 75.5 deg of margin, the
+master's CMFB at 2.3 to 2.4 MHz with 74.7 to 77.2 deg, and ibias settles within 5.5 to 8.1 us of power-up (`tune`
 bench, schematic of `lowbq_tune`). The mode adds 30.5 uA at tt in the 1 MHz range, 277.2 against 246.7 uA. At
 125 C the loop raises the slices' current to hold gm, to about twice its tt value at ss, so the common-mode loops are
 also run in the tuning mode at the held 27 C code (`cmfb_held`, 50.2 to 82.6 deg, the least at ss, 125 C in the
