@@ -3,8 +3,15 @@
 * cmfb.sp  CMFB phase margins and load currents, codes 0 and 15
 * ============================================================================
 * lowbq_core brings out the sense nets, so each loop is opened at its sense
-* port by a series injection source. The sense inputs are gates, far above the
-* node impedance, so T = -v(node)/v(sense) holds to well within a degree.
+* port. Near crossover the sense gates' capacitance is not far above the node's
+* impedance, so each loop gain is taken by Middlebrook's two injections at the
+* break, a series voltage and a shunt current into the sense side:
+*
+*     T = (Tv Ti - 1) / (Tv + Ti + 2),  Tv = -v(node) / v(sense),  Ti = i(y) / i(x)
+*
+* with i(y) the part of the injected current that runs through the series
+* source into the node and i(x) the rest, which runs into the sense side. Both
+* sides of a loop are injected at once and summed, so the common mode is read.
 * held = -1 runs codes 0 and 15. A held code of 0 to 15 runs that code alone:
 * benches/cmfb_held.py sets it to the code of the 27 C trim search.
 
@@ -35,6 +42,10 @@ vinj1p s1p v1p dc 0 ac 0
 vinj1n s1n v1n dc 0 ac 0
 vinj2p s2p outp dc 0 ac 0
 vinj2n s2n outn dc 0 ac 0
+iinj1p 0 s1p dc 0 ac 0
+iinj1n 0 s1n dc 0 ac 0
+iinj2p 0 s2p dc 0 ac 0
+iinj2n 0 s2n dc 0 ac 0
 
 * ---------------------------------------------------------------- bench
 vinp srcp 0 dc 0.9
@@ -130,33 +141,44 @@ foreach code $codes
     end
   end
 
-  echo "loop V1, code $code"
-  alter @vinj1p[acmag] = 1
-  alter @vinj1n[acmag] = 1
-  alter @vinj2p[acmag] = 0
-  alter @vinj2n[acmag] = 0
-  ac dec 40 0.1 10g
-  let loop = -(v(v1p) + v(v1n)) / (v(s1p) + v(s1n))
-  let loop_db = db(loop)
-  let loop_deg = 180 / pi * cph(loop)
-  meas ac crossover_v1 when loop_db=0 fall=1
-  meas ac phase_v1 find loop_deg at=crossover_v1
-  let pm_deg = 180 + lag(phase_v1, loop_deg[0], real(loop[0]))
-  print pm_deg
-
-  echo "loop V2, code $code"
-  alter @vinj1p[acmag] = 0
-  alter @vinj1n[acmag] = 0
-  alter @vinj2p[acmag] = 1
-  alter @vinj2n[acmag] = 1
-  ac dec 40 0.1 10g
-  let loop = -(v(outp) + v(outn)) / (v(s2p) + v(s2n))
-  let loop_db = db(loop)
-  let loop_deg = 180 / pi * cph(loop)
-  meas ac crossover_v2 when loop_db=0 fall=1
-  meas ac phase_v2 find loop_deg at=crossover_v2
-  let pm_deg = 180 + lag(phase_v2, loop_deg[0], real(loop[0]))
-  print pm_deg
+  * each loop: the voltage injection, then the current injection, and the
+  * return ratio from both runs (the first run's plot is named in the second)
+  foreach loop 1 2
+    if $loop = 1
+      set yp = v1p
+      set yn = v1n
+    else
+      set yp = outp
+      set yn = outn
+    end
+    echo "loop V$loop, code $code"
+    foreach other 1 2
+      alter @vinj{$other}p[acmag] = 0
+      alter @vinj{$other}n[acmag] = 0
+      alter @iinj{$other}p[acmag] = 0
+      alter @iinj{$other}n[acmag] = 0
+    end
+    alter @vinj{$loop}p[acmag] = 1
+    alter @vinj{$loop}n[acmag] = 1
+    ac dec 40 0.1 10g
+    let tv = -(v($yp) + v($yn)) / (v(s{$loop}p) + v(s{$loop}n))
+    set volt = $curplot
+    alter @vinj{$loop}p[acmag] = 0
+    alter @vinj{$loop}n[acmag] = 0
+    alter @iinj{$loop}p[acmag] = 1
+    alter @iinj{$loop}n[acmag] = 1
+    ac dec 40 0.1 10g
+    let iy = i(vinj{$loop}p) + i(vinj{$loop}n)
+    let ti = iy / (2 - iy)
+    let tv = {$volt}.tv
+    let loop_gain = (tv * ti - 1) / (tv + ti + 2)
+    let loop_db = db(loop_gain)
+    let loop_deg = 180 / pi * cph(loop_gain)
+    meas ac crossover_v$loop when loop_db=0 fall=1
+    meas ac phase_v$loop find loop_deg at=crossover_v$loop
+    let pm_deg = 180 + lag(phase_v$loop, loop_deg[0], real(loop_gain[0]))
+    print pm_deg
+  end
 end
 .endc
 .end
