@@ -40,9 +40,9 @@ set cbias_w         0.5    ;# M12 pfet_01v8_lvt
 set cbias_l         2.0
 set cref_w          2.0    ;# M51 pfet_01v8_lvt, 4 units
 set cref_l          2.0
-set mcap_w         20.0    ;# M48 pfet_01v8, 10 units
+set mcap_w         25.0    ;# M48 pfet_01v8, 10 units
 set mcap_l         10.0
-set comp_l         17.0    ;# R2 res_high_po_0p35, L = 34 as two units in series
+set comp_l         13.6    ;# R2 res_high_po_0p35, L = 27.2 as two units in series
 set logic_w         1.0    ;# M17, M20, M22, M26, M27, M30..M33
 set logic_l         0.5
 set inv_w           0.5    ;# M21/M23 nfet_01v8

@@ -30,6 +30,19 @@ SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 # as their mean.
 JUNCTION = ("ad", "as", "pd", "ps")
 
+# Magic writes a large value with a scale suffix (ps=1.0116k)
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(t|g|meg|k|m|u|n|p|f)?", re.I)
+
+
+def number(name, text):
+    """A SPICE number, with its scale suffix if it has one."""
+    found = NUMBER.fullmatch(text)
+    if found is None:
+        raise NetlistError(f"{name}: {text} is not a number")
+    value, suffix = found.groups()
+    return float(value) * (SCALE[suffix.lower()] if suffix else 1.0)
+
 
 def kind(model):
     if re.search(r"__[np]fet_", model):
@@ -128,9 +141,9 @@ def merge(lines, names):
             merged = devices[group][4]
             for k in JUNCTION:
                 if k in params:
-                    merged[k] += float(params[k])
+                    merged[k] += number(name, params[k])
         else:
-            params = OrderedDict((k, float(v) if k in JUNCTION else v) for k, v in params.items())
+            params = OrderedDict((k, number(name, v) if k in JUNCTION else v) for k, v in params.items())
             devices[group] = [name, 1, model, nodes, params]
 
     body, used, unnamed = [], set(), 0

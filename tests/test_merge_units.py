@@ -78,6 +78,27 @@ def test_junction_areas_are_the_mean_of_the_units():
     assert "mult=2 m=2" in line
 
 
+
+def test_a_junction_with_a_scale_suffix_is_read():
+    lines = [
+        ".subckt top c g vss",
+        "X0 c g c c sky130_fd_pr__pfet_01v8 ad=7.25 pd=50.58 as=145 ps=1.0116k w=25 l=10",
+        "X1 c g c c sky130_fd_pr__pfet_01v8 ad=7.25 pd=50.58 as=0 ps=0 w=25 l=10",
+        ".ends",
+    ]
+    line = next(iter(devices(merge_units.merge(lines, {})).values()))
+    assert "ps=505.8" in line and "as=72.5" in line
+
+
+def test_a_junction_that_is_not_a_number_is_refused():
+    lines = [
+        ".subckt top c g vss",
+        "X0 c g c c sky130_fd_pr__pfet_01v8 ad=7.25 pd=50.58 as=145 ps=1.0x w=25 l=10",
+        ".ends",
+    ]
+    with pytest.raises(merge_units.NetlistError):
+        merge_units.merge(lines, {})
+
 def test_a_continuation_line_first_is_refused():
     with pytest.raises(merge_units.NetlistError):
         merge_units.merge(["+ w=1", ".subckt top a", ".ends"], {})

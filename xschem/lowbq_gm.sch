@@ -448,7 +448,7 @@ C {devices/lab_pin.sym} 2780 70 0 0 {name=l124 lab=vss}
 N 3020 -220 3020 -200 {lab=cmfb}
 N 3020 -200 3020 -180 {lab=cmfb}
 C {devices/lab_pin.sym} 3020 -200 0 1 {name=l125 lab=cmfb}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3020 -150 0 0 {name=R2 L=34 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3020 -150 0 0 {name=R2 L=27.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 N 3000 -150 2970 -150 {lab=vss}
 C {devices/lab_pin.sym} 2970 -150 0 0 {name=l126 lab=vss}
 N 3020 -120 3020 -85 {lab=compensation}
@@ -460,13 +460,13 @@ N 3020 10 3020 40 {lab=compensation}
 N 3020 40 3140 40 {lab=compensation}
 N 3020 -50 3020 -20 {lab=compensation}
 C {devices/lab_pin.sym} 3140 -20 0 1 {name=l127 lab=compensation}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 -20 0 0 {name=M48 L=10 W=20 nf=1 mult=10
+C {sky130_fd_pr/pfet_01v8.sym} 3000 -20 0 0 {name=M48 L=10 W=25 nf=1 mult=10
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2980 -20 0 0 {name=l128 lab=comp_ref}
-T {M48 about 15 pF in accumulation, gate at comp_ref, well at the node} 2660 100 0 0 0.2 0.2 {}
-T {R2 (32 kOhm) plus the 1/gm of M51 (near 16 kOhm) set the zero} 2660 120 0 0 0.2 0.2 {}
+T {M48 about 19 pF in accumulation, gate at comp_ref, well at the node} 2660 100 0 0 0.2 0.2 {}
+T {R2 (28 kOhm at tt) plus the 1/gm of M51 (near 16 kOhm) set the zero} 2660 120 0 0 0.2 0.2 {}
 T {comp_ref is four load units' diode to vdd, so the load gates follow vdd} 2660 140 0 0 0.2 0.2 {}
 T {above the loop bandwidth and the outputs reject the supply.} 2660 160 0 0 0.2 0.2 {}
 T {comp_ref sits at the load gate's own voltage, so the capacitor} 2660 180 0 0 0.2 0.2 {}
@@ -478,7 +478,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 3380 -300 0 0 {name=M51 L=2 W=2 nf=1 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {four load units as a diode; a low 1/gm keeps the pole of M48's well (0.4 pF) above 10 MHz} 3500 -310 0 0 0.2 0.2 {}
+T {four load units as a diode; a low 1/gm keeps the pole of M48's well (0.5 pF) above 10 MHz} 3500 -310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3380 -150 0 0 {name=M52 L=4 W=4 nf=1 mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
