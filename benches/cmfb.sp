@@ -3,8 +3,8 @@
 * cmfb.sp  CMFB phase margins and load currents, codes 0 and 15
 * ============================================================================
 * lowbq_core brings out the sense nets, so each loop is opened at its sense
-* port. Near crossover the sense gates' capacitance is not far above the node's
-* impedance, so each loop gain is taken by Middlebrook's two injections at the
+* port. Near crossover the sense gates' impedance is not far above the node's,
+* so each loop gain is taken by Middlebrook's two injections at the
 * break, a series voltage and a shunt current into the sense side:
 *
 *     T = (Tv Ti - 1) / (Tv + Ti + 2),  Tv = -v(node) / v(sense),  Ti = i(y) / i(x)

@@ -703,3 +703,7 @@ the plan's form missed a row. The figures are from ``signoff sim`` runs at tt, s
      - At ss, 125 C the loop doubles the slices' current: cascodes left saturation, triode tails coupled the V1 and
        V2 loops.
      - 1.37
+   * - T10
+     - R2 of ``lowbq_gm`` is 27.2 um, not 34, and M48 2500 um², not 2000.
+     - At ss, 125 C the V2 loop crossed over past its phase peak, keeping 49.4 deg by its return ratio.
+     - 1.38

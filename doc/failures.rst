@@ -459,6 +459,26 @@ range and corner (``signoff run``). With the fixed reference the least CMFB marg
 saturation at ff, 1.7 V, −40 C, where they kept 148 mV with the old diode. At codes 14 and 15 at ss and 125 C the
 V2 loop of the 250 kHz range has no margin by the deck's rule, though a power-up there settles (listed).
 
+1.38 V2 loop past its phase peak at ss and 125 C
+------------------------------------------------
+
+Read by its return ratio (note 2.32), the V2 loop at ss, 1.7 V, 125 C in the 1 MHz range, tuning loop at code 13,
+kept 49.4 deg at 3.13 MHz (``signoff sim`` of ``cmfb_held``, extracted ``lowbq_gm``). Cause: there the loop runs the
+slices at twice their tt current, so the loop crosses over past the peak of its phase (−124 deg near 2 MHz), where
+the lag of the cell's parasitics grows fast. In hand runs of the saved deck with the extracted netlist edited, the
+margin was 60.6 deg without any wiring capacitance, 54.5 deg without the 102 fF of the ``cmfb`` node (52 fF of it
+to the grounded shields), and 61.0 deg at 2.46 MHz with V1's common mode held by 1 F, so the common-mode path
+through V1 adds gain and lag near 3 MHz. Fix: R2 of 27.2 instead of 34 um lowers the loop gain above the zero and
+raises the pole of R2 with the ``cmfb`` node, and M48 of ten 25/10 units instead of 20/10 holds the zero low. A
+unit of 26 um or more puts its diffusion beyond LU.3's 15 um from a tap strip. The least margin of either loop then
+rose from 49.4 to 53.0 deg in the tuning mode and from 52.5 to 54.0 deg with the fixed reference (``signoff sim`` of
+``cmfb`` and ``cmfb_held`` at tt, ss and ff, 1.7 and 1.9 V, −40 and 125 C, every range, extracted), apart from
+the V2 loop at ss, 1.9 V, 125 C in the 250 kHz range, whose gain is negative at DC before and after (listed). The edited
+netlist with R2 at 0.8 times and M48 at twice its area gave 55.2 deg, but M48's larger n-well on the compensation
+node took the common-mode supply rejection at ff from 11.6 to 10.2 dB (10.9 dB with M48 at 1.5 times). As built,
+it reads 11.4 dB, and the differential rejection in the worst of 10 mismatch samples at ss fell from 57.6 to
+55.0 dB, 4.5 % of that listed figure (``signoff run``, extracted).
+
 2. Bench and tool failures
 ==========================
 
@@ -706,3 +726,20 @@ lies at 30 to 300 Hz over the corners and crossings, so the loop gain at 10 Hz a
 4.2 deg at tt, ss and ff and the margins read 87.9, 94.1 and 81.3 deg. Fix: both sweeps start at 0.01 Hz, where
 the loop is at DC, which takes those lags off the master CMFB's margins at the same crossovers; the tuning loop's
 margins move by less than 1 deg (``signoff sim`` of ``tune``, schematic).
+
+2.32 CMFB margins read from the voltage injection alone
+-------------------------------------------------------
+
+The ``cmfb`` deck, which ``cmfb_held`` runs, took each common-mode loop gain as −v(node)/v(sense) from a series
+voltage source at the sense break, on the ground that the sense gates lie far above the node's impedance. Near the
+V2 loop's crossover on the extracted cell the ratio of the currents into the two sides of the break is only about
+31 dB, so at ss, 1.7 V, 125 C that reading gave 50.2 deg where the return ratio is 49.4 deg, and the row
+``cmfb_pm_tuned`` passed. Fix: the deck also injects a shunt current at each break and combines the two AC runs by
+Middlebrook's formula, as the ``tune`` bench does.
+
+2.33 Junction value with a scale suffix
+---------------------------------------
+
+With M48's units at 25 um Magic wrote the shared junction of the ten units as ``ps=1.0116k``, and
+``merge_units.py`` stopped on it as not a number. Fix: the script reads SPICE numbers with their scale suffixes, and
+still refuses any other text.

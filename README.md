@@ -60,7 +60,7 @@ and 1 at tt, ss and ff in every range.
 
 Each cell has a DDA common-mode loop. The three cells on V1 share one `cmfb` node, and only the input cell senses
 V1, so their three amplifiers act as one loop on three cells' loads. The second cell keeps its own loop on V2. The
-lead capacitor of each loop (a pfet_01v8 of 2000 um² in accumulation, about 15 pF by its area) returns through a load unit's diode to vdd,
+lead capacitor of each loop (a pfet_01v8 of 2500 um² in accumulation, about 19 pF by its area) returns through a load unit's diode to vdd,
 so the load gates follow the supply above the loop's bandwidth and the output common mode rejects it. The same
 diode holds the capacitor near its working point at power-up. After a 1 us ramp of the supply and the logic pins,
 the output common mode of every range stays within 20 mV of its final value from 4.9 to 8.6 us after the ramp, the
@@ -142,7 +142,7 @@ at the ends, and M48 has an n-well of its own. Each slice's drain nets run on sh
 dump switches, because they reach the output while the slice is on. The other nets run on a column of metal3 trunks,
 each cut to the span of its tracks, with outp and outn mirrored about `cmfb`, inp and inn about `vcm`, and grounded
 shield strips beside them and beside the sense inputs, so `cmfb` couples 0.12 fF to outp and 0.16 fF to outn,
-where the first release's trunks gave 26.8 and 38.8 fF (`signoff extract`, Magic's capacitance). The cell is 162.9 x 367.8 um, 0.060 mm² (`signoff run
+where the first release's trunks gave 26.8 and 38.8 fF (`signoff extract`, Magic's capacitance). The cell is 162.9 x 369.4 um, 0.060 mm² (`signoff run
 signoff/lowbq_gm.toml`, lvs check), with no DRC error in Magic's full rules or the kit's KLayout deck and an LVS
 match.
 
@@ -195,11 +195,11 @@ tt, and the project's load-current and supply rows use 10 samples at every corne
 | Gain at f0 relative to DC, 500 kHz range | −3.6 to −2.4 dB | −3.31 dB | ss |
 | Gain at f0 relative to DC, 1 MHz range | −3.6 to −2.4 dB | −3.43 dB | ss |
 | Gain at f0, 250 kHz and 1 MHz ranges, 10 mismatch samples | −3.6 to −2.4 dB | −3.35 dB | tt |
-| CMFB phase margin, 250 kHz range | ≥ 50 deg | 53.3 deg | ff |
-| CMFB phase margin, 500 kHz range | ≥ 50 deg | 53.5 deg | ff |
-| CMFB phase margin, 1 MHz range | ≥ 50 deg | 53.2 deg | ff |
+| CMFB phase margin, 250 kHz range | ≥ 50 deg | 54.0 deg | ff |
+| CMFB phase margin, 500 kHz range | ≥ 50 deg | 54.2 deg | ff |
+| CMFB phase margin, 1 MHz range | ≥ 50 deg | 53.9 deg | ff |
 | Load current of each enabled slice against its own pair device, 10 samples | ±30 % | −14.4 % | ff, 1 MHz |
-| Rejection of VDD at the differential output, 100 kHz and 1 MHz, 10 samples | ≥ 60 dB | 57.6 dB, missed | ss, 1 MHz |
+| Rejection of VDD at the differential output, 100 kHz and 1 MHz, 10 samples | ≥ 60 dB | 55.0 dB, missed | ss, 1 MHz |
 | Supply current, 1 MHz range, tt, 1.8 V | ≤ 300 uA | 246.7 uA | tt |
 | Output common mode 25 us after input common-mode steps to 0.2 and 1.6 V | ≤ 20 mV | 1.7 mV | ff, 500 kHz |
 | Rejection after power-up and range switch, tt | 34 to 48 dB | 39.7 dB | tt |
@@ -216,7 +216,7 @@ tt, and the project's load-current and supply rows use 10 samples at every corne
 | Tuning loop and master CMFB phase margin | ≥ 50 deg | 71.8 deg | tt |
 | Settling of ibias to 0.5 % after power-up with TUNE high | ≤ 20 us | 8.1 us | ss |
 | Supply current, tuning loop, 1 MHz range, tt, 1.8 V | ≤ 300 uA | 277.2 uA | tt |
-| CMFB phase margin, tuning loop, 27 C code held at −40 and 125 C, every range | ≥ 50 deg | 50.2 deg | ss, 1 MHz, 125 C |
+| CMFB phase margin, tuning loop, 27 C code held at −40 and 125 C, every range | ≥ 50 deg | 53.0 deg | ss, 1 MHz, 125 C |
 | Output common mode 20 to 50 us after a 100 us VDD ramp, tuning loop, 125 C, every range | ≤ 20 mV | 0.97 mV | ff, 500 kHz |
 
 The project's one-code, load-current, THD, 500 kHz, supply-rejection, overload, bisection and tuning-mode rows
@@ -229,7 +229,7 @@ ff, against −14.2 to +14.7 % with the fixed reference. The tuning loop crosses
 master's CMFB at 2.3 to 2.4 MHz with 74.7 to 77.2 deg, and ibias settles within 5.5 to 8.1 us of power-up (`tune`
 bench, schematic of `lowbq_tune`). The mode adds 30.5 uA at tt in the 1 MHz range, 277.2 against 246.7 uA. At
 125 C the loop raises the slices' current to hold gm, to about twice its tt value at ss, so the common-mode loops are
-also run in the tuning mode at the held 27 C code (`cmfb_held`, 50.2 to 82.6 deg, the least at ss, 125 C in the
+also run in the tuning mode at the held 27 C code (`cmfb_held`, 53.0 to 83.2 deg, the least at ss, 125 C in the
 1 MHz range) and after a 100 us supply ramp (`powerup`, within 0.97 mV of 0.9 V at 125 C).
 
 Noise is the headline figure. At tt it reads 58.2, 55.9 and 54.8 uVrms in the 250 kHz, 500 kHz and 1 MHz ranges
@@ -240,7 +240,7 @@ noise under the combined models that the benches load.
 
 Stretch rows are printed and gate nothing. The noise target of 120 uVrms and the THD target of −46 dBc in the 1 MHz
 range are met by the figures above. THD in the 250 kHz range misses −46 dBc at ff (−45.7 dBc), the CMFB target of
-60 deg is missed by 6.8 deg in the 1 MHz range at ff, the output common mode rejects VDD by 11.6 dB at worst (ff)
+60 deg is missed by 6.1 deg in the 1 MHz range at ff, the output common mode rejects VDD by 11.4 dB at worst (ff)
 against a target of 20 dB, and the tuned drift reaches −3.23 % at ff and 125 C in the 1 MHz range against the
 stretch of ±2 %. The tuning mode's supply target of 280 uA and margin target of 60 deg are met. The reported figures
 of the same run are given in the next table.
@@ -258,7 +258,7 @@ of the same run are given in the next table.
 
 The cell alone runs its own configuration, `signoff run signoff/lowbq_gm.toml`, on its extraction, with DRC, LVS and
 the planted layout fault. The `gm_cmfb` deck loads it as at V1 and as at V2 with one and four slices, and its worst
-margin is 53.3 deg (ff). The crossings of process, supply, temperature and
+margin is 54.8 deg (ff). The crossings of process, supply, temperature and
 passives are in `doc/crossings.rst`.
 
 ## 3. Set-up
@@ -332,7 +332,7 @@ instead of 16. The `trim` bench runs the bisection too and prints its code less 
 | `psrr` | command | `psrr_dm_db` and `psrr_cm_db`, the rejection of VDD at the differential and common-mode output at 100 kHz and 1 MHz |
 | `model` | command | `f0_err_pct` of the model filter against the transistor filter at the corner's temperature, and the fit (`gm_us`, `k3_per_v2`, `vl_mv`, `gout_us`, `cin_ff`, `cout_ff`, `noise_white_pa_rthz`, `noise_corner_hz`) |
 | `tune` | command | `pm_deg` of the tuning loop and of the master's CMFB, also as `pm_loop_deg` and `pm_cmfb_deg` with their crossovers `fc_loop_khz` and `fc_cmfb_khz`, from `lowbq_tune` alone with `ibias` into `lowbq_dac`, each loop opened in a copy of the netlist and read by Middlebrook's voltage and current injections; `settle_us`, the time after power-up with TUNE high until the current of `ibias` stays within 0.5 % of its final value, and `ibias_ua` |
-| `cmfb` | deck | `pm_deg` of the V1 and V2 loops at codes 0 and 15 (or at the code given as `held`), and `load_err_pct` of every enabled slice's load on each side of each cell against that side's pair device |
+| `cmfb` | deck | `pm_deg` of the V1 and V2 loops at codes 0 and 15 (or at the code given as `held`), each loop opened at its sense port and read by Middlebrook's voltage and current injections, and `load_err_pct` of every enabled slice's load on each side of each cell against that side's pair device |
 | `cmfb_held` | command | `pm_deg` of the V1 and V2 loops, also as `pm_v1_deg` and `pm_v2_deg`, from the `cmfb` deck at the code of the 27 C trim search held at the row's temperature, and `code` |
 | `powerup` | command | `cm_error_mv`, the largest distance of the output common mode from 0.9 V 20 to 50 us after a 100 us VDD ramp with the pins rising with it, at the code of the 27 C trim search, `cm_mean_v` and `code` |
 | `offset` | deck | `vos_mv`, and `vos_settle_uv`, the drift of a 60 us transient from the operating point |
@@ -377,9 +377,10 @@ current, and in half of the runs the V1 loop has no crossover, so those runs giv
 - the layouts of `lowbq_dac`, `lowbq_caps` and `lowbq_tune`, which are not drawn, so their configurations are not
   written yet (their locked limits are copied into `signoff/`),
 - one row of the project that the extracted cell misses after three recorded attempts: `psrr_dm` in mismatch
-  samples (57.6 dB against 60 dB at ss, note 1.29), which the schematic met,
+  samples (55.0 dB against 60 dB at ss, notes 1.29 and 1.38), which the schematic met,
 - the common-mode loops of the 250 kHz range in the tuning mode at ss and 125 C at codes 14 and 15, above the code
-  that the trim search picks there (failure note 1.37),
+  that the trim search picks there (failure note 1.37), and at that code at 1.9 V, whose V2 loop gain is negative
+  at DC,
 - the listed crossing cases and the replica's cascode, which leaves saturation at the hot crossings as it did before
   the slice repairs,
 - targets of the plan that are missed, each with its best figure.
