@@ -23,11 +23,17 @@ The figures are from the extracted lowbq_gm in all four instances, with the DAC,
 lowbq_tune from their schematics and estimated top-level wire loads. The ``gm_cell`` deck probes device operating
 points, so it runs on the schematic of lowbq_gm, and the ``tune`` bench holds only lowbq_tune and lowbq_dac, both
 from their schematics. The trim code is picked at 27 C, so the search at a crossing depends only on its process,
-supply and passives. ss_hot picks as ss does, and ff_hot_low as ff_cold_low. The figures below are from one run of
-``make crossings JOBS=7`` at this revision, which ``scripts/crossings_table.py`` also writes into
-``crossings/results.csv``. Four of its runs were repeated by hand afterwards with the Makefile's own commands, into
-the same logs: ``cmfb_mismatch`` once WORST had moved to ff_hot_low, ``powerup`` once it had gained −40 C,
-``gm_cell`` once its deck had gained the replica's second half M24, and ``tune`` once its sweeps started at 0.01 Hz. The runs named below are its logs of the same names in ``build/crossings``.
+supply and passives. ss_hot picks as ss does, and ff_hot_low as ff_cold_low. The figures below come from two
+revisions. At this revision, with the compensation of failure note 1.38, ``make crossings JOBS=3`` ran ``gm_cell``,
+``dac_cell``, ``trim_codes`` and ``ac``, and the rest of its first part ran by hand with the Makefile's own commands
+at ``-j 4`` into the same logs: ``ac_tuned``, ``tune``, ``thd``, ``cmfb``, ``cmfb_held`` and ``powerup``. Against the
+earlier revision's figures in ``crossings/results.csv``, the loop margins of ``cmfb``, ``cmfb_held`` and ``gm_cell``
+moved, and every other figure of those runs by less than 0.1 % or 0.002 in its own unit. The
+mismatch runs of its second part (``thd_rng0_mismatch``, ``thd_rng1_mismatch``, ``thd_rng2_mismatch``,
+``cmfb_mismatch`` and ``ac_tuned_mismatch``) were not run again, so their figures below, and
+``crossings/results.csv``, which ``scripts/crossings_table.py`` writes only from a whole set of logs, are those of the
+earlier revision's run of ``make crossings JOBS=7``, whose extraction gave each device another mismatch draw
+(failure note 1.38). The runs named below are its logs of the same names in ``build/crossings``.
 
 2. Trim
 =======
@@ -85,12 +91,13 @@ Range    Nominal          10 samples           Worst against −40 dBc
 Every sample meets −40 dBc in every range. The target of −42 dBc in every sample is met in the 500 kHz and 1 MHz
 ranges and missed in the 250 kHz range, where sample 4 reads −40.1 dBc.
 
-The common-mode loops keep at least 53.3 deg of margin at the crossings without mismatch (run ``cmfb``), at
-ff_hot_low in the 250 kHz range, and every load carries its pair's current to within 5.1 % without mismatch. With
-ten mismatch samples at ff_hot_low, the crossing of least margin (run ``cmfb_mismatch``), the margin is at least
-52.5, 52.9 and 52.9 deg in the 250 kHz, 500 kHz and 1 MHz ranges, and the load errors stay within −13.9 and +7.1 %
-(limit ±30 %). The same ten samples at ss_hot (``signoff sim`` of ``cmfb`` with the command of run
-``cmfb_mismatch``) give at least 54.1, 54.4 and 54.6 deg.
+The common-mode loops keep at least 54.1 deg of margin at the crossings without mismatch (run ``cmfb``), at
+ff_hot_low in the 250 kHz range, and every load carries its pair's current to within 5.1 % without mismatch. Each
+loop is read by its return ratio (failure note 2.32), on the compensation of failure note 1.38. The ten mismatch
+samples at ff_hot_low (run ``cmfb_mismatch``) were not run again on that compensation: on the one before it, read
+by the voltage injection alone and on the earlier extraction's draw, the margin was at least 52.5, 52.9 and
+52.9 deg in the 250 kHz, 500 kHz and 1 MHz ranges, and the load errors stayed within −13.9 and +7.1 % (limit
+±30 %).
 
 4. Tuning mode
 ==============
@@ -176,16 +183,16 @@ the three ranges, and the largest distance of the output common mode from 0.9 V 
 ================  =================  =================  =====================
 Crossing          Tuned CMFB, −40 C  Tuned CMFB, 125 C  Power-up, both modes
 ================  =================  =================  =====================
-ss_hot            64.7 deg           50.2 deg           0.73 mV
-ff_cold_low       65.2 deg           56.1 deg           1.79 mV
-ss_passives_low   66.5 deg           56.3 deg           0.58 mV
-ff_passives_high  63.3 deg           58.1 deg           1.50 mV
-ff_hot_low        65.2 deg           56.1 deg           1.79 mV
+ss_hot            66.6 deg           53.0 deg           0.73 mV
+ff_cold_low       65.5 deg           56.5 deg           1.79 mV
+ss_passives_low   66.7 deg           56.8 deg           0.58 mV
+ff_passives_high  65.3 deg           60.0 deg           1.50 mV
+ff_hot_low        65.5 deg           56.5 deg           1.79 mV
 ================  =================  =================  =====================
 
-Every crossing meets ``cmfb_pm_tuned`` (50 deg) and ``powerup_cm`` (20 mV). The least margin, 50.2 deg, is that of
-the V2 loop in the 1 MHz range at ss_hot, where the middle tails stand 49 mV into triode at code 13 (failure note
-1.37). Every other crossing keeps at least 56.1 deg, the 250 kHz range at 125 C.
+Every crossing meets ``cmfb_pm_tuned`` (50 deg) and ``powerup_cm`` (20 mV). The least margin, 53.0 deg, is that of
+the V2 loop in the 1 MHz range at ss_hot, where the middle tails stand 49 mV into triode at code 13 (failure notes
+1.37 and 1.38). Every other crossing keeps at least 56.5 deg, the 250 kHz range at 125 C.
 
 5. Blocks
 =========

@@ -476,8 +476,10 @@ rose from 49.4 to 53.0 deg in the tuning mode and from 52.5 to 54.0 deg with the
 the V2 loop at ss, 1.9 V, 125 C in the 250 kHz range, whose gain is negative at DC before and after (listed). The edited
 netlist with R2 at 0.8 times and M48 at twice its area gave 55.2 deg, but M48's larger n-well on the compensation
 node took the common-mode supply rejection at ff from 11.6 to 10.2 dB (10.9 dB with M48 at 1.5 times). As built,
-it reads 11.4 dB, and the differential rejection in the worst of 10 mismatch samples at ss fell from 57.6 to
-55.0 dB, 4.5 % of that listed figure (``signoff run``, extracted).
+it reads 11.4 dB. The differential rejection of the worst of 10 mismatch samples at ss in the 1 MHz range reads
+57.57 dB against 57.62 dB on the earlier extraction with R2, M48 and M48's n-well edited to the new sizes
+(``signoff sim`` of ``psrr``). The new extraction lists the devices in another order, so each takes another draw of
+the fixed seed, and there the worst sample reads 55.0 dB (``signoff run``, listed).
 
 2. Bench and tool failures
 ==========================

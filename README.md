@@ -190,15 +190,15 @@ tt, and the project's load-current and supply rows use 10 samples at every corne
 | THD, 200 mVpp, 50 kHz, 250 kHz range | ≤ −40 dBc | −45.7 dBc | ff |
 | THD, 200 mVpp, 50 kHz, 500 kHz range | ≤ −40 dBc | −50.4 dBc | ff |
 | THD, 200 mVpp, 50 kHz, 1 MHz range | ≤ −40 dBc | −56.2 dBc | ff |
-| THD, as above, 1 MHz range, 10 mismatch samples | ≤ −40 dBc | −53.8 dBc | tt |
+| THD, as above, 1 MHz range, 10 mismatch samples | ≤ −40 dBc | −55.5 dBc | tt |
 | Gain at f0 relative to DC, 250 kHz range | −3.6 to −2.4 dB | −3.29 dB | ff |
 | Gain at f0 relative to DC, 500 kHz range | −3.6 to −2.4 dB | −3.31 dB | ss |
 | Gain at f0 relative to DC, 1 MHz range | −3.6 to −2.4 dB | −3.43 dB | ss |
-| Gain at f0, 250 kHz and 1 MHz ranges, 10 mismatch samples | −3.6 to −2.4 dB | −3.35 dB | tt |
+| Gain at f0, 250 kHz and 1 MHz ranges, 10 mismatch samples | −3.6 to −2.4 dB | −3.37 dB | tt |
 | CMFB phase margin, 250 kHz range | ≥ 50 deg | 54.0 deg | ff |
 | CMFB phase margin, 500 kHz range | ≥ 50 deg | 54.2 deg | ff |
 | CMFB phase margin, 1 MHz range | ≥ 50 deg | 53.9 deg | ff |
-| Load current of each enabled slice against its own pair device, 10 samples | ±30 % | −14.4 % | ff, 1 MHz |
+| Load current of each enabled slice against its own pair device, 10 samples | ±30 % | +17.5 % | ss, 1 MHz |
 | Rejection of VDD at the differential output, 100 kHz and 1 MHz, 10 samples | ≥ 60 dB | 55.0 dB, missed | ss, 1 MHz |
 | Supply current, 1 MHz range, tt, 1.8 V | ≤ 300 uA | 246.7 uA | tt |
 | Output common mode 25 us after input common-mode steps to 0.2 and 1.6 V | ≤ 20 mV | 1.7 mV | ff, 500 kHz |
@@ -210,7 +210,7 @@ tt, and the project's load-current and supply rows use 10 samples at every corne
 | f0 after trim, tuning loop, 250 kHz range, 27 C | 240 to 260 kHz | 252.4 kHz | ss |
 | f0 after trim, tuning loop, 500 kHz range, 27 C | 480 to 520 kHz | 505.5 kHz | ss |
 | f0 after trim, tuning loop, 1 MHz range, 27 C | 960 to 1040 kHz | 1014.2 kHz | ss |
-| f0 after trim, tuning loop, 1 MHz range, 27 C, 10 mismatch samples | 960 to 1040 kHz | 978.2 kHz | tt |
+| f0 after trim, tuning loop, 1 MHz range, 27 C, 10 mismatch samples | 960 to 1040 kHz | 1019.7 kHz | tt |
 | f0 drift from 27 C with the code held, tuning loop, every range | +3 to −6 % | +2.26 % | ff, 250 kHz, −40 C |
 | Rejection after power-up with TUNE high and after TUNE from 0 to 1 | 34 to 48 dB | 39.3 dB | ss |
 | Tuning loop and master CMFB phase margin | ≥ 50 deg | 71.8 deg | tt |
@@ -253,7 +253,7 @@ of the same run are given in the next table.
 | f0 drift from 27 C with the code held, 1 MHz range | −14.0 % to +14.7 % |
 | f0 drift from 27 C with the code held, tuning loop, 250 kHz range | −3.19 % to +2.26 % |
 | f0 drift from 27 C with the code held, tuning loop, 1 MHz range | −3.23 % to +2.25 % |
-| Output offset, mean ± 3 sigma of 20 samples | −19.8 to +20.6 mV |
+| Output offset, mean ± 3 sigma of 20 samples | −15.0 to +16.2 mV |
 | Supply current, 1 MHz range, trimmed code, tt, ss and ff | 246.7, 377.4 and 169.6 uA |
 
 The cell alone runs its own configuration, `signoff run signoff/lowbq_gm.toml`, on its extraction, with DRC, LVS and
@@ -377,7 +377,8 @@ current, and in half of the runs the V1 loop has no crossover, so those runs giv
 - the layouts of `lowbq_dac`, `lowbq_caps` and `lowbq_tune`, which are not drawn, so their configurations are not
   written yet (their locked limits are copied into `signoff/`),
 - one row of the project that the extracted cell misses after three recorded attempts: `psrr_dm` in mismatch
-  samples (55.0 dB against 60 dB at ss, notes 1.29 and 1.38), which the schematic met,
+  samples (55.0 dB against 60 dB at ss on this extraction's draw, 57.6 dB on the earlier one, notes 1.29 and
+  1.38), which the schematic met,
 - the common-mode loops of the 250 kHz range in the tuning mode at ss and 125 C at codes 14 and 15, above the code
   that the trim search picks there (failure note 1.37), and at that code at 1.9 V, whose V2 loop gain is negative
   at DC,
