@@ -191,7 +191,8 @@ crossings-each: netlist extract model-build
 # THD takes its samples in each range at that range's crossing of highest
 # thd_dbc in the thd run of crossings-each, as RNG:CROSSING from
 # scripts/worst_crossing.py. cmfb takes them at WORST, the crossing of
-# lowest pm_deg in crossings-each at this revision (doc/crossings.rst).
+# lowest pm_deg in crossings-each at this revision (doc/crossings.rst), with
+# the loop gains (loops=1) that the load-current row's samples skip.
 # The tuned drift takes them in the 1 MHz range at that range's crossing and
 # temperature nearest a limit of row f0_drift_tuned in the ac_tuned run, as
 # CROSSING:TEMP.
@@ -201,7 +202,7 @@ crossings-worst: netlist extract model-build
 	for pick in $$picks; do \
 	  $(call cross_sim,thd_rng$${pick%%:*}_mismatch,thd --corner $${pick#*:} --at rng=$${pick%%:*} --samples 10 -j $(JOBS)); \
 	done; \
-	$(call cross_sim,cmfb_mismatch,cmfb --corner $(WORST) --at rng=0$(comma)1$(comma)2 --samples 10 -j $(JOBS)); \
+	$(call cross_sim,cmfb_mismatch,cmfb --corner $(WORST) --at rng=0$(comma)1$(comma)2 --at loops=1 --samples 10 -j $(JOBS)); \
 	if pick=$$($(PYTHON) scripts/worst_crossing.py build/crossings/ac_tuned.log --row f0_drift_tuned --rng 1); then \
 	  $(call cross_sim,ac_tuned_mismatch,ac --corner $${pick%%:*} --at rng=1 --at tune=1 --at temp=$${pick#*:} --samples 10 -j $(JOBS)); \
 	else status=1; fi; \

@@ -13,7 +13,9 @@
 * source into the node and i(x) the rest, which runs into the sense side. Both
 * sides of a loop are injected at once and summed, so the common mode is read.
 * held = -1 runs codes 0 and 15. A held code of 0 to 15 runs that code alone:
-* benches/cmfb_held.py sets it to the code of the 27 C trim search.
+* benches/cmfb_held.py sets it to the code of the 27 C trim search. loops = 0
+* prints the load currents alone, without the four AC runs of each code: the
+* load-current row's mismatch samples need only the operating point.
 
 .include ../spice/lowbq_wires.spice
 .include ../spice/lowbq_core.spice
@@ -22,7 +24,7 @@
 .include ../build/netlist/lowbq_caps.spice
 .include ../build/netlist/lowbq_tune.spice
 
-.param vdd=1.8 rng=1 tune=0 held=-1
+.param vdd=1.8 rng=1 tune=0 held=-1 loops=1
 
 * ---------------------------------------------------------------- range
 * rng 0 is 250 kHz (one slice), 1 is 1 MHz (four), 2 is 500 kHz (two)
@@ -30,6 +32,8 @@
 .csparam tune_known = {tune == 0 || tune == 1}
 .csparam held_known = {held == -1 || (held >= 0 && held <= 15 && held == floor(held))}
 .csparam held = {held}
+.csparam loops_known = {loops == 0 || loops == 1}
+.csparam loops = {loops}
 .csparam slices = {rng == 1 ? 4 : rng == 2 ? 2 : 1}
 
 xdut inp inn outp outn v1p v1n s1p s1n s2p s2n vcm iref rng rng1 tune trim0
@@ -93,6 +97,10 @@ if held_known = 0
   echo "Error: held is not -1 (codes 0 and 15) or a code of 0 to 15"
   quit 1
 end
+if loops_known = 0
+  echo "Error: loops is not 0 (load currents alone) or 1 (load currents and loop gains)"
+  quit 1
+end
 
 * Phase lag from DC, where the loop gain is real and positive. A lag that reads
 * as a lead is a right-half-plane pole (the loop is unstable), so it is
@@ -141,43 +149,45 @@ foreach code $codes
     end
   end
 
-  * each loop: the voltage injection, then the current injection, and the
-  * return ratio from both runs (the first run's plot is named in the second)
-  foreach loop 1 2
-    if $loop = 1
-      set yp = v1p
-      set yn = v1n
-    else
-      set yp = outp
-      set yn = outn
+  if loops = 1
+    * each loop: the voltage injection, then the current injection, and the
+    * return ratio from both runs (the first run's plot is named in the second)
+    foreach loop 1 2
+      if $loop = 1
+        set yp = v1p
+        set yn = v1n
+      else
+        set yp = outp
+        set yn = outn
+      end
+      echo "loop V$loop, code $code"
+      foreach other 1 2
+        alter @vinj{$other}p[acmag] = 0
+        alter @vinj{$other}n[acmag] = 0
+        alter @iinj{$other}p[acmag] = 0
+        alter @iinj{$other}n[acmag] = 0
+      end
+      alter @vinj{$loop}p[acmag] = 1
+      alter @vinj{$loop}n[acmag] = 1
+      ac dec 40 0.1 10g
+      let tv = -(v($yp) + v($yn)) / (v(s{$loop}p) + v(s{$loop}n))
+      set volt = $curplot
+      alter @vinj{$loop}p[acmag] = 0
+      alter @vinj{$loop}n[acmag] = 0
+      alter @iinj{$loop}p[acmag] = 1
+      alter @iinj{$loop}n[acmag] = 1
+      ac dec 40 0.1 10g
+      let iy = i(vinj{$loop}p) + i(vinj{$loop}n)
+      let ti = iy / (2 - iy)
+      let tv = {$volt}.tv
+      let loop_gain = (tv * ti - 1) / (tv + ti + 2)
+      let loop_db = db(loop_gain)
+      let loop_deg = 180 / pi * cph(loop_gain)
+      meas ac crossover_v$loop when loop_db=0 fall=1
+      meas ac phase_v$loop find loop_deg at=crossover_v$loop
+      let pm_deg = 180 + lag(phase_v$loop, loop_deg[0], real(loop_gain[0]))
+      print pm_deg
     end
-    echo "loop V$loop, code $code"
-    foreach other 1 2
-      alter @vinj{$other}p[acmag] = 0
-      alter @vinj{$other}n[acmag] = 0
-      alter @iinj{$other}p[acmag] = 0
-      alter @iinj{$other}n[acmag] = 0
-    end
-    alter @vinj{$loop}p[acmag] = 1
-    alter @vinj{$loop}n[acmag] = 1
-    ac dec 40 0.1 10g
-    let tv = -(v($yp) + v($yn)) / (v(s{$loop}p) + v(s{$loop}n))
-    set volt = $curplot
-    alter @vinj{$loop}p[acmag] = 0
-    alter @vinj{$loop}n[acmag] = 0
-    alter @iinj{$loop}p[acmag] = 1
-    alter @iinj{$loop}n[acmag] = 1
-    ac dec 40 0.1 10g
-    let iy = i(vinj{$loop}p) + i(vinj{$loop}n)
-    let ti = iy / (2 - iy)
-    let tv = {$volt}.tv
-    let loop_gain = (tv * ti - 1) / (tv + ti + 2)
-    let loop_db = db(loop_gain)
-    let loop_deg = 180 / pi * cph(loop_gain)
-    meas ac crossover_v$loop when loop_db=0 fall=1
-    meas ac phase_v$loop find loop_deg at=crossover_v$loop
-    let pm_deg = 180 + lag(phase_v$loop, loop_deg[0], real(loop_gain[0]))
-    print pm_deg
   end
 end
 .endc

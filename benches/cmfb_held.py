@@ -27,7 +27,7 @@ def body(setup, code):
         if line.startswith(".include"):
             continue
         if line.startswith(".param vdd="):
-            line = f".param vdd={setup.vdd:g} rng={setup.rng} tune={setup.tune} held={code}"
+            line = f".param vdd={setup.vdd:g} rng={setup.rng} tune={setup.tune} held={code} loops=1"
             params += 1
         lines.append(line)
     if params != 1:

@@ -745,3 +745,14 @@ Middlebrook's formula, as the ``tune`` bench does.
 With M48's units at 25 um Magic wrote the shared junction of the ten units as ``ps=1.0116k``, and
 ``merge_units.py`` stopped on it as not a number. Fix: the script reads SPICE numbers with their scale suffixes, and
 still refuses any other text.
+
+2.34 Mismatch runs of the cmfb deck made four times slower
+----------------------------------------------------------
+
+With the return ratio (note 2.32) a run of the ``cmfb`` deck took about 90 s with eight runs side by side, where
+the last CI had a median of 23 s, and the
+``load_current`` row runs it 90 times with mismatch, in the sign-off and in the planted fault of the open V1 tie,
+which ran past signoff's 60 minutes on its two cores. The row needs only the operating point. Fix: the deck's
+parameter ``loops`` = 0 skips the four AC runs of each code, and the row sets it, which takes such a run to about
+15 s; the loop rows run at loops = 1, and ``make crossings`` sets it for its mismatch samples of ``cmfb``.
+

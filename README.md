@@ -332,7 +332,7 @@ instead of 16. The `trim` bench runs the bisection too and prints its code less 
 | `psrr` | command | `psrr_dm_db` and `psrr_cm_db`, the rejection of VDD at the differential and common-mode output at 100 kHz and 1 MHz |
 | `model` | command | `f0_err_pct` of the model filter against the transistor filter at the corner's temperature, and the fit (`gm_us`, `k3_per_v2`, `vl_mv`, `gout_us`, `cin_ff`, `cout_ff`, `noise_white_pa_rthz`, `noise_corner_hz`) |
 | `tune` | command | `pm_deg` of the tuning loop and of the master's CMFB, also as `pm_loop_deg` and `pm_cmfb_deg` with their crossovers `fc_loop_khz` and `fc_cmfb_khz`, from `lowbq_tune` alone with `ibias` into `lowbq_dac`, each loop opened in a copy of the netlist and read by Middlebrook's voltage and current injections; `settle_us`, the time after power-up with TUNE high until the current of `ibias` stays within 0.5 % of its final value, and `ibias_ua` |
-| `cmfb` | deck | `pm_deg` of the V1 and V2 loops at codes 0 and 15 (or at the code given as `held`), each loop opened at its sense port and read by Middlebrook's voltage and current injections, and `load_err_pct` of every enabled slice's load on each side of each cell against that side's pair device |
+| `cmfb` | deck | `pm_deg` of the V1 and V2 loops at codes 0 and 15 (or at the code given as `held`), each loop opened at its sense port and read by Middlebrook's voltage and current injections, and `load_err_pct` of every enabled slice's load on each side of each cell against that side's pair device; with `loops` = 0, as the load-current row's mismatch samples run it, the load errors alone |
 | `cmfb_held` | command | `pm_deg` of the V1 and V2 loops, also as `pm_v1_deg` and `pm_v2_deg`, from the `cmfb` deck at the code of the 27 C trim search held at the row's temperature, and `code` |
 | `powerup` | command | `cm_error_mv`, the largest distance of the output common mode from 0.9 V 20 to 50 us after a 100 us VDD ramp with the pins rising with it, at the code of the 27 C trim search, `cm_mean_v` and `code` |
 | `offset` | deck | `vos_mv`, and `vos_settle_uv`, the drift of a 60 us transient from the operating point |
@@ -366,8 +366,7 @@ simulates the slip. They are listed in the table below.
 The tail fault lowers every slice's current to three quarters, so it moves the fitted Gm of the `model` bench and the
 picked codes. With the V1 tie open, the slice-0 loads of the two cells that sense vcm follow their own DDAs' offsets.
 In the mismatch samples of `load_current` the slice-0 loads of the V1 cells read from −100 to +479 % of their pairs'
-current, and in half of the runs the V1 loop has no crossover, so those runs give no value and fail the row as well
-(faults run of `signoff run`, schematic).
+current (faults run of `signoff run`, schematic).
 
 ## 7. Open items
 
